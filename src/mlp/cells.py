@@ -1,0 +1,159 @@
+# ---------------------------------------------------------------------------
+# cells.py : cell definitions, arcs and netlists per method
+# ---------------------------------------------------------------------------
+from __future__ import annotations
+
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from mlp import geometry
+from mlp.kit import Kit
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS_FILE = ROOT / "cells" / "cells.toml"
+UNIT_ELT_FILE = ROOT / "cells" / "unit_elt.toml"
+
+# width rules of the annular device; "plain" is a twin from the kit's SPICE
+METHODS = ("eq1", "eq1fit", "magic", "perimeter", "split")
+BUILT_METHODS = ("eq1", "eq1fit")
+ALPHA = {"eq1": geometry.ALPHA_STUDY, "eq1fit": geometry.ALPHA_FITTED}
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+class CellError(ValueError):
+    """An unknown cell, pin or method, or a definition that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    sense: str
+    sides: dict
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    twin: str
+    ports: list[str]
+    inputs: list[str]
+    output: str
+    function: str
+    arcs: list[Arc]
+    devices: list[dict]
+
+    @property
+    def is_twin(self) -> bool:
+        return self.name == self.twin
+
+    def arc(self, pin: str) -> Arc:
+        for arc in self.arcs:
+            if arc.pin == pin:
+                return arc
+        raise CellError(f"cell {self.name} has no input pin {pin!r}; pins: {', '.join(self.inputs)}")
+
+
+def _arcs(entry: dict) -> list[Arc]:
+    return [Arc(arc["pin"], arc["sense"], dict(arc.get("sides", {}))) for arc in entry["arcs"]]
+
+
+def definitions(path: Path = CELLS_FILE) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(f"cell definitions {path}: {error}") from error
+
+
+def load(name: str, kit: Kit, path: Path = CELLS_FILE) -> Cell:
+    table = definitions(path)
+    try:
+        if name in table.get("cell", {}):
+            entry = table["cell"][name]
+            return Cell(name, entry["twin"], list(entry["ports"]), list(entry["inputs"]), entry["output"],
+                        entry["function"], _arcs(entry), list(entry["devices"]))
+        if name in table.get("twin", {}):
+            entry = table["twin"][name]
+            ports = subckt_ports(kit, name)
+            return Cell(name, name, ports, list(entry["inputs"]), entry["output"], entry["function"],
+                        _arcs(entry), [])
+    except KeyError as error:
+        raise CellError(f"cell {name}: definition lacks {error}") from error
+    known = sorted(table.get("cell", {})) + sorted(table.get("twin", {}))
+    raise CellError(f"unknown cell {name!r}; known cells: {', '.join(known)}")
+
+
+def check_method(cell: Cell, method: str) -> None:
+    if cell.is_twin:
+        if method != "plain":
+            raise CellError(f"twin {cell.name} is built as 'plain' only, not {method!r}")
+        return
+    if method not in METHODS:
+        raise CellError(f"unknown method {method!r}; methods: {', '.join(METHODS)}")
+    if method not in BUILT_METHODS:
+        raise CellError(f"method {method!r} is not built yet; built methods: {', '.join(BUILT_METHODS)}")
+
+
+# ---------------------------------------------------------------------------
+# kit subcircuits
+# ---------------------------------------------------------------------------
+
+def subckt_text(kit: Kit, name: str) -> str:
+    text = kit.cell_spice.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise CellError(f"subcircuit {name} not found in {kit.cell_spice}")
+    return match.group(0)
+
+
+def subckt_ports(kit: Kit, name: str) -> list[str]:
+    return subckt_text(kit, name).splitlines()[0].split()[2:]
+
+
+# ---------------------------------------------------------------------------
+# netlists
+# ---------------------------------------------------------------------------
+
+def elt_device(unit: geometry.UnitElt, method: str, ld: float) -> dict:
+    """Width rule of one method for the unit ELT, with the drawn junctions."""
+    check = ALPHA.get(method)
+    if check is None:
+        raise CellError(f"method {method!r} has no device rule yet")
+    figures = unit.aspect(check, ld)
+    return {"w": figures.width, "l": unit.lm, "ad": unit.drain_area, "as": unit.source_area,
+            "pd": unit.drain_perimeter, "ps": unit.source_perimeter, "aspect": figures.aspect}
+
+
+def netlist_text(cell: Cell, method: str, kit: Kit, corner_name: str = "tt",
+                 unit_path: Path = UNIT_ELT_FILE) -> str:
+    check_method(cell, method)
+    if cell.is_twin:
+        return f"* {cell.name} from the kit's SPICE ({kit.cell_spice.name})\n{subckt_text(kit, cell.name)}\n"
+
+    unit = geometry.UnitElt.load(unit_path)
+    ld = kit.nfet_lint(corner_name)
+    elt = elt_device(unit, method, ld)
+    lines = [f"* {cell.name} method {method}: unit ELT {unit.status}, (W/L)eff {elt['aspect']:.4f}, "
+             f"LD {ld:.6f} um",
+             f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        nodes = f"{device['drain']} {device['gate']} {device['source']} {device['body']}"
+        if device["kind"] == "elt":
+            lines.append(f"X{device['name']} {nodes} {NFET} w={elt['w']:.6f} l={elt['l']:.6f} "
+                         f"ad={elt['ad']:.6f} as={elt['as']:.6f} pd={elt['pd']:.6f} ps={elt['ps']:.6f}")
+        else:
+            lines.append(f"X{device['name']} {nodes} {device['model']} w={device['w']} l={device['l']}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def netlist_path(build: Path, method: str, cell: str) -> Path:
+    return Path(build) / "netlist" / method / f"{cell}.sp"
+
+
+def write_netlist(cell: Cell, method: str, kit: Kit, build: Path, corner_name: str = "tt") -> Path:
+    path = netlist_path(build, method, cell.name).resolve()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist_text(cell, method, kit, corner_name))
+    return path

@@ -1,0 +1,180 @@
+# ---------------------------------------------------------------------------
+# liberty.py : Liberty writer for measured cells
+# ---------------------------------------------------------------------------
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from mlp import kit as kits
+
+GENERATOR = "mlp lib"
+
+
+def _row(values: list[float]) -> str:
+    return ", ".join(f"{value:.7g}" for value in values)
+
+
+def _table(group: str, template: str, values: list[list[float]], indent: str) -> list[str]:
+    lines = [f"{indent}{group} (\"{template}\") {{", f"{indent}    values ( \\"]
+    for number, row in enumerate(values):
+        end = ", \\" if number < len(values) - 1 else " \\"
+        lines.append(f"{indent}        \"{_row(row)}\"{end}")
+    lines += [f"{indent}    );", f"{indent}}}"]
+    return lines
+
+
+def template_name(data: dict) -> str:
+    return f"del_{len(data['index_1'])}x{len(data['index_2'])}_{data['twin'].split('__')[-1]}"
+
+
+def pin_scalars(data: dict, pin: str) -> dict:
+    figures = data["pins"][pin]
+    rise = figures["rise"]["capacitance"]
+    fall = figures["fall"]["capacitance"]
+    return {"capacitance": max(rise, fall), "rise_capacitance": rise, "fall_capacitance": fall}
+
+
+# ---------------------------------------------------------------------------
+# cell group
+# ---------------------------------------------------------------------------
+
+def cell_group(data: dict, area: float) -> list[str]:
+    template = template_name(data)
+    reference = data["reference"]
+    lines = [f"    cell (\"{data['cell']}\") {{",
+             f"        area : {area:.7g};",
+             "        driver_waveform_fall : \"ramp\";",
+             "        driver_waveform_rise : \"ramp\";",
+             "        pg_pin (\"VGND\") {", "            pg_type : \"primary_ground\";",
+             "            related_bias_pin : \"VNB\";", "            voltage_name : \"VGND\";", "        }",
+             "        pg_pin (\"VNB\") {", "            pg_type : \"pwell\";",
+             "            physical_connection : \"device_layer\";", "            voltage_name : \"VNB\";", "        }",
+             "        pg_pin (\"VPB\") {", "            pg_type : \"nwell\";",
+             "            physical_connection : \"device_layer\";", "            voltage_name : \"VPB\";", "        }",
+             "        pg_pin (\"VPWR\") {", "            pg_type : \"primary_power\";",
+             "            related_bias_pin : \"VPB\";", "            voltage_name : \"VPWR\";", "        }"]
+
+    # inputs
+    for pin in data["arcs"]:
+        scalars = pin_scalars(data, pin)
+        lines += [f"        pin (\"{pin}\") {{",
+                  f"            /* rise_capacitance and fall_capacitance: input charge over the ramp at "
+                  f"input_net_transition {reference['input_net_transition']:.7g}, "
+                  f"total_output_net_capacitance {reference['total_output_net_capacitance']:.7g} */",
+                  f"            capacitance : {scalars['capacitance']:.7g};",
+                  "            direction : \"input\";",
+                  f"            fall_capacitance : {scalars['fall_capacitance']:.7g};",
+                  "            related_ground_pin : \"VGND\";",
+                  "            related_power_pin : \"VPWR\";",
+                  f"            rise_capacitance : {scalars['rise_capacitance']:.7g};",
+                  "        }"]
+
+    # output and its arcs
+    lines += [f"        pin (\"{data['output']}\") {{",
+              "            direction : \"output\";",
+              f"            function : \"({data['function']})\";",
+              "            related_ground_pin : \"VGND\";",
+              "            related_power_pin : \"VPWR\";"]
+    for pin, arc in data["arcs"].items():
+        rise_out, fall_out = _output_edges(arc["sense"])
+        lines += ["            timing () {"]
+        indent = "                "
+        lines += _table("cell_fall", template, arc[fall_out]["delay"], indent)
+        lines += _table("cell_rise", template, arc[rise_out]["delay"], indent)
+        lines += _table("fall_transition", template, arc[fall_out]["transition"], indent)
+        lines += _table("receiver_capacitance1_fall", template, arc["fall"]["receiver_capacitance1"], indent)
+        lines += _table("receiver_capacitance1_rise", template, arc["rise"]["receiver_capacitance1"], indent)
+        lines += _table("receiver_capacitance2_fall", template, arc["fall"]["receiver_capacitance2"], indent)
+        lines += _table("receiver_capacitance2_rise", template, arc["rise"]["receiver_capacitance2"], indent)
+        lines += [f"{indent}related_pin : \"{pin}\";"]
+        lines += _table("rise_transition", template, arc[rise_out]["transition"], indent)
+        lines += [f"{indent}timing_sense : \"{arc['sense']}\";",
+                  f"{indent}timing_type : \"combinational\";",
+                  "            }"]
+    lines += ["        }", "    }"]
+    return lines
+
+
+def _output_edges(sense: str) -> tuple[str, str]:
+    """Input edges whose runs give the output's rise and fall tables."""
+    if sense == "negative_unate":
+        return "fall", "rise"
+    if sense == "positive_unate":
+        return "rise", "fall"
+    raise ValueError(f"timing sense {sense!r} has no single input edge per output edge")
+
+
+# ---------------------------------------------------------------------------
+# library
+# ---------------------------------------------------------------------------
+
+def header_lines(name: str, header: kits.Header, corner: kits.Corner, templates: dict) -> list[str]:
+    values = header.values
+    unit, prefix = header.capacitive_load_unit
+    lines = [f"/* {name}: written by {GENERATOR} from the project's own ngspice runs.",
+             "   Units, thresholds, derate and operating conditions are read from the header",
+             "   of the kit's sky130_fd_sc_hd Liberty of the same corner. */",
+             f"library (\"{name}\") {{",
+             "    technology (\"cmos\");",
+             "    delay_model : \"table_lookup\";",
+             f"    time_unit : \"{header.time_unit}\";",
+             f"    voltage_unit : \"{header.voltage_unit}\";",
+             f"    current_unit : \"{header.current_unit}\";",
+             f"    leakage_power_unit : \"{header.leakage_power_unit}\";",
+             f"    pulling_resistance_unit : \"{header.pulling_resistance_unit}\";",
+             f"    capacitive_load_unit ({unit:g}, \"{prefix}f\");"]
+    for key in kits.HEADER_KEYS:
+        if key.startswith("nom_"):
+            continue
+        lines.append(f"    {key} : {values[key]:g};")
+    lines += [f"    nom_process : {values['nom_process']:g};",
+              f"    nom_temperature : {values['nom_temperature']:g};",
+              f"    nom_voltage : {values['nom_voltage']:g};",
+              f"    default_operating_conditions : \"{header.operating_conditions}\";",
+              f"    operating_conditions (\"{header.operating_conditions}\") {{",
+              f"        process : {values['nom_process']:g};",
+              f"        temperature : {corner.temp:g};",
+              f"        voltage : {corner.vdd:g};",
+              "    }",
+              f"    voltage_map (\"VPWR\", {corner.vdd:g});",
+              f"    voltage_map (\"VPB\", {corner.vdd:g});",
+              "    voltage_map (\"VGND\", 0);",
+              "    voltage_map (\"VNB\", 0);"]
+    for template, (index_1, index_2) in sorted(templates.items()):
+        lines += [f"    lu_table_template (\"{template}\") {{",
+                  "        variable_1 : \"input_net_transition\";",
+                  "        variable_2 : \"total_output_net_capacitance\";",
+                  f"        index_1 (\"{_row(index_1)}\");",
+                  f"        index_2 (\"{_row(index_2)}\");",
+                  "    }"]
+    return lines
+
+
+def library_text(name: str, cells: list[dict], header: kits.Header, corner: kits.Corner,
+                 areas: dict[str, float]) -> str:
+    templates = {template_name(data): (data["index_1"], data["index_2"]) for data in cells}
+    lines = header_lines(name, header, corner, templates)
+    for data in sorted(cells, key=lambda item: item["cell"]):
+        lines += cell_group(data, areas[data["cell"]])
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def library_name(method: str, corner_name: str) -> str:
+    return f"mlp_{method}_{corner_name}"
+
+
+def twin_area(kit: kits.Kit, corner_name: str, twin: str) -> float:
+    block = kits._cell_block(kit.liberty(corner_name).read_text(), twin)
+    match = re.search(r"^\s*area\s*:\s*([0-9.Ee+-]+)\s*;", block, re.M)
+    if not match:
+        raise kits.KitError(f"{twin}: no area in the kit Liberty")
+    return float(match.group(1))
+
+
+def write(path: Path, text: str) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

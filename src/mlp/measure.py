@@ -1,0 +1,123 @@
+# ---------------------------------------------------------------------------
+# measure.py : delay, transition and pin charge from one transient
+# ---------------------------------------------------------------------------
+from __future__ import annotations
+
+import numpy as np
+
+SETTLED = 0.01              # output within this share of VDD of its rail
+EDGE_STEPS = 40             # least time steps across the output's slew thresholds
+
+
+class MeasureError(ValueError):
+    """A waveform that does not hold the figure asked for."""
+
+
+# ---------------------------------------------------------------------------
+# waveform helpers
+# ---------------------------------------------------------------------------
+
+def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float | None:
+    """First time after `after` that `wave` passes `level` in the given sense."""
+    start = int(np.searchsorted(time, after, side="left"))
+    shifted = wave[start:] - level
+    if rising:
+        hits = np.nonzero((shifted[:-1] < 0.0) & (shifted[1:] >= 0.0))[0]
+    else:
+        hits = np.nonzero((shifted[:-1] > 0.0) & (shifted[1:] <= 0.0))[0]
+    if hits.size == 0:
+        return None
+    index = start + int(hits[0])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def charge_between(time: np.ndarray, current: np.ndarray, start: float, end: float) -> float:
+    """Trapezoidal integral of `current` from start to end, the current taken linear between points."""
+    if not time[0] <= start <= end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the run "
+                           f"{time[0]:.4g} to {time[-1]:.4g} s")
+
+    def integral_to(moment: float) -> float:
+        index = int(np.searchsorted(time, moment, side="right")) - 1
+        index = min(max(index, 0), len(time) - 2)
+        steps = np.diff(time[:index + 1])
+        whole = float(np.sum(steps * (current[:index] + current[1:index + 1]) / 2.0))
+        span = moment - time[index]
+        slope = (current[index + 1] - current[index]) / (time[index + 1] - time[index])
+        at_moment = current[index] + slope * span
+        return whole + span * (current[index] + at_moment) / 2.0
+
+    return integral_to(end) - integral_to(start)
+
+
+# ---------------------------------------------------------------------------
+# arc measurement
+# ---------------------------------------------------------------------------
+
+def arc(waves: dict, settle: dict) -> dict | None:
+    """Figures of one point; None asks for a longer run.
+
+    settle holds vdd, ramp_start, ramp, input_rises, output_rises (None when the
+    output is held), the probe names and the header's thresholds as fractions.
+    """
+    time = waves["time"]
+    vdd = settle["vdd"]
+    rising_in = settle["input_rises"]
+    swing = vdd if rising_in else -vdd
+    ramp_start = settle["ramp_start"]
+    ramp_end = ramp_start + settle["ramp"]
+    if time[-1] <= ramp_end:
+        return None
+
+    # input threshold crossing, from the input's own waveform
+    in_edge = "rise" if rising_in else "fall"
+    in_level = settle["input_threshold"][in_edge] * vdd
+    t_in = crossing(time, waves[settle["input"]], in_level, rising_in)
+    if t_in is None:
+        raise MeasureError(f"input never crosses {in_level:.3f} V")
+    t_half = crossing(time, waves[settle["input"]], 0.5 * vdd, rising_in)
+
+    # charge into the pin; the source's branch current runs from + through the source
+    current = -waves[settle["current"]]
+    q_first = charge_between(time, current, ramp_start, t_half)
+    q_second = charge_between(time, current, t_half, ramp_end)
+    q_settled = charge_between(time, current, ramp_start, time[-1])
+    result = {
+        "receiver_capacitance1": q_first / (swing / 2.0),
+        "receiver_capacitance2": q_second / (swing / 2.0),
+        "ramp_capacitance": (q_first + q_second) / swing,
+        "settled_capacitance": q_settled / swing,
+    }
+
+    output_rises = settle["output_rises"]
+    if output_rises is None:
+        return result
+
+    # output delay and transition
+    out = waves[settle["output"]]
+    target = vdd if output_rises else 0.0
+    if abs(out[-1] - target) > SETTLED * vdd:
+        return None
+    edge = "rise" if output_rises else "fall"
+    out_level = settle["output_threshold"][edge] * vdd
+    t_out = crossing(time, out, out_level, output_rises, after=ramp_start)
+    lower = settle["slew_lower"][edge] * vdd
+    upper = settle["slew_upper"][edge] * vdd
+    if output_rises:
+        t_a = crossing(time, out, lower, True, after=ramp_start)
+        t_b = crossing(time, out, upper, True, after=ramp_start)
+    else:
+        t_a = crossing(time, out, upper, False, after=ramp_start)
+        t_b = crossing(time, out, lower, False, after=ramp_start)
+    if None in (t_out, t_a, t_b):
+        raise MeasureError(f"output settled at {out[-1]:.3f} V without crossing its thresholds")
+    result["delay"] = t_out - t_in
+    result["transition"] = (t_b - t_a) / settle["slew_derate"]
+
+    # A fast edge at a light load can fall between a few steps; ask for a finer run.
+    steps = int(np.count_nonzero((time > t_a) & (time < t_b))) + 1
+    if steps < EDGE_STEPS:
+        result["finer_tmax"] = (t_b - t_a) / (1.5 * EDGE_STEPS)
+    return result
