@@ -10,7 +10,7 @@ MLP     := PYTHONPATH=src $(PYTHON) -m mlp.cli
 METHOD  ?= eq1
 CORNER  ?= tt
 
-.PHONY: setup study test sample netlist lib signoff clean
+.PHONY: setup study test sample rerun netlist lib signoff clean
 
 $(VENV)/done: pyproject.toml
 	/usr/bin/python3.13 -m venv $(VENV)
@@ -31,6 +31,11 @@ sample: setup
 	$(MLP) char --cell sky130_fd_sc_hd__inv_1 --method plain --corner $(CORNER)
 	$(MLP) char --cell elt_inv_x1 --method eq1 --corner $(CORNER)
 	$(MLP) char --cell elt_inv_x1 --method eq1fit --corner $(CORNER)
+
+rerun: setup
+	$(MLP) rerun --cell sky130_fd_sc_hd__inv_1 --method plain --corner $(CORNER)
+	$(MLP) rerun --cell elt_inv_x1 --method eq1 --corner $(CORNER)
+	$(MLP) rerun --cell elt_inv_x1 --method eq1fit --corner $(CORNER)
 
 netlist:
 	$(MLP) netlist --method $(METHOD) --corner $(CORNER)

@@ -64,6 +64,9 @@ class Bench:
     header: kits.Header
     netlist: Path
 
+    def __post_init__(self):
+        self.section = "\n".join(self.kit.section_lines(self.corner.name))
+
     def settle(self, pin: str, input_rises: bool, output_rises: bool | None, ramp: float) -> dict:
         values = self.header.values
         pct = {edge: {"rise": values[f"{edge}_rise"] / 100.0, "fall": values[f"{edge}_fall"] / 100.0}
@@ -93,7 +96,7 @@ class Bench:
         return spice.render(
             "arc.sp", cell=self.cell.name, method=self.method, corner=self.corner.name, pin=pin,
             edge="rise" if input_rises else "fall", output=self.cell.output, termination=termination,
-            section="\n".join(self.kit.section_lines(self.corner.name)), temp=self.corner.temp,
+            section=self.section, temp=self.corner.temp,
             netlist=self.netlist, vdd=self.corner.vdd, v_start=start, v_end=end, delay=delay,
             ramp=f"{rise:.6g}", sides=side_lines, ports=" ".join(self.cell.ports),
             termination_line=line, control=control, **spice.OPTIONS)

@@ -99,6 +99,8 @@ def _characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str
                              progress=lambda line: _print(f"  {cell.name} {method}: {line}"))
     path = char.save(data, BUILD)
     _print(f"measured {cell.name} {method} {corner_name} in {time.perf_counter() - started:.1f} s: {path}")
+    _print(f"  engine: {engine.summary()}")
+    engine.stats.clear()
     return data
 
 

@@ -63,36 +63,44 @@ def _children(path: Path) -> list[str]:
     return _file_children[memo]
 
 
-def included_files(text: str, base: Path, seen: set[Path] | None = None) -> list[Path]:
+_closures: dict[tuple[str, str], list[Path]] = {}
+_open_files: set[Path] = set()
+
+
+def _resolve(name: str, base: Path, reader: Path | None) -> Path:
+    path = (Path(name) if Path(name).is_absolute() else base / name).resolve()
+    if not path.is_file():
+        where = f"{reader} reads" if reader else "deck reads"
+        raise SpiceError(f"{where} a missing file: {path}")
+    return path
+
+
+def _closure(path: Path) -> list[Path]:
+    """The file and every file it reads, in order, each once."""
+    memo = (str(path), _file_digest(path))
+    if memo not in _closures:
+        if path in _open_files:
+            raise SpiceError(f"{path} includes itself")
+        _open_files.add(path)
+        try:
+            found = [path]
+            for name in _children(path):
+                for child in _closure(_resolve(name, path.parent, path)):
+                    if child not in found:
+                        found.append(child)
+        finally:
+            _open_files.discard(path)
+        _closures[memo] = found
+    return _closures[memo]
+
+
+def included_files(text: str, base: Path) -> list[Path]:
     """Every file a deck reads, followed through .include and .lib recursively."""
-    seen = set() if seen is None else seen
     found: list[Path] = []
-    names = INCLUDE.findall(text)
-    for name in names:
-        path = Path(name) if Path(name).is_absolute() else base / name
-        path = path.resolve()
-        if path in seen:
-            continue
-        if not path.is_file():
-            raise SpiceError(f"deck reads a missing file: {path}")
-        seen.add(path)
-        found.append(path)
-        found += _included_from(path, seen)
-    return found
-
-
-def _included_from(path: Path, seen: set[Path]) -> list[Path]:
-    found: list[Path] = []
-    for name in _children(path):
-        child = Path(name) if Path(name).is_absolute() else path.parent / name
-        child = child.resolve()
-        if child in seen:
-            continue
-        if not child.is_file():
-            raise SpiceError(f"{path} reads a missing file: {child}")
-        seen.add(child)
-        found.append(child)
-        found += _included_from(child, seen)
+    for name in INCLUDE.findall(text):
+        for path in _closure(_resolve(name, base, None)):
+            if path not in found:
+                found.append(path)
     return found
 
 
@@ -305,6 +313,26 @@ class Engine:
         self.cache = cache
         self.jobs = jobs or os.cpu_count() or 1
         self.stats: list[dict] = []
+
+    def summary(self) -> str:
+        """Load times, milliseconds per transient, points per second and memory of the runs so far."""
+        if not self.stats:
+            return "no runs (every point from the cache)"
+        loads = [report["load_seconds"] for report in self.stats if "load_seconds" in report]
+        per_point = [stat["seconds"] for report in self.stats for stat in report["stats"].values()]
+        busy: dict[str, float] = {}
+        counts: dict[str, int] = {}
+        for report in self.stats:
+            worker = report["worker"]
+            busy[worker] = busy.get(worker, 0.0) + report.get("load_seconds", 0.0) + sum(
+                stat["seconds"] for stat in report["stats"].values())
+            counts[worker] = counts.get(worker, 0) + len(report["stats"])
+        rates = [counts[worker] / busy[worker] for worker in busy if busy[worker] > 0]
+        memory = max(report.get("peak_rss_mb", 0.0) for report in self.stats)
+        return (f"{len(per_point)} transients; load {min(loads):.3f} to {max(loads):.3f} s; "
+                f"{1e3 * sum(per_point) / len(per_point):.1f} ms mean, {1e3 * max(per_point):.1f} ms worst "
+                f"per transient; {min(rates):.0f} to {max(rates):.0f} transients/s per worker; "
+                f"peak memory {memory:.0f} MB per worker")
 
     def run(self, jobs: list[Job], progress=None) -> tuple[dict, dict]:
         """Results and failures by point key; cached points are not simulated."""

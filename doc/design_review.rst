@@ -1,0 +1,178 @@
+==================================
+multilayout-pincap design review
+==================================
+
+The plan of multilayout-pincap was reviewed before design work began, by reviewers who had only the
+specification and the plan. Each finding of that review comes with a failing case worked on this machine
+(ngspice 45, Magic, Yosys and the sky130A PDK), and the architecture now carries its fix. This document keeps
+the project's record of those findings, the fix for each and the test or run that covers it. Where the
+covering test belongs to a later step of the order of work (the architecture, section 13), the row names that
+step, and the pending list holds the item until it is built.
+
+
+1 Findings of the plan review
+=============================
+
+The table below lists every finding of the design review of the architecture. Section numbers in the fix
+column refer to the architecture. The first step of the order of work is the one built now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Repeated ``.lib`` loads slow down in one libngspice process. The inv_1 testbench loaded four times
+       in one process took 6.7, 21.5, 42.6 and 59.9 s, and the 42 circuits of the tt study would spend
+       55 minutes loading on 2 cores.
+     - high
+     - Decks carry the tt section's own ``.param`` and ``.include`` lines in place of ``.lib``, which load
+       in about 0.4 s and stay flat (section 5.1).
+     - tests/test_engine.py loads three benches in one worker and fails if the third load takes more than
+       1.5 times the first. The measured load is about 0.17 to 0.20 s per circuit.
+   * - B2
+     - The kit's 7 × 7 index misses 5 % or 2 ps between points. The inv_1 fall delay misses at 11 of 36
+       interval midpoints (worst −25.9 %), inv_4 at 13 of 36 and the mux2_1 S slew at 5 of 36 (−31.9 %).
+       A 13 × 13 grid still misses 2 of 144.
+     - high
+     - A sweep runs every interval midpoint against direct runs, and the index gains points where one misses.
+       The kit's values are kept and the budget is 19 × 19 (section 6.2).
+     - In this step the kit index is split into thirds (19 × 19, ``char.refine_thirds``). The midpoint
+       sweep and the refinement it drives are the second step (pending row study:check:midpoint_sweep).
+       The sweep must list the 11 misses of inv_1 at 7 × 7 and none at the refined grid.
+   * - B3
+     - CI cannot build all 42 (cell, netlist) sets in 60 minutes. The tt corner alone takes about
+       107 CPU minutes at 7 × 7, and faults placed in every variant would need 20 fault copies.
+     - high
+     - CI builds a fixed sample and ``make signoff-study`` runs the full build. Each fault sits in one
+       configuration (sections 8.1 and 12).
+     - CI builds the twin inv_1 (plain) and elt_inv_x1 (eq1, eq1fit). ``.ci/run`` prints the wall time of
+       each stage. Both faults sit in signoff/elt.toml only. A run of ``taskset -c 0,1 bash .ci/run`` on a
+       clean clone must end within 60 minutes. Its time is not recorded here.
+   * - B4, O1
+     - Charge integrated until the output settles makes rise equal fall, so the enable-swap fault cannot
+       fail. On the kit's ebufn_1 TE_B rise is 2.312 to 2.333 fF and fall 2.335 to 2.365 fF, and the swap
+       moves each by only 1 to 1.5 %, inside 5 % or 0.05 fF.
+     - high
+     - Pin capacitance is integrated over the input ramp, receiver-capacitance tables are written on the
+       delay grid and the scalars are taken at a stated reference point. A rerun check holds them to
+       0.5 % (sections 6.1 and 8.2).
+     - Ramp-window charge, receiver_capacitance1 and 2 tables on the delay grid, and scalars at the index
+       middle slew and load stated in a Liberty comment. ``mlp rerun`` (src/mlp/checks.py) holds each
+       scalar to a second simulation within 0.5 %. tests/test_capacitance.py asserts a rise and fall gap
+       above 5 % at the fastest slew on inv_1, the rerun within 0.5 % and the Miller part against a second
+       simulation. The enable-swap fault and the TE_B gap on elt_ebufn at 53 ps are the second step.
+   * - B5
+     - Committing every per-cell file at every corner is bulk results (about 4 MB at 7 × 7 for five
+       methods and three corners, 23 MB at the refined grid).
+     - medium
+     - Only the CI sample libraries and the short study report are committed (section 7).
+     - libs/ holds mlp_plain_tt.lib, mlp_eq1_tt.lib and mlp_eq1fit_tt.lib, each named by a ``[[rebuilt]]``
+       row. tests/test_repository.py fails on a libs/ file that no ``[[rebuilt]]`` row names.
+   * - L1, O2
+     - With TE_B high the kit's ebufn_1 leaves Z at 0.448 V (A low) and 1.345 V (A high), never within
+       1.8 mV of a rail. A settle-based run never ends, and an enable arc that starts at the
+       high-impedance level never crosses 50 %.
+     - high
+     - Ramp-window integration with no settle rule. TE_B is measured with Z held at the rail that A
+       selects, and enable arcs start at the opposite rail (section 6.1).
+     - The ramp-window integration without a settle rule is in this step. elt_ebufn and its enable arcs
+       are the second step (pending rows study:cell:elt_ebufn and study:twin:sky130_fd_sc_hd__ebufn_1).
+       ``mlp cap`` on elt_ebufn A and TE_B and signoff's enable arcs on twin and ELT cover them then.
+   * - L2, O3
+     - Faults planted in the builder cancel. The factor 1 on the first term leaves K, the 4.40 µm bound
+       and the corner term as they are while the aspect falls from 13.91 to 5.79, and a doubled L reaches
+       both the Liberty and the simulated netlist. The named Eq. 1 tests never see the first term.
+     - high
+     - Each fault's build rewrites only what its patch touches (``mlp netlist`` or ``mlp lib``), and a
+       hand calculation pins 13.91 (sections 4.2 and 8.1).
+     - eq1_first_term_factor_one.patch is built with ``make netlist METHOD=$method`` and
+       capacitance_pf_as_ff.patch with ``make lib METHOD=$method``. ``signoff run`` caught both in both
+       variants (elt-eq1 and elt-eq1fit). tests/test_geometry.py holds the 13.91 hand calculation. The
+       length fault is the fourth step.
+   * - L3
+     - The cache key misses included model files and the measurement code. sky130.lib.spice is 245
+       ``.include`` lines, and a fault planted in the measurement code would be served from build/cache in
+       the fault copy.
+     - medium
+     - The key covers every file the deck reads, the ngspice version, the measurement source and the
+       header values (section 5.3).
+     - The key (src/mlp/spice.py) is the SHA-256 of the point deck, every file reached through
+       ``.include`` recursively, the libngspice binary, measure.py, char.py and spice.py, and the kit
+       header values. tests/test_cache.py covers it.
+   * - L4
+     - The bin rule disagrees with ngspice at the edges. ngspice puts W 1.0 µm in the 0.55 to 1.0 µm bin
+       and accepts 0.4191 µm, and in Python 0.42·1e-6 is below 4.2e-7, so a kept 0.42 µm PMOS would be
+       flagged.
+     - medium
+     - Bins are taken from ngspice itself, and the project's table in integer nanometres is held to it at
+       the edges (section 4.4).
+     - Third step (pending row study:bins:model_bins). Sizes of 0.42, 0.4195, 0.419 and 1.0 µm and
+       L 0.18 µm must agree with ngspice.
+   * - L4, O4
+     - The split reference was neither drive-true nor inside the bins. At the unit ELT (d 0.29 µm, c 0)
+       split drove 745.9 µA against 684.8 µA for eq1fit (+8.9 %), its corner device of W 0.403 µm is
+       fatal in ngspice, and L_c falls below 0.15 µm for c above 0.022 µm.
+     - high
+     - Split is the eq1fit device plus the rest of the drawn gate area as a measured gate-to-source
+       capacitance (section 4.3).
+     - Third step (pending row study:method:split). The DC drive of split and eq1fit must agree within
+       1 %, and split netlists must pass the bin check.
+   * - L5
+     - Eq. 1 inputs crash or slip past the limit. α = 1 and LD = L divide by zero, and L 4.41 µm with
+       LD 0.014 µm gives Leff 4.396 µm, which was accepted.
+     - low
+     - Guards on α, Leff, c and A run before evaluation, and the bound is printed in Leff and in drawn L
+       (section 4.2).
+     - The guards are in src/mlp/geometry.py. tests/test_geometry.py checks that each guard just past its
+       limit exits 2, and that Leff 4.40 µm is accepted and 4.401 µm refused.
+   * - O5
+     - Yosys cannot map with a one-cell library. ABC reports "Library with only 1 cell classes cannot be
+       used" for every per-cell file, and a six-cell file once gave "ABC failed with status B" with no
+       cause found.
+     - medium
+     - Mapping uses each method's library, and per-cell files are read with a one-instance design
+       (sections 8.2 and 10).
+     - Sixth step (pending row study:yosys:mapping), which must also reproduce the status-B failure and
+       explain or list it. Signoff's liberty check already reads every written library in Yosys.
+
+Two further observations of the review are not faults and have no row. At the unit ELT eq1 and eq1fit differ
+by 0.35 % in W, and the W rule (W/L)eff × Leff differs by about 6 % in drive from a rule matched to the
+model's own effective dimensions. The study report states both as a sensitivity (the architecture,
+sections 4.2 and 4.5), which is the fifth step.
+
+
+2 Later review of the plan
+==========================
+
+A later review of the plan raised two more cases by reading it. They are entered below with figures from the
+run ``make sample`` at tt on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Case
+     - Measured
+     - Status
+   * - CI sample lacks the timed-path and Yosys cells
+     - CI builds only elt_inv_x1 (eq1, eq1fit) and the twin inv_1 for now. The timed path needs
+       elt_inv_x1, elt_nand2, elt_nor2, elt_mux2, elt_inv_x4 and elt_ebufn, and ABC refuses a library of
+       one cell.
+     - Not built yet. The pending rows study:path:timed_path and study:yosys:mapping carry the rule. All
+       six ELT cells are built in eq1 in CI and the path is run there, and every method library holds at
+       least two cell kinds.
+   * - Scalar pin capacitance cannot meet 5 % playback across slews and loads
+     - The ramp-window capacitance of elt_inv_x1 (eq1, pin A, rise) runs from 2.60 fF at the 10 ps slew
+       and the largest load to 3.20 fF at the 1.5 ns slew and the lightest load. The scalar at the
+       reference point is 3.19 fF, a worst deviation of 18.5 % over the 19 × 19 grid (fall 15.7 %). The
+       settled (state-to-state) charge is 3.197 fF on both edges. The twin inv_1 deviates by up to 10.2 %
+       on rise and 16.5 % on fall.
+     - Held, not built yet (capacitance playback is the second step). The pending row
+       study:check:capacitance_playback carries the rule. The playback either takes the scalar from the
+       settled charge and catches the enable swap through the receiver tables, or it fails. It is never
+       narrowed to points near the reference.

@@ -1,0 +1,76 @@
+# multilayout-pincap
+
+multilayout-pincap (command `mlp`) characterises radiation-tolerant sky130 cells whose NMOS transistors are
+enclosed-gate (annular) devices, and compares ways of modelling the enclosed gate in SPICE by the pin capacitance
+and delay that each gives. Every figure comes from the project's own ngspice runs on the sky130A device models.
+Each ELT cell has a sky130_fd_sc_hd twin, characterised the same way, so that the method can be held to the kit's
+own tables.
+
+## 1 Set-up
+
+Two commands do everything on a fresh clone. The first sets up and runs the main job, the second sets up and runs
+the tests.
+
+```
+make study
+make test
+```
+
+Both create a virtual environment in `.venv` on the system Python 3.13 and install the package with InSpice 1.7
+and NumPy from PyPI. Python 3.13 is used because InSpice 1.6, which is what pip gives on Python 3.11, fails to
+import, while InSpice 1.7 on Python 3.13 works.
+
+The project needs these tools on PATH, as installed on the machine: ngspice 45 with libngspice
+(/usr/local/lib/libngspice.so), OpenSTA (`sta`), Yosys, and `signoff`. The kit is read from `$PDK_ROOT/sky130A`
+(default /opt/pdk).
+
+`signoff` is the project's sign-off. It re-simulates the written Liberty in ngspice, reads it in OpenSTA and
+Yosys, and compares the twins with the kit's tables. Only a run whose last line is SIGNOFF PASS is signed off.
+
+## 2 Commands
+
+The commands below are run as `.venv/bin/mlp` or through the Makefile. Every command exits 2 on a refused input
+(an unknown kit, cell, pin or method, a missing kit file, or a point outside the validity limits of Eq. 1) and 1
+on a failed simulation, for which nothing is written.
+
+| Command | Does |
+|---|---|
+| `mlp aspect --d --c --alpha --strip --L --LD` | Eq. 1: K, Leff, each term, (W/L)eff, the equivalent W and the validity limits |
+| `mlp char --cell CELL --method METHOD` | characterises one cell and rewrites that method's Liberty |
+| `mlp cap --cell CELL --pin PIN --method METHOD` | rise and fall capacitance of a pin at the reference point, with the Miller part |
+| `mlp rerun --cell CELL --method METHOD` | the written capacitance and Miller part against separate ngspice runs (0.5 % and 2 %) |
+| `mlp netlist --method METHOD` | writes the cell netlists of one method only |
+| `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
+| `mlp study --kit sky130A` | characterises every built cell and method and prints the pending list |
+
+Methods built so far are eq1 (Eq. 1 with alpha 0.05) and eq1fit (alpha 0.056) for ELT cells, and plain (the kit's
+SPICE) for twins. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
+`build/meas/CORNER/METHOD/`, per-cell Liberty in `build/lib/CORNER/cells/METHOD/`, one library per method in
+`build/lib/CORNER/library/`, and the result cache in `build/cache/`.
+
+## 3 What is built
+
+The table below lists the cells of the CI sample at tt. The Liberty of each is committed in `libs/` as the sample
+that signoff's rebuilt check compares with a fresh build.
+
+| Cell | Method | Library |
+|---|---|---|
+| sky130_fd_sc_hd__inv_1 | plain | libs/mlp_plain_tt.lib |
+| elt_inv_x1 | eq1 | libs/mlp_eq1_tt.lib |
+| elt_inv_x1 | eq1fit | libs/mlp_eq1fit_tt.lib |
+
+Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
+prints that list. The design is in doc/, with the review table in doc/design_review.rst.
+
+## 4 Checks
+
+CI (`.ci/run`) installs what it uses, runs `make test`, builds the sample (`make sample`), runs the capacitance
+rerun (`make rerun`) and runs `signoff run` on each configuration, then prints signoff/pending and the wall time of
+each stage.
+
+| Configuration | Cells | Reference |
+|---|---|---|
+| signoff/twins.toml | sky130_fd_sc_hd__inv_1 from the kit's SPICE | kit median error at most 25 % |
+| signoff/elt.toml (`-D method=eq1`, `-D method=eq1fit`) | elt_inv_x1 | transistor runs only, no kit table |
+
+The two planted faults of this step sit in signoff/elt.toml and are patches in tests/faults.
