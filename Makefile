@@ -24,7 +24,7 @@ study: setup
 	$(MLP) study --kit sky130A --corner $(CORNER)
 
 test: setup
-	PYTHONPATH=src $(PYTHON) -m pytest -q
+	PYTHONPATH=src $(PYTHON) -m pytest -q -rxX
 
 # CI sample: the twin plain and elt_inv_x1 in eq1 and eq1fit
 sample: setup

@@ -3,5 +3,5 @@ set num_threads=1
 tran {step} {stop} 0 {tmax}
 meas tran q_ramp integ i(vin) from={delay} to={ramp_end}
 meas tran q_first integ i(vin) from={delay} to={ramp_mid}
-print q_ramp q_first
+meas tran q_settled integ i(vin) from={delay} to={stop}
 .endc

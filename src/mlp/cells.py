@@ -84,6 +84,15 @@ def load(name: str, kit: Kit, path: Path = CELLS_FILE) -> Cell:
     raise CellError(f"unknown cell {name!r}; known cells: {', '.join(known)}")
 
 
+def check_method_name(method: str) -> None:
+    if method == "plain":
+        return
+    if method not in METHODS:
+        raise CellError(f"unknown method {method!r}; methods: plain, {', '.join(METHODS)}")
+    if method not in BUILT_METHODS:
+        raise CellError(f"method {method!r} is not built yet; built methods: plain, {', '.join(BUILT_METHODS)}")
+
+
 def check_method(cell: Cell, method: str) -> None:
     if cell.is_twin:
         if method != "plain":

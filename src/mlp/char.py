@@ -277,4 +277,12 @@ def read(build: Path, corner_name: str, method: str, cell: str) -> dict:
     path = measurement_path(build, corner_name, method, cell)
     if not path.is_file():
         raise CharError(f"no measurements at {path}; run `mlp char --cell {cell} --method {method}` first")
-    return json.loads(path.read_text())
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharError(f"measurements at {path} cannot be read: {error}") from error
+    for key in ("cell", "twin", "method", "corner", "output", "function", "index_1", "index_2",
+                "reference", "arcs", "pins"):
+        if key not in data:
+            raise CharError(f"measurements at {path} lack {key!r}")
+    return data

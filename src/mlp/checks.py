@@ -9,14 +9,15 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from mlp import cells, char, kit as kits, spice
+from mlp import cells, char, kit as kits, liberty, spice
 
 RERUN_BOUND = 0.005          # capacitance rerun at the characterisation point
 MILLER_BOUND = 0.02          # Miller part against its second simulation
 MILLER_FLOOR = 0.002e-3      # pF; a smaller difference always passes
 RERUN_STEPS_PER_RAMP = 200   # ten times finer than the characterisation
 NGSPICE = "ngspice"
-MEASURE_LINE = re.compile(r"^\s*(q_ramp|q_first)\s*=\s*([-+0-9.eE]+)", re.M)
+MEASURE_LINE = re.compile(r"^\s*(q_ramp|q_first|q_settled)\s*=\s*([-+0-9.eE]+)", re.M)
+MEASURED = {"q_ramp", "q_first", "q_settled"}
 
 
 class CheckError(RuntimeError):
@@ -39,7 +40,8 @@ class Comparison:
 
     @property
     def passed(self) -> bool:
-        return abs(self.table - self.rerun) <= self.floor or abs(self.error) <= self.bound
+        error = self.error
+        return abs(self.table - self.rerun) <= self.floor or abs(error) <= self.bound
 
     def line(self) -> str:
         verdict = "pass" if self.passed else "FAIL"
@@ -66,8 +68,8 @@ def batch_charge(deck: str, folder: Path) -> dict[str, float]:
     if run.returncode != 0:
         raise CheckError(f"ngspice rerun failed ({run.returncode}): {path}")
     found = {name: float(value) for name, value in MEASURE_LINE.findall(run.stdout)}
-    if set(found) != {"q_ramp", "q_first"}:
-        raise CheckError(f"ngspice rerun printed {sorted(found)}, not q_ramp and q_first: {path}")
+    if set(found) != MEASURED:
+        raise CheckError(f"ngspice rerun printed {sorted(found)}, not {sorted(MEASURED)}: {path}")
     return found
 
 
@@ -90,7 +92,12 @@ def rerun_deck(bench: char.Bench, arc: cells.Arc, input_rises: bool, slew: float
 
 def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
                       library: Path) -> list[Comparison]:
-    """Liberty scalars and Miller parts against separate ngspice runs at the reference point."""
+    """Liberty capacitance figures, Miller and settled parts against separate ngspice runs.
+
+    Every figure is taken at the reference point: the pin scalars and the receiver
+    tables from the written Liberty, the Miller and settled parts from the saved
+    measurements.
+    """
     corner = kits.corner(corner_name)
     header = kits.read_header(kit.liberty(corner_name))
     netlist = cells.netlist_path(build, method, cell.name).resolve()
@@ -101,6 +108,8 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
     written = kits.cell_pin_capacitance(library, cell.name)
     slew = data["reference"]["input_net_transition"]
     load = data["reference"]["total_output_net_capacitance"]
+    row = data["index_1"].index(slew)
+    column = data["index_2"].index(load)
     comparisons = []
     for arc in cell.arcs:
         if arc.pin not in written:
@@ -115,12 +124,22 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
             # i(vin) flows from + through the source, so the pin's charge is its negative
             free_cap = -free["q_ramp"] / swing / header.cap_scale
             held_cap = -held["q_ramp"] / swing / header.cap_scale
+            first = -free["q_first"] / (swing / 2.0) / header.cap_scale
+            second = -(free["q_ramp"] - free["q_first"]) / (swing / 2.0) / header.cap_scale
+            settled = -free["q_settled"] / swing / header.cap_scale
             key = f"{edge}_capacitance"
             if key not in written[arc.pin]:
                 raise CheckError(f"{library}: pin {arc.pin} of {cell.name} has no {key}")
             comparisons.append(Comparison(f"{cell.name}/{method}/{arc.pin}/{key}", written[arc.pin][key],
                                           free_cap, RERUN_BOUND))
+            for part, rerun in (("1", first), ("2", second)):
+                group = f"receiver_capacitance{part}_{edge}"
+                table = liberty.read_table(library, cell.name, arc.pin, group)
+                comparisons.append(Comparison(f"{cell.name}/{method}/{arc.pin}/{group}", table[row][column],
+                                              rerun, RERUN_BOUND))
             comparisons.append(Comparison(f"{cell.name}/{method}/{arc.pin}/{edge}_miller",
                                           data["pins"][arc.pin][edge]["miller"], free_cap - held_cap,
                                           MILLER_BOUND, MILLER_FLOOR))
+            comparisons.append(Comparison(f"{cell.name}/{method}/{arc.pin}/{edge}_settled",
+                                          data["pins"][arc.pin][edge]["settled"], settled, RERUN_BOUND))
     return comparisons

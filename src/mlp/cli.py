@@ -49,6 +49,7 @@ def command_aspect(args) -> int:
 # ---------------------------------------------------------------------------
 
 def _cells_of(method: str, kit: kits.Kit, names: list[str] | None) -> list[cells.Cell]:
+    cells.check_method_name(method)
     chosen = [cells.load(name, kit) for name in (names or SAMPLE.get(method, []))]
     for cell in chosen:
         cells.check_method(cell, method)

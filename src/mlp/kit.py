@@ -111,6 +111,8 @@ class Kit:
         """LINT of sky130_fd_pr__nfet_01v8 in micrometres at the corner's parameters."""
         section = corner(corner_name).section
         models = self.model_library.parent / "continuous/models_fet.spice"
+        if not models.is_file():
+            raise KitError(f"kit file missing: {models}")
         text = models.read_text()
         start = re.search(r"^\.subckt\s+sky130_fd_pr__nfet_01v8\s", text, re.M)
         if not start:
@@ -123,7 +125,10 @@ class Kit:
         match = re.fullmatch(r"\s*([0-9.Ee+-]+)\s*-\s*sw_polycd\s*", expressions.pop())
         if not match:
             raise KitError("nfet_01v8 lint expression not of the form N - sw_polycd")
-        parameters = (self.model_library.parent / f"continuous/parameters_fet_{section}.spice").read_text()
+        parameter_file = self.model_library.parent / f"continuous/parameters_fet_{section}.spice"
+        if not parameter_file.is_file():
+            raise KitError(f"kit file missing: {parameter_file}")
+        parameters = parameter_file.read_text()
         polycd = re.search(r"^\.param\s+sw_polycd\s*=\s*\{0\.0\+corner_factor\*([0-9.Ee+-]+)\}", parameters, re.M)
         if not polycd:
             raise KitError(f"sw_polycd not found in parameters_fet_{section}.spice")
@@ -236,6 +241,13 @@ def read_header(path: Path) -> Header:
 # a kit cell's index and pin capacitance
 # ---------------------------------------------------------------------------
 
+def _read(path: Path) -> str:
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"Liberty file cannot be read: {error}") from error
+
+
 def _cell_block(text: str, cell: str) -> str:
     start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
     if not start:
@@ -257,7 +269,7 @@ def _numbers(text: str) -> list[float]:
 
 def cell_index(path: Path, cell: str) -> tuple[list[float], list[float]]:
     """index_1 (slew) and index_2 (load) of the cell's first cell_rise table."""
-    block = _cell_block(Path(path).read_text(), cell)
+    block = _cell_block(_read(path), cell)
     table = re.search(r"cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*\"([^\"]+)\"\s*\)\s*;\s*index_2\s*\(\s*\"([^\"]+)\"\s*\)", block)
     if not table:
         raise KitError(f"cell {cell}: no cell_rise index in the kit Liberty")
@@ -265,7 +277,7 @@ def cell_index(path: Path, cell: str) -> tuple[list[float], list[float]]:
 
 
 def cell_pin_capacitance(path: Path, cell: str) -> dict[str, dict[str, float]]:
-    block = _cell_block(Path(path).read_text(), cell)
+    block = _cell_block(_read(path), cell)
     pins: dict[str, dict[str, float]] = {}
     for match in re.finditer(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
         rest = block[match.end():]

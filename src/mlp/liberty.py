@@ -173,6 +173,49 @@ def twin_area(kit: kits.Kit, corner_name: str, twin: str) -> float:
     return float(match.group(1))
 
 
+# ---------------------------------------------------------------------------
+# reading back
+# ---------------------------------------------------------------------------
+
+def _group_body(text: str, start: int) -> str:
+    """Text inside the braces whose opening brace is at or after `start`."""
+    opening = text.index("{", start)
+    depth = 0
+    for position in range(opening, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[opening + 1:position]
+    raise kits.KitError("unbalanced braces in Liberty")
+
+
+def read_table(path: Path, cell: str, related_pin: str, group: str) -> list[list[float]]:
+    """One table of the timing group of `cell` whose related_pin is `related_pin`."""
+    block = kits._cell_block(kits._read(path), cell)
+    found = []
+    for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", block):
+        body = _group_body(block, timing.start())
+        related = re.search(r"related_pin\s*:\s*\"([^\"]+)\"\s*;", body)
+        if not related or related.group(1) != related_pin:
+            continue
+        table = re.search(rf"\b{group}\s*\(\s*\"?[\w.]*\"?\s*\)\s*\{{", body)
+        if not table:
+            continue
+        values = re.search(r"values\s*\((.*?)\)\s*;", _group_body(body, table.start()), re.S)
+        if not values:
+            raise kits.KitError(f"{path}: {cell} {group} has no values")
+        rows = re.findall(r"\"([^\"]*)\"", values.group(1))
+        try:
+            found.append([[float(item) for item in row.split(",")] for row in rows])
+        except ValueError as error:
+            raise kits.KitError(f"{path}: {cell} {group}: {error}") from error
+    if len(found) != 1:
+        raise kits.KitError(f"{path}: {cell} has {len(found)} {group} tables related to {related_pin}, not one")
+    return found[0]
+
+
 def write(path: Path, text: str) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

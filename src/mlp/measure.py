@@ -19,18 +19,20 @@ class MeasureError(ValueError):
 
 def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float | None:
     """First time after `after` that `wave` passes `level` in the given sense."""
-    start = int(np.searchsorted(time, after, side="left"))
+    start = max(int(np.searchsorted(time, after, side="right")) - 1, 0)
     shifted = wave[start:] - level
     if rising:
         hits = np.nonzero((shifted[:-1] < 0.0) & (shifted[1:] >= 0.0))[0]
     else:
         hits = np.nonzero((shifted[:-1] > 0.0) & (shifted[1:] <= 0.0))[0]
-    if hits.size == 0:
-        return None
-    index = start + int(hits[0])
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    for hit in hits:
+        index = start + int(hit)
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = wave[index], wave[index + 1]
+        moment = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+        if moment >= after:
+            return moment
+    return None
 
 
 def charge_between(time: np.ndarray, current: np.ndarray, start: float, end: float) -> float:

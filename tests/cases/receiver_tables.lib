@@ -1,0 +1,54 @@
+library ("receiver_tables") {
+    cell ("two_arcs") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                receiver_capacitance1_rise ("tmpl") {
+                    values ( \
+                        "0.001, 0.002", \
+                        "0.003, 0.004" \
+                    );
+                }
+                related_pin : "A";
+            }
+            timing () {
+                receiver_capacitance1_rise ("tmpl") {
+                    values ( \
+                        "0.005, 0.006", \
+                        "0.007, 0.008" \
+                    );
+                }
+                related_pin : "B";
+            }
+        }
+    }
+    cell ("garbled") {
+        pin ("Y") {
+            timing () {
+                receiver_capacitance1_rise ("tmpl") {
+                    values ( \
+                        "0.001, zero", \
+                        "0.003, 0.004" \
+                    );
+                }
+                related_pin : "A";
+            }
+        }
+    }
+    cell ("twice") {
+        pin ("Y") {
+            timing () {
+                receiver_capacitance1_rise ("tmpl") {
+                    values ( "0.001" );
+                }
+                related_pin : "A";
+            }
+            timing () {
+                receiver_capacitance1_rise ("tmpl") {
+                    values ( "0.002" );
+                }
+                related_pin : "A";
+            }
+        }
+    }
+}

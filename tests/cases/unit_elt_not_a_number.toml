@@ -1,0 +1,12 @@
+# ---------------------------------------------------------------------------
+# unit_elt_not_a_number.toml : unit ELT table with a word for d
+# ---------------------------------------------------------------------------
+
+[unit_elt]
+status        = "provisional"
+lm            = 0.15
+d             = "wide"
+c             = 0.0
+strip         = 0.15
+source_extent = 0.285
+strip_gap     = 0.30

@@ -1,0 +1,112 @@
+# ---------------------------------------------------------------------------
+# test_cache.py : cache key coverage and failed runs kept out of it
+# ---------------------------------------------------------------------------
+import dataclasses
+import shutil
+from pathlib import Path
+
+from mlp import cells, char, kit as kits, spice
+
+KIT = Path("/opt/pdk/sky130A")
+TT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def kit_copy(root: Path) -> kits.Kit:
+    """The combined model tree copied under root; cell files and primitives linked."""
+    kit = root / "sky130A"
+    shutil.copytree(KIT / "libs.tech/combined", kit / "libs.tech/combined")
+    library = kit / "libs.ref/sky130_fd_sc_hd"
+    (library / "lib").mkdir(parents=True)
+    (library / "spice").symlink_to(KIT / "libs.ref/sky130_fd_sc_hd/spice")
+    (library / "lib" / TT_LIBERTY).symlink_to(KIT / "libs.ref/sky130_fd_sc_hd/lib" / TT_LIBERTY)
+    # corners/tt.spice reads ../../../libs.ref/sky130_fd_pr
+    (kit / "libs.ref/sky130_fd_pr").symlink_to(KIT / "libs.ref/sky130_fd_pr")
+    return kits.Kit.open("sky130A", root=kit)
+
+
+def append_comment(path: Path) -> None:
+    with path.open("a") as handle:
+        handle.write("* edited by the cache test\n")
+
+
+def cached_files(cache: spice.Cache) -> list[Path]:
+    return sorted(cache.root.rglob("*.json")) if cache.root.exists() else []
+
+
+# ---------------------------------------------------------------------------
+# key
+# ---------------------------------------------------------------------------
+
+def test_changed_include_in_a_kit_copy_misses(tmp_path):
+    kit = kit_copy(tmp_path / "pdk")
+    cell = cells.load("sky130_fd_sc_hd__inv_1", kit)
+    netlist = cells.write_netlist(cell, "plain", kit, tmp_path / "build")
+    bench = char.Bench(kit, cell, "plain", kits.corner("tt"), kits.read_header(kit.liberty("tt")), netlist)
+    deck = bench.point("rise", "A", {}, True, False, 0.122474, 0.00952062).deck
+    combined = kit.model_library.parent
+    read = spice.included_files(deck, netlist.parent)
+    assert combined / "continuous/parameters_fet_tt.spice" in read
+    assert combined / "corners/tt/nonfet.spice" in read
+
+    first = spice.point_key(deck, netlist.parent, "engine")
+    assert spice.point_key(deck, netlist.parent, "engine") == first
+
+    # one file the section names, then one that corners/tt.spice reads
+    append_comment(combined / "continuous/parameters_fet_tt.spice")
+    second = spice.point_key(deck, netlist.parent, "engine")
+    assert second != first
+    append_comment(combined / "corners/tt/nonfet.spice")
+    assert spice.point_key(deck, netlist.parent, "engine") not in (first, second)
+
+
+def test_edited_measurement_module_misses(tmp_path):
+    copy = tmp_path / "measure.py"
+    shutil.copy(Path(char.__file__).with_name("measure.py"), copy)
+    before = spice.engine_digest([copy], "header")
+    assert spice.engine_digest([copy], "header") == before
+    append_comment(copy)
+    assert spice.engine_digest([copy], "header") != before
+
+
+def test_changed_header_values_miss():
+    sources = char.MEASURE_SOURCES
+    assert spice.engine_digest(sources, "input_threshold_pct_rise=50.0") != \
+        spice.engine_digest(sources, "input_threshold_pct_rise=40.0")
+
+
+# ---------------------------------------------------------------------------
+# failed runs
+# ---------------------------------------------------------------------------
+
+def run(point: spice.Point, folder: Path) -> tuple[dict, dict, spice.Cache]:
+    cache = spice.Cache(folder / "cache")
+    engine = spice.Engine(folder / "run", cache, jobs=1)
+    job = spice.Job("cache", point.deck, [point], "arc", ["a", "vin#branch"])
+    results, failed = engine.run([job])
+    return results, failed, cache
+
+
+def test_good_run_is_cached(held_point, tmp_path):
+    results, failed, cache = run(held_point, tmp_path)
+    assert failed == {}
+    assert cache.get(held_point.key) == results[held_point.key]
+
+
+def test_circuit_naming_a_missing_model_is_not_cached(held_point, bench, tmp_path):
+    deck = held_point.deck.replace("xdut ", "xbroken a 0 sky130_fd_pr__nosuch_model\nxdut ", 1)
+    assert deck != held_point.deck
+    key = spice.point_key(deck, bench[0].netlist.parent, "tests")
+    point = dataclasses.replace(held_point, deck=deck, key=key)
+    results, failed, cache = run(point, tmp_path)
+    assert results == {}
+    assert "nosuch_model" in failed[key]
+    assert cache.get(key) is None
+    assert cached_files(cache) == []
+
+
+def test_run_past_the_point_limit_is_not_cached(held_point, tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "MAX_POINTS", 10)
+    results, failed, cache = run(held_point, tmp_path)
+    assert results == {}
+    assert "over the limit 10" in failed[held_point.key]
+    assert cached_files(cache) == []

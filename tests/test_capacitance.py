@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# test_capacitance.py : inv_1 ramp capacitance, rerun and Miller part
+# ---------------------------------------------------------------------------
+import pytest
+
+from mlp import cells, char, checks
+
+TWIN = "sky130_fd_sc_hd__inv_1"
+
+
+def ramp_capacitance(data: dict, edge: str, row: int, column: int) -> float:
+    tables = data["arcs"]["A"][edge]
+    return (tables["receiver_capacitance1"][row][column] + tables["receiver_capacitance2"][row][column]) / 2.0
+
+
+def edge_gap(data: dict, row: int, column: int) -> float:
+    """Rise and fall ramp capacitance apart, over their mean."""
+    rise = ramp_capacitance(data, "rise", row, column)
+    fall = ramp_capacitance(data, "fall", row, column)
+    print(f"slew {data['index_1'][row]} ns, load {data['index_2'][column]} pF: "
+          f"rise {rise * 1e3:.4f} fF, fall {fall * 1e3:.4f} fF")
+    return abs(rise - fall) / ((rise + fall) / 2.0)
+
+
+@pytest.fixture(scope="module")
+def measured(inv1_build):
+    return char.read(inv1_build, "tt", "plain", TWIN)
+
+
+@pytest.fixture(scope="module")
+def reruns(inv1_build, kit):
+    library = inv1_build / "lib" / "tt" / "cells" / "plain" / f"{TWIN}.lib"
+    comparisons = checks.capacitance_rerun(kit, cells.load(TWIN, kit), "plain", "tt", inv1_build, library)
+    for comparison in comparisons:
+        print(comparison.line())
+    return {comparison.name.rsplit("/", 1)[-1]: comparison for comparison in comparisons}
+
+
+# ---------------------------------------------------------------------------
+# rise and fall apart at the fastest slew
+# ---------------------------------------------------------------------------
+
+def test_fastest_slew_lightest_load_rise_and_fall_differ_over_5_percent(measured):
+    assert measured["index_1"][0] == 0.01
+    assert edge_gap(measured, 0, 0) > 0.05
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: rise and fall ramp capacitance 3.3 % apart at 0.01 ns "
+                                        "and the reference load 0.00952062 pF")
+def test_fastest_slew_reference_load_rise_and_fall_differ_over_5_percent(measured):
+    column = len(measured["index_2"]) // 2
+    assert measured["index_2"][column] == measured["reference"]["total_output_net_capacitance"]
+    assert edge_gap(measured, 0, column) > 0.05
+
+
+# ---------------------------------------------------------------------------
+# second simulations
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_rerun_agrees_with_the_liberty_scalar(reruns, edge):
+    comparison = reruns[f"{edge}_capacitance"]
+    assert comparison.bound == 0.005
+    assert abs(comparison.error) <= 0.005
+    assert comparison.passed
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_miller_part_agrees_with_its_second_simulation(reruns, edge):
+    comparison = reruns[f"{edge}_miller"]
+    assert comparison.passed
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_doubled_miller_part_fails(reruns, edge):
+    comparison = reruns[f"{edge}_miller"]
+    doubled = checks.Comparison(comparison.name, 2.0 * comparison.table, comparison.rerun,
+                                checks.MILLER_BOUND, checks.MILLER_FLOOR)
+    assert not doubled.passed

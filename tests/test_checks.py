@@ -1,0 +1,77 @@
+# ---------------------------------------------------------------------------
+# test_checks.py : comparison bounds and Liberty pin scalars
+# ---------------------------------------------------------------------------
+import pytest
+
+from mlp import checks, liberty
+from mlp.checks import CheckError, Comparison
+
+RERUN = 1.9e-3          # pF
+
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_just_inside_the_bound_passes(sign):
+    comparison = Comparison("pin", RERUN * (1.0 + sign * 0.0049), RERUN, checks.RERUN_BOUND)
+    assert comparison.passed
+    assert comparison.line().startswith("pass ")
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_just_past_the_bound_fails(sign):
+    comparison = Comparison("pin", RERUN * (1.0 + sign * 0.0051), RERUN, checks.RERUN_BOUND)
+    assert not comparison.passed
+    assert comparison.line().startswith("FAIL ")
+
+
+def test_error_sign_follows_the_table():
+    assert Comparison("pin", 1.01 * RERUN, RERUN, checks.RERUN_BOUND).error == pytest.approx(0.01)
+    assert Comparison("pin", 0.99 * RERUN, RERUN, checks.RERUN_BOUND).error == pytest.approx(-0.01)
+
+
+def test_difference_inside_the_floor_passes():
+    rerun = 0.0005e-3
+    comparison = Comparison("miller", rerun + 0.0019e-3, rerun, checks.MILLER_BOUND, checks.MILLER_FLOOR)
+    assert abs(comparison.error) > checks.MILLER_BOUND
+    assert comparison.passed
+
+
+def test_difference_past_the_floor_fails():
+    rerun = 0.0005e-3
+    comparison = Comparison("miller", rerun + 0.0021e-3, rerun, checks.MILLER_BOUND, checks.MILLER_FLOOR)
+    assert not comparison.passed
+
+
+def test_zero_rerun_raises():
+    comparison = Comparison("pin", RERUN, 0.0, checks.RERUN_BOUND)
+    with pytest.raises(CheckError, match="rerun gave zero"):
+        comparison.error
+    with pytest.raises(CheckError):
+        comparison.passed
+
+
+def test_zero_rerun_inside_the_floor_raises():
+    comparison = Comparison("miller", 0.001e-3, 0.0, checks.MILLER_BOUND, checks.MILLER_FLOOR)
+    with pytest.raises(CheckError):
+        comparison.passed
+
+
+# ---------------------------------------------------------------------------
+# pin scalars
+# ---------------------------------------------------------------------------
+
+def pins(rise: float, fall: float) -> dict:
+    return {"pins": {"A": {"rise": {"capacitance": rise}, "fall": {"capacitance": fall}}}}
+
+
+def test_capacitance_is_rise_when_rise_is_larger():
+    assert liberty.pin_scalars(pins(2.0e-3, 1.7e-3), "A") == \
+        {"capacitance": 2.0e-3, "rise_capacitance": 2.0e-3, "fall_capacitance": 1.7e-3}
+
+
+def test_capacitance_is_fall_when_fall_is_larger():
+    assert liberty.pin_scalars(pins(1.7e-3, 2.0e-3), "A") == \
+        {"capacitance": 2.0e-3, "rise_capacitance": 1.7e-3, "fall_capacitance": 2.0e-3}

@@ -1,0 +1,27 @@
+# ---------------------------------------------------------------------------
+# test_engine.py : testbench load times in one libngspice worker
+# ---------------------------------------------------------------------------
+import multiprocessing
+
+from mlp import cells, char, kit as kits, spice
+
+BENCHES = (("sky130_fd_sc_hd__inv_1", "plain"), ("elt_inv_x1", "eq1"), ("elt_inv_x1", "eq1fit"))
+
+
+def test_third_load_within_1_5_times_the_first(kit, tmp_path):
+    header = kits.read_header(kit.liberty("tt"))
+    decks = []
+    for name, method in BENCHES:
+        cell = cells.load(name, kit)
+        netlist = cells.write_netlist(cell, method, kit, tmp_path / "build", "tt")
+        bench = char.Bench(kit, cell, method, kits.corner("tt"), header, netlist)
+        decks.append(bench.point("rise", "A", {}, True, False, 0.122474, 0.00952062).deck)
+
+    # libngspice is loaded in a forked worker only, never in the pytest process
+    context = multiprocessing.get_context("fork")
+    with context.Pool(1, initializer=spice._start_worker, initargs=(str(tmp_path / "run"),)) as pool:
+        times = pool.apply(spice.load_times, (decks,))
+
+    print("load times: " + ", ".join(f"{seconds:.3f} s" for seconds in times))
+    assert len(times) == 3
+    assert times[2] <= 1.5 * times[0]
