@@ -128,8 +128,10 @@ column refer to the architecture. The first step of the order of work is the one
      - low
      - Guards on α, Leff, c and A run before evaluation, and the bound is printed in Leff and in drawn L
        (section 4.2).
-     - The guards are in src/mlp/geometry.py. tests/test_geometry.py checks that each guard just past its
-       limit exits 2, and that Leff 4.40 µm is accepted and 4.401 µm refused.
+     - The guards are in src/mlp/geometry.py. The aspect bound is one figure, 2.2348, the corner term at
+       the length bound of the study's own device, and is held for every geometry. tests/test_geometry.py
+       checks that each guard just past its limit exits 2, that Leff 4.40 µm is accepted and 4.401 µm
+       refused, and that α = 0.01 at Leff 20 µm ((W/L)eff 1.60) is refused.
    * - O5
      - Yosys cannot map with a one-cell library. ABC reports "Library with only 1 cell classes cannot be
        used" for every per-cell file, and a six-cell file once gave "ABC failed with status B" with no

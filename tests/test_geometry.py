@@ -58,6 +58,7 @@ def test_leff_bound_is_4_40_um_with_the_study_values(capsys):
 
 def test_aspect_bound_is_2_23_with_the_study_values(capsys):
     assert round(figures(STUDY).aspect_limit, 2) == 2.23
+    assert round(geometry.ASPECT_LIMIT, 4) == 2.2348
     assert cli.main(aspect_command(STUDY)) == 0
     assert round(printed(capsys.readouterr().out)["aspect limit (W/L)eff"], 2) == 2.23
 
@@ -106,8 +107,10 @@ REFUSED = {
     "c negative":           ({"c": -0.0001}, "c ="),
     "A = 8L":               ({"strip": 8.0 * 0.21}, "strip A"),
     "Leff 4.401 um":        ({"L": 4.401 + 0.014}, "length limit"),
-    # alpha 0.01 at Leff 20 um: (W/L)eff meets the aspect limit near A = 80.209 um
-    "aspect below limit":   ({"alpha": 0.01, "L": 20.014, "strip": 80.22}, "aspect limit"),
+    # at the length bound (Leff 4.40 um) (W/L)eff meets the aspect limit near A = 4.667 um
+    "aspect below limit":   ({"L": 4.414, "strip": 4.677}, "aspect limit"),
+    # the architecture's case: alpha 0.01 at Leff 20 um gives 1.60
+    "alpha 0.01 Leff 20 um": ({"alpha": 0.01, "L": 20.014}, "aspect limit"),
 }
 
 
@@ -124,7 +127,7 @@ def test_point_just_past_a_guard_exits_2(change, named, capsys):
 
 ACCEPTED = {
     "Leff 4.40 um":         {"L": 4.40 + 0.014},
-    "aspect above limit":   {"alpha": 0.01, "L": 20.014, "strip": 80.20},
+    "aspect above limit":   {"L": 4.414, "strip": 4.657},
     "c = 0":                {"c": 0.0},
 }
 

@@ -72,6 +72,20 @@ def leff_limit(d: float, c: float, alpha: float) -> float:
 
 
 # ---------------------------------------------------------------------------
+# the study's aspect bound
+# ---------------------------------------------------------------------------
+
+# The study states 2.23 without its derivation. It is read as the corner term at the
+# length bound of the study's own device (d 0.54 um, c 0.1/sqrt 2 um, A 0.18 um, LD
+# 0.014 um), and held fixed for every geometry.
+STUDY_DEVICE = {"d": 0.54, "c": 0.1 / math.sqrt(2.0), "alpha": ALPHA_STUDY, "strip": 0.18, "ld": 0.014}
+ASPECT_LIMIT = corner_term(
+    ALPHA_STUDY,
+    k_factor(STUDY_DEVICE["strip"],
+             leff_limit(STUDY_DEVICE["d"], STUDY_DEVICE["c"], ALPHA_STUDY) + STUDY_DEVICE["ld"]))
+
+
+# ---------------------------------------------------------------------------
 # guarded evaluation
 # ---------------------------------------------------------------------------
 
@@ -106,8 +120,7 @@ def aspect(d: float, c: float, alpha: float, strip: float, length: float, ld: fl
     corners = corner_term(alpha, k)
     total = edges + cuts + corners
 
-    # The aspect limit is the corner term at the length limit
-    aspect_limit = corner_term(alpha, k_factor(strip, limit + ld))
+    aspect_limit = ASPECT_LIMIT
     if total < aspect_limit:
         raise GeometryError(f"(W/L)eff = {total:.4f} lies below the aspect limit {aspect_limit:.4f}")
 

@@ -311,7 +311,7 @@ class Engine:
     def __init__(self, run_root: Path, cache: Cache, jobs: int | None = None):
         self.run_root = Path(run_root)
         self.cache = cache
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
         self.stats: list[dict] = []
 
     def summary(self) -> str:
