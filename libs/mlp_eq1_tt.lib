@@ -67,6 +67,7 @@ library ("mlp_eq1_tt") {
             capacitance : 0.003190228;
             direction : "input";
             fall_capacitance : 0.00276053;
+            max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.003190228;
@@ -74,6 +75,8 @@ library ("mlp_eq1_tt") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
+            max_capacitance : 0.181284;
+            max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {

@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
-# test_liberty_read.py : receiver tables read back from Liberty
+# test_liberty_read.py : receiver tables and design rules read back
 # ---------------------------------------------------------------------------
+import re
+
 import pytest
 
-from mlp import liberty
+from mlp import char, liberty
 from mlp.kit import KitError
 
 
@@ -42,3 +44,14 @@ def test_two_tables_for_one_pin_fail(library):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(KitError):
         liberty.read_table(tmp_path / "absent.lib", "two_arcs", "A", "receiver_capacitance1_rise")
+
+
+# ---------------------------------------------------------------------------
+# design rules of the written cell
+# ---------------------------------------------------------------------------
+
+def test_design_rules_are_the_grid_ends(inv1_build):
+    text = (inv1_build / "lib" / "tt" / "cells" / "plain" / "sky130_fd_sc_hd__inv_1.lib").read_text()
+    data = char.read(inv1_build, "tt", "plain", "sky130_fd_sc_hd__inv_1")
+    assert re.findall(r"max_capacitance : ([0-9.e-]+);", text) == [f"{data['index_2'][-1]:.7g}"]
+    assert re.findall(r"max_transition : ([0-9.e-]+);", text) == [f"{data['index_1'][-1]:.7g}"] * 2

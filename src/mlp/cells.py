@@ -98,10 +98,9 @@ def check_method(cell: Cell, method: str) -> None:
         if method != "plain":
             raise CellError(f"twin {cell.name} is built as 'plain' only, not {method!r}")
         return
-    if method not in METHODS:
-        raise CellError(f"unknown method {method!r}; methods: {', '.join(METHODS)}")
-    if method not in BUILT_METHODS:
-        raise CellError(f"method {method!r} is not built yet; built methods: {', '.join(BUILT_METHODS)}")
+    if method == "plain":
+        raise CellError(f"ELT cell {cell.name} has no 'plain' netlist; methods: {', '.join(BUILT_METHODS)}")
+    check_method_name(method)
 
 
 # ---------------------------------------------------------------------------

@@ -176,14 +176,18 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
     return jobs, roles
 
 
-def characterise(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Path,
-                 engine: spice.Engine, split: int = 4, progress=None) -> dict:
-    corner = kits.corner(corner_name)
+def prepare(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Path) -> tuple[Bench, Grid, str]:
+    """Testbench with a freshly written netlist, its grid and the engine part of the cache key."""
     header = kits.read_header(kit.liberty(corner_name))
     netlist = cells.write_netlist(cell, method, kit, build, corner_name)
-    bench = Bench(kit, cell, method, corner, header, netlist)
-    grid = cell_grid(kit, cell, corner_name)
-    engine_key = spice.engine_digest(MEASURE_SOURCES, header.key())
+    bench = Bench(kit, cell, method, kits.corner(corner_name), header, netlist)
+    return bench, cell_grid(kit, cell, corner_name), spice.engine_digest(MEASURE_SOURCES, header.key())
+
+
+def characterise(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Path,
+                 engine: spice.Engine, split: int = 4, progress=None) -> dict:
+    bench, grid, engine_key = prepare(kit, cell, method, corner_name, build)
+    header = bench.header
     jobs, roles = build_jobs(bench, grid, engine_key, split)
     results, failed = engine.run(jobs, progress)
     if failed:
@@ -195,12 +199,8 @@ def characterise(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build
 def pin_capacitance(kit: kits.Kit, cell: Cell, arc, method: str, corner_name: str, build: Path,
                     engine: spice.Engine) -> dict:
     """Ramp, held-output, Miller and settled capacitance of one pin at the reference point."""
-    corner = kits.corner(corner_name)
-    header = kits.read_header(kit.liberty(corner_name))
-    netlist = cells.write_netlist(cell, method, kit, build, corner_name)
-    bench = Bench(kit, cell, method, corner, header, netlist)
-    grid = cell_grid(kit, cell, corner_name)
-    engine_key = spice.engine_digest(MEASURE_SOURCES, header.key())
+    bench, grid, engine_key = prepare(kit, cell, method, corner_name, build)
+    header = bench.header
     jobs, roles = build_jobs(bench, grid, engine_key, 1, pins=[arc.pin], reference_only=True)
     results, failed = engine.run(jobs)
     if failed:

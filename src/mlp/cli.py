@@ -64,6 +64,13 @@ def command_netlist(args) -> int:
     return 0
 
 
+def _kit_and_cell(args) -> tuple[kits.Kit, cells.Cell]:
+    kit = kits.Kit.open(args.kit)
+    cell = cells.load(args.cell, kit)
+    cells.check_method(cell, args.method)
+    return kit, cell
+
+
 def _engine(args) -> spice.Engine:
     return spice.Engine(BUILD / "run", spice.Cache(BUILD / "cache"), args.jobs)
 
@@ -106,9 +113,7 @@ def _characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str
 
 
 def command_char(args) -> int:
-    kit = kits.Kit.open(args.kit)
-    cell = cells.load(args.cell, kit)
-    cells.check_method(cell, args.method)
+    kit, cell = _kit_and_cell(args)
     engine = _engine(args)
     _characterise(kit, cell, args.method, args.corner, engine)
     for path in _write_liberty(kit, args.method, args.corner):
@@ -138,9 +143,7 @@ def command_study(args) -> int:
 # ---------------------------------------------------------------------------
 
 def command_cap(args) -> int:
-    kit = kits.Kit.open(args.kit)
-    cell = cells.load(args.cell, kit)
-    cells.check_method(cell, args.method)
+    kit, cell = _kit_and_cell(args)
     arc = cell.arc(args.pin)
     figures = char.pin_capacitance(kit, cell, arc, args.method, args.corner, BUILD, _engine(args))
     reference = figures["reference"]
@@ -161,9 +164,7 @@ def command_cap(args) -> int:
 # ---------------------------------------------------------------------------
 
 def command_rerun(args) -> int:
-    kit = kits.Kit.open(args.kit)
-    cell = cells.load(args.cell, kit)
-    cells.check_method(cell, args.method)
+    kit, cell = _kit_and_cell(args)
     library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
     comparisons = checks.capacitance_rerun(kit, cell, args.method, args.corner, BUILD, library)
     for comparison in comparisons:

@@ -16,6 +16,12 @@ class KitError(RuntimeError):
     """A kit, corner or kit file that cannot serve."""
 
 
+def _kit_file(path: Path) -> str:
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    return path.read_text()
+
+
 def pdk_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -111,9 +117,7 @@ class Kit:
         """LINT of sky130_fd_pr__nfet_01v8 in micrometres at the corner's parameters."""
         section = corner(corner_name).section
         models = self.model_library.parent / "continuous/models_fet.spice"
-        if not models.is_file():
-            raise KitError(f"kit file missing: {models}")
-        text = models.read_text()
+        text = _kit_file(models)
         start = re.search(r"^\.subckt\s+sky130_fd_pr__nfet_01v8\s", text, re.M)
         if not start:
             raise KitError(f"sky130_fd_pr__nfet_01v8 not found in {models}")
@@ -125,10 +129,7 @@ class Kit:
         match = re.fullmatch(r"\s*([0-9.Ee+-]+)\s*-\s*sw_polycd\s*", expressions.pop())
         if not match:
             raise KitError("nfet_01v8 lint expression not of the form N - sw_polycd")
-        parameter_file = self.model_library.parent / f"continuous/parameters_fet_{section}.spice"
-        if not parameter_file.is_file():
-            raise KitError(f"kit file missing: {parameter_file}")
-        parameters = parameter_file.read_text()
+        parameters = _kit_file(self.model_library.parent / f"continuous/parameters_fet_{section}.spice")
         polycd = re.search(r"^\.param\s+sw_polycd\s*=\s*\{0\.0\+corner_factor\*([0-9.Ee+-]+)\}", parameters, re.M)
         if not polycd:
             raise KitError(f"sw_polycd not found in parameters_fet_{section}.spice")

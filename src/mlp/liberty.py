@@ -65,6 +65,7 @@ def cell_group(data: dict, area: float) -> list[str]:
                   f"            capacitance : {scalars['capacitance']:.7g};",
                   "            direction : \"input\";",
                   f"            fall_capacitance : {scalars['fall_capacitance']:.7g};",
+                  f"            max_transition : {data['index_1'][-1]:.7g};",
                   "            related_ground_pin : \"VGND\";",
                   "            related_power_pin : \"VPWR\";",
                   f"            rise_capacitance : {scalars['rise_capacitance']:.7g};",
@@ -74,6 +75,8 @@ def cell_group(data: dict, area: float) -> list[str]:
     lines += [f"        pin (\"{data['output']}\") {{",
               "            direction : \"output\";",
               f"            function : \"({data['function']})\";",
+              f"            max_capacitance : {data['index_2'][-1]:.7g};",
+              f"            max_transition : {data['index_1'][-1]:.7g};",
               "            related_ground_pin : \"VGND\";",
               "            related_power_pin : \"VPWR\";"]
     for pin, arc in data["arcs"].items():

@@ -41,13 +41,13 @@ def render(template: str, **fields: object) -> str:
 # cache key
 # ---------------------------------------------------------------------------
 
-_file_digests: dict[tuple[str, float, int], str] = {}
+_file_digests: dict[tuple[str, int, int], str] = {}
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.I | re.M)
 
 
 def _file_digest(path: Path) -> str:
     stat = path.stat()
-    memo = (str(path), stat.st_mtime, stat.st_size)
+    memo = (str(path), stat.st_mtime_ns, stat.st_size)
     if memo not in _file_digests:
         _file_digests[memo] = hashlib.sha256(path.read_bytes()).hexdigest()
     return _file_digests[memo]
