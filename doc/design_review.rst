@@ -51,8 +51,8 @@ column refer to the architecture. The first step of the order of work is the one
      - CI builds a fixed sample and ``make signoff-study`` runs the full build. Each fault sits in one
        configuration (sections 8.1 and 12).
      - CI builds the twin inv_1 (plain) and elt_inv_x1 (eq1, eq1fit). ``.ci/run`` prints the wall time of
-       each stage. Both faults sit in signoff/elt.toml only. A run of ``taskset -c 0,1 bash .ci/run`` on a
-       clean clone must end within 60 minutes. Its time is not recorded here.
+       each stage. Both faults sit in signoff/elt.toml only. On a clean clone with an empty HOME at commit
+       64a7a5b, ``.ci/run`` took 83 s on 8 cores and 104 s with ``taskset -c 0,1``.
    * - B4, O1
      - Charge integrated until the output settles makes rise equal fall, so the enable-swap fault cannot
        fail. On the kit's ebufn_1 TE_B rise is 2.312 to 2.333 fF and fall 2.335 to 2.365 fF, and the swap
@@ -152,7 +152,7 @@ sections 4.2 and 4.5), which is the fifth step.
 ==========================
 
 A later review of the plan raised two more cases by reading it. They are entered below with figures from the
-run ``make sample`` at tt on 2026-12-22.
+run ``make sample`` at tt on 2026-12-22 (commit aebc1d0, whose tables commit 64a7a5b rebuilt unchanged).
 
 .. list-table::
    :header-rows: 1
