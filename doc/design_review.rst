@@ -2,12 +2,13 @@
 multilayout-pincap design review
 ==================================
 
-The plan of multilayout-pincap was reviewed before design work began, by reviewers who had only the
-specification and the plan. Each finding of that review comes with a failing case worked on this machine
-(ngspice 45, Magic, Yosys and the sky130A PDK), and the architecture now carries its fix. This document keeps
-the project's record of those findings, the fix for each and the test or run that covers it. Where the
-covering test belongs to a later step of the order of work (the architecture, section 13), the row names that
-step, and the pending list holds the item until it is built.
+The design review of the architecture lists twelve findings, each with the failing case that its document
+gives and the fix that the architecture now carries. This document keeps the project's record of those
+findings, the fix for each and the test or run of this project that covers it. Where the covering test
+belongs to a later step of the order of work (the architecture, section 13), the row names that step. An
+unbuilt item that is not an accuracy gate stands on the pending list until it is built. An accuracy gate
+(midpoint sweep, capacitance playback, timed path) never stands there and will fail CI from the step that
+builds it.
 
 
 1 Findings of the plan review
@@ -42,7 +43,7 @@ column refer to the architecture. The first step of the order of work is the one
      - A sweep runs every interval midpoint against direct runs, and the index gains points where one misses.
        The kit's values are kept and the budget is 19 × 19 (section 6.2).
      - In this step the kit index is split into thirds (19 × 19, ``char.refine_thirds``). The midpoint
-       sweep and the refinement it drives are the second step (pending row study:check:midpoint_sweep).
+       sweep and the refinement it drives are the second step (an accuracy gate, so it is not on the pending list).
        The sweep must list the 11 misses of inv_1 at 7 × 7 and none at the refined grid.
    * - B3
      - CI cannot build all 42 (cell, netlist) sets in 60 minutes. The tt corner alone takes about
@@ -151,8 +152,9 @@ sections 4.2 and 4.5), which is the fifth step.
 2 Later review of the plan
 ==========================
 
-A later review of the plan raised two more cases by reading it. They are entered below with figures from the
-run ``make sample`` at tt on 2026-12-22 (commit aebc1d0, whose tables commit 64a7a5b rebuilt unchanged).
+Two more cases, found by reading the plan and the specification with nothing simulated, were filed against
+the plan. They are entered below with figures from this project's run ``make sample`` at tt at commit
+64a7a5b.
 
 .. list-table::
    :header-rows: 1
@@ -165,9 +167,8 @@ run ``make sample`` at tt on 2026-12-22 (commit aebc1d0, whose tables commit 64a
      - CI builds only elt_inv_x1 (eq1, eq1fit) and the twin inv_1 for now. The timed path needs
        elt_inv_x1, elt_nand2, elt_nor2, elt_mux2, elt_inv_x4 and elt_ebufn, and ABC refuses a library of
        one cell.
-     - Not built yet. The pending rows study:path:timed_path and study:yosys:mapping carry the rule. All
-       six ELT cells are built in eq1 in CI and the path is run there, and every method library holds at
-       least two cell kinds.
+     - Not built yet. The pending row study:sample:ci_cells carries the rule. All six ELT cells are built
+       in eq1 in CI and the path is run there, and every method library holds at least two cell kinds.
    * - Scalar pin capacitance cannot meet 5 % playback across slews and loads
      - The ramp-window capacitance of elt_inv_x1 (eq1, pin A, rise) runs from 2.60 fF at the 10 ps slew
        and the largest load to 3.20 fF at the 1.5 ns slew and the lightest load. The scalar at the
@@ -175,6 +176,6 @@ run ``make sample`` at tt on 2026-12-22 (commit aebc1d0, whose tables commit 64a
        settled (state-to-state) charge is 3.197 fF on both edges. The twin inv_1 deviates by up to 10.2 %
        on rise and 16.5 % on fall.
      - Held, not built yet (capacitance playback is the second step). The pending row
-       study:check:capacitance_playback carries the rule. The playback either takes the scalar from the
+       study:cap:scalar_definition carries the rule. The playback either takes the scalar from the
        settled charge and catches the enable swap through the receiver tables, or it fails. It is never
        narrowed to points near the reference.

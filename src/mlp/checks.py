@@ -40,8 +40,9 @@ class Comparison:
 
     @property
     def passed(self) -> bool:
-        error = self.error
-        return abs(self.table - self.rerun) <= self.floor or abs(error) <= self.bound
+        if self.rerun == 0.0:
+            raise CheckError(f"{self.name}: rerun gave zero")
+        return abs(self.table - self.rerun) <= self.floor or abs(self.error) <= self.bound
 
     def line(self) -> str:
         verdict = "pass" if self.passed else "FAIL"

@@ -80,9 +80,9 @@ def leff_limit(d: float, c: float, alpha: float) -> float:
 # 0.014 um), and held fixed for every geometry.
 STUDY_DEVICE = {"d": 0.54, "c": 0.1 / math.sqrt(2.0), "alpha": ALPHA_STUDY, "strip": 0.18, "ld": 0.014}
 ASPECT_LIMIT = corner_term(
-    ALPHA_STUDY,
+    STUDY_DEVICE["alpha"],
     k_factor(STUDY_DEVICE["strip"],
-             leff_limit(STUDY_DEVICE["d"], STUDY_DEVICE["c"], ALPHA_STUDY) + STUDY_DEVICE["ld"]))
+             leff_limit(STUDY_DEVICE["d"], STUDY_DEVICE["c"], STUDY_DEVICE["alpha"]) + STUDY_DEVICE["ld"]))
 
 
 # ---------------------------------------------------------------------------

@@ -16,10 +16,11 @@ class KitError(RuntimeError):
     """A kit, corner or kit file that cannot serve."""
 
 
-def _kit_file(path: Path) -> str:
-    if not path.is_file():
-        raise KitError(f"kit file missing: {path}")
-    return path.read_text()
+def read_file(path: Path) -> str:
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error.strerror or error}") from error
 
 
 def pdk_root() -> Path:
@@ -117,7 +118,7 @@ class Kit:
         """LINT of sky130_fd_pr__nfet_01v8 in micrometres at the corner's parameters."""
         section = corner(corner_name).section
         models = self.model_library.parent / "continuous/models_fet.spice"
-        text = _kit_file(models)
+        text = read_file(models)
         start = re.search(r"^\.subckt\s+sky130_fd_pr__nfet_01v8\s", text, re.M)
         if not start:
             raise KitError(f"sky130_fd_pr__nfet_01v8 not found in {models}")
@@ -129,7 +130,7 @@ class Kit:
         match = re.fullmatch(r"\s*([0-9.Ee+-]+)\s*-\s*sw_polycd\s*", expressions.pop())
         if not match:
             raise KitError("nfet_01v8 lint expression not of the form N - sw_polycd")
-        parameters = _kit_file(self.model_library.parent / f"continuous/parameters_fet_{section}.spice")
+        parameters = read_file(self.model_library.parent / f"continuous/parameters_fet_{section}.spice")
         polycd = re.search(r"^\.param\s+sw_polycd\s*=\s*\{0\.0\+corner_factor\*([0-9.Ee+-]+)\}", parameters, re.M)
         if not polycd:
             raise KitError(f"sw_polycd not found in parameters_fet_{section}.spice")
@@ -201,11 +202,7 @@ def _library_head(text: str) -> str:
 
 
 def read_header(path: Path) -> Header:
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise KitError(f"Liberty header: {error}") from error
-    head = _library_head(text)
+    head = _library_head(read_file(path))
     values: dict[str, float] = {}
     for key in HEADER_KEYS:
         match = re.search(rf"^\s*{key}\s*:\s*([0-9.Ee+-]+)\s*;", head, re.M)
@@ -242,26 +239,24 @@ def read_header(path: Path) -> Header:
 # a kit cell's index and pin capacitance
 # ---------------------------------------------------------------------------
 
-def _read(path: Path) -> str:
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise KitError(f"Liberty file cannot be read: {error}") from error
-
-
-def _cell_block(text: str, cell: str) -> str:
-    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
-    if not start:
-        raise KitError(f"cell {cell} not found in the kit Liberty")
+def braced(text: str, start: int) -> str:
+    """Text from `start` to the brace that closes the first opening brace at or after it."""
     depth = 0
-    for position in range(start.end() - 1, len(text)):
+    for position in range(text.index("{", start), len(text)):
         if text[position] == "{":
             depth += 1
         elif text[position] == "}":
             depth -= 1
             if depth == 0:
-                return text[start.start():position + 1]
-    raise KitError(f"cell {cell}: unbalanced braces in the kit Liberty")
+                return text[start:position + 1]
+    raise KitError("unbalanced braces in Liberty")
+
+
+def _cell_block(text: str, cell: str) -> str:
+    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
+    if not start:
+        raise KitError(f"cell {cell} not found in the Liberty")
+    return braced(text, start.start())
 
 
 def _numbers(text: str) -> list[float]:
@@ -270,7 +265,7 @@ def _numbers(text: str) -> list[float]:
 
 def cell_index(path: Path, cell: str) -> tuple[list[float], list[float]]:
     """index_1 (slew) and index_2 (load) of the cell's first cell_rise table."""
-    block = _cell_block(_read(path), cell)
+    block = _cell_block(read_file(path), cell)
     table = re.search(r"cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*\"([^\"]+)\"\s*\)\s*;\s*index_2\s*\(\s*\"([^\"]+)\"\s*\)", block)
     if not table:
         raise KitError(f"cell {cell}: no cell_rise index in the kit Liberty")
@@ -278,7 +273,7 @@ def cell_index(path: Path, cell: str) -> tuple[list[float], list[float]]:
 
 
 def cell_pin_capacitance(path: Path, cell: str) -> dict[str, dict[str, float]]:
-    block = _cell_block(_read(path), cell)
+    block = _cell_block(read_file(path), cell)
     pins: dict[str, dict[str, float]] = {}
     for match in re.finditer(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
         rest = block[match.end():]

@@ -180,33 +180,19 @@ def twin_area(kit: kits.Kit, corner_name: str, twin: str) -> float:
 # reading back
 # ---------------------------------------------------------------------------
 
-def _group_body(text: str, start: int) -> str:
-    """Text inside the braces whose opening brace is at or after `start`."""
-    opening = text.index("{", start)
-    depth = 0
-    for position in range(opening, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[opening + 1:position]
-    raise kits.KitError("unbalanced braces in Liberty")
-
-
 def read_table(path: Path, cell: str, related_pin: str, group: str) -> list[list[float]]:
     """One table of the timing group of `cell` whose related_pin is `related_pin`."""
-    block = kits._cell_block(kits._read(path), cell)
+    block = kits._cell_block(kits.read_file(path), cell)
     found = []
     for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", block):
-        body = _group_body(block, timing.start())
+        body = kits.braced(block, timing.start())
         related = re.search(r"related_pin\s*:\s*\"([^\"]+)\"\s*;", body)
         if not related or related.group(1) != related_pin:
             continue
         table = re.search(rf"\b{group}\s*\(\s*\"?[\w.]*\"?\s*\)\s*\{{", body)
         if not table:
             continue
-        values = re.search(r"values\s*\((.*?)\)\s*;", _group_body(body, table.start()), re.S)
+        values = re.search(r"values\s*\((.*?)\)\s*;", kits.braced(body, table.start()), re.S)
         if not values:
             raise kits.KitError(f"{path}: {cell} {group} has no values")
         rows = re.findall(r"\"([^\"]*)\"", values.group(1))

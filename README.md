@@ -60,7 +60,9 @@ that signoff's rebuilt check compares with a fresh build.
 | elt_inv_x1 | eq1fit | libs/mlp_eq1fit_tt.lib |
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
-prints that list. The design is in doc/, with the review table in doc/design_review.rst.
+prints that list. The accuracy gates of later steps (the midpoint sweep, capacitance playback at unseen points
+and the timed path) are not built yet. They never stand on that list, because each will fail CI when missed
+from the step that builds it. The design is in doc/, with the review table in doc/design_review.rst.
 
 ## 4 Checks
 
