@@ -1,0 +1,61 @@
+# ---------------------------------------------------------------------------
+# test_rerun_inputs.py : capacitance rerun on missing or bad inputs
+# ---------------------------------------------------------------------------
+import shutil
+
+import pytest
+
+from mlp import cells, checks
+from mlp.checks import CheckError
+from mlp.kit import KitError
+
+TWIN = "sky130_fd_sc_hd__inv_1"
+
+
+def test_rerun_missing_an_integral_fails(cases, tmp_path):
+    with pytest.raises(CheckError, match="q_settled"):
+        checks.batch_charge((cases / "rerun_without_settled.sp").read_text(), tmp_path)
+
+
+def test_rerun_that_ngspice_refuses_fails(cases, tmp_path):
+    with pytest.raises(CheckError):
+        checks.batch_charge((cases / "rerun_broken.sp").read_text(), tmp_path)
+
+
+def test_rerun_without_ngspice_fails(cases, tmp_path, monkeypatch):
+    monkeypatch.setattr(checks, "NGSPICE", "ngspice-not-installed")
+    with pytest.raises(CheckError, match="not on PATH"):
+        checks.batch_charge((cases / "rerun_without_settled.sp").read_text(), tmp_path)
+
+
+@pytest.fixture
+def copied_build(inv1_build, tmp_path):
+    folder = tmp_path / "copy"
+    shutil.copytree(inv1_build / "meas", folder / "meas")
+    shutil.copytree(inv1_build / "netlist", folder / "netlist")
+    shutil.copytree(inv1_build / "lib", folder / "lib")
+    return folder
+
+
+def library_of(build):
+    return build / "lib" / "tt" / "cells" / "plain" / f"{TWIN}.lib"
+
+
+def test_rerun_without_the_netlist_fails(copied_build, kit):
+    cells.netlist_path(copied_build, "plain", TWIN).unlink()
+    with pytest.raises(CheckError, match="no netlist"):
+        checks.capacitance_rerun(kit, cells.load(TWIN, kit), "plain", "tt", copied_build, library_of(copied_build))
+
+
+def test_rerun_on_a_library_without_the_pin_capacitance_fails(copied_build, kit):
+    library = library_of(copied_build)
+    library.write_text(library.read_text().replace("rise_capacitance :", "rise_cap_removed :"))
+    with pytest.raises(CheckError, match="rise_capacitance"):
+        checks.capacitance_rerun(kit, cells.load(TWIN, kit), "plain", "tt", copied_build, library)
+
+
+def test_rerun_on_a_missing_library_fails(copied_build, kit):
+    library = library_of(copied_build)
+    library.unlink()
+    with pytest.raises(KitError, match="cannot read"):
+        checks.capacitance_rerun(kit, cells.load(TWIN, kit), "plain", "tt", copied_build, library)
