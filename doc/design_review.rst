@@ -53,7 +53,7 @@ column refer to the architecture. The first step of the order of work is the one
        configuration (sections 8.1 and 12).
      - CI builds the twin inv_1 (plain) and elt_inv_x1 (eq1, eq1fit). ``.ci/run`` prints the wall time of
        each stage. Both faults sit in signoff/elt.toml only. On a clean clone with an empty HOME at commit
-       64a7a5b, ``.ci/run`` took 83 s on 8 cores and 104 s with ``taskset -c 0,1``.
+       e651b34, ``.ci/run`` took 83 s on 8 cores and 114 s with ``taskset -c 0,1``.
    * - B4, O1
      - Charge integrated until the output settles makes rise equal fall, so the enable-swap fault cannot
        fail. On the kit's ebufn_1 TE_B rise is 2.312 to 2.333 fF and fall 2.335 to 2.365 fF, and the swap
