@@ -10,7 +10,7 @@ MLP     := PYTHONPATH=src $(PYTHON) -m mlp.cli
 METHOD  ?= eq1
 CORNER  ?= tt
 
-.PHONY: setup study test sample rerun netlist lib signoff clean
+.PHONY: setup study test layout device sample rerun netlist lib signoff clean
 
 $(VENV)/done: pyproject.toml
 	/usr/bin/python3.13 -m venv $(VENV)
@@ -26,16 +26,28 @@ study: setup
 test: setup
 	PYTHONPATH=src $(PYTHON) -m pytest -q -rxX
 
-# CI sample: the twin plain and elt_inv_x1 in eq1 and eq1fit
-sample: setup
+# CI sample: the twin plain and elt_inv_x1 in every method
+ELT_METHODS   := eq1 eq1fit
+DRAWN_METHODS := magic perimeter split
+
+layout: setup
+	$(MLP) layout --corner $(CORNER)
+	$(MLP) extract --corner $(CORNER)
+
+device: setup
+	$(MLP) device --corner $(CORNER)
+
+sample: layout
 	$(MLP) char --cell sky130_fd_sc_hd__inv_1 --method plain --corner $(CORNER)
-	$(MLP) char --cell elt_inv_x1 --method eq1 --corner $(CORNER)
-	$(MLP) char --cell elt_inv_x1 --method eq1fit --corner $(CORNER)
+	for method in $(ELT_METHODS) $(DRAWN_METHODS); do \
+	    $(MLP) char --cell elt_inv_x1 --method $$method --corner $(CORNER) || exit 1; \
+	done
 
 rerun: setup
 	$(MLP) rerun --cell sky130_fd_sc_hd__inv_1 --method plain --corner $(CORNER)
-	$(MLP) rerun --cell elt_inv_x1 --method eq1 --corner $(CORNER)
-	$(MLP) rerun --cell elt_inv_x1 --method eq1fit --corner $(CORNER)
+	for method in $(ELT_METHODS) $(DRAWN_METHODS); do \
+	    $(MLP) rerun --cell elt_inv_x1 --method $$method --corner $(CORNER) || exit 1; \
+	done
 
 netlist:
 	$(MLP) netlist --method $(METHOD) --corner $(CORNER)
@@ -45,8 +57,9 @@ lib:
 
 signoff:
 	signoff run signoff/twins.toml
-	signoff run signoff/elt.toml -D method=eq1
-	signoff run signoff/elt.toml -D method=eq1fit
+	for method in $(ELT_METHODS); do signoff run signoff/elt.toml -D method=$$method || exit 1; done
+	for method in $(DRAWN_METHODS); do signoff run signoff/elt_drawn.toml -D method=$$method || exit 1; done
+	signoff run signoff/unit_elt.toml
 
 clean:
 	rm -rf build

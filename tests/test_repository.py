@@ -5,7 +5,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CI_METHODS = ("eq1", "eq1fit")       # the -D method=... variants of signoff/elt.toml in CI
+# the -D method=... variants of each configuration in CI
+CI_METHODS = {"elt.toml": ("eq1", "eq1fit"), "elt_drawn.toml": ("magic", "perimeter", "split")}
 
 
 def committed_paths() -> set[str]:
@@ -14,7 +15,8 @@ def committed_paths() -> set[str]:
         for row in tomllib.loads(configuration.read_text()).get("rebuilt", []):
             path = row["committed"]
             if "$" in path:
-                named |= {path.replace("${method}", method).replace("$method", method) for method in CI_METHODS}
+                named |= {path.replace("${method}", method).replace("$method", method)
+                          for method in CI_METHODS[configuration.name]}
             else:
                 named.add(path)
     return named

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from mlp import geometry
+from mlp import bins, device, extract, geometry, spice
 from mlp.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,7 +17,7 @@ UNIT_ELT_FILE = ROOT / "cells" / "unit_elt.toml"
 
 # width rules of the annular device; "plain" is a twin from the kit's SPICE
 METHODS = ("eq1", "eq1fit", "magic", "perimeter", "split")
-BUILT_METHODS = ("eq1", "eq1fit")
+BUILT_METHODS = ("eq1", "eq1fit", "magic", "perimeter", "split")
 ALPHA = {"eq1": geometry.ALPHA_STUDY, "eq1fit": geometry.ALPHA_FITTED}
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -123,33 +123,83 @@ def subckt_ports(kit: Kit, name: str) -> list[str]:
 # netlists
 # ---------------------------------------------------------------------------
 
-def elt_device(unit: geometry.UnitElt, method: str, ld: float) -> dict:
-    """Width rule of one method for the unit ELT, with the drawn junctions."""
-    check = ALPHA.get(method)
-    if check is None:
-        raise CellError(f"method {method!r} has no device rule yet")
-    figures = unit.aspect(check, ld)
-    return {"w": figures.width, "l": unit.lm, "ad": unit.drain_area, "as": unit.source_area,
-            "pd": unit.drain_perimeter, "ps": unit.source_perimeter, "aspect": figures.aspect}
+def elt_device(unit: geometry.UnitElt, method: str, ld: float, drawn: dict | None = None) -> dict:
+    """Width rule of one method for the unit ELT, with the drawn junctions.
+
+    `drawn` carries what the drawn layout gives: Magic's W and L for magic, the
+    measured area capacitance (F/um2) for split.
+    """
+    device = {"l": unit.lm, "ad": unit.drain_area, "as": unit.source_area,
+              "pd": unit.drain_perimeter, "ps": unit.source_perimeter}
+    if method in ALPHA:
+        figures = unit.aspect(ALPHA[method], ld)
+        return device | {"w": figures.width, "note": f"(W/L)eff {figures.aspect:.4f}, LD {ld:.6f} um"}
+    if method == "perimeter":
+        return device | {"w": unit.perimeter_width,
+                         "note": f"centre-line perimeter {unit.centre_perimeter:.4f} um less strip {unit.strip} um"}
+    if method == "magic":
+        if not drawn or "magic" not in drawn:
+            raise CellError("method magic needs the Magic extraction of the unit ELT")
+        extraction = drawn["magic"]
+        return device | {"w": extraction.w, "l": extraction.l,
+                         "note": f"Magic {extraction.magic} W {extraction.w} um L {extraction.l} um"}
+    if method == "split":
+        if not drawn or "area_capacitance" not in drawn:
+            raise CellError("method split needs the measured gate capacitance per area")
+        base = elt_device(unit, "eq1fit", ld)
+        rest = unit.gate_area - base["w"] * unit.lm
+        if rest < 0.0:
+            raise CellError(f"split: eq1fit W x Lm exceeds the drawn gate area {unit.gate_area:.5f} um2")
+        capacitance = rest * drawn["area_capacitance"]
+        return base | {"rest": capacitance,
+                       "note": f"eq1fit W, rest {rest:.5f} um2 at {drawn['area_capacitance'] * 1e15:.4f} fF/um2 "
+                               f"= {capacitance * 1e15:.5f} fF gate to source"}
+    raise CellError(f"method {method!r} has no device rule")
+
+
+def drawn_figures(method: str, kit: Kit, build: Path | None, corner_name: str, unit_path: Path) -> dict:
+    """Figures of the drawn unit ELT that a method needs, made in `build`."""
+    if method not in ("magic", "split"):
+        return {}
+    if build is None:
+        raise CellError(f"method {method} needs a build folder for its runs")
+    if method == "magic":
+        return {"magic": extract.unit_elt(kit, unit_path, build)}
+    engine = spice.Engine(Path(build) / "run", spice.Cache(Path(build) / "cache"))
+    return {"area_capacitance": device.area_capacitance(kit, corner_name, build, engine)["capacitance"]}
+
+
+def unit_elt_lines(method: str, kit: Kit, build: Path, corner_name: str = "tt",
+                   unit_path: Path = UNIT_ELT_FILE) -> tuple[str, dict]:
+    """The unit ELT of one method on nodes d g s b, and its device figures."""
+    unit = geometry.UnitElt.load(unit_path)
+    elt = elt_device(unit, method, kit.nfet_lint(corner_name),
+                     drawn_figures(method, kit, build, corner_name, unit_path))
+    lines = [f"XM0 d g s b {NFET} w={elt['w']:.6f} l={elt['l']:.6f} ad={elt['ad']:.6f} as={elt['as']:.6f} "
+             f"pd={elt['pd']:.6f} ps={elt['ps']:.6f}"]
+    if "rest" in elt:
+        lines.append(f"CM0 g s {elt['rest']:.6e}")
+    return "\n".join(lines), elt
 
 
 def netlist_text(cell: Cell, method: str, kit: Kit, corner_name: str = "tt",
-                 unit_path: Path = UNIT_ELT_FILE) -> str:
+                 unit_path: Path = UNIT_ELT_FILE, build: Path | None = None) -> str:
     check_method(cell, method)
     if cell.is_twin:
         return f"* {cell.name} from the kit's SPICE ({kit.cell_spice.name})\n{subckt_text(kit, cell.name)}\n"
 
     unit = geometry.UnitElt.load(unit_path)
     ld = kit.nfet_lint(corner_name)
-    elt = elt_device(unit, method, ld)
-    lines = [f"* {cell.name} method {method}: unit ELT {unit.status}, (W/L)eff {elt['aspect']:.4f}, "
-             f"LD {ld:.6f} um",
+    elt = elt_device(unit, method, ld, drawn_figures(method, kit, build, corner_name, unit_path))
+    lines = [f"* {cell.name} method {method}: unit ELT {unit.status}, {elt['note']}",
              f".subckt {cell.name} {' '.join(cell.ports)}"]
     for device in cell.devices:
         nodes = f"{device['drain']} {device['gate']} {device['source']} {device['body']}"
         if device["kind"] == "elt":
             lines.append(f"X{device['name']} {nodes} {NFET} w={elt['w']:.6f} l={elt['l']:.6f} "
                          f"ad={elt['ad']:.6f} as={elt['as']:.6f} pd={elt['pd']:.6f} ps={elt['ps']:.6f}")
+            if "rest" in elt:
+                lines.append(f"C{device['name']} {device['gate']} {device['source']} {elt['rest']:.6e}")
         else:
             lines.append(f"X{device['name']} {nodes} {device['model']} w={device['w']} l={device['l']}")
     lines.append(".ends")
@@ -160,8 +210,15 @@ def netlist_path(build: Path, method: str, cell: str) -> Path:
     return Path(build) / "netlist" / method / f"{cell}.sp"
 
 
-def write_netlist(cell: Cell, method: str, kit: Kit, build: Path, corner_name: str = "tt") -> Path:
+def write_netlist(cell: Cell, method: str, kit: Kit, build: Path, corner_name: str = "tt",
+                  unit_path: Path = UNIT_ELT_FILE) -> Path:
+    """The netlist of one cell and method, refused when a device lies outside every model bin."""
+    text = netlist_text(cell, method, kit, corner_name, unit_path, build)
+    misses = bins.check_netlist(kit, text, cell.name, method)
+    if misses:
+        raise CellError("devices outside every model bin, not clamped:\n  "
+                        + "\n  ".join(miss.line() for miss in misses))
     path = netlist_path(build, method, cell.name).resolve()
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist_text(cell, method, kit, corner_name))
+    path.write_text(text)
     return path

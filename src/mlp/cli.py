@@ -5,16 +5,17 @@ from __future__ import annotations
 
 import argparse
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
 
-from mlp import cells, char, checks, geometry, kit as kits, liberty, spice
+from mlp import bins, cells, char, checks, device, extract, geometry, kit as kits, layout, liberty, spice
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
 
 # the sample that CI characterises and signs off, by method
-SAMPLE = {"plain": ["sky130_fd_sc_hd__inv_1"], "eq1": ["elt_inv_x1"], "eq1fit": ["elt_inv_x1"]}
+SAMPLE = {"plain": ["sky130_fd_sc_hd__inv_1"]} | {method: ["elt_inv_x1"] for method in cells.BUILT_METHODS}
 
 
 def _print(text: str = "") -> None:
@@ -41,6 +42,128 @@ def command_aspect(args) -> int:
            f"L {args.L} um, LD {args.LD} um")
     for name, value, unit in rows:
         _print(f"  {name:<32} {value:>10.4f} {unit}")
+    return 0
+
+
+# ---------------------------------------------------------------------------
+# mlp layout and mlp extract
+# ---------------------------------------------------------------------------
+
+def write_schematic(kit: kits.Kit, corner_name: str, path: Path) -> Path:
+    """The unit ELT's schematic for LVS, the eq1fit device of the geometry table."""
+    unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
+    device = cells.elt_device(unit, "eq1fit", kit.nfet_lint(corner_name))
+    path.write_text(f"* {layout.CELL}: Eq. 1 at alpha {geometry.ALPHA_FITTED}, {device['note']}\n"
+                    f".subckt {layout.CELL} D G S B\n"
+                    f"XM0 D G S B {cells.NFET} w={device['w']:.4f} l={device['l']:.4f}\n"
+                    ".ends\n")
+    return path
+
+
+def command_layout(args) -> int:
+    kit = kits.Kit.open(args.kit)
+    gds = layout.write_gds(cells.UNIT_ELT_FILE, BUILD / "gds" / f"{layout.CELL}.gds")
+    schematic = write_schematic(kit, args.corner, gds.with_suffix(".spice"))
+    unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
+    drawn = layout.drawn_figures(gds)
+    _print(f"wrote {gds} and {schematic}")
+    _print(f"  {'figure':<18} {'drawn':>10} {'table':>10}")
+    for name, value in drawn.items():
+        _print(f"  {name:<18} {value:>10.5f} {getattr(unit, name):>10.5f}")
+    return 0
+
+
+def command_extract(args) -> int:
+    kit = kits.Kit.open(args.kit)
+    started = time.perf_counter()
+    result = extract.unit_elt(kit, cells.UNIT_ELT_FILE, BUILD)
+    unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
+    _print(f"Magic {result.magic} extraction of {layout.CELL} in {time.perf_counter() - started:.1f} s: "
+           f"{result.netlist}")
+    rows = [("W", result.w, None, "um"), ("L", result.l, unit.lm, "um"),
+            ("W x L", result.w * result.l, unit.gate_area, "um2"),
+            ("AD", result.ad, unit.drain_area, "um2"), ("PD", result.pd, unit.drain_perimeter, "um"),
+            ("AS", result.as_, unit.source_area, "um2"), ("PS", result.ps, unit.source_perimeter, "um")]
+    _print(f"  {'figure':<8} {'Magic':>10} {'drawn':>10}")
+    for name, value, drawn, unit_name in rows:
+        other = f"{drawn:>10.5f}" if drawn is not None else f"{'':>10}"
+        _print(f"  {name:<8} {value:>10.5f} {other} {unit_name}")
+    for pair, farads in sorted(result.capacitances.items()):
+        _print(f"  C {pair:<6} {farads * 1e15:>10.5f} fF")
+    return 0
+
+
+# ---------------------------------------------------------------------------
+# mlp device
+# ---------------------------------------------------------------------------
+
+REFERENCE_METHOD = "split"
+
+
+def _commit() -> str:
+    try:
+        run = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                             cwd=cells.ROOT, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown commit"
+    return run.stdout.strip() if run.returncode == 0 else "unknown commit"
+
+
+def command_device(args) -> int:
+    kit = kits.Kit.open(args.kit)
+    engine = _engine(args)
+    unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
+    lines, devices = {}, {}
+    for method in cells.METHODS:
+        lines[method], devices[method] = cells.unit_elt_lines(method, kit, BUILD, args.corner)
+    figures = device.device_table(kit, args.corner, lines, BUILD, engine)
+    area = device.area_capacitance(kit, args.corner, BUILD, engine)
+    reference = figures[REFERENCE_METHOD]
+
+    command = f"mlp device --corner {args.corner}"
+    rows = []
+    for method in cells.METHODS:
+        elt, run = devices[method], figures[method]
+        gate = unit.gate_area if method == REFERENCE_METHOD else elt["w"] * elt["l"]
+        rows.append(f"| {method} | {elt['w']:.4f} | {elt['l']:.3f} | {gate:.5f} | "
+                    f"{run['drain_current'] * 1e6:.2f} | {run['drain_current'] / reference['drain_current'] - 1:+.2%} | "
+                    f"{run['gate_charge'] * 1e15:.4f} | {run['gate_charge'] / reference['gate_charge'] - 1:+.2%} |")
+    widths = [devices[method]["w"] for method in cells.METHODS]
+    text = "\n".join([
+        "# Unit ELT device table",
+        "",
+        f"Generated by `{command}` at commit {_commit()}, corner {args.corner}, from the project's own ngspice",
+        "runs. The device is the drawn unit ELT of cells/unit_elt.toml in each width method, with drain, gate,",
+        "source and body on their own sources. The drain current is taken at VGS = VDS = "
+        f"{kits.corner(args.corner).vdd:g} V and the gate charge",
+        "over a 100 ps ramp of the gate from 0 V to VDD with drain, source and body at 0 V, until it has settled.",
+        "The split model is the reference, because its drive is the eq1fit device and its gate charge follows",
+        "the drawn gate area.",
+        "",
+        "## 1 Figures per method",
+        "",
+        "The table below gives each method's device and its two figures against the split reference. The gate",
+        "area is W × L of the device, and for split the drawn gate area of the ring.",
+        "",
+        "| Method | W (µm) | L (µm) | Gate area (µm²) | Drain current (µA) | against split | Gate charge (fC) | against split |",
+        "|---|---|---|---|---|---|---|---|",
+        *rows,
+        "",
+        "## 2 Inputs",
+        "",
+        f"The drawn gate area is {unit.gate_area:.5f} µm² and the centre-line perimeter {unit.centre_perimeter:.4f} µm.",
+        f"The widths spread from {min(widths):.4f} to {max(widths):.4f} µm ({max(widths) / min(widths) - 1:.1%}); eq1 and",
+        f"eq1fit differ by {devices['eq1fit']['w'] / devices['eq1']['w'] - 1:.2%}. The split model's gate-to-source capacitance is",
+        f"{devices['split']['rest'] * 1e15:.4f} fF, the rest of the drawn area at {area['capacitance'] * 1e15:.4f} fF/µm², measured as the",
+        f"charge difference of two nfet_01v8 of W {area['width']:g} µm and L {area['lengths'][0]:g} and {area['lengths'][1]:g} µm "
+        f"(bin {area['bin']}).",
+        "",
+    ])
+    report = Path(args.report) if args.report else BUILD / "reports" / "unit_elt.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    _print(text)
+    _print(f"wrote {report}")
     return 0
 
 
@@ -201,6 +324,18 @@ def parser() -> argparse.ArgumentParser:
         if pin:
             sub.add_argument("--pin", required=True)
 
+    sub = commands.add_parser("layout", help="draw the unit ELT and write its schematic")
+    common(sub, method=False)
+    sub.set_defaults(run=command_layout)
+    sub = commands.add_parser("extract", help="Magic extraction of the drawn unit ELT")
+    common(sub, method=False)
+    sub.set_defaults(run=command_extract)
+
+    sub = commands.add_parser("device", help="unit ELT drive and gate charge in every method")
+    common(sub, method=False)
+    sub.add_argument("--report", default=None)
+    sub.set_defaults(run=command_device)
+
     sub = commands.add_parser("netlist", help="write the cell netlists of one method")
     common(sub, many=True)
     sub.set_defaults(run=command_netlist)
@@ -226,10 +361,11 @@ def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (geometry.GeometryError, kits.KitError, cells.CellError) as error:
+    except (geometry.GeometryError, kits.KitError, cells.CellError, layout.LayoutError) as error:
         print(f"mlp: refused: {error}", file=sys.stderr)
         return 2
-    except (char.CharError, spice.SpiceError, checks.CheckError) as error:
+    except (char.CharError, spice.SpiceError, checks.CheckError, extract.ExtractError,
+            device.DeviceError, bins.BinError) as error:
         print(f"mlp: failed: {error}", file=sys.stderr)
         return 1
 

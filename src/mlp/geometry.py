@@ -140,6 +140,7 @@ class UnitElt:
     d: float
     c: float
     strip: float
+    outer_cut_step: float
     source_extent: float
     strip_gap: float
     status: str
@@ -148,13 +149,23 @@ class UnitElt:
     def load(cls, path: Path) -> "UnitElt":
         try:
             table = tomllib.loads(Path(path).read_text())["unit_elt"]
-            return cls(lm=float(table["lm"]), d=float(table["d"]), c=float(table["c"]),
-                       strip=float(table["strip"]), source_extent=float(table["source_extent"]),
-                       strip_gap=float(table["strip_gap"]), status=str(table["status"]))
-        except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
-            raise GeometryError(f"unit ELT table {path}: {error}") from error
+            unit = cls(lm=float(table["lm"]), d=float(table["d"]), c=float(table["c"]),
+                       strip=float(table["strip"]), outer_cut_step=float(table["outer_cut_step"]),
+                       source_extent=float(table["source_extent"]), strip_gap=float(table["strip_gap"]),
+                       status=str(table["status"]))
+        except (OSError, KeyError, ValueError, TypeError, tomllib.TOMLDecodeError) as error:
+            raise GeometryError(f"unit ELT table {path}: {error!r}") from error
+        for name in ("lm", "d", "strip", "source_extent", "strip_gap"):
+            if not getattr(unit, name) > 0.0:
+                raise GeometryError(f"unit ELT table {path}: {name} = {getattr(unit, name)} must be positive")
+        if not 0.0 <= unit.c < unit.d / 2.0 or unit.outer_cut_step < 0.0:
+            raise GeometryError(f"unit ELT table {path}: corner cut c = {unit.c}, step {unit.outer_cut_step} "
+                                "out of range")
+        if unit.strip_gap < unit.strip:
+            raise GeometryError(f"unit ELT table {path}: strip_gap {unit.strip_gap} is narrower than the strip")
+        return unit
 
-    # drawn figures
+    # inner diffusion (drain), an octagon of side d and cut leg c
     @property
     def drain_area(self) -> float:
         return self.d**2 - 2.0 * self.c**2
@@ -163,26 +174,55 @@ class UnitElt:
     def drain_perimeter(self) -> float:
         return 4.0 * (self.d - 2.0 * self.c) + 4.0 * math.sqrt(2.0) * self.c
 
+    # outer gate edge, the inner octagon grown by lm with its cut leg on the grid
     @property
     def gate_outer(self) -> float:
         return self.d + 2.0 * self.lm
 
     @property
+    def outer_cut(self) -> float:
+        return self.c + self.outer_cut_step if self.c > 0.0 else 0.0
+
+    @property
+    def outer_area(self) -> float:
+        return self.gate_outer**2 - 2.0 * self.outer_cut**2
+
+    @property
+    def outer_perimeter(self) -> float:
+        return 4.0 * (self.gate_outer - 2.0 * self.outer_cut) + 4.0 * math.sqrt(2.0) * self.outer_cut
+
+    @property
+    def diagonal_length(self) -> float:
+        """Gate length across a cut corner."""
+        return (2.0 * self.lm - self.outer_cut_step) / math.sqrt(2.0) if self.c > 0.0 else self.lm
+
+    # gate ring
+    @property
     def gate_area(self) -> float:
-        # The outer gate edge is the inner diffusion offset by Lm, so a 45 degree cut of
-        # leg c grows to a leg of c + (2 - sqrt 2) * Lm.
-        outer_cut = self.c + (2.0 - math.sqrt(2.0)) * self.lm if self.c > 0 else 0.0
-        return (self.gate_outer**2 - 2.0 * outer_cut**2) - self.drain_area
+        return self.outer_area - self.drain_area
+
+    @property
+    def centre_perimeter(self) -> float:
+        return (self.drain_perimeter + self.outer_perimeter) / 2.0
+
+    @property
+    def perimeter_width(self) -> float:
+        """Centre-line perimeter of the gate ring less the strip, the naive width."""
+        return self.centre_perimeter - self.strip
+
+    # outer diffusion (source), a square ring opened by the strip gap
+    @property
+    def source_side(self) -> float:
+        return self.gate_outer + 2.0 * self.source_extent
 
     @property
     def source_area(self) -> float:
-        side = self.gate_outer + 2.0 * self.source_extent
-        return side**2 - self.gate_outer**2 - self.strip_gap * self.source_extent
+        return self.source_side**2 - self.outer_area - self.strip_gap * self.source_extent
 
     @property
     def source_perimeter(self) -> float:
-        side = self.gate_outer + 2.0 * self.source_extent
-        return 4.0 * side + 4.0 * self.gate_outer + 2.0 * self.source_extent - 2.0 * self.strip_gap
+        return (4.0 * self.source_side + self.outer_perimeter + 2.0 * self.source_extent
+                - 2.0 * self.strip_gap)
 
     def aspect(self, alpha: float, ld: float) -> Aspect:
         return aspect(self.d, self.c, alpha, self.strip, self.lm, ld)

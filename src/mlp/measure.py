@@ -123,3 +123,47 @@ def arc(waves: dict, settle: dict) -> dict | None:
     if steps < EDGE_STEPS:
         result["finer_tmax"] = (t_b - t_a) / (1.5 * EDGE_STEPS)
     return result
+
+
+# ---------------------------------------------------------------------------
+# device measurement
+# ---------------------------------------------------------------------------
+
+DEVICE_SETTLED = 1e-3       # a device figure changes by less than this share over the run's last tenth
+
+
+def device(waves: dict, settle: dict) -> dict | None:
+    """Drain current or full-swing gate charge of one device point; None asks for a longer run.
+
+    settle holds the figure's name, vdd, ramp_start, ramp and the drain and gate
+    source branch names.
+    """
+    time = waves["time"]
+    end = float(time[-1])
+    tenth = end - 0.1 * (end - float(time[0]))
+    figure = settle["figure"]
+
+    # drain current at the operating point
+    if figure == "drain_current":
+        current = -waves[settle["drain"]]
+        final = float(current[-1])
+        earlier = float(np.interp(tenth, time, current))
+        if not final > 0.0:
+            raise MeasureError(f"drain current {final:.4g} A is not positive")
+
+    # gate charge from the start of the ramp
+    elif figure == "gate_charge":
+        ramp_start = settle["ramp_start"]
+        if tenth <= ramp_start + settle["ramp"]:
+            return None
+        current = -waves[settle["gate"]]
+        final = charge_between(time, current, ramp_start, end)
+        earlier = charge_between(time, current, ramp_start, tenth)
+        if not final > 0.0:
+            raise MeasureError(f"gate charge {final:.4g} C is not positive")
+    else:
+        raise MeasureError(f"unknown device figure {figure!r}")
+
+    if not abs(final - earlier) < DEVICE_SETTLED * final:
+        return None
+    return {figure: float(final)}

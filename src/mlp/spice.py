@@ -29,8 +29,8 @@ class SpiceError(RuntimeError):
     """A simulation that failed or reached a limit."""
 
 
-def render(template: str, **fields: object) -> str:
-    text = (TEMPLATES / template).read_text()
+def render(template: str, folder: Path = TEMPLATES, **fields: object) -> str:
+    text = (Path(folder) / template).read_text()
     missing = set(re.findall(r"\{(\w+)\}", text)) - set(fields)
     if missing:
         raise SpiceError(f"template {template}: no value for {sorted(missing)}")

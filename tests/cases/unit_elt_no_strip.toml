@@ -3,9 +3,10 @@
 # ---------------------------------------------------------------------------
 
 [unit_elt]
-status        = "provisional"
-lm            = 0.15
-d             = 0.29
-c             = 0.0
-source_extent = 0.285
-strip_gap     = 0.30
+status         = "drawn"
+lm             = 0.15
+d              = 0.28
+c              = 0.03
+outer_cut_step = 0.085
+source_extent  = 0.285
+strip_gap      = 0.30

@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 
 [unit_elt]
-status        = "provisional"
-lm            = 0.15
-d             = "wide"
-c             = 0.0
-strip         = 0.15
-source_extent = 0.285
-strip_gap     = 0.30
+status         = "drawn"
+lm             = 0.15
+d              = "wide"
+c              = 0.03
+outer_cut_step = 0.085
+strip          = 0.15
+source_extent  = 0.285
+strip_gap      = 0.30

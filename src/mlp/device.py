@@ -1,0 +1,259 @@
+# ---------------------------------------------------------------------------
+# device.py : drain current, gate charge and area capacitance
+# ---------------------------------------------------------------------------
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from mlp import bins, kit as kits, spice
+
+MEASURE_SOURCES = [Path(__file__).with_name(name) for name in ("device.py", "measure.py", "spice.py")]
+NFET = "sky130_fd_pr__nfet_01v8"
+NODES = ("d", "g", "s", "b")
+GEOMETRY = ("w", "l", "ad", "as", "pd", "ps")      # plain numbers in um and um2, the kit sets scale=1u
+PROBES = ["vd#branch", "vg#branch"]
+
+# gate ramp and runs
+GATE_DELAY = 50e-12           # ramp starts here, after a settled operating point
+GATE_RAMP = 100e-12
+CHARGE_STOP = 0.5e-9          # first stop of the charge run
+CURRENT_STOP = 0.1e-9         # constant terminals, so any stop gives the operating point
+# A step of a twentieth of the ramp reads the charge 0.1 % high; a hundredth is within 0.02 % of
+# a step 50 times finer.
+STEPS_PER_RAMP = 100
+STEPS_PER_RUN = 100
+
+# area capacitance devices
+# W = 10 um lies inside the widest W bin of nfet_01v8 (7 to 1010 um), so that narrow-width terms stay
+# small. Both lengths lie in the bin of L = 0.15 um (0.15 to 0.18 um), so that both devices take the
+# same card. The second is held 5 nm under the bin edge, clear of the 1 nm by which ngspice widens it.
+AREA_WIDTH = 10.0
+AREA_LENGTHS = (0.15, 0.175)
+REFERENCE_LENGTH = 0.15
+
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+CAPACITOR_VALUE = re.compile(rf"({NUMBER})([fpnum]?)", re.I)
+
+
+class DeviceError(RuntimeError):
+    """A device that cannot be read or whose runs failed; no figure is given for it."""
+
+
+# ---------------------------------------------------------------------------
+# device lines
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    lines: list[str]
+    geometry: dict[str, float]
+    capacitance: float        # sum of the C lines (F)
+
+
+def _number(text: str, what: str) -> float:
+    if not re.fullmatch(NUMBER, text):
+        raise DeviceError(f"{what}: {text!r} is not a plain number")
+    return float(text)
+
+
+def _transistor(words: list[str], line: str) -> dict[str, float]:
+    positional = [word for word in words if "=" not in word]
+    assignments = words[len(positional):]
+    if any("=" not in word for word in assignments):
+        raise DeviceError(f"parameters before the model or nodes after it: {line}")
+    if len(positional) != 6:
+        raise DeviceError(f"expected X name, nodes {' '.join(NODES)} and {NFET}: {line}")
+    nodes, model = positional[1:5], positional[5]
+    if tuple(node.lower() for node in nodes) != NODES:
+        raise DeviceError(f"nodes {' '.join(nodes)} are not {' '.join(NODES)}: {line}")
+    if model.lower() != NFET:
+        raise DeviceError(f"model {model} is not {NFET}: {line}")
+    geometry: dict[str, float] = {}
+    for assignment in assignments:
+        key, _, value = assignment.partition("=")
+        key = key.lower()
+        if key not in GEOMETRY:
+            raise DeviceError(f"parameter {key!r} not among {', '.join(GEOMETRY)}: {line}")
+        if key in geometry:
+            raise DeviceError(f"parameter {key!r} given twice: {line}")
+        geometry[key] = _number(value, f"{key} of {words[0]}")
+    for key in ("w", "l"):
+        if key not in geometry:
+            raise DeviceError(f"no {key}= on {words[0]}: {line}")
+        if geometry[key] <= 0.0:
+            raise DeviceError(f"{key} of {words[0]} is not positive: {line}")
+    return geometry
+
+
+def _capacitor(words: list[str], line: str) -> float:
+    if len(words) != 4:
+        raise DeviceError(f"expected C name, two nodes and a value: {line}")
+    ends = [node.lower() for node in words[1:3]]
+    if any(node not in NODES for node in ends) or ends[0] == ends[1]:
+        raise DeviceError(f"capacitor nodes {' '.join(words[1:3])} are not two of {' '.join(NODES)}: {line}")
+    match = CAPACITOR_VALUE.fullmatch(words[3])
+    if not match:
+        raise DeviceError(f"capacitor value {words[3]!r} not understood: {line}")
+    value = float(match.group(1)) * kits.PREFIX[match.group(2).lower()]
+    if value <= 0.0:
+        raise DeviceError(f"capacitor value is not positive: {line}")
+    return value
+
+
+def parse(name: str, lines: list[str] | str) -> Device:
+    """One nfet_01v8 X line on nodes d g s b, with optional C lines between those nodes."""
+    if isinstance(lines, str):
+        lines = lines.splitlines()
+    if not re.fullmatch(r"\w[\w.-]*", name):
+        raise DeviceError(f"device name {name!r} is not a plain word")
+    kept: list[str] = []
+    names: set[str] = set()
+    geometry = None
+    capacitance = 0.0
+    for raw in lines:
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        element = words[0].lower()
+        if element in names:
+            raise DeviceError(f"{name}: element {words[0]} given twice")
+        names.add(element)
+        if element.startswith("x"):
+            if geometry is not None:
+                raise DeviceError(f"{name}: more than one X line")
+            geometry = _transistor(words, line)
+        elif element.startswith("c"):
+            capacitance += _capacitor(words, line)
+        else:
+            raise DeviceError(f"{name}: only X and C lines are taken: {line}")
+        kept.append(line)
+    if geometry is None:
+        raise DeviceError(f"{name}: no {NFET} X line")
+    return Device(name, kept, geometry, capacitance)
+
+
+def model_bin(kit: kits.Kit, width: float, length: float) -> str:
+    """The nfet_01v8 bin that holds W and L (micrometres) by the project's bin table."""
+    found = bins.table_bin(bins.read_bins(kit, NFET), width, length)
+    if found is None:
+        raise DeviceError(f"W = {width} um, L = {length} um lies outside every bin of {NFET}")
+    return found.name
+
+
+# ---------------------------------------------------------------------------
+# decks and jobs
+# ---------------------------------------------------------------------------
+
+def _levels(figure: str, vdd: float) -> tuple[float, float, float]:
+    """Drain level and the gate's start and end levels of one figure's point."""
+    if figure == "drain_current":
+        return vdd, vdd, vdd
+    if figure == "gate_charge":
+        return 0.0, 0.0, vdd
+    raise DeviceError(f"unknown device figure {figure!r}")
+
+
+def deck(corner: kits.Corner, device: Device, figure: str, section: str) -> str:
+    drain, start, end = _levels(figure, corner.vdd)
+    return spice.render("device.sp", name=device.name, corner=corner.name, figure=figure, section=section,
+                        temp=corner.temp, device="\n".join(device.lines), v_drain=f"{drain:.6g}",
+                        v_start=f"{start:.6g}", v_end=f"{end:.6g}", delay=f"{GATE_DELAY:.6g}",
+                        ramp=f"{GATE_RAMP:.6g}", **spice.OPTIONS)
+
+
+def point(corner: kits.Corner, device: Device, figure: str, section: str) -> spice.Point:
+    drain, start, end = _levels(figure, corner.vdd)
+    pulse = " ".join(f"{value:.6g}" for value in (start, end, GATE_DELAY, GATE_RAMP, GATE_RAMP, 1.0, 2.0))
+    # Every point sets both sources, because alters stay on the loaded circuit for the next point.
+    alters = [f"alter vd = {drain:.6g}", f"alter @vg[pulse] = [ {pulse} ]"]
+    if figure == "drain_current":
+        stop, tmax = CURRENT_STOP, CURRENT_STOP / STEPS_PER_RUN
+    else:
+        stop, tmax = CHARGE_STOP, min(GATE_RAMP / STEPS_PER_RAMP, CHARGE_STOP / STEPS_PER_RUN)
+    settle = {"figure": figure, "vdd": corner.vdd, "ramp_start": GATE_DELAY, "ramp": GATE_RAMP,
+              "drain": "vd#branch", "gate": "vg#branch"}
+    return spice.Point(label=figure, alters=alters, stop=stop, tmax=tmax, settle=settle,
+                       deck=deck(corner, device, figure, section))
+
+
+def _run(kit: kits.Kit, corner_name: str, devices: list[Device], figures: tuple[str, ...], build: Path,
+         engine: spice.Engine) -> dict[str, dict]:
+    """Figures of every device from one job each. A failed point raises."""
+    corner = kits.corner(corner_name)
+    section = "\n".join(kit.section_lines(corner_name))
+    engine_key = spice.engine_digest(MEASURE_SOURCES, "device")
+    build = Path(build)
+    jobs = []
+    for device in devices:
+        points = []
+        for figure in figures:
+            entry = point(corner, device, figure, section)
+            entry.key = spice.point_key(entry.deck, build, engine_key)
+            points.append(entry)
+        jobs.append(spice.Job(f"device/{corner_name}/{device.name}", points[0].deck, points, "device", PROBES))
+    results, failed = engine.run(jobs)
+    if failed:
+        raise DeviceError(f"{len(failed)} failed device runs: " + "; ".join(sorted(failed.values())))
+
+    decks = build / "decks"
+    decks.mkdir(parents=True, exist_ok=True)
+    table = {}
+    for device, job in zip(devices, jobs):
+        entry = {"decks": {}}
+        for figure, run in zip(figures, job.points):
+            result = results.get(run.key)
+            if result is None or figure not in result:
+                raise DeviceError(f"{device.name}: no {figure} in the result of {run.key[:16]}")
+            path = decks / f"{run.key[:16]}.sp"
+            path.write_text(run.deck)
+            entry[figure] = result[figure]
+            entry["decks"][figure] = str(path)
+        table[device.name] = entry
+    return table
+
+
+# ---------------------------------------------------------------------------
+# device table and area capacitance
+# ---------------------------------------------------------------------------
+
+def device_table(kit: kits.Kit, corner_name: str, devices: dict[str, list[str] | str], build: Path,
+                 engine: spice.Engine) -> dict[str, dict]:
+    """Drain current at VGS = VDS = VDD and full-swing gate charge of each named device."""
+    parsed = [parse(name, lines) for name, lines in devices.items()]
+    return _run(kit, corner_name, parsed, ("drain_current", "gate_charge"), build, engine)
+
+
+def device_figures(kit: kits.Kit, corner_name: str, name: str, lines: list[str] | str, build: Path,
+                   engine: spice.Engine) -> dict:
+    return device_table(kit, corner_name, {name: lines}, build, engine)[name]
+
+
+def area_capacitance(kit: kits.Kit, corner_name: str, build: Path, engine: spice.Engine) -> dict:
+    """Gate charge per unit area and volt of nfet_01v8 over a full swing, from two lengths at one W.
+
+    The per-width overlap and fringe charge is the same on both devices and drops out of the difference.
+    """
+    reference = model_bin(kit, AREA_WIDTH, REFERENCE_LENGTH)
+    for length in AREA_LENGTHS:
+        taken = model_bin(kit, AREA_WIDTH, length)
+        if taken != reference:
+            raise DeviceError(f"L = {length} um takes bin {taken}, not {reference} of L = {REFERENCE_LENGTH} um")
+    short, long = AREA_LENGTHS
+
+    devices = [parse(f"area_l{index}", f"Xarea d g s b {NFET} w={AREA_WIDTH:g} l={length:g}")
+               for index, length in enumerate(AREA_LENGTHS)]
+    table = _run(kit, corner_name, devices, ("gate_charge",), build, engine)
+    charges = [table[device.name]["gate_charge"] for device in devices]
+    vdd = kits.corner(corner_name).vdd
+    capacitance = (charges[1] - charges[0]) / (vdd * AREA_WIDTH * (long - short))
+    if capacitance <= 0.0:
+        raise DeviceError(f"gate charge does not grow with L: {charges[0]:.6g} C at L = {short} um, "
+                          f"{charges[1]:.6g} C at L = {long} um")
+    return {"capacitance": capacitance, "width": AREA_WIDTH, "lengths": list(AREA_LENGTHS), "bin": reference,
+            "charges": charges,
+            "charge_per_area": [charge / (AREA_WIDTH * length) for charge, length in zip(charges, AREA_LENGTHS)],
+            "decks": [table[device.name]["decks"]["gate_charge"] for device in devices]}

@@ -1,0 +1,286 @@
+# ---------------------------------------------------------------------------
+# test_device.py : device testbench, area capacitance and device lines
+# ---------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mlp import device, kit as kits, measure, spice
+from mlp.device import DeviceError
+from mlp.measure import MeasureError
+
+EPSILON_OXIDE = 3.9 * 8.854e-12      # F/m
+GEOMETRY = "w=0.65 l=0.15 ad=0.169 as=0.169 pd=1.82 ps=1.82"
+RECT = f"X1 d g s b sky130_fd_pr__nfet_01v8 {GEOMETRY}"
+SPLIT_CAPACITANCE = 5e-15            # F
+RERUN_BOUND = 0.005                  # device figures against the batch run
+SPLIT_CURRENT_BOUND = 0.01
+SPLIT_CHARGE_BOUND = 0.001           # share of C times VDD
+AREA_LOW, AREA_HIGH = 0.65, 0.90     # area capacitance over Cox
+RERUN_LINE = re.compile(r"^\s*(drain_current|gate_charge)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def oxide_capacitance(kit) -> float:
+    """Cox in F per square micrometre from the kit's nominal thin-oxide thickness."""
+    text = (kit.model_library.parent / "continuous" / "models_global.spice").read_text()
+    match = re.search(r"sw_tox_lv_nom\s*=\s*([0-9.Ee+-]+)", text)
+    assert match, "sw_tox_lv_nom not found in models_global.spice"
+    return EPSILON_OXIDE / float(match.group(1)) / 1e12
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("device") / "build"
+
+
+@pytest.fixture(scope="module")
+def engine(folder):
+    return spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+
+
+@pytest.fixture(scope="module")
+def area(kit, folder, engine):
+    return device.area_capacitance(kit, "tt", folder, engine)
+
+
+@pytest.fixture(scope="module")
+def table(kit, folder, engine):
+    devices = {"rect": [RECT], "split": [RECT, f"Csplit g s {SPLIT_CAPACITANCE:g}"]}
+    return device.device_table(kit, "tt", devices, folder, engine)
+
+
+# ---------------------------------------------------------------------------
+# area capacitance against Cox
+# ---------------------------------------------------------------------------
+
+def test_area_capacitance_against_oxide_capacitance(kit, area):
+    # Inversion capacitance is below Cox (poly depletion and the depth of the inversion charge), and
+    # little charge is taken below VTH, about a quarter of the 1.8 V swing. The ratio measured at tt
+    # is 0.750, so the bound of 0.65 to 0.90 fails for twice or half of it.
+    cox = oxide_capacitance(kit)
+    ratio = area["capacitance"] / cox
+    print(f"area capacitance {area['capacitance'] * 1e15:.4f} fF/um2 at W = {area['width']} um, "
+          f"L = {area['lengths']} um ({area['bin']}); Cox {cox * 1e15:.4f} fF/um2; ratio {ratio:.4f}")
+    assert cox * 1e15 == pytest.approx(8.325, abs=0.001)
+    assert AREA_LOW < ratio < AREA_HIGH
+
+
+def test_single_device_carries_overlap_charge(kit, area):
+    # overlap and fringe charge put the short device above the area figure
+    single = area["charge_per_area"][0] / kits.corner("tt").vdd
+    print(f"single device {single * 1e15:.4f} fF/um2, area {area['capacitance'] * 1e15:.4f} fF/um2")
+    assert single > area["capacitance"]
+    assert area["charges"][1] > area["charges"][0]
+
+
+def test_area_lengths_share_the_bin_of_the_reference_length(kit):
+    reference = device.model_bin(kit, device.AREA_WIDTH, device.REFERENCE_LENGTH)
+    assert [device.model_bin(kit, device.AREA_WIDTH, length) for length in device.AREA_LENGTHS] == \
+        [reference, reference]
+
+
+def test_area_bin_taken_by_ngspice(kit, cases, tmp_path):
+    text = (cases / "device_area_bins.sp").read_text()
+    short, long = device.AREA_LENGTHS
+    fields = {"library": kit.model_library, "width": device.AREA_WIDTH, "short": short, "long": long}
+    for name, value in fields.items():
+        text = text.replace("{" + name + "}", str(value))
+    output = batch(text, tmp_path / "device_area_bins.sp")
+    taken = dict(re.findall(r"^\s*model\s+(xshort|xlong):(\S+)\s*$", output, re.M))
+    reference = device.model_bin(kit, device.AREA_WIDTH, device.REFERENCE_LENGTH)
+    assert taken == {"xshort": reference, "xlong": reference}
+
+
+@pytest.mark.parametrize("lengths, message", [((0.15, 0.1811), "takes bin nshort_model.7"),
+                                              ((0.1489, 0.17), "outside every bin")])
+def test_area_lengths_across_a_bin_edge_refused(kit, folder, engine, monkeypatch, lengths, message):
+    monkeypatch.setattr(device, "AREA_LENGTHS", lengths)
+    runs = len(engine.stats)
+    with pytest.raises(DeviceError, match=message):
+        device.area_capacitance(kit, "tt", folder, engine)
+    assert len(engine.stats) == runs
+
+
+# ---------------------------------------------------------------------------
+# second simulation of one device
+# ---------------------------------------------------------------------------
+
+def batch(text: str, path) -> str:
+    """Output of a separate ngspice run of one deck."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    try:
+        run = subprocess.run(["ngspice", "-b", "-n", path.name], cwd=path.parent, capture_output=True, text=True,
+                             timeout=300)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice timed out on {path}")
+    assert run.returncode == 0, f"ngspice failed ({run.returncode}) on {path}:\n{run.stderr[-2000:]}"
+    return run.stdout
+
+
+def batch_figures(kit, cases, folder) -> dict[str, float]:
+    text = (cases / "device_rerun.sp").read_text()
+    assert GEOMETRY in text, "device_rerun.sp holds another device than RECT"
+    output = batch(text.replace("{library}", str(kit.model_library)), folder / "device_rerun.sp")
+    found = {name: float(value) for name, value in RERUN_LINE.findall(output)}
+    assert set(found) == {"drain_current", "gate_charge"}, f"ngspice printed {sorted(found)} in {folder}"
+    return found
+
+
+def test_figures_against_batch_run(kit, cases, table, tmp_path):
+    rerun = batch_figures(kit, cases, tmp_path)
+    # the branch current of a source runs from + through it, so the device's is its negative
+    for name in ("drain_current", "gate_charge"):
+        ours, theirs = table["rect"][name], -rerun[name]
+        print(f"{name}: testbench {ours:.6g}, batch run {theirs:.6g}, {100 * (ours - theirs) / theirs:+.4f} %")
+        assert theirs > 0.0
+        assert abs(ours - theirs) <= RERUN_BOUND * theirs
+
+
+def test_split_capacitor_adds_c_times_vdd_only_to_the_charge(table):
+    rect, split = table["rect"], table["split"]
+    added = split["gate_charge"] - rect["gate_charge"]
+    expected = SPLIT_CAPACITANCE * kits.corner("tt").vdd
+    print(f"drain current {rect['drain_current']:.6g} and {split['drain_current']:.6g} A; "
+          f"charge added {added:.6g} C against C*VDD {expected:.6g} C")
+    assert abs(split["drain_current"] - rect["drain_current"]) <= SPLIT_CURRENT_BOUND * rect["drain_current"]
+    assert abs(added - expected) <= SPLIT_CHARGE_BOUND * expected
+
+
+def test_decks_written_and_cached(kit, folder, engine, table):
+    for figure, path in table["rect"]["decks"].items():
+        text = Path(path).read_text()
+        assert text.startswith(f"* device bench rect tt {figure}")
+        assert ".lib" not in text
+    runs = len(engine.stats)
+    again = device.device_figures(kit, "tt", "rect", [RECT], folder, engine)
+    assert len(engine.stats) == runs
+    assert again["gate_charge"] == table["rect"]["gate_charge"]
+
+
+def test_point_order_does_not_matter(kit, table, tmp_path):
+    # Alters stay on the loaded circuit, so the charge point is run first here on a fresh cache.
+    fresh = spice.Engine(tmp_path / "run", spice.Cache(tmp_path / "cache"), 1)
+    parsed = device.parse("rect", [RECT])
+    reversed_run = device._run(kit, "tt", [parsed], ("gate_charge", "drain_current"), tmp_path, fresh)["rect"]
+    for name in ("drain_current", "gate_charge"):
+        assert reversed_run[name] == pytest.approx(table["rect"][name], rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# refused devices and failed runs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lines, message", [
+    (["X1 d g s b sky130_fd_pr__nfet_01v8 w=0.65 l="], "not a plain number"),
+    (["X1 d g s b sky130_fd_pr__nfet_01v8 w=0.65u l=0.15"], "not a plain number"),
+    (["X1 d g s b sky130_fd_pr__nfet_01v8 l=0.15"], "no w="),
+    (["X1 d g s b sky130_fd_pr__nfet_01v8 w=0 l=0.15"], "not positive"),
+    (["X1 d g s b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2"], "'m' not among"),
+    (["X1 d g s b sky130_fd_pr__nfet_01v8 w=0.65 w=0.65 l=0.15"], "given twice"),
+    (["X1 d g s b sky130_fd_pr__pfet_01v8 w=0.65 l=0.15"], "is not sky130_fd_pr__nfet_01v8"),
+    (["X1 d g s b w=0.65 sky130_fd_pr__nfet_01v8 l=0.15"], "before the model"),
+    (["M1 d g s b nshort_model l=0.15 w=0.65"], "only X and C lines"),
+    ([RECT, RECT.replace("X1", "X2")], "more than one X line"),
+    ([RECT, RECT], "given twice"),
+    (["Csplit g s 5f"], "no sky130_fd_pr__nfet_01v8 X line"),
+    ([RECT, "Csplit g s"], "two nodes and a value"),
+    ([RECT, "Csplit g s 5meg"], "not understood"),
+    ([RECT, "Csplit g s -5f"], "not positive"),
+    ([RECT, "Csplit g g 5f"], "are not two of"),
+    ([RECT, "Csplit g x 5f"], "are not two of"),
+], ids=["empty-value", "unit-suffix", "no-width", "zero-width", "multiplier", "twice", "pfet", "order",
+        "m-element", "two-x", "same-name", "no-x", "c-no-value", "c-meg", "c-negative", "c-one-node",
+        "c-unknown-node"])
+def test_garbled_device_refused(kit, folder, engine, lines, message):
+    runs = len(engine.stats)
+    with pytest.raises(DeviceError, match=message):
+        device.device_figures(kit, "tt", "garbled", lines, folder, engine)
+    assert len(engine.stats) == runs
+
+
+@pytest.mark.parametrize("line", [
+    "X1 d g s sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+    "X1 d g s0 b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+    "X1 d s g b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+], ids=["three-nodes", "unknown-node", "swapped-nodes"])
+def test_missing_node_refused(kit, folder, engine, line):
+    with pytest.raises(DeviceError, match="nodes"):
+        device.device_figures(kit, "tt", "nodes", [line], folder, engine)
+
+
+def test_run_refused_by_ngspice_fails(kit, folder, engine):
+    # W = 0.2 um lies below every W bin of nfet_01v8, so ngspice finds no model
+    with pytest.raises(DeviceError, match="failed device runs.*circuit load"):
+        device.device_figures(kit, "tt", "no_bin", ["X1 d g s b sky130_fd_pr__nfet_01v8 w=0.2 l=0.15"],
+                              folder, engine)
+
+
+# ---------------------------------------------------------------------------
+# settle rule on made waveforms
+# ---------------------------------------------------------------------------
+
+STOP = 1e-9
+TIME = np.linspace(0.0, STOP, 1001)
+SETTLE = {"figure": "gate_charge", "vdd": 1.8, "ramp_start": 0.05e-9, "ramp": 0.1e-9,
+          "drain": "vd#branch", "gate": "vg#branch"}
+
+
+def charge_waves(change: float) -> dict:
+    """Gate current of 1 uA over the ramp and a tail over the last tenth moving the charge by `change`."""
+    step = TIME[1] - TIME[0]
+    ramp = (TIME >= 0.05e-9 - 1e-15) & (TIME <= 0.15e-9 + 1e-15)
+    start = int(np.searchsorted(TIME, 0.05e-9 - 1e-15))
+    tenth = int(np.searchsorted(TIME, 0.9 * STOP - 1e-15))
+    current = np.where(ramp, 1e-6, 0.0)
+    before = np.trapezoid(current[start:tenth + 1], TIME[start:tenth + 1])
+    # tail level c solves c * 0.1 STOP = change * (before + c * step / 2 + c * 0.1 STOP)
+    tail = change * before / (0.1 * STOP - change * (step / 2.0 + 0.1 * STOP))
+    current[tenth:] = tail
+    return {"time": TIME, "vg#branch": -current, "vd#branch": np.zeros_like(TIME)}
+
+
+@pytest.mark.parametrize("change, settled", [(0.99e-3, True), (1.01e-3, False), (-0.99e-3, True),
+                                             (-1.01e-3, False)])
+def test_charge_settle_rule_at_a_tenth_of_a_percent(change, settled):
+    result = measure.device(charge_waves(change), SETTLE)
+    assert (result is not None) == settled
+    if settled:
+        assert result["gate_charge"] == pytest.approx(1e-6 * 0.1e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("change, settled", [(0.99e-3, True), (1.01e-3, False), (-0.99e-3, True),
+                                             (-1.01e-3, False)])
+def test_current_settle_rule_at_a_tenth_of_a_percent(change, settled):
+    # drain current rising or falling linearly so that it moves by `change` over the last tenth
+    current = 1e-4 * (1.0 - change * (STOP - TIME) / (0.1 * STOP))
+    waves = {"time": TIME, "vd#branch": -current, "vg#branch": np.zeros_like(TIME)}
+    result = measure.device(waves, dict(SETTLE, figure="drain_current"))
+    assert (result is not None) == settled
+    if settled:
+        assert result["drain_current"] == pytest.approx(1e-4)
+
+
+def test_charge_run_ending_inside_the_ramp_asks_for_more():
+    short = TIME[TIME <= 0.16e-9]
+    waves = {"time": short, "vg#branch": -np.full_like(short, 1e-6), "vd#branch": np.zeros_like(short)}
+    assert measure.device(waves, SETTLE) is None
+
+
+@pytest.mark.parametrize("figure", ["gate_charge", "drain_current"])
+def test_zero_figure_raises(figure):
+    waves = {"time": TIME, "vg#branch": np.zeros_like(TIME), "vd#branch": np.zeros_like(TIME)}
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.device(waves, dict(SETTLE, figure=figure))
+
+
+def test_unknown_figure_raises():
+    waves = {"time": TIME, "vg#branch": np.zeros_like(TIME), "vd#branch": np.zeros_like(TIME)}
+    with pytest.raises(MeasureError, match="unknown device figure"):
+        measure.device(waves, dict(SETTLE, figure="leakage"))
