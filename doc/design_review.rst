@@ -15,7 +15,9 @@ builds it.
 =============================
 
 The table below lists every finding of the design review of the architecture. Section numbers in the fix
-column refer to the architecture. The first step of the order of work is the one built now.
+column refer to the architecture. Steps of the order of work are named by their content, because the
+architecture renumbered them on 2026-12-22. Built so far are the first step and the unit ELT step (layout,
+Magic extraction, bins and the magic, perimeter and split methods).
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +45,7 @@ column refer to the architecture. The first step of the order of work is the one
      - A sweep runs every interval midpoint against direct runs, and the index gains points where one misses.
        The kit's values are kept and the budget is 19 × 19 (section 6.2).
      - In this step the kit index is split into thirds (19 × 19, ``char.refine_thirds``). The midpoint
-       sweep and the refinement it drives are the second step (an accuracy gate, so it is not on the pending list).
+       sweep and the refinement it drives are the midpoint-sweep step (an accuracy gate, so it is not on the pending list).
        The sweep must list the 11 misses of inv_1 at 7 × 7 and none at the refined grid.
    * - B3
      - CI cannot build all 42 (cell, netlist) sets in 60 minutes. The tt corner alone takes about
@@ -66,7 +68,7 @@ column refer to the architecture. The first step of the order of work is the one
        middle slew and load stated in a Liberty comment. ``mlp rerun`` (src/mlp/checks.py) holds each
        scalar to a second simulation within 0.5 %. tests/test_capacitance.py asserts a rise and fall gap
        above 5 % at the fastest slew on inv_1, the rerun within 0.5 % and the Miller part against a second
-       simulation. The enable-swap fault and the TE_B gap on elt_ebufn at 53 ps are the second step.
+       simulation. The enable-swap fault and the TE_B gap on elt_ebufn at 53 ps are the three-state step.
    * - B5
      - Committing every per-cell file at every corner is bulk results (about 4 MB at 7 × 7 for five
        methods and three corners, 23 MB at the refined grid).
@@ -82,7 +84,7 @@ column refer to the architecture. The first step of the order of work is the one
      - Ramp-window integration with no settle rule. TE_B is measured with Z held at the rail that A
        selects, and enable arcs start at the opposite rail (section 6.1).
      - The ramp-window integration without a settle rule is in this step. elt_ebufn and its enable arcs
-       are the second step (pending rows study:cell:elt_ebufn and study:twin:sky130_fd_sc_hd__ebufn_1).
+       are the three-state step (pending rows study:cell:elt_ebufn and study:twin:sky130_fd_sc_hd__ebufn_1).
        ``mlp cap`` on elt_ebufn A and TE_B and signoff's enable arcs on twin and ELT cover them then.
    * - L2, O3
      - Faults planted in the builder cancel. The factor 1 on the first term leaves K, the 4.40 µm bound
@@ -94,7 +96,7 @@ column refer to the architecture. The first step of the order of work is the one
      - eq1_first_term_factor_one.patch is built with ``make netlist METHOD=$method`` and
        capacitance_pf_as_ff.patch with ``make lib METHOD=$method``. ``signoff run`` caught both in both
        variants (elt-eq1 and elt-eq1fit). tests/test_geometry.py holds the 13.91 hand calculation. The
-       length fault is the fourth step.
+       length fault is the side-state step.
    * - L3
      - The cache key misses included model files and the measurement code. sky130.lib.spice is 245
        ``.include`` lines, and a fault planted in the measurement code would be served from build/cache in
@@ -112,8 +114,13 @@ column refer to the architecture. The first step of the order of work is the one
      - medium
      - Bins are taken from ngspice itself, and the project's table in integer nanometres is held to it at
        the edges (section 4.4).
-     - Third step (pending row study:bins:model_bins). Sizes of 0.42, 0.4195, 0.419 and 1.0 µm and
-       L 0.18 µm must agree with ngspice.
+     - src/mlp/bins.py reads the bins of each model from the kit in integer nanometres. ngspice 45 was
+       found to hold a size within 1 nm of either edge and to take the card defined last where two hold
+       it, and the table follows both. tests/test_bins.py holds the table to ngspice's own choice (read
+       with ``show``) at W 0.42, 0.4195, 0.419 and 1.0 µm and L 0.18 µm, and at sizes just past the
+       edges. Three sizes exactly 1 nm past an edge (L 0.149 and 0.181 µm, W 0.551 µm) are listed misses,
+       where ngspice's double rounding is looser than the table. Every netlist that ``mlp`` writes is
+       checked, and a device outside every bin is refused with its cell, method and size.
    * - L4, O4
      - The split reference was neither drive-true nor inside the bins. At the unit ELT (d 0.29 µm, c 0)
        split drove 745.9 µA against 684.8 µA for eq1fit (+8.9 %), its corner device of W 0.403 µm is
@@ -121,8 +128,10 @@ column refer to the architecture. The first step of the order of work is the one
      - high
      - Split is the eq1fit device plus the rest of the drawn gate area as a measured gate-to-source
        capacitance (section 4.3).
-     - Third step (pending row study:method:split). The DC drive of split and eq1fit must agree within
-       1 %, and split netlists must pass the bin check.
+     - Split is built (src/mlp/cells.py). The area capacitance is the gate charge difference of two
+       nfet_01v8 of W 10 µm at L 0.15 and 0.175 µm (6.247 fF/µm² at tt, 0.75 of Cox). On the drawn unit
+       ELT the rest of the gate area is 0.01455 µm², or 0.0909 fF. tests/test_methods.py holds the split
+       drive to eq1fit within 1 % (equal in the run) and every method's elt_inv_x1 netlist to the bins.
    * - L5
      - Eq. 1 inputs crash or slip past the limit. α = 1 and LD = L divide by zero, and L 4.41 µm with
        LD 0.014 µm gives Leff 4.396 µm, which was accepted.
@@ -140,13 +149,14 @@ column refer to the architecture. The first step of the order of work is the one
      - medium
      - Mapping uses each method's library, and per-cell files are read with a one-instance design
        (sections 8.2 and 10).
-     - Sixth step (pending row study:yosys:mapping), which must also reproduce the status-B failure and
-       explain or list it. Signoff's liberty check already reads every written library in Yosys.
+     - The step of the midpoint sweep and Yosys mapping (pending row study:yosys:mapping), which must also
+       reproduce the status-B failure and explain or list it. Signoff's liberty check already reads every written library in Yosys.
 
 Two further observations of the review are not faults and have no row. At the unit ELT eq1 and eq1fit differ
 by 0.35 % in W, and the W rule (W/L)eff × Leff differs by about 6 % in drive from a rule matched to the
-model's own effective dimensions. The study report states both as a sensitivity (the architecture,
-sections 4.2 and 4.5), which is the fifth step.
+model's own effective dimensions. On the drawn unit ELT eq1 and eq1fit differ by 0.36 % in W and 0.37 % in
+drive (reports/unit_elt.md). The 6 % sensitivity is for the study report (the architecture, sections 4.2
+and 4.5), which is a later step.
 
 
 2 Later review of the plan
@@ -175,7 +185,43 @@ the plan. They are entered below with figures from this project's run ``make sam
        reference point is 3.19 fF, a worst deviation of 18.5 % over the 19 × 19 grid (fall 15.7 %). The
        settled (state-to-state) charge is 3.197 fF on both edges. The twin inv_1 deviates by up to 10.2 %
        on rise and 16.5 % on fall.
-     - Held, not built yet (capacitance playback is the second step). The pending row
+     - Held, not built yet (capacitance playback is the three-state step). The pending row
        study:cap:scalar_definition carries the rule. The playback either takes the scalar from the
        settled charge and catches the enable swap through the receiver tables, or it fails. It is never
        narrowed to points near the reference.
+
+
+3 Findings of the unit ELT layout
+=================================
+
+Drawing the unit ELT showed that the kit's rules and the enclosed gate cannot both be met. The table below
+lists what ``signoff run signoff/unit_elt.toml`` reports on the drawn device, from ``make layout`` at
+commit 11fb713, and what a variant of the generator gave when run through the same drc check. Each open
+item stands on the pending list under unit_elt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Measured
+     - Status
+   * - A closed gate ring is not a rectangle
+     - Magic's poly.11 (no bends in transistors) flags the ring at its 8 corners. A ring with square
+       corners and a strip that crosses the source diffusion fails this rule alone.
+     - Open (kit rule). No closed ring can pass it.
+   * - 45 degree corner cuts on poly
+     - Magic's x.2 allows only 90 degree angles on poly and flags the 8 cut edges.
+     - Open (kit rule). Square corners pass x.2 but turn the gate by 90 degrees on diffusion, which the
+       study's broken corners avoid.
+   * - The strip leaves through a gap in the source
+     - Behind the strip the gate is 0.15 µm deep, below diff/tap.2's transistor width of 0.42 µm, and
+       0.075 µm of the ring's outer edge on each side of the strip has neither diffusion (poly.7) nor poly
+       (poly.8) beyond it. A gap as wide as the strip still fails both at 2 places and adds poly.4 and
+       difftap.3. A strip that crosses the source diffusion passes all three.
+     - Open. The gap is kept because Eq. 1's K = 8 − A/L models a strip that hides part of a T2
+       transistor, and the perimeter method excludes the strip.
+   * - LVS of the ring
+     - Magic 8.3 gives W 1.265 µm and L 0.15 µm. The schematic carries the eq1fit W of 1.4587 µm, so LVS
+       fails on size by −13.3 % (bound 1 %) with ports, wiring and kind matching.
+     - Open. Magic's W is the study's method magic, 13.9 % weaker in drive than split.

@@ -129,9 +129,9 @@ def test_garbled_device_line_fails(kit, cases, name):
 
 def test_missing_model_file_fails(kit, cases, tmp_path):
     empty = kits.Kit("sky130A", tmp_path / "nokit")
-    with pytest.raises(BinError, match="models_fet.spice"):
+    with pytest.raises(kits.KitError, match="models_fet.spice"):
         bins.read_bins(empty)
-    with pytest.raises(BinError, match="models_fet.spice"):
+    with pytest.raises(kits.KitError, match="models_fet.spice"):
         bins.check_netlist(empty, (cases / "bins_inside.sp").read_text(), "elt_inv_x1", "eq1")
 
 

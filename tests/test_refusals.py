@@ -46,11 +46,6 @@ def test_unknown_method(capsys):
     assert "unknown method 'wide'" in error
 
 
-def test_method_not_built_yet(capsys):
-    error = refused(["netlist", "--cell", "elt_inv_x1", "--method", "magic"], capsys)
-    assert "'magic' is not built yet" in error
-
-
 def test_twin_in_an_elt_method(capsys):
     error = refused(["char", "--cell", "sky130_fd_sc_hd__inv_1", "--method", "eq1"], capsys)
     assert "'plain' only" in error

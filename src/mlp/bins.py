@@ -95,10 +95,7 @@ def models_path(kit: kits.Kit) -> Path:
 def _subckt(kit: kits.Kit, device: str) -> tuple[list[str], str, str]:
     """Body lines of the device subcircuit, its MOSFET instance and the model base name."""
     path = models_path(kit)
-    try:
-        text = kits.read_file(path)
-    except kits.KitError as error:
-        raise BinError(str(error)) from error
+    text = kits.read_file(path)
     match = re.search(rf"^\.subckt\s+{re.escape(device)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
     if not match:
         raise BinError(f"subcircuit {device} not found in {path}")

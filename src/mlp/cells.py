@@ -17,7 +17,6 @@ UNIT_ELT_FILE = ROOT / "cells" / "unit_elt.toml"
 
 # width rules of the annular device; "plain" is a twin from the kit's SPICE
 METHODS = ("eq1", "eq1fit", "magic", "perimeter", "split")
-BUILT_METHODS = ("eq1", "eq1fit", "magic", "perimeter", "split")
 ALPHA = {"eq1": geometry.ALPHA_STUDY, "eq1fit": geometry.ALPHA_FITTED}
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -89,8 +88,6 @@ def check_method_name(method: str) -> None:
         return
     if method not in METHODS:
         raise CellError(f"unknown method {method!r}; methods: plain, {', '.join(METHODS)}")
-    if method not in BUILT_METHODS:
-        raise CellError(f"method {method!r} is not built yet; built methods: plain, {', '.join(BUILT_METHODS)}")
 
 
 def check_method(cell: Cell, method: str) -> None:
@@ -99,7 +96,7 @@ def check_method(cell: Cell, method: str) -> None:
             raise CellError(f"twin {cell.name} is built as 'plain' only, not {method!r}")
         return
     if method == "plain":
-        raise CellError(f"ELT cell {cell.name} has no 'plain' netlist; methods: {', '.join(BUILT_METHODS)}")
+        raise CellError(f"ELT cell {cell.name} has no 'plain' netlist; methods: {', '.join(METHODS)}")
     check_method_name(method)
 
 

@@ -179,8 +179,10 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
 def prepare(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Path) -> tuple[Bench, Grid, str]:
     """Testbench with a freshly written netlist, its grid and the engine part of the cache key."""
     header = kits.read_header(kit.liberty(corner_name))
-    netlist = cells.write_netlist(cell, method, kit, build, corner_name)
-    bench = Bench(kit, cell, method, kits.corner(corner_name), header, netlist)
+    # the bench reads the corner section before any netlist work
+    bench = Bench(kit, cell, method, kits.corner(corner_name), header,
+                  cells.netlist_path(build, method, cell.name).resolve())
+    cells.write_netlist(cell, method, kit, build, corner_name)
     return bench, cell_grid(kit, cell, corner_name), spice.engine_digest(MEASURE_SOURCES, header.key())
 
 

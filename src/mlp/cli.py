@@ -15,7 +15,7 @@ from mlp import bins, cells, char, checks, device, extract, geometry, kit as kit
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
 
 # the sample that CI characterises and signs off, by method
-SAMPLE = {"plain": ["sky130_fd_sc_hd__inv_1"]} | {method: ["elt_inv_x1"] for method in cells.BUILT_METHODS}
+SAMPLE = {"plain": ["sky130_fd_sc_hd__inv_1"]} | {method: ["elt_inv_x1"] for method in cells.METHODS}
 
 
 def _print(text: str = "") -> None:

@@ -16,12 +16,12 @@ make study
 make test
 ```
 
-Both create a virtual environment in `.venv` on the system Python 3.13 and install the package with InSpice 1.7
-and NumPy from PyPI. Python 3.13 is used because InSpice 1.6, which is what pip gives on Python 3.11, fails to
+Both create a virtual environment in `.venv` on the system Python 3.13 and install the package with InSpice 1.7,
+NumPy and KLayout's Python module from PyPI. Python 3.13 is used because InSpice 1.6, which is what pip gives on Python 3.11, fails to
 import, while InSpice 1.7 on Python 3.13 works.
 
 The project needs these tools on PATH, as installed on the machine: ngspice 45 with libngspice
-(/usr/local/lib/libngspice.so), OpenSTA (`sta`), Yosys, and `signoff`. The kit is read from `$PDK_ROOT/sky130A`
+(/usr/local/lib/libngspice.so), Magic 8.3, OpenSTA (`sta`), Yosys, and `signoff`. The kit is read from `$PDK_ROOT/sky130A`
 (default /opt/pdk).
 
 `signoff` is the project's sign-off. It re-simulates the written Liberty in ngspice, reads it in OpenSTA and
@@ -36,6 +36,9 @@ on a failed simulation, for which nothing is written.
 | Command | Does |
 |---|---|
 | `mlp aspect --d --c --alpha --strip --L --LD` | Eq. 1: K, Leff, each term, (W/L)eff, the equivalent W and the validity limits |
+| `mlp layout` | draws the unit ELT from cells/unit_elt.toml into build/gds, with its schematic, and prints drawn against table figures |
+| `mlp extract` | Magic 8.3 extraction of the drawn unit ELT (W, L, AD, AS, PD, PS and coupling capacitance) |
+| `mlp device [--report FILE]` | drain current at VGS = VDS = VDD and full-swing gate charge of the unit ELT in every method, against split |
 | `mlp char --cell CELL --method METHOD` | characterises one cell and rewrites that method's Liberty |
 | `mlp cap --cell CELL --pin PIN --method METHOD` | rise and fall capacitance of a pin at the reference point, with the Miller part |
 | `mlp rerun --cell CELL --method METHOD` | the written capacitance and Miller part against separate ngspice runs (0.5 % and 2 %) |
@@ -43,8 +46,10 @@ on a failed simulation, for which nothing is written.
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
 | `mlp study --kit sky130A` | characterises every built cell and method and prints the pending list |
 
-Methods built so far are eq1 (Eq. 1 with alpha 0.05) and eq1fit (alpha 0.056) for ELT cells, and plain (the kit's
-SPICE) for twins. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
+The methods are eq1 (Eq. 1 with alpha 0.05), eq1fit (alpha 0.056), magic (Magic's W and L of the drawn unit ELT),
+perimeter (the centre-line perimeter of the gate ring less the strip) and split (the eq1fit device plus the rest of
+the drawn gate area as a measured gate-to-source capacitance) for ELT cells, and plain (the kit's SPICE) for
+twins. Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
 `build/meas/CORNER/METHOD/`, per-cell Liberty in `build/lib/CORNER/cells/METHOD/`, one library per method in
 `build/lib/CORNER/library/`, and the result cache in `build/cache/`.
 
@@ -58,6 +63,9 @@ that signoff's rebuilt check compares with a fresh build.
 | sky130_fd_sc_hd__inv_1 | plain | libs/mlp_plain_tt.lib |
 | elt_inv_x1 | eq1 | libs/mlp_eq1_tt.lib |
 | elt_inv_x1 | eq1fit | libs/mlp_eq1fit_tt.lib |
+| elt_inv_x1 | magic | libs/mlp_magic_tt.lib |
+| elt_inv_x1 | perimeter | libs/mlp_perimeter_tt.lib |
+| elt_inv_x1 | split | libs/mlp_split_tt.lib |
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
 prints that list. The accuracy gates of later steps (the midpoint sweep, capacitance playback at unseen points
@@ -66,13 +74,19 @@ from the step that builds it. The design is in doc/, with the review table in do
 
 ## 4 Checks
 
-CI (`.ci/run`) installs what it uses, runs `make test`, builds the sample (`make sample`), runs the capacitance
-rerun (`make rerun`) and runs `signoff run` on each configuration, then prints signoff/pending and the wall time of
-each stage.
+CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the unit ELT and builds the sample
+(`make sample`), runs the capacitance rerun (`make rerun`) and the device table (`make device`), and runs
+`signoff run` on each configuration (`make signoff`), then prints signoff/pending and the wall time of each stage.
 
 | Configuration | Cells | Reference |
 |---|---|---|
 | signoff/twins.toml | sky130_fd_sc_hd__inv_1 from the kit's SPICE | kit median error at most 25 % |
 | signoff/elt.toml (`-D method=eq1`, `-D method=eq1fit`) | elt_inv_x1 | transistor runs only, no kit table |
+| signoff/elt_drawn.toml (`-D method=magic`, `perimeter`, `split`) | elt_inv_x1 | transistor runs only, no kit table |
+| signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
 
-The two planted faults of this step sit in signoff/elt.toml and are patches in tests/faults.
+The two planted faults built so far sit in signoff/elt.toml and are patches in tests/faults. The unit ELT's
+configuration ends SIGNOFF OPEN, not PASS: the kit's rules poly.11 and x.2 refuse a closed gate ring with 45 degree
+corners, and the strip's gap breaks diff/tap.2, poly.7 and poly.8. These items and the LVS size stand in
+signoff/pending with their measured reasons (doc/design_review.rst, section 3). The device figures per method are in
+reports/unit_elt.md.
