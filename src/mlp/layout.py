@@ -30,6 +30,11 @@ LAYERS = {
     "npc":   (95, 20),
 }
 
+# fixed enclosures (nm)
+POLY_LICON = 50              # poly around licon across the strip (licon.8)
+LI_LICON = 80                # li beyond licon on two opposite sides (li.5)
+LI_SPACE = 170               # li to li (li.3)
+
 # mcon and its met1 pad; every port is labelled on met1
 MCON = 170
 MET1_PAD = (230, 370)
@@ -129,16 +134,16 @@ def shapes(unit: geometry.UnitElt, rules: Rules) -> tuple[dict[str, kdb.Region],
     # gate ring, strip and gate pad
     pad_left = edge + pad_space
     pad_x = pad_left + licon / 2
-    pad = centred(pad_x, 0, licon + 2 * 50, licon + 2 * poly_enclosure)
+    pad = centred(pad_x, 0, licon + 2 * POLY_LICON, licon + 2 * poly_enclosure)
     regions["poly"] = (octagon(outer, outer_cut) - octagon(inner, cut)) \
         + rectangle(outer - GRID, -strip / 2, pad_x, strip / 2) + pad
     regions["licon"] += centred(pad_x, 0, licon)
     regions["npc"] += centred(pad_x, 0, licon + 2 * npc_enclosure)
-    regions["li"] += centred(pad_x, 0, licon, licon + 160)
+    regions["li"] += centred(pad_x, 0, licon, licon + 2 * LI_LICON)
 
     # drain contact
     regions["licon"] += centred(0, 0, licon)
-    regions["li"] += centred(0, 0, licon, licon + 160)
+    regions["li"] += centred(0, 0, licon, licon + 2 * LI_LICON)
 
     # source contacts: side centres clear of the gap, and the four corners
     middle = outer + gate_space + licon // 2
@@ -148,7 +153,9 @@ def shapes(unit: geometry.UnitElt, rules: Rules) -> tuple[dict[str, kdb.Region],
     # inner edge on the licons' inner edges, to keep li.3 to the drain li
     reach = middle - licon // 2
     source_li = rectangle(-edge - 30, -edge - 30, edge + 30, edge + 30) - rectangle(-reach, -reach, reach, reach)
-    regions["li"] += source_li - rectangle(outer, -gap / 2 - 190, edge + 60, gap / 2 + 190)
+    # opened beside the gate pad's li
+    opening = licon / 2 + LI_LICON + LI_SPACE
+    regions["li"] += source_li - rectangle(outer, -opening, edge + 60, opening)
 
     # p+ guard ring
     guard_in = (-edge - guard_space, -edge - guard_space,
