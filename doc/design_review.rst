@@ -53,9 +53,11 @@ Magic extraction, bins and the magic, perimeter and split methods).
      - high
      - CI builds a fixed sample and ``make signoff-study`` runs the full build. Each fault sits in one
        configuration (sections 8.1 and 12).
-     - CI builds the twin inv_1 (plain) and elt_inv_x1 (eq1, eq1fit). ``.ci/run`` prints the wall time of
-       each stage. Both faults sit in signoff/elt.toml only. On a clean clone with an empty HOME at commit
-       e651b34, ``.ci/run`` took 83 s on 8 cores and 114 s with ``taskset -c 0,1``.
+     - CI builds the twin inv_1 (plain) and elt_inv_x1 in all five methods, and draws and extracts the
+       unit ELT. ``.ci/run`` prints the wall time of each stage. Both faults sit in signoff/elt.toml
+       (eq1 and eq1fit), and the methods of the drawn unit ELT run in signoff/elt_drawn.toml without them.
+       On a clean clone with an empty HOME at commit b3699d1, ``.ci/run`` took 287 s on 8 cores and
+       396 s with ``taskset -c 0,1`` (tests 128 s, sample 204 s, signoff 43 s).
    * - B4, O1
      - Charge integrated until the output settles makes rise equal fall, so the enable-swap fault cannot
        fail. On the kit's ebufn_1 TE_B rise is 2.312 to 2.333 fF and fall 2.335 to 2.365 fF, and the swap
