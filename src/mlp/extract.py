@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -67,8 +68,10 @@ def run_magic(kit: Kit, gds: Path, cell: str, folder: Path) -> Path:
     output.unlink(missing_ok=True)
     script = folder / "extract.tcl"
     script.write_text(spice.render("extract.tcl", SCRIPTS, gds=Path(gds).resolve(), cell=cell, output=output))
+    # the kit's magicrc finds its tech file through PDK_ROOT, else under HOME
+    environment = os.environ | {"PDK_ROOT": str(kit.root.parent)}
     run = subprocess.run([MAGIC, "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-                         cwd=folder, capture_output=True, text=True, timeout=600)
+                         cwd=folder, capture_output=True, text=True, timeout=600, env=environment)
     (folder / "extract.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "MLP EXTRACTED" not in run.stdout or not output.is_file():
         reason = next((line for line in run.stdout.splitlines() if "MLP ERROR" in line), f"exit {run.returncode}")
