@@ -221,9 +221,79 @@ item stands on the pending list under unit_elt.
        0.075 µm of the ring's outer edge on each side of the strip has neither diffusion (poly.7) nor poly
        (poly.8) beyond it. A gap as wide as the strip still fails both at 2 places and adds poly.4 and
        difftap.3. A strip that crosses the source diffusion passes all three.
-     - Open. The gap is kept because Eq. 1's K = 8 − A/L models a strip that hides part of a T2
-       transistor, and the perimeter method excludes the strip.
+     - Open. The gap follows the architecture's drawing of the unit ELT. The review of this change (R1)
+       showed that the gap hides more source edge than Eq. 1 counts, so it stands as a design choice
+       on the pending list (study:geometry:strip_exit).
    * - LVS of the ring
      - Magic 8.3 gives W 1.265 µm and L 0.15 µm. The schematic carries the eq1fit W of 1.4587 µm, so LVS
        fails on size by −13.3 % (bound 1 %) with ports, wiring and kind matching.
-     - Open. Magic's W is the study's method magic, 13.9 % weaker in drive than split.
+     - Open. Magic's W is the study's method magic, 13.9 % weaker in drive than split in this drawing.
+       Magic counts only the Manhattan terminal edges, so the figure moves with the strip's exit (R3).
+
+
+4 Review of the unit ELT change
+===============================
+
+One reviewer with no part in the change read the specification, the architecture and the change (the unit ELT
+drawing, the DRC items left open, the magic, perimeter and split methods, the bin check and the new CI
+configurations) and worked cases on a clone at commit 18cb9b1. The table below gives its five findings. None was
+fixed in this step, and each stands on the pending list or in the closing note of the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - The 0.30 µm gap leaves no source diffusion across the gate from the drain's +x edge. A uniform-sheet
+       model of the drawn ring gives W/L 9.0 % below a closed ring, against 1.4 % for a strip crossing the
+       source and 2.7 % for Eq. 1's K term. The drawn device is then 6 to 7 % weaker than the eq1fit drive
+       of split. The gap also causes the open diff/tap.2, poly.7 and poly.8 items.
+     - high
+     - Not fixed in this step. The proposed fix is a strip that crosses the source diffusion, with its
+       gate over the source added to split's drawn area. Pending row study:geometry:strip_exit, and the
+       three DRC rows are worded as a design choice.
+     - signoff/unit_elt.toml reports the DRC items. The reviewer's variant with a crossing strip left
+       poly.11 and x.2 only.
+   * - R2
+     - Split carries W = 1.4587 µm of overlap on the drain, where the ring has 1.0497 µm of drain edge and
+       1.7505 µm of source edge. The area capacitance was taken with D = S = B = 0, where the two errors
+       cancel. With edge corrections elt_inv_x1 split's settled A capacitance falls from 3.372 to
+       3.242 fF and its rise Miller part by 16.5 %.
+     - high
+     - Not fixed in this step. Split gains the drawn edges' overlap and junction terms, and a device check
+       with the drain switching. Pending row study:method:split_edges.
+     - None yet. tests/test_methods.py holds the DC drive and the full-swing charge with D = S = B = 0
+       only.
+   * - R3
+     - Magic counts only the Manhattan terminal edges (D 0.88 µm, S 1.10 µm). Its W is 1.54 µm for a
+       0.16 µm gap, 1.265 µm for 0.30 µm and 1.55 µm for a crossing strip, so magic's verdict against
+       eq1fit runs from −13.3 % to +6.3 %.
+     - medium
+     - The magic figure is reported as that of this drawing (section 3 and the LVS pending row). It is
+       settled with R1.
+     - ``mlp extract`` and tests/test_layout.py (Magic's W·L against the drawn area).
+   * - R4
+     - The architecture asks for the smallest clean c, and c = 0 drops x.2. The table takes the largest
+       c that keeps licon.11 (0.03 µm), and c = 0 would move eq1fit's W from 1.4587 to 1.3687 µm.
+     - low
+     - c keeps the study's 45 degree broken corners, so no gate turns by 90 degrees on diffusion. The x.2
+       row now says it is a design choice against a kit rule.
+     - signoff/unit_elt.toml, item x.2.
+   * - R5
+     - A device outside every bin refuses its netlist, and ``mlp study`` stops at the first such method
+       instead of leaving the cell and method out and listing the rest. With Lm 0.145 µm the eq1 netlist
+       exits 2 naming W 1.443418 µm.
+     - low
+     - Not fixed in this step. No current geometry reaches a bin edge (every method lies in
+       nshort_model.32). Pending row study:bins:listed_not_refused.
+     - tests/test_methods.py refuses a netlist below every bin with its cell, method and size.
+
+The reviewer also confirmed that no closed ring passes poly.11, that d = 0.28 µm is the smallest inner side
+with one drain contact, that the drawn figures and Magic's 1.265 µm reproduce, that the area capacitance moves
+by under 2 % across the ELT's own bin (under 0.002 fF on the rest capacitor), and that ``taskset -c 0,1
+.ci/run`` took 397 s on a fresh clone.
