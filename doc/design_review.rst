@@ -236,8 +236,8 @@ item stands on the pending list under unit_elt.
 
 One reviewer with no part in the change read the specification, the architecture and the change (the unit ELT
 drawing, the DRC items left open, the magic, perimeter and split methods, the bin check and the new CI
-configurations) and worked cases on a clone at commit 18cb9b1. The table below gives its five findings. None was
-fixed in this step, and each stands on the pending list or in the closing note of the step.
+configurations) and worked cases on a clone at commit 18cb9b1. The table below gives its five findings. R4 is
+answered with a reason, R5 is fixed, and R1 to R3 stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -289,9 +289,11 @@ fixed in this step, and each stands on the pending list or in the closing note o
        instead of leaving the cell and method out and listing the rest. With Lm 0.145 µm the eq1 netlist
        exits 2 naming W 1.443418 µm.
      - low
-     - Not fixed in this step. No current geometry reaches a bin edge (every method lies in
-       nshort_model.32). Pending row study:bins:listed_not_refused.
-     - tests/test_methods.py refuses a netlist below every bin with its cell, method and size.
+     - Fixed. ``mlp study`` leaves a cell and method with a device outside every bin out of the
+       library, removes its old measurements, goes on with the rest, prints every miss with its cell,
+       method and size, and exits 1. ``mlp netlist`` and ``mlp char`` still refuse such a netlist.
+     - tests/test_methods.py: a netlist below every bin is refused with its cell, method and size, and
+       a study whose two methods both miss lists both and writes no library.
 
 The reviewer also confirmed that no closed ring passes poly.11, that d = 0.28 µm is the smallest inner side
 with one drain contact, that the drawn figures and Magic's 1.265 µm reproduce, that the area capacitance moves

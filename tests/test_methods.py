@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from mlp import bins, cells, device, geometry, kit as kits, spice
+from mlp import bins, cells, char, cli, device, geometry, kit as kits, spice
 
 DRIVE_BOUND = 0.01           # split against eq1fit DC drive
 
@@ -102,3 +102,21 @@ def test_drawn_method_without_a_build_folder_is_refused(kit):
     cell = cells.load("elt_inv_x1", kit)
     with pytest.raises(cells.CellError, match="build folder"):
         cells.netlist_text(cell, "magic", kit)
+
+
+def test_study_lists_every_bin_miss_and_goes_on(kit, monkeypatch, capsys, build):
+    def outside(kit, text, cell, method):
+        return [bins.Miss(cell, method, "XMN0", cells.NFET, bins.size_um("0.41"), bins.size_um("0.15"))]
+
+    monkeypatch.setattr(cli, "SAMPLE", {"eq1": ["elt_inv_x1"], "eq1fit": ["elt_inv_x1"]})
+    monkeypatch.setattr(cells.bins, "check_netlist", outside)
+    stale = char.measurement_path(build, "tt", "eq1", "elt_inv_x1")
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+
+    assert cli.main(["study", "--kit", "sky130A"]) == 1
+    out = capsys.readouterr().out
+    assert "left out, devices outside every model bin (2):" in out
+    assert "elt_inv_x1 eq1 XMN0" in out and "elt_inv_x1 eq1fit XMN0" in out
+    assert not stale.exists()
+    assert not (build / "lib").exists()

@@ -25,6 +25,15 @@ class CellError(ValueError):
     """An unknown cell, pin or method, or a definition that cannot be read."""
 
 
+class BinMiss(CellError):
+    """A netlist with a device outside every model bin; it is listed, never clamped."""
+
+    def __init__(self, misses: list):
+        self.misses = misses
+        super().__init__("devices outside every model bin, not clamped:\n  "
+                         + "\n  ".join(miss.line() for miss in misses))
+
+
 @dataclass(frozen=True)
 class Arc:
     pin: str
@@ -213,8 +222,7 @@ def write_netlist(cell: Cell, method: str, kit: Kit, build: Path, corner_name: s
     text = netlist_text(cell, method, kit, corner_name, unit_path, build)
     misses = bins.check_netlist(kit, text, cell.name, method)
     if misses:
-        raise CellError("devices outside every model bin, not clamped:\n  "
-                        + "\n  ".join(miss.line() for miss in misses))
+        raise BinMiss(misses)
     path = netlist_path(build, method, cell.name).resolve()
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -247,18 +247,31 @@ def command_char(args) -> int:
 def command_study(args) -> int:
     kit = kits.Kit.open(args.kit)
     engine = _engine(args)
+    misses = []
     for method, names in SAMPLE.items():
+        measured = 0
         for cell in _cells_of(method, kit, names):
-            _characterise(kit, cell, method, args.corner, engine)
-        for path in _write_liberty(kit, method, args.corner):
-            _print(f"wrote {path}")
+            try:
+                _characterise(kit, cell, method, args.corner, engine)
+                measured += 1
+            except cells.BinMiss as miss:
+                # left out of the library, with no stale measurement behind it
+                char.measurement_path(BUILD, args.corner, method, cell.name).unlink(missing_ok=True)
+                misses += miss.misses
+        if measured:
+            for path in _write_liberty(kit, method, args.corner):
+                _print(f"wrote {path}")
+    if misses:
+        _print(f"\nleft out, devices outside every model bin ({len(misses)}):")
+        for miss in misses:
+            _print(f"  {miss.line()}")
     pending = Path("signoff/pending")
     if pending.is_file():
         rows = [line for line in pending.read_text().splitlines() if line.strip() and not line.startswith("#")]
         _print(f"\nnot built yet ({len(rows)} rows of signoff/pending):")
         for line in rows:
             _print(f"  {line}")
-    return 0
+    return 1 if misses else 0
 
 
 # ---------------------------------------------------------------------------
