@@ -135,19 +135,19 @@ def elt_device(unit: geometry.UnitElt, method: str, ld: float, drawn: dict | Non
     `drawn` carries what the drawn layout gives: Magic's W and L for magic, the
     measured area capacitance (F/um2) for split.
     """
-    device = {"l": unit.lm, "ad": unit.drain_area, "as": unit.source_area,
-              "pd": unit.drain_perimeter, "ps": unit.source_perimeter}
+    junctions = {"l": unit.lm, "ad": unit.drain_area, "as": unit.source_area,
+                 "pd": unit.drain_perimeter, "ps": unit.source_perimeter}
     if method in ALPHA:
         figures = unit.aspect(ALPHA[method], ld)
-        return device | {"w": figures.width, "note": f"(W/L)eff {figures.aspect:.4f}, LD {ld:.6f} um"}
+        return junctions | {"w": figures.width, "note": f"(W/L)eff {figures.aspect:.4f}, LD {ld:.6f} um"}
     if method == "perimeter":
-        return device | {"w": unit.perimeter_width,
+        return junctions | {"w": unit.perimeter_width,
                          "note": f"centre-line perimeter {unit.centre_perimeter:.4f} um less strip {unit.strip} um"}
     if method == "magic":
         if not drawn or "magic" not in drawn:
             raise CellError("method magic needs the Magic extraction of the unit ELT")
         extraction = drawn["magic"]
-        return device | {"w": extraction.w, "l": extraction.l,
+        return junctions | {"w": extraction.w, "l": extraction.l,
                          "note": f"Magic {extraction.magic} W {extraction.w} um L {extraction.l} um"}
     if method == "split":
         if not drawn or "area_capacitance" not in drawn:
@@ -181,11 +181,16 @@ def unit_elt_lines(method: str, kit: Kit, build: Path, corner_name: str = "tt",
     unit = geometry.UnitElt.load(unit_path)
     elt = elt_device(unit, method, kit.nfet_lint(corner_name),
                      drawn_figures(method, kit, build, corner_name, unit_path))
-    lines = [f"XM0 d g s b {NFET} w={elt['w']:.6f} l={elt['l']:.6f} ad={elt['ad']:.6f} as={elt['as']:.6f} "
-             f"pd={elt['pd']:.6f} ps={elt['ps']:.6f}"]
+    return "\n".join(elt_lines("M0", "d", "g", "s", "b", elt)), elt
+
+
+def elt_lines(name: str, drain: str, gate: str, source: str, body: str, elt: dict) -> list[str]:
+    """The annular device of one method, and the split model's capacitor."""
+    lines = [f"X{name} {drain} {gate} {source} {body} {NFET} w={elt['w']:.6f} l={elt['l']:.6f} "
+             f"ad={elt['ad']:.6f} as={elt['as']:.6f} pd={elt['pd']:.6f} ps={elt['ps']:.6f}"]
     if "rest" in elt:
-        lines.append(f"CM0 g s {elt['rest']:.6e}")
-    return "\n".join(lines), elt
+        lines.append(f"C{name} {gate} {source} {elt['rest']:.6e}")
+    return lines
 
 
 def netlist_text(cell: Cell, method: str, kit: Kit, corner_name: str = "tt",
@@ -199,15 +204,12 @@ def netlist_text(cell: Cell, method: str, kit: Kit, corner_name: str = "tt",
     elt = elt_device(unit, method, ld, drawn_figures(method, kit, build, corner_name, unit_path))
     lines = [f"* {cell.name} method {method}: unit ELT {unit.status}, {elt['note']}",
              f".subckt {cell.name} {' '.join(cell.ports)}"]
-    for device in cell.devices:
-        nodes = f"{device['drain']} {device['gate']} {device['source']} {device['body']}"
-        if device["kind"] == "elt":
-            lines.append(f"X{device['name']} {nodes} {NFET} w={elt['w']:.6f} l={elt['l']:.6f} "
-                         f"ad={elt['ad']:.6f} as={elt['as']:.6f} pd={elt['pd']:.6f} ps={elt['ps']:.6f}")
-            if "rest" in elt:
-                lines.append(f"C{device['name']} {device['gate']} {device['source']} {elt['rest']:.6e}")
+    for entry in cell.devices:
+        if entry["kind"] == "elt":
+            lines += elt_lines(entry["name"], entry["drain"], entry["gate"], entry["source"], entry["body"], elt)
         else:
-            lines.append(f"X{device['name']} {nodes} {device['model']} w={device['w']} l={device['l']}")
+            lines.append(f"X{entry['name']} {entry['drain']} {entry['gate']} {entry['source']} {entry['body']} "
+                         f"{entry['model']} w={entry['w']} l={entry['l']}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
