@@ -10,7 +10,7 @@ MLP     := PYTHONPATH=src $(PYTHON) -m mlp.cli
 METHOD  ?= eq1
 CORNER  ?= tt
 
-.PHONY: setup study test layout device sample rerun netlist lib signoff clean
+.PHONY: setup study test layout device extract-twins sample rerun netlist lib signoff signoff-study clean
 
 $(VENV)/done: pyproject.toml
 	/usr/bin/python3.13 -m venv $(VENV)
@@ -26,9 +26,11 @@ study: setup
 test: setup
 	PYTHONPATH=src $(PYTHON) -m pytest -q -rxX
 
-# CI sample: the twin plain and elt_inv_x1 in every method
+# CI sample: the cells of each method are cli.SAMPLE's
+TWIN_METHODS  := plain extracted
 ELT_METHODS   := eq1 eq1fit
 DRAWN_METHODS := magic perimeter split
+PAIR_METHODS  := eq1fit magic perimeter split
 
 layout: setup
 	$(MLP) layout --corner $(CORNER)
@@ -37,16 +39,18 @@ layout: setup
 device: setup
 	$(MLP) device --corner $(CORNER)
 
-sample: layout
-	$(MLP) char --cell sky130_fd_sc_hd__inv_1 --method plain --corner $(CORNER)
-	for method in $(ELT_METHODS) $(DRAWN_METHODS); do \
-	    $(MLP) char --cell elt_inv_x1 --method $$method --corner $(CORNER) || exit 1; \
+# netlists of the twins from the kit's layout, the ones signoff simulates
+extract-twins: setup
+	$(MLP) extract-twins
+
+sample: layout extract-twins
+	for method in $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS); do \
+	    $(MLP) char --method $$method --corner $(CORNER) || exit 1; \
 	done
 
 rerun: setup
-	$(MLP) rerun --cell sky130_fd_sc_hd__inv_1 --method plain --corner $(CORNER)
-	for method in $(ELT_METHODS) $(DRAWN_METHODS); do \
-	    $(MLP) rerun --cell elt_inv_x1 --method $$method --corner $(CORNER) || exit 1; \
+	for method in $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS); do \
+	    $(MLP) rerun --method $$method --corner $(CORNER) || exit 1; \
 	done
 
 netlist:
@@ -57,9 +61,18 @@ lib:
 
 signoff:
 	signoff run signoff/twins.toml
-	for method in $(ELT_METHODS); do signoff run signoff/elt.toml -D method=$$method || exit 1; done
-	for method in $(DRAWN_METHODS); do signoff run signoff/elt_drawn.toml -D method=$$method || exit 1; done
+	signoff run signoff/twins_extracted.toml
+	signoff run signoff/elt.toml
+	for method in $(PAIR_METHODS); do signoff run signoff/elt_pair.toml -D method=$$method || exit 1; done
 	signoff run signoff/unit_elt.toml
+
+# every built twin extracted, on its own build folder
+STUDY_BUILD := build/study
+STUDY_TWINS := $(foreach twin,inv_1 inv_4 nand2_1 nor2_1 mux2_1,--cell sky130_fd_sc_hd__$(twin))
+signoff-study: setup
+	MLP_BUILD=$(STUDY_BUILD) $(MLP) extract-twins
+	MLP_BUILD=$(STUDY_BUILD) $(MLP) char --method extracted $(STUDY_TWINS) --corner $(CORNER)
+	signoff run signoff/twins_extracted_study.toml
 
 clean:
 	rm -rf build

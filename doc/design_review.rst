@@ -16,8 +16,9 @@ builds it.
 
 The table below lists every finding of the design review of the architecture. Section numbers in the fix
 column refer to the architecture. Steps of the order of work are named by their content, because the
-architecture renumbered them on 2026-12-22. Built so far are the first step and the unit ELT step (layout,
-Magic extraction, bins and the magic, perimeter and split methods).
+architecture renumbered them on 2026-12-22. Built so far are the first step, the side-state step (elt_inv_x4,
+elt_nand2, elt_nor2 and elt_mux2 with their twins plain and extracted, settled scalars, the length fault) and the
+unit ELT step (layout, Magic extraction, bins and the magic, perimeter and split methods).
 
 .. list-table::
    :header-rows: 1
@@ -53,11 +54,10 @@ Magic extraction, bins and the magic, perimeter and split methods).
      - high
      - CI builds a fixed sample and ``make signoff-study`` runs the full build. Each fault sits in one
        configuration (sections 8.1 and 12).
-     - CI builds the twin inv_1 (plain) and elt_inv_x1 in all five methods, and draws and extracts the
-       unit ELT. ``.ci/run`` prints the wall time of each stage. Both faults sit in signoff/elt.toml
-       (eq1 and eq1fit), and the methods of the drawn unit ELT run in signoff/elt_drawn.toml without them.
-       On a clean clone with an empty HOME at commit b3699d1, ``.ci/run`` took 287 s on 8 cores and
-       396 s with ``taskset -c 0,1`` (tests 128 s, sample 204 s, signoff 43 s).
+     - CI builds the five twins plain, inv_1 and nand2_1 extracted, the five ELT cells in eq1 and
+       elt_inv_x1 and elt_nand2 in eq1fit, magic, perimeter and split, and draws and extracts the unit ELT.
+       ``.ci/run`` prints the wall time of each stage. The three faults sit in signoff/elt.toml (eq1 only).
+       The figures of the clean-clone runs are in section 5 (C2).
    * - B4, O1
      - Charge integrated until the output settles makes rise equal fall, so the enable-swap fault cannot
        fail. On the kit's ebufn_1 TE_B rise is 2.312 to 2.333 fF and fall 2.335 to 2.365 fF, and the swap
@@ -66,18 +66,21 @@ Magic extraction, bins and the magic, perimeter and split methods).
      - Pin capacitance is integrated over the input ramp, receiver-capacitance tables are written on the
        delay grid and the scalars are taken at a stated reference point. A rerun check holds them to
        0.5 % (sections 6.1 and 8.2).
-     - Ramp-window charge, receiver_capacitance1 and 2 tables on the delay grid, and scalars at the index
-       middle slew and load stated in a Liberty comment. ``mlp rerun`` (src/mlp/checks.py) holds each
-       scalar to a second simulation within 0.5 %. tests/test_capacitance.py asserts a rise and fall gap
-       above 5 % at the fastest slew on inv_1, the rerun within 0.5 % and the Miller part against a second
-       simulation. The enable-swap fault and the TE_B gap on elt_ebufn at 53 ps are the three-state step.
+     - Ramp-window charge in the receiver_capacitance1 and 2 tables on the delay grid. The scalars are the
+       settled charge (section 6.1 as changed on 2026-12-22, finding C1), stated in a Liberty comment with the
+       side state used. ``mlp rerun`` (src/mlp/checks.py) holds each scalar to a second simulation within
+       0.5 % at the reference point and at the fastest and the slowest slew, and the receiver tables and both
+       Miller parts at the reference point. tests/test_capacitance.py asserts a rise and fall gap above 5 % at
+       the fastest slew on inv_1 and shows that a receiver table swapped between edges fails the rerun. The
+       enable-swap fault and the TE_B gap on elt_ebufn at 53 ps are the three-state step.
    * - B5
      - Committing every per-cell file at every corner is bulk results (about 4 MB at 7 × 7 for five
        methods and three corners, 23 MB at the refined grid).
      - medium
      - Only the CI sample libraries and the short study report are committed (section 7).
-     - libs/ holds mlp_plain_tt.lib, mlp_eq1_tt.lib and mlp_eq1fit_tt.lib, each named by a ``[[rebuilt]]``
-       row. tests/test_repository.py fails on a libs/ file that no ``[[rebuilt]]`` row names.
+     - libs/ holds one library per CI method at tt (plain, extracted, eq1, eq1fit, magic, perimeter and
+       split), each named by a ``[[rebuilt]]`` row. tests/test_repository.py fails on a libs/ file that no
+       ``[[rebuilt]]`` row names.
    * - L1, O2
      - With TE_B high the kit's ebufn_1 leaves Z at 0.448 V (A low) and 1.345 V (A high), never within
        1.8 mV of a rail. A settle-based run never ends, and an enable arc that starts at the
@@ -85,9 +88,10 @@ Magic extraction, bins and the magic, perimeter and split methods).
      - high
      - Ramp-window integration with no settle rule. TE_B is measured with Z held at the rail that A
        selects, and enable arcs start at the opposite rail (section 6.1).
-     - The ramp-window integration without a settle rule is in this step. elt_ebufn and its enable arcs
-       are the three-state step (pending rows study:cell:elt_ebufn and study:twin:sky130_fd_sc_hd__ebufn_1).
-       ``mlp cap`` on elt_ebufn A and TE_B and signoff's enable arcs on twin and ELT cover them then.
+     - The receiver tables need no settle rule, and the settled scalars end on the pin's own charge, never
+       on the output (finding C1, section 5). elt_ebufn and its enable arcs are the three-state step (pending
+       rows study:cell:elt_ebufn and study:twin:sky130_fd_sc_hd__ebufn_1). ``mlp cap`` on elt_ebufn A and
+       TE_B and signoff's enable arcs on twin and ELT cover them then.
    * - L2, O3
      - Faults planted in the builder cancel. The factor 1 on the first term leaves K, the 4.40 µm bound
        and the corner term as they are while the aspect falls from 13.91 to 5.79, and a doubled L reaches
@@ -95,10 +99,11 @@ Magic extraction, bins and the magic, perimeter and split methods).
      - high
      - Each fault's build rewrites only what its patch touches (``mlp netlist`` or ``mlp lib``), and a
        hand calculation pins 13.91 (sections 4.2 and 8.1).
-     - eq1_first_term_factor_one.patch is built with ``make netlist METHOD=$method`` and
-       capacitance_pf_as_ff.patch with ``make lib METHOD=$method``. ``signoff run`` caught both in both
-       variants (elt-eq1 and elt-eq1fit). tests/test_geometry.py holds the 13.91 hand calculation. The
-       length fault is the side-state step.
+     - eq1_first_term_factor_one.patch and elt_length_doubled.patch are built with ``make netlist
+       METHOD=eq1`` and capacitance_pf_as_ff.patch with ``make lib METHOD=eq1``, all in signoff/elt.toml.
+       ``signoff run`` caught all three: the doubled L of elt_nand2's B device moves the B-Y output fall to
+       38.21 ps in ngspice against 29.69 ps in the table (−22.3 %). tests/test_geometry.py holds the 13.91
+       hand calculation.
    * - L3
      - The cache key misses included model files and the measurement code. sky130.lib.spice is 245
        ``.include`` lines, and a fault planted in the measurement code would be served from build/cache in
@@ -165,8 +170,9 @@ and 4.5), which is a later step.
 ==========================
 
 Two more cases, found by reading the plan and the specification with nothing simulated, were filed against
-the plan. They are entered below with figures from this project's run ``make sample`` at tt at commit
-64a7a5b.
+the plan. They were entered with figures from this project's run ``make sample`` at tt at commit 64a7a5b, and
+the side-state step settles both, with figures from ``make sample`` and ``make rerun`` at tt on the commit
+that closes that step.
 
 .. list-table::
    :header-rows: 1
@@ -176,22 +182,18 @@ the plan. They are entered below with figures from this project's run ``make sam
      - Measured
      - Status
    * - CI sample lacks the timed-path and Yosys cells
-     - CI builds only elt_inv_x1 (eq1, eq1fit) and the twin inv_1 for now. The timed path needs
-       elt_inv_x1, elt_nand2, elt_nor2, elt_mux2, elt_inv_x4 and elt_ebufn, and ABC refuses a library of
-       one cell.
-     - Not built yet. The pending row study:sample:ci_cells carries the rule. All six ELT cells are built
-       in eq1 in CI and the path is run there, and every method library holds at least two cell kinds.
+     - CI built only elt_inv_x1 (eq1, eq1fit) and the twin inv_1. The timed path needs elt_inv_x1,
+       elt_nand2, elt_nor2, elt_mux2, elt_inv_x4 and elt_ebufn, and ABC refuses a library of one cell.
+     - Settled but for elt_ebufn. CI builds the five ELT cells of this step in eq1 and elt_inv_x1 and
+       elt_nand2 in every other method, so every method library holds two cell kinds. elt_ebufn joins with
+       the three-state step (pending row study:sample:ci_cells).
    * - Scalar pin capacitance cannot meet 5 % playback across slews and loads
-     - The ramp-window capacitance of elt_inv_x1 (eq1, pin A, rise) runs from 2.60 fF at the 10 ps slew
-       and the largest load to 3.20 fF at the 1.5 ns slew and the lightest load. The scalar at the
-       reference point is 3.19 fF, a worst deviation of 18.5 % over the 19 × 19 grid (fall 15.7 %). The
-       settled (state-to-state) charge is 3.197 fF on both edges. The twin inv_1 deviates by up to 10.2 %
-       on rise and 16.5 % on fall.
-     - Held, not built yet (capacitance playback is the three-state step). The pending row
-       study:cap:scalar_definition carries the rule. The playback either takes the scalar from the
-       settled charge and catches the enable swap through the receiver tables, or it fails. It is never
-       narrowed to points near the reference.
-
+     - The ramp-window capacitance of elt_inv_x1 (eq1, pin A, rise) ran from 2.60 fF at the 10 ps slew and
+       the largest load to 3.20 fF at the 1.5 ns slew and the lightest load, 18.5 % from the scalar at the
+       reference point. The settled charge of elt_inv_x1 is 3.273 fF on both edges, and the second
+       simulations at the fastest and the slowest slew agree with it within 0.5 % on every pin of the sample.
+     - Settled. The scalars are the settled charge, and the receiver tables keep the ramp window. The
+       playback at unseen points is the three-state step (an accuracy gate, so not on the pending list).
 
 3 Findings of the unit ELT layout
 =================================
@@ -299,3 +301,64 @@ The reviewer also confirmed that no closed ring passes poly.11, that d = 0.28 µ
 with one drain contact, that the drawn figures and Magic's 1.265 µm reproduce, that the area capacitance moves
 by under 2 % across the ELT's own bin (under 0.002 fF on the rest capacitor), and that ``taskset -c 0,1
 .ci/run`` took 397 s on a fresh clone.
+
+
+5 Review of the change of 2026-12-22
+====================================
+
+The change of 2026-12-22 made the scalar capacitance a settled charge, widened the CI sample, took the extracted
+twins from ``signoff extract`` and split the old second step. Its review found four faults (C1 to C4), each fixed
+in the architecture. The table below gives the project's fix and the test or run that covers each, from the
+side-state step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the project
+     - Test or run that covers it
+   * - C1
+     - A scalar that waits for the output to settle never ends on a pin whose output is off. On the kit's
+       ebufn_1 with TE_B high, Z creeps from 0.237 V to 0.362 V over 5 µs while A's charge is final by
+       0.3 ns.
+     - high
+     - ``measure.arc`` ends the settled window on the pin's own charge: the run is doubled (at most three
+       times) until the charge changes by less than 0.1 % over the run's last tenth. A held-output run
+       judges nothing else. The second simulations of ``mlp rerun`` use the same rule.
+     - tests/test_measure.py: a charge that moves 0.099 % over the last tenth ends, 0.101 % runs longer, and
+       a held run whose output stays at 0.6 V ends on the pin's charge. elt_ebufn A with TE_B high is the
+       three-state step.
+   * - C2
+     - The wider CI sample may not fit 60 minutes on 2 cores.
+     - high
+     - CI time measured at this step (below). Past 40 minutes on 2 cores the extracted twins in CI shrink to
+       inv_1 and nand2_1 (ebufn_1 joins with the three-state step), and inv_4, nor2_1 and mux2_1 extracted
+       run in ``make signoff-study`` (signoff/twins_extracted_study.toml).
+     - ``taskset -c 0,1 .ci/run`` and ``.ci/run`` on a clean clone with an empty HOME, each stage timed
+       (closing note of the side-state step).
+   * - C3
+     - The split of the old step promised a CI sample that needs the unit ELT, and left the length fault
+       away from the cell it touches.
+     - medium
+     - The length fault lands with elt_nand2 in signoff/elt.toml. The magic, perimeter and split methods
+       are in CI for elt_inv_x1 and elt_nand2, because the unit ELT step is built.
+     - ``signoff run signoff/elt.toml``: elt_length_doubled caught by arcs:elt_nand2/tt/delay/B-Y/fall.
+   * - C4
+     - The plan's twin figures contradicted their conclusion.
+     - low
+     - The twins are reported per edge from signoff's models/reference.tt.csv, never by a table median
+       alone.
+     - Closing note of the side-state step, and the table in section 6.
+
+
+6 Twins against the kit
+=======================
+
+The table below gives each twin's kit median error (signoff's reference check) and the median of the absolute
+error per table, with the median signed error in parentheses, from ``signoff run signoff/twins.toml``,
+``signoff/twins_extracted.toml`` and ``make signoff-study`` at tt on the commit that closes the side-state step.
+The bars are 25 % plain and 10 % extracted.
+

@@ -9,8 +9,9 @@ TWIN = "sky130_fd_sc_hd__inv_1"
 
 
 def ramp_capacitance(data: dict, edge: str, row: int, column: int) -> float:
-    tables = data["arcs"]["A"][edge]
-    return (tables["receiver_capacitance1"][row][column] + tables["receiver_capacitance2"][row][column]) / 2.0
+    tables = data["arcs"]["A"]["tables"]
+    return (tables[f"receiver_capacitance1_{edge}"][row][column]
+            + tables[f"receiver_capacitance2_{edge}"][row][column]) / 2.0
 
 
 def edge_gap(data: dict, row: int, column: int) -> float:
@@ -57,23 +58,34 @@ def test_fastest_slew_reference_load_rise_and_fall_differ_over_5_percent(measure
 # second simulations
 # ---------------------------------------------------------------------------
 
+@pytest.mark.parametrize("where", ["reference", "fastest", "slowest"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_rerun_agrees_with_the_liberty_scalar(reruns, edge):
-    comparison = reruns[f"{edge}_capacitance"]
+def test_rerun_agrees_with_the_liberty_scalar(reruns, edge, where):
+    comparison = reruns[f"{edge}_capacitance@{where}"]
     assert comparison.bound == 0.005
     assert abs(comparison.error) <= 0.005
     assert comparison.passed
 
 
+@pytest.mark.parametrize("part", ["ramp", "settled"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_miller_part_agrees_with_its_second_simulation(reruns, edge):
-    comparison = reruns[f"{edge}_miller"]
+def test_miller_part_agrees_with_its_second_simulation(reruns, edge, part):
+    comparison = reruns[f"{edge}_miller_{part}"]
     assert comparison.passed
 
 
+@pytest.mark.parametrize("part", ["ramp", "settled"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_doubled_miller_part_fails(reruns, edge):
-    comparison = reruns[f"{edge}_miller"]
+def test_doubled_miller_part_fails(reruns, edge, part):
+    comparison = reruns[f"{edge}_miller_{part}"]
     doubled = checks.Comparison(comparison.name, 2.0 * comparison.table, comparison.rerun,
                                 checks.MILLER_BOUND, checks.MILLER_FLOOR)
     assert not doubled.passed
+
+
+def test_receiver_table_swapped_between_edges_fails(reruns):
+    # the settled scalars of inv_1 are equal on both edges, so a swap shows in the receiver tables
+    rise, fall = reruns["receiver_capacitance1_rise"], reruns["receiver_capacitance1_fall"]
+    print(f"receiver_capacitance1 rise {rise.table * 1e3:.4f} fF, fall {fall.table * 1e3:.4f} fF")
+    swapped = checks.Comparison(rise.name, fall.table, rise.rerun, checks.RERUN_BOUND)
+    assert rise.passed and not swapped.passed

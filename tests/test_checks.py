@@ -53,9 +53,16 @@ def test_zero_rerun_raises():
         comparison.passed
 
 
-def test_zero_rerun_inside_the_floor_raises():
+def test_zero_rerun_inside_the_floor_passes():
+    # mux2's data inputs see no Miller part, and ngspice prints equal charges with the output free and held
     comparison = Comparison("miller", 0.001e-3, 0.0, checks.MILLER_BOUND, checks.MILLER_FLOOR)
-    with pytest.raises(CheckError):
+    assert comparison.passed
+    assert "apart (floor" in comparison.line()
+
+
+def test_zero_rerun_past_the_floor_raises():
+    comparison = Comparison("miller", 0.003e-3, 0.0, checks.MILLER_BOUND, checks.MILLER_FLOOR)
+    with pytest.raises(CheckError, match="rerun gave zero"):
         comparison.passed
 
 

@@ -1,12 +1,13 @@
 # ---------------------------------------------------------------------------
-# test_geometry.py : Eq. 1 figures, guards and mlp aspect
+# test_geometry.py : Eq. 1 and junction figures, guards and mlp aspect
 # ---------------------------------------------------------------------------
 import math
 import re
+import tomllib
 
 import pytest
 
-from mlp import cli, geometry
+from mlp import cells, cli, geometry
 
 # the study's geometry (d, c, alpha, A) at the example's L and LD
 STUDY = {"d": 0.54, "c": 0.1 / math.sqrt(2.0), "alpha": 0.05, "strip": 0.18, "L": 0.21, "LD": 0.014}
@@ -136,3 +137,66 @@ ACCEPTED = {
 def test_point_just_inside_the_guards_is_accepted(change, capsys):
     assert cli.main(aspect_command(STUDY | change)) == 0
     assert capsys.readouterr().err == ""
+
+
+# ---------------------------------------------------------------------------
+# junction figures by hand
+# ---------------------------------------------------------------------------
+
+JUNCTION_TABLES = {
+    "unit":   "cells/unit_elt.toml",
+    "differ": "tests/cases/unit_elt_all_differ.toml",
+}
+
+# AD, AS in um2 and PD, PS in um, worked from the tables below
+JUNCTIONS = {
+    "unit":   {"AD": 0.0766,  "AS": 0.92705, "PD": 1.049706, "PS": 6.620538},
+    "differ": {"AD": 0.12555, "AS": 1.2695,  "PD": 1.334558, "PS": 8.168528},
+}
+
+
+def junctions_by_hand(table: dict) -> dict[str, float]:
+    d, c, lm = table["d"], table["c"], table["lm"]
+    extent, gap = table["source_extent"], table["strip_gap"]
+
+    # drain octagon
+    drain_area = d**2 - 2 * c**2
+    drain_perimeter = 4 * (d - 2 * c) + 4 * math.sqrt(2) * c
+
+    # outer gate edge
+    gate_outer = d + 2 * lm
+    outer_cut = c + table["outer_cut_step"]
+    outer_area = gate_outer**2 - 2 * outer_cut**2
+    outer_perimeter = 4 * (gate_outer - 2 * outer_cut) + 4 * math.sqrt(2) * outer_cut
+
+    # Source square less the octagon and the gap's notch. The notch takes the gap off the
+    # square and off the octagon, and adds its two sides of one extent each.
+    side = gate_outer + 2 * extent
+    source_area = side**2 - outer_area - gap * extent
+    source_perimeter = 4 * side + outer_perimeter + 2 * extent - 2 * gap
+
+    return {"AD": drain_area, "AS": source_area, "PD": drain_perimeter, "PS": source_perimeter}
+
+
+@pytest.mark.parametrize("name", JUNCTION_TABLES)
+def test_junction_figures_by_hand(name):
+    path = cells.ROOT / JUNCTION_TABLES[name]
+    table = tomllib.loads(path.read_text())["unit_elt"]
+    assert table["c"] > 0.0, f"{path}: the hand calculation assumes cut corners"
+    hand = junctions_by_hand(table)
+    for figure, value in JUNCTIONS[name].items():
+        assert hand[figure] == pytest.approx(value, abs=5e-7), figure
+
+    unit = geometry.UnitElt.load(path)
+    product = {"AD": unit.drain_area, "AS": unit.source_area,
+               "PD": unit.drain_perimeter, "PS": unit.source_perimeter}
+    for figure, value in hand.items():
+        assert product[figure] == pytest.approx(value, rel=1e-9), figure
+
+
+def test_table_for_the_junction_figures_has_no_equal_values():
+    # equal dimensions can hide a term swapped for another, as lm and strip do in the unit table
+    table = tomllib.loads((cells.ROOT / JUNCTION_TABLES["differ"]).read_text())["unit_elt"]
+    values = [value for value in table.values() if isinstance(value, float)]
+    assert len(values) == 7
+    assert len(set(values)) == len(values)

@@ -42,7 +42,7 @@ def settled(kit, tmp_path_factory):
         netlist = cells.netlist_path(folder, method, name).read_text()
         figures[name] = {edge: result[edge]["settled"] * 1e3 for edge in ("rise", "fall")}
         figures[name]["area"] = gate_area(netlist)
-        figures[name]["ramp"] = {edge: result[edge]["capacitance"] * 1e3 for edge in ("rise", "fall")}
+        figures[name]["ramp"] = {edge: result[edge]["ramp"] * 1e3 for edge in ("rise", "fall")}
     return figures
 
 
@@ -70,13 +70,18 @@ def test_hand_estimate_of_inv_1():
 # twin against the kit's own pin capacitance
 # ---------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=False, reason="listed miss: inv_1 ramp capacitance at the reference point is "
-                                        "1.936 fF rise and 1.764 fF fall against the kit's 2.390 and "
-                                        "2.214 fF (-19 % and -20 %), outside the 10 % goal")
-def test_twin_pin_capacitance_within_goal_of_kit(settled, kit):
+@pytest.mark.parametrize("kind", [
+    pytest.param("ramp", marks=pytest.mark.xfail(strict=False, reason=(
+        "listed miss: inv_1 ramp capacitance at the reference point is 1.936 fF rise and 1.764 fF fall "
+        "against the kit's 2.390 and 2.214 fF (-19 % and -20 %), outside the 10 % goal"))),
+    pytest.param("settled", marks=pytest.mark.xfail(strict=False, reason=(
+        "listed miss: inv_1 settled capacitance is 2.056 fF on both edges against the kit's 2.390 fF rise "
+        "(-14.0 %) and 2.214 fF fall (-7.1 %); the rise misses the 10 % goal"))),
+])
+def test_twin_pin_capacitance_within_goal_of_kit(settled, kit, kind):
     shipped = kits.cell_pin_capacitance(kit.liberty("tt"), TWIN)["A"]
     for edge in ("rise", "fall"):
-        ours = settled[TWIN]["ramp"][edge]
+        ours = settled[TWIN]["ramp"][edge] if kind == "ramp" else settled[TWIN][edge]
         theirs = shipped[f"{edge}_capacitance"] * 1e3
-        print(f"{edge}: ours {ours:.4f} fF, kit {theirs:.4f} fF, {100 * (ours - theirs) / theirs:+.1f} %")
+        print(f"{kind} {edge}: ours {ours:.4f} fF, kit {theirs:.4f} fF, {100 * (ours - theirs) / theirs:+.1f} %")
         assert abs(ours - theirs) / theirs <= KIT_GOAL

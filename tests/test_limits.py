@@ -92,3 +92,35 @@ def test_refinements_at_and_past_the_limit(loaded_point, tmp_path, monkeypatch):
     stats, failure = run(loaded_point, tmp_path / "past", LOADED)
     assert stats is None
     assert "under-resolved" in failure
+
+
+# ---------------------------------------------------------------------------
+# MAX_NUDGES
+# ---------------------------------------------------------------------------
+
+def failing_tran(monkeypatch, failures: int):
+    """ngspice's own command, with the first `failures` transients refused as ngspice refuses them."""
+    command = spice._command
+    count = {"tran": 0}
+
+    def patched(text: str) -> str:
+        if text.startswith("tran ") and count["tran"] < failures:
+            count["tran"] += 1
+            raise spice.SpiceError(f"ngspice: {text}: Command '{text}' failed")
+        return command(text)
+
+    monkeypatch.setattr(spice, "_command", patched)
+
+
+def test_transient_refused_once_runs_again_a_little_longer(held_point, tmp_path, monkeypatch):
+    failing_tran(monkeypatch, spice.MAX_NUDGES)
+    stats, failure = run(held_point, tmp_path, HELD)
+    assert failure is None
+    assert (stats["nudges"], stats["runs"]) == (1, 2)
+
+
+def test_transient_refused_past_the_limit_fails(held_point, tmp_path, monkeypatch):
+    failing_tran(monkeypatch, spice.MAX_NUDGES + 1)
+    stats, failure = run(held_point, tmp_path, HELD)
+    assert stats is None
+    assert "failed" in failure

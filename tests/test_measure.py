@@ -121,3 +121,42 @@ def test_run_ending_inside_the_ramp_is_none():
 def test_input_never_crossing_raises():
     with pytest.raises(MeasureError, match="input never crosses"):
         measure.arc(waves(input_high=0.6), SETTLE)
+
+
+# ---------------------------------------------------------------------------
+# settled window: ends on the pin's own charge
+# ---------------------------------------------------------------------------
+
+def creeping(share: float, output_end: float = 0.0) -> dict:
+    """The made waveforms with a constant trickle into the pin over the run's last tenth.
+
+    The trickle adds `share` of the ramp's charge between 0.9 and 1 ns.
+    """
+    wave = waves(output_end=output_end)
+    time = wave["time"]
+    trickle = np.where(time > 0.9e-9, share * PIN * VDD / 0.1e-9, 0.0)
+    wave["vin#branch"] = wave["vin#branch"] - trickle
+    return wave
+
+
+@pytest.mark.parametrize("share, settled", [(0.00099, True), (0.00101, False)])
+def test_pin_charge_just_inside_and_past_the_settle_limit(share, settled):
+    result = measure.arc(creeping(share), SETTLE)
+    assert (result is not None) == settled
+
+
+def test_held_output_ends_on_the_pin_charge_alone():
+    # the output never reaches a rail, as on a three-state pin with the driver off
+    held = SETTLE | {"output_rises": None}
+    result = measure.arc(creeping(0.0005, output_end=0.6), held)
+    assert result["settled_capacitance"] == pytest.approx(PIN * 1.0005, rel=1e-4)
+    assert "delay" not in result
+    assert measure.arc(creeping(0.002, output_end=0.6), held) is None
+
+
+def test_output_that_never_crosses_raises():
+    # output sits at its final rail from the start: a side state that does not switch it
+    wave = waves()
+    wave["y"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError, match="without crossing its thresholds"):
+        measure.arc(wave, SETTLE)

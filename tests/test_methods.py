@@ -22,7 +22,7 @@ def netlists(kit, folder):
 
 
 def width_of(netlist: str) -> float:
-    (width,) = re.findall(r"^XMN0 .* w=([0-9.]+) ", netlist, re.M)
+    (width,) = re.findall(r"^X0 .* w=([0-9.]+) ", netlist, re.M)
     return float(width)
 
 
@@ -52,7 +52,7 @@ def test_split_capacitor_is_the_rest_of_the_drawn_area(kit, folder, netlists):
     unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
     engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
     per_area = device.area_capacitance(kit, "tt", folder, engine)["capacitance"]
-    (value,) = re.findall(r"^CMN0 A VGND (\S+)$", netlists["split"], re.M)
+    (value,) = re.findall(r"^CX0 A VGND (\S+)$", netlists["split"], re.M)
     rest = unit.gate_area - width_of(netlists["split"]) * unit.lm
     assert float(value) == pytest.approx(rest * per_area, rel=1e-5)
     # the rest of 0.23335 um2 less 1.4587 x 0.15 um2, near Cox's 8.3 fF/um2, is about 0.1 fF
@@ -85,8 +85,8 @@ def test_netlist_with_a_device_below_every_bin_is_refused(kit, cases, tmp_path):
     narrow = cases / "unit_elt_narrow.toml"
     text = cells.netlist_text(cell, "perimeter", kit, unit_path=narrow)
     (miss,) = bins.check_netlist(kit, text, cell.name, "perimeter")
-    assert (miss.cell, miss.method, miss.device) == ("elt_inv_x1", "perimeter", "XMN0")
-    with pytest.raises(cells.CellError, match="(?s)outside every model bin.*elt_inv_x1 perimeter XMN0 .* W 0.36 um"):
+    assert (miss.cell, miss.method, miss.device) == ("elt_inv_x1", "perimeter", "X0")
+    with pytest.raises(cells.CellError, match="(?s)outside every model bin.*elt_inv_x1 perimeter X0 .* W 0.36 um"):
         cells.write_netlist(cell, "perimeter", kit, tmp_path, unit_path=narrow)
     assert not cells.netlist_path(tmp_path, "perimeter", cell.name).exists()
 

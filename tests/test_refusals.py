@@ -48,7 +48,7 @@ def test_unknown_method(capsys):
 
 def test_twin_in_an_elt_method(capsys):
     error = refused(["char", "--cell", "sky130_fd_sc_hd__inv_1", "--method", "eq1"], capsys)
-    assert "'plain' only" in error
+    assert "plain or extracted only, not 'eq1'" in error
 
 
 def test_unknown_method_without_a_cell(capsys, build):

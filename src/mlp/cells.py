@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 from __future__ import annotations
 
+import itertools
 import re
 import tomllib
 from dataclasses import dataclass
@@ -15,10 +16,12 @@ ROOT = Path(__file__).resolve().parents[2]
 CELLS_FILE = ROOT / "cells" / "cells.toml"
 UNIT_ELT_FILE = ROOT / "cells" / "unit_elt.toml"
 
-# width rules of the annular device; "plain" is a twin from the kit's SPICE
+# width rules of the annular device; twins are "plain" (kit SPICE) or "extracted" (kit layout)
 METHODS = ("eq1", "eq1fit", "magic", "perimeter", "split")
+TWIN_METHODS = ("plain", "extracted")
 ALPHA = {"eq1": geometry.ALPHA_STUDY, "eq1fit": geometry.ALPHA_FITTED}
 NFET = "sky130_fd_pr__nfet_01v8"
+GROUND = "VGND"
 
 
 class CellError(ValueError):
@@ -34,12 +37,148 @@ class BinMiss(CellError):
                          + "\n  ".join(miss.line() for miss in misses))
 
 
+# ---------------------------------------------------------------------------
+# logic functions
+# ---------------------------------------------------------------------------
+
+FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
+
+
+def parse_function(text: str, inputs: list[str]):
+    """A Liberty function of !, &, | and parentheses as a callable of a state dict."""
+    tokens = []
+    position = 0
+    text = text.strip()
+    while position < len(text):
+        match = FUNCTION_TOKEN.match(text, position)
+        if not match:
+            raise CellError(f"function {text!r}: cannot read at {text[position:]!r}")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+        while position < len(text) and text[position].isspace():
+            position += 1
+    if not tokens:
+        raise CellError("empty function")
+    cursor = [0]
+
+    def peek():
+        return tokens[cursor[0]] if cursor[0] < len(tokens) else None
+
+    def take(expected=None):
+        token = peek()
+        if token is None or (expected and token != expected):
+            raise CellError(f"function {text!r}: expected {expected or 'a term'} at the end")
+        cursor[0] += 1
+        return token
+
+    def joined(operator: str, operand, combine):
+        parts = [operand()]
+        while peek() == operator:
+            take(operator)
+            parts.append(operand())
+        return lambda state: combine(part(state) for part in parts)
+
+    def expression():
+        return joined("|", product, any)
+
+    def product():
+        return joined("&", factor, all)
+
+    def factor():
+        token = take()
+        if token == "!":
+            inner = factor()
+            return lambda state: not inner(state)
+        if token == "(":
+            inner = expression()
+            take(")")
+            return inner
+        if token in "&|)":
+            raise CellError(f"function {text!r}: unexpected {token!r}")
+        if token not in inputs:
+            raise CellError(f"function {text!r} names {token!r}, which is not an input ({', '.join(inputs)})")
+        return lambda state: bool(state[token])
+
+    result = expression()
+    if peek() is not None:
+        raise CellError(f"function {text!r}: unexpected {peek()!r}")
+    return result
+
+
+# ---------------------------------------------------------------------------
+# arcs and side states
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SideState:
+    levels: dict               # side input name to 0 or 1
+    positive: bool             # output follows the pin in this state
+
+    @property
+    def label(self) -> str:
+        return " ".join(f"{name}={level}" for name, level in sorted(self.levels.items())) or "none"
+
+
 @dataclass(frozen=True)
 class Arc:
     pin: str
     sense: str
-    sides: dict
+    states: list
 
+    def state(self, label: str) -> SideState:
+        for state in self.states:
+            if state.label == label:
+                return state
+        raise CellError(f"pin {self.pin} has no side state {label!r}; states: "
+                        f"{', '.join(state.label for state in self.states)}")
+
+
+def side_states(function, inputs: list[str], pin: str) -> list[SideState]:
+    """Every state of the other inputs in which the pin makes the output switch."""
+    others = [name for name in inputs if name != pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        sides = dict(zip(others, levels))
+        low = function(sides | {pin: 0})
+        high = function(sides | {pin: 1})
+        if low != high:
+            states.append(SideState(sides, positive=high))
+    return states
+
+
+def arc_sense(states: list[SideState]) -> str:
+    senses = {state.positive for state in states}
+    if senses == {True}:
+        return "positive_unate"
+    if senses == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def make_arcs(function_text: str, inputs: list[str], chosen: dict | None = None) -> list[Arc]:
+    """Arcs of every input, each with its side states; `chosen` narrows a pin's states."""
+    function = parse_function(function_text, inputs)
+    arcs = []
+    for pin in inputs:
+        states = side_states(function, inputs, pin)
+        if not states:
+            raise CellError(f"pin {pin} never makes the output of {function_text!r} switch")
+        if chosen and pin in chosen:
+            picked = []
+            for levels in chosen[pin]:
+                found = [state for state in states if state.levels == dict(levels)]
+                if not found:
+                    raise CellError(f"side state {dict(levels)} of pin {pin} does not make the output of "
+                                    f"{function_text!r} switch")
+                picked += found
+            states = picked
+        arcs.append(Arc(pin, arc_sense(states), states))
+    return arcs
+
+
+# ---------------------------------------------------------------------------
+# definitions
+# ---------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Cell:
@@ -50,7 +189,6 @@ class Cell:
     output: str
     function: str
     arcs: list[Arc]
-    devices: list[dict]
 
     @property
     def is_twin(self) -> bool:
@@ -63,10 +201,6 @@ class Cell:
         raise CellError(f"cell {self.name} has no input pin {pin!r}; pins: {', '.join(self.inputs)}")
 
 
-def _arcs(entry: dict) -> list[Arc]:
-    return [Arc(arc["pin"], arc["sense"], dict(arc.get("sides", {}))) for arc in entry["arcs"]]
-
-
 def definitions(path: Path = CELLS_FILE) -> dict:
     try:
         return tomllib.loads(Path(path).read_text())
@@ -76,37 +210,41 @@ def definitions(path: Path = CELLS_FILE) -> dict:
 
 def load(name: str, kit: Kit, path: Path = CELLS_FILE) -> Cell:
     table = definitions(path)
+    twins = table.get("twin", {})
     try:
         if name in table.get("cell", {}):
             entry = table["cell"][name]
-            return Cell(name, entry["twin"], list(entry["ports"]), list(entry["inputs"]), entry["output"],
-                        entry["function"], _arcs(entry), list(entry["devices"]))
-        if name in table.get("twin", {}):
-            entry = table["twin"][name]
-            ports = subckt_ports(kit, name)
-            return Cell(name, name, ports, list(entry["inputs"]), entry["output"], entry["function"],
-                        _arcs(entry), [])
+            twin = entry["twin"]
+            if twin not in twins:
+                raise CellError(f"cell {name}: twin {twin} has no [twin.{twin}] entry in {path}")
+        elif name in twins:
+            entry, twin = twins[name], name
+        else:
+            known = sorted(table.get("cell", {})) + sorted(twins)
+            raise CellError(f"unknown cell {name!r}; known cells: {', '.join(known)}")
+        logic = twins[twin]
+        inputs, output, function = list(logic["inputs"]), logic["output"], logic["function"]
     except KeyError as error:
-        raise CellError(f"cell {name}: definition lacks {error}") from error
-    known = sorted(table.get("cell", {})) + sorted(table.get("twin", {}))
-    raise CellError(f"unknown cell {name!r}; known cells: {', '.join(known)}")
+        raise CellError(f"cell {name}: definition in {path} lacks {error}") from error
+    ports = subckt_ports(kit, twin)
+    for pin in inputs + [output]:
+        if pin not in ports:
+            raise CellError(f"cell {name}: pin {pin} is not a port of {twin} ({' '.join(ports)})")
+    arcs = make_arcs(function, inputs, entry.get("sides"))
+    return Cell(name, twin, ports, inputs, output, function, arcs)
 
 
 def check_method_name(method: str) -> None:
-    if method == "plain":
-        return
-    if method not in METHODS:
-        raise CellError(f"unknown method {method!r}; methods: plain, {', '.join(METHODS)}")
+    if method not in METHODS + TWIN_METHODS:
+        raise CellError(f"unknown method {method!r}; methods: {', '.join(TWIN_METHODS + METHODS)}")
 
 
 def check_method(cell: Cell, method: str) -> None:
-    if cell.is_twin:
-        if method != "plain":
-            raise CellError(f"twin {cell.name} is built as 'plain' only, not {method!r}")
-        return
-    if method == "plain":
-        raise CellError(f"ELT cell {cell.name} has no 'plain' netlist; methods: {', '.join(METHODS)}")
     check_method_name(method)
+    if cell.is_twin and method not in TWIN_METHODS:
+        raise CellError(f"twin {cell.name} is built as {' or '.join(TWIN_METHODS)} only, not {method!r}")
+    if not cell.is_twin and method in TWIN_METHODS:
+        raise CellError(f"ELT cell {cell.name} has no {method!r} netlist; methods: {', '.join(METHODS)}")
 
 
 # ---------------------------------------------------------------------------
@@ -125,8 +263,52 @@ def subckt_ports(kit: Kit, name: str) -> list[str]:
     return subckt_text(kit, name).splitlines()[0].split()[2:]
 
 
+@dataclass(frozen=True)
+class KitDevice:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    line: str
+
+
+def kit_devices(kit: Kit, name: str) -> list[KitDevice]:
+    """Transistors of a kit subcircuit, in its own order."""
+    found = []
+    for line in subckt_text(kit, name).splitlines()[1:-1]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if not words[0].upper().startswith("X") or len(words) < 6:
+            raise CellError(f"{name}: line not read as a transistor: {line}")
+        found.append(KitDevice(words[0], words[1], words[2], words[3], words[4], words[5], line.strip()))
+    if not found:
+        raise CellError(f"{name}: no transistors in the kit's subcircuit")
+    return found
+
+
+def ground_distances(devices: list[KitDevice]) -> dict[str, int]:
+    """Channel steps from VGND to every node over the NMOS devices."""
+    distance = {GROUND: 0}
+    frontier = [GROUND]
+    while frontier:
+        following = []
+        for node in frontier:
+            for item in devices:
+                if item.model != NFET:
+                    continue
+                for here, there in ((item.drain, item.source), (item.source, item.drain)):
+                    if here == node and there not in distance:
+                        distance[there] = distance[node] + 1
+                        following.append(there)
+        frontier = following
+    return distance
+
+
 # ---------------------------------------------------------------------------
-# netlists
+# annular device per method
 # ---------------------------------------------------------------------------
 
 def elt_device(unit: geometry.UnitElt, method: str, ld: float, drawn: dict | None = None) -> dict:
@@ -142,13 +324,13 @@ def elt_device(unit: geometry.UnitElt, method: str, ld: float, drawn: dict | Non
         return junctions | {"w": figures.width, "note": f"(W/L)eff {figures.aspect:.4f}, LD {ld:.6f} um"}
     if method == "perimeter":
         return junctions | {"w": unit.perimeter_width,
-                         "note": f"centre-line perimeter {unit.centre_perimeter:.4f} um less strip {unit.strip} um"}
+                            "note": f"centre-line perimeter {unit.centre_perimeter:.4f} um less strip {unit.strip} um"}
     if method == "magic":
         if not drawn or "magic" not in drawn:
             raise CellError("method magic needs the Magic extraction of the unit ELT")
         extraction = drawn["magic"]
         return junctions | {"w": extraction.w, "l": extraction.l,
-                         "note": f"Magic {extraction.magic} W {extraction.w} um L {extraction.l} um"}
+                            "note": f"Magic {extraction.magic} W {extraction.w} um L {extraction.l} um"}
     if method == "split":
         if not drawn or "area_capacitance" not in drawn:
             raise CellError("method split needs the measured gate capacitance per area")
@@ -181,37 +363,65 @@ def unit_elt_lines(method: str, kit: Kit, build: Path, corner_name: str = "tt",
     unit = geometry.UnitElt.load(unit_path)
     elt = elt_device(unit, method, kit.nfet_lint(corner_name),
                      drawn_figures(method, kit, build, corner_name, unit_path))
-    return "\n".join(elt_lines("M0", "d", "g", "s", "b", elt)), elt
+    return "\n".join(elt_lines("XM0", "d", "g", "s", "b", elt)), elt
 
 
-def elt_lines(name: str, drain: str, gate: str, source: str, body: str, elt: dict) -> list[str]:
+def elt_lines(instance: str, drain: str, gate: str, source: str, body: str, elt: dict) -> list[str]:
     """The annular device of one method, and the split model's capacitor."""
-    lines = [f"X{name} {drain} {gate} {source} {body} {NFET} w={elt['w']:.6f} l={elt['l']:.6f} "
+    lines = [f"{instance} {drain} {gate} {source} {body} {NFET} w={elt['w']:.6f} l={elt['l']:.6f} "
              f"ad={elt['ad']:.6f} as={elt['as']:.6f} pd={elt['pd']:.6f} ps={elt['ps']:.6f}"]
     if "rest" in elt:
-        lines.append(f"C{name} {gate} {source} {elt['rest']:.6e}")
+        lines.append(f"C{instance} {gate} {source} {elt['rest']:.6e}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# cell netlists
+# ---------------------------------------------------------------------------
+
+def elt_terminals(item: KitDevice, distances: dict[str, int], twin: str) -> tuple[str, str]:
+    """Inner (drain) and outer (source) node of one NMOS finger: the outer one is nearer VGND."""
+    steps = {node: distances.get(node) for node in (item.drain, item.source)}
+    if None in steps.values():
+        raise CellError(f"{twin} {item.name}: no NMOS path from {item.drain} or {item.source} to {GROUND}")
+    if steps[item.drain] == steps[item.source]:
+        raise CellError(f"{twin} {item.name}: {item.drain} and {item.source} lie equally near {GROUND}")
+    outer, inner = sorted((item.drain, item.source), key=lambda node: steps[node])
+    return inner, outer
+
+
+def elt_netlist_lines(cell: Cell, kit: Kit, elt: dict) -> list[str]:
+    """The twin's subcircuit with every NMOS finger turned into one unit ELT."""
+    devices = kit_devices(kit, cell.twin)
+    distances = ground_distances(devices)
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for item in devices:
+        if item.model == NFET:
+            inner, outer = elt_terminals(item, distances, cell.twin)
+            lines += elt_lines(item.name, inner, item.gate, outer, item.body, elt)
+        else:
+            lines.append(item.line)
+    lines.append(".ends")
     return lines
 
 
 def netlist_text(cell: Cell, method: str, kit: Kit, corner_name: str = "tt",
                  unit_path: Path = UNIT_ELT_FILE, build: Path | None = None) -> str:
     check_method(cell, method)
-    if cell.is_twin:
+    if method == "plain":
         return f"* {cell.name} from the kit's SPICE ({kit.cell_spice.name})\n{subckt_text(kit, cell.name)}\n"
+    if method == "extracted":
+        from mlp import extracted
+
+        if build is None:
+            raise CellError("method extracted needs the build folder that holds build/extracted")
+        return extracted.read(build, cell.name, cell.ports, len(kit_devices(kit, cell.name)))
 
     unit = geometry.UnitElt.load(unit_path)
     ld = kit.nfet_lint(corner_name)
     elt = elt_device(unit, method, ld, drawn_figures(method, kit, build, corner_name, unit_path))
-    lines = [f"* {cell.name} method {method}: unit ELT {unit.status}, {elt['note']}",
-             f".subckt {cell.name} {' '.join(cell.ports)}"]
-    for entry in cell.devices:
-        if entry["kind"] == "elt":
-            lines += elt_lines(entry["name"], entry["drain"], entry["gate"], entry["source"], entry["body"], elt)
-        else:
-            lines.append(f"X{entry['name']} {entry['drain']} {entry['gate']} {entry['source']} {entry['body']} "
-                         f"{entry['model']} w={entry['w']} l={entry['l']}")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    header = f"* {cell.name} method {method} from {cell.twin}: unit ELT {unit.status}, {elt['note']}"
+    return "\n".join([header] + elt_netlist_lines(cell, kit, elt)) + "\n"
 
 
 def netlist_path(build: Path, method: str, cell: str) -> Path:
@@ -229,3 +439,11 @@ def write_netlist(cell: Cell, method: str, kit: Kit, build: Path, corner_name: s
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def netlist_ports(path: Path, cell: str) -> list[str]:
+    """Ports of the cell's .subckt line in a written netlist, in its own order."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", Path(path).read_text(), re.M | re.I)
+    if not match:
+        raise CellError(f"{path}: no .subckt {cell}")
+    return match.group(1).split()

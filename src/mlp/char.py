@@ -15,6 +15,7 @@ RAMP_DELAY = 50e-12          # input ramp starts here, after a settled operating
 STOP_MARGIN = 0.5e-9         # first stop time past the ramp, before the load term
 STOP_PER_FARAD = 40e3        # load term of the first stop time (ohms)
 STEPS_PER_RAMP = 20          # largest step is the ramp over this, or the stop over STEPS_PER_RUN
+REFERENCE_STEPS_PER_RAMP = 200   # the scalars' and Miller parts' runs, as fine as the capacitance rerun
 STEPS_PER_RUN = 200
 
 
@@ -66,6 +67,14 @@ class Bench:
 
     def __post_init__(self):
         self.section = "\n".join(self.kit.section_lines(self.corner.name))
+        self._ports: list[str] | None = None
+
+    @property
+    def ports(self) -> list[str]:
+        """The cell's ports in the order of the netlist's own .subckt line."""
+        if self._ports is None:
+            self._ports = cells.netlist_ports(self.netlist, self.cell.name)
+        return self._ports
 
     def settle(self, pin: str, input_rises: bool, output_rises: bool | None, ramp: float) -> dict:
         values = self.header.values
@@ -98,15 +107,16 @@ class Bench:
             edge="rise" if input_rises else "fall", output=self.cell.output, termination=termination,
             section=self.section, temp=self.corner.temp,
             netlist=self.netlist, vdd=self.corner.vdd, v_start=start, v_end=end, delay=delay,
-            ramp=f"{rise:.6g}", sides=side_lines, ports=" ".join(self.cell.ports),
+            ramp=f"{rise:.6g}", sides=side_lines, ports=" ".join(self.ports),
             termination_line=line, control=control, **spice.OPTIONS)
 
     def point(self, label: str, pin: str, sides: dict, input_rises: bool, output_rises: bool | None,
-              slew: float, load: float | None, hold: float | None = None) -> spice.Point:
+              slew: float, load: float | None, hold: float | None = None,
+              steps_per_ramp: float | None = None) -> spice.Point:
         ramp = self.header.ramp_time(slew) * self.header.time_scale
         load_farad = None if load is None else load * self.header.cap_scale
         stop = RAMP_DELAY + ramp + STOP_MARGIN + STOP_PER_FARAD * (load_farad or 0.0)
-        tmax = min(ramp / STEPS_PER_RAMP, stop / STEPS_PER_RUN)
+        tmax = min(ramp / (steps_per_ramp or STEPS_PER_RAMP), stop / STEPS_PER_RUN)
         pulse = " ".join(f"{value:.6g}" for value in self.pulse(input_rises, ramp))
         alters = [f"alter @vin[pulse] = [ {pulse} ]"]
         if load_farad is not None:
@@ -116,16 +126,16 @@ class Bench:
                            settle=self.settle(pin, input_rises, output_rises, ramp), deck=deck)
 
 
-def output_rises(sense: str, input_rises: bool) -> bool:
-    if sense == "positive_unate":
-        return input_rises
-    if sense == "negative_unate":
-        return not input_rises
-    raise CharError(f"timing sense {sense!r} is not built yet")
+def output_rises(state: cells.SideState, input_rises: bool) -> bool:
+    return input_rises if state.positive else not input_rises
 
 
-def start_level(cell: Cell, sense: str, input_rises: bool, vdd: float) -> float:
-    return 0.0 if output_rises(sense, input_rises) else vdd
+def start_level(state: cells.SideState, input_rises: bool, vdd: float) -> float:
+    """Output level before the input edge, where a held-output run holds it."""
+    return 0.0 if output_rises(state, input_rises) else vdd
+
+
+EDGES = {"rise": True, "fall": False}
 
 
 # ---------------------------------------------------------------------------
@@ -134,7 +144,7 @@ def start_level(cell: Cell, sense: str, input_rises: bool, vdd: float) -> float:
 
 def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list[str] | None = None,
                reference_only: bool = False) -> tuple[list[spice.Job], dict]:
-    """Jobs of every arc point and of the held-output reruns; the map from role to point key."""
+    """Jobs of every arc point in every side state and of the held-output reruns; role to point key."""
     jobs: list[spice.Job] = []
     roles: dict = {}
     base = Path(bench.netlist).parent
@@ -142,37 +152,38 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
     for arc in bench.cell.arcs:
         if pins is not None and arc.pin not in pins:
             continue
-        for input_rises in (True, False):
-            edge = "rise" if input_rises else "fall"
-            rises = output_rises(arc.sense, input_rises)
-            probes = [arc.pin.lower(), bench.cell.output.lower(), "vin#branch"]
+        for state in arc.states:
+            for edge, input_rises in EDGES.items():
+                rises = output_rises(state, input_rises)
+                probes = [arc.pin.lower(), bench.cell.output.lower(), "vin#branch"]
+                name = f"{bench.cell.name}/{bench.method}/{arc.pin}/{state.label.replace(' ', ',')}/{edge}"
 
-            # loaded output over the grid, split by slew rows across workers
-            rows = [middle_slew] if reference_only else list(range(len(grid.slews)))
-            columns = [middle_load] if reference_only else list(range(len(grid.loads)))
-            for part in range(split):
-                points = []
-                for row in rows[part::split]:
-                    for column in columns:
-                        load = grid.loads[column]
-                        label = f"{edge}:{row}:{column}"
-                        point = bench.point(label, arc.pin, arc.sides, input_rises, rises,
-                                            grid.slews[row], load)
-                        point.key = spice.point_key(point.deck, base, engine_key)
-                        roles[(arc.pin, edge, "grid", row, column)] = point.key
-                        points.append(point)
-                if points:
-                    jobs.append(spice.Job(f"{bench.cell.name}/{bench.method}/{arc.pin}/{edge}/{part}",
-                                          points[0].deck, points, "arc", probes))
+                # loaded output over the grid, split by slew rows across workers
+                rows = [middle_slew] if reference_only else list(range(len(grid.slews)))
+                columns = [middle_load] if reference_only else list(range(len(grid.loads)))
+                for part in range(split):
+                    points = []
+                    for row in rows[part::split]:
+                        for column in columns:
+                            # The Miller part is the difference of two charges a few thousandths apart
+                            # on a mux2 select pin, so its two runs take the rerun's step.
+                            fine = REFERENCE_STEPS_PER_RAMP if (row, column) == grid.reference else None
+                            point = bench.point(f"{edge}:{row}:{column}", arc.pin, state.levels, input_rises,
+                                                rises, grid.slews[row], grid.loads[column], steps_per_ramp=fine)
+                            point.key = spice.point_key(point.deck, base, engine_key)
+                            roles[(arc.pin, state.label, edge, "grid", row, column)] = point.key
+                            points.append(point)
+                    if points:
+                        jobs.append(spice.Job(f"{name}/{part}", points[0].deck, points, "arc", probes))
 
-            # held output at the reference point (Miller part)
-            level = start_level(bench.cell, arc.sense, input_rises, bench.corner.vdd)
-            held = bench.point(f"{edge}:held", arc.pin, arc.sides, input_rises, None,
-                               grid.slews[middle_slew], None, hold=level)
-            held.key = spice.point_key(held.deck, base, engine_key)
-            roles[(arc.pin, edge, "held")] = held.key
-            jobs.append(spice.Job(f"{bench.cell.name}/{bench.method}/{arc.pin}/{edge}/held",
-                                  held.deck, [held], "arc", [arc.pin.lower(), "vin#branch"]))
+                # held output at the reference point (Miller part)
+                level = start_level(state, input_rises, bench.corner.vdd)
+                held = bench.point(f"{edge}:held", arc.pin, state.levels, input_rises, None,
+                                   grid.slews[middle_slew], None, hold=level,
+                                   steps_per_ramp=REFERENCE_STEPS_PER_RAMP)
+                held.key = spice.point_key(held.deck, base, engine_key)
+                roles[(arc.pin, state.label, edge, "held")] = held.key
+                jobs.append(spice.Job(f"{name}/held", held.deck, [held], "arc", [arc.pin.lower(), "vin#branch"]))
     return jobs, roles
 
 
@@ -186,53 +197,103 @@ def prepare(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Pat
     return bench, cell_grid(kit, cell, corner_name), spice.engine_digest(MEASURE_SOURCES, header.key())
 
 
-def characterise(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Path,
-                 engine: spice.Engine, split: int = 4, progress=None) -> dict:
-    bench, grid, engine_key = prepare(kit, cell, method, corner_name, build)
-    header = bench.header
-    jobs, roles = build_jobs(bench, grid, engine_key, split)
+def _run(engine: spice.Engine, jobs: list[spice.Job], what: str, progress=None) -> dict:
     results, failed = engine.run(jobs, progress)
     if failed:
         names = "\n  ".join(sorted(failed.values())[:20])
-        raise CharError(f"{cell.name} {method} {corner_name}: {len(failed)} failed runs, nothing written:\n  {names}")
-    return tables(cell, method, corner_name, grid, header, roles, results)
+        raise CharError(f"{what}: {len(failed)} failed runs, nothing written:\n  {names}")
+    return results
 
 
-def pin_capacitance(kit: kits.Kit, cell: Cell, arc, method: str, corner_name: str, build: Path,
-                    engine: spice.Engine) -> dict:
-    """Ramp, held-output, Miller and settled capacitance of one pin at the reference point."""
+def characterise(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Path,
+                 engine: spice.Engine, split: int = 4, progress=None) -> dict:
     bench, grid, engine_key = prepare(kit, cell, method, corner_name, build)
-    header = bench.header
+    jobs, roles = build_jobs(bench, grid, engine_key, split)
+    results = _run(engine, jobs, f"{cell.name} {method} {corner_name}", progress)
+    return tables(cell, method, corner_name, grid, bench.header, roles, results)
+
+
+def pin_capacitance(kit: kits.Kit, cell: Cell, arc: cells.Arc, method: str, corner_name: str, build: Path,
+                    engine: spice.Engine) -> dict:
+    """Settled and ramp-window capacitance of one pin in every side state, at the reference point."""
+    bench, grid, engine_key = prepare(kit, cell, method, corner_name, build)
     jobs, roles = build_jobs(bench, grid, engine_key, 1, pins=[arc.pin], reference_only=True)
-    results, failed = engine.run(jobs)
-    if failed:
-        raise CharError(f"{cell.name} {arc.pin} {method}: failed runs: {'; '.join(failed.values())}")
+    results = _run(engine, jobs, f"{cell.name} {arc.pin} {method} {corner_name}")
     decks = Path(build) / "decks"
     decks.mkdir(parents=True, exist_ok=True)
-    runs = []
+    runs = {}
     for job in jobs:
         for point in job.points:
             path = decks / f"{point.key[:16]}.sp"
             path.write_text(point.deck)
-            runs.append(str(path))
+            runs[job.name] = str(path)
     row, column = grid.reference
-    figures = {"reference": (grid.slews[row], grid.loads[column]), "run": ", ".join(runs)}
-    for edge in ("rise", "fall"):
-        free = results[roles[(arc.pin, edge, "grid", row, column)]]
-        held = results[roles[(arc.pin, edge, "held")]]
-        figures[edge] = {"capacitance": free["ramp_capacitance"] / header.cap_scale,
-                         "held": held["ramp_capacitance"] / header.cap_scale,
-                         "miller": (free["ramp_capacitance"] - held["ramp_capacitance"]) / header.cap_scale,
-                         "settled": free["settled_capacitance"] / header.cap_scale}
+    figures = {"reference": (grid.slews[row], grid.loads[column]), "runs": runs}
+    for edge in EDGES:
+        reference = {state.label: results[roles[(arc.pin, state.label, edge, "grid", row, column)]]
+                     for state in arc.states}
+        held = {state.label: results[roles[(arc.pin, state.label, edge, "held")]] for state in arc.states}
+        figures[edge] = pin_figures(arc, edge, reference, held, bench.header.cap_scale)
     return figures
+
+
+# ---------------------------------------------------------------------------
+# side states
+# ---------------------------------------------------------------------------
+
+def slowest(candidates: dict[str, float]) -> str:
+    """The candidate of the largest delay; the first named wins a tie."""
+    return max(candidates, key=lambda name: (candidates[name], -list(candidates).index(name)))
+
+
+def largest(candidates: dict[str, float]) -> str:
+    """The state of the largest capacitance; the first named wins a tie."""
+    return max(candidates, key=lambda name: (abs(candidates[name]), -list(candidates).index(name)))
+
+
+def spread(values: list[float]) -> float:
+    """Spread across side states as a share of the largest."""
+    magnitudes = [abs(value) for value in values]
+    if not magnitudes or max(magnitudes) == 0.0:
+        raise CharError("no figure to take a spread of")
+    return (max(magnitudes) - min(magnitudes)) / max(magnitudes)
+
+
+def pin_figures(arc: cells.Arc, edge: str, reference: dict, held: dict, cap_unit: float) -> dict:
+    """Settled and ramp-window capacitance of one input edge, per state, and the state taken.
+
+    `reference` and `held` map each state label to its loaded run at the
+    reference point and its held-output run.
+    """
+    per_state = {}
+    for state in arc.states:
+        free, kept = reference[state.label], held[state.label]
+        per_state[state.label] = {
+            "settled": free["settled_capacitance"] / cap_unit,
+            "ramp": free["ramp_capacitance"] / cap_unit,
+            "held_settled": kept["settled_capacitance"] / cap_unit,
+            "held_ramp": kept["ramp_capacitance"] / cap_unit,
+            "miller_settled": (free["settled_capacitance"] - kept["settled_capacitance"]) / cap_unit,
+            "miller_ramp": (free["ramp_capacitance"] - kept["ramp_capacitance"]) / cap_unit}
+    chosen = largest({label: figures["settled"] for label, figures in per_state.items()})
+    return per_state[chosen] | {"capacitance": per_state[chosen]["settled"], "state": chosen,
+                                "spread": spread([figures["settled"] for figures in per_state.values()]),
+                                "states": per_state}
 
 
 def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.Header,
            roles: dict, results: dict) -> dict:
-    """Measured figures in Liberty units, the input of the Liberty writer."""
+    """Measured figures in Liberty units, the input of the Liberty writer.
+
+    A delay table takes, point by point, the slowest of the side states and input
+    edges that give its output edge, and its transition comes from the same run.
+    The receiver tables and the scalars of an input edge come from the side state
+    of the largest settled capacitance.
+    """
     time_unit = header.time_scale
     cap_unit = header.cap_scale
     row_ref, column_ref = grid.reference
+    size = range(len(grid.slews)), range(len(grid.loads))
     data = {"cell": cell.name, "twin": cell.twin, "method": method, "corner": corner_name,
             "output": cell.output, "function": cell.function,
             "index_1": grid.slews, "index_2": grid.loads,
@@ -240,25 +301,47 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
                           "total_output_net_capacitance": grid.loads[column_ref]},
             "arcs": {}, "pins": {}}
     for arc in cell.arcs:
-        entry = {"sense": arc.sense, "sides": arc.sides}
+        def run(state, edge, row, column):
+            return results[roles[(arc.pin, state.label, edge, "grid", row, column)]]
+
+        entry = {"sense": arc.sense, "states": [state.label for state in arc.states], "tables": {},
+                 "chosen": {}, "spread": {}}
+
+        # delay and transition per output edge
+        for out_edge in EDGES:
+            candidates = [(state, edge) for state in arc.states for edge, rises in EDGES.items()
+                          if output_rises(state, rises) == (out_edge == "rise")]
+            delay = [[0.0 for _ in size[1]] for _ in size[0]]
+            transition = [[0.0 for _ in size[1]] for _ in size[0]]
+            counts: dict[str, int] = {}
+            for row in size[0]:
+                for column in size[1]:
+                    delays = {f"{state.label} {edge}": run(state, edge, row, column)["delay"]
+                              for state, edge in candidates}
+                    name = slowest(delays)
+                    state, edge = candidates[list(delays).index(name)]
+                    delay[row][column] = delays[name] / time_unit
+                    transition[row][column] = run(state, edge, row, column)["transition"] / time_unit
+                    counts[name] = counts.get(name, 0) + 1
+            at_reference = {f"{state.label} {edge}": run(state, edge, row_ref, column_ref)["delay"]
+                            for state, edge in candidates}
+            entry["tables"][f"cell_{out_edge}"] = delay
+            entry["tables"][f"{out_edge}_transition"] = transition
+            entry["chosen"][f"cell_{out_edge}"] = {"reference": slowest(at_reference), "points": counts}
+            entry["spread"][f"cell_{out_edge}"] = spread(list(at_reference.values()))
+
+        # pin charge per input edge
         pin = {}
-        for edge in ("rise", "fall"):
-            figures = {name: [[0.0] * len(grid.loads) for _ in grid.slews]
-                       for name in ("delay", "transition", "receiver_capacitance1", "receiver_capacitance2")}
-            for row in range(len(grid.slews)):
-                for column in range(len(grid.loads)):
-                    result = results[roles[(arc.pin, edge, "grid", row, column)]]
-                    figures["delay"][row][column] = result["delay"] / time_unit
-                    figures["transition"][row][column] = result["transition"] / time_unit
-                    for name in ("receiver_capacitance1", "receiver_capacitance2"):
-                        figures[name][row][column] = result[name] / cap_unit
-            entry[edge] = figures
-            reference = results[roles[(arc.pin, edge, "grid", row_ref, column_ref)]]
-            held = results[roles[(arc.pin, edge, "held")]]
-            pin[edge] = {"capacitance": reference["ramp_capacitance"] / cap_unit,
-                         "miller": (reference["ramp_capacitance"] - held["ramp_capacitance"]) / cap_unit,
-                         "held": held["ramp_capacitance"] / cap_unit,
-                         "settled": reference["settled_capacitance"] / cap_unit}
+        for edge in EDGES:
+            reference = {state.label: run(state, edge, row_ref, column_ref) for state in arc.states}
+            held = {state.label: results[roles[(arc.pin, state.label, edge, "held")]] for state in arc.states}
+            pin[edge] = pin_figures(arc, edge, reference, held, cap_unit)
+            state = arc.state(pin[edge]["state"])
+            for part in ("1", "2"):
+                entry["tables"][f"receiver_capacitance{part}_{edge}"] = [
+                    [run(state, edge, row, column)[f"receiver_capacitance{part}"] / cap_unit for column in size[1]]
+                    for row in size[0]]
+            entry["chosen"][f"receiver_capacitance_{edge}"] = state.label
         data["arcs"][arc.pin] = entry
         data["pins"][arc.pin] = pin
     return data

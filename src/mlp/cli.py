@@ -10,12 +10,18 @@ import sys
 import time
 from pathlib import Path
 
-from mlp import bins, cells, char, checks, device, extract, geometry, kit as kits, layout, liberty, spice
+from mlp import bins, cells, char, checks, device, extract, extracted, geometry, kit as kits, layout, liberty, spice
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
 
 # the sample that CI characterises and signs off, by method
-SAMPLE = {"plain": ["sky130_fd_sc_hd__inv_1"]} | {method: ["elt_inv_x1"] for method in cells.METHODS}
+TWINS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1",
+         "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__mux2_1"]
+ELT_CELLS = ["elt_inv_x1", "elt_inv_x4", "elt_nand2", "elt_nor2", "elt_mux2"]
+# extracted twins past inv_1 and nand2_1 are signed off by make signoff-study (CI over 40 minutes on 2 cores)
+EXTRACTED_IN_CI = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+SAMPLE = ({"plain": TWINS, "extracted": EXTRACTED_IN_CI, "eq1": ELT_CELLS}
+          | {method: ["elt_inv_x1", "elt_nand2"] for method in cells.METHODS if method != "eq1"})
 
 
 def _print(text: str = "") -> None:
@@ -90,6 +96,16 @@ def command_extract(args) -> int:
         _print(f"  {name:<8} {value:>10.5f} {other} {unit_name}")
     for pair, farads in sorted(result.capacitances.items()):
         _print(f"  C {pair:<6} {farads * 1e15:>10.5f} fF")
+    return 0
+
+
+def command_extract_twins(args) -> int:
+    names = args.cell or TWINS
+    started = time.perf_counter()
+    paths = extracted.run_extract(extracted.CONFIG, names, args.jobs or 2, build=BUILD)
+    _print(f"signoff extract of {len(paths)} twins in {time.perf_counter() - started:.1f} s")
+    for path in paths:
+        _print(f"wrote {path}")
     return 0
 
 
@@ -236,9 +252,11 @@ def _characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str
 
 
 def command_char(args) -> int:
-    kit, cell = _kit_and_cell(args)
+    kit = kits.Kit.open(args.kit)
+    chosen = _cells_of(args.method, kit, args.cell)
     engine = _engine(args)
-    _characterise(kit, cell, args.method, args.corner, engine)
+    for cell in chosen:
+        _characterise(kit, cell, args.method, args.corner, engine)
     for path in _write_liberty(kit, args.method, args.corner):
         _print(f"wrote {path}")
     return 0
@@ -282,16 +300,28 @@ def command_cap(args) -> int:
     kit, cell = _kit_and_cell(args)
     arc = cell.arc(args.pin)
     figures = char.pin_capacitance(kit, cell, arc, args.method, args.corner, BUILD, _engine(args))
-    reference = figures["reference"]
-    _print(f"{cell.name} pin {arc.pin} method {args.method} corner {args.corner}, side state "
-           f"{arc.sides or 'none'}, input_net_transition {reference[0]:.7g} ns, "
-           f"total_output_net_capacitance {reference[1]:.7g} pF")
-    _print(f"  {'edge':<6} {'ramp fF':>9} {'held fF':>9} {'Miller fF':>10} {'settled fF':>11}")
-    for edge in ("rise", "fall"):
+    slew, load = figures["reference"]
+    _print(f"{cell.name} pin {arc.pin} method {args.method} corner {args.corner}: input_net_transition "
+           f"{slew:.7g} ns, total_output_net_capacitance {load:.7g} pF")
+    _print("  settled: charge from the ramp's start until it has settled, over VDD (rise_capacitance, "
+           "fall_capacitance)")
+    _print("  ramp: charge over the input ramp, over VDD (receiver_capacitance1 plus 2, halved)")
+    _print("  Miller: the same charge with the output free, less the charge with the output held")
+    _print(f"  {'edge':<5} {'side state':<12} {'settled fF':>11} {'Miller fF':>10} {'ramp fF':>9} "
+           f"{'Miller fF':>10}")
+    for edge in char.EDGES:
         row = figures[edge]
-        _print(f"  {edge:<6} {row['capacitance'] * 1e3:>9.4f} {row['held'] * 1e3:>9.4f} "
-               f"{row['miller'] * 1e3:>10.4f} {row['settled'] * 1e3:>11.4f}")
-    _print(f"  run: {figures['run']}")
+        for label, state in row["states"].items():
+            mark = "  <- used" if label == row["state"] else ""
+            _print(f"  {edge:<5} {label:<12} {state['settled'] * 1e3:>11.4f} {state['miller_settled'] * 1e3:>10.4f} "
+                   f"{state['ramp'] * 1e3:>9.4f} {state['miller_ramp'] * 1e3:>10.4f}{mark}")
+    for edge in char.EDGES:
+        row = figures[edge]
+        _print(f"  {edge}_capacitance {row['capacitance'] * 1e3:.4f} fF, side state {row['state']} (the largest "
+               f"of {len(row['states'])}), spread across side states {row['spread']:.2%}")
+    _print("  runs:")
+    for name, path in sorted(figures["runs"].items()):
+        _print(f"    {name}: {path}")
     return 0
 
 
@@ -300,14 +330,20 @@ def command_cap(args) -> int:
 # ---------------------------------------------------------------------------
 
 def command_rerun(args) -> int:
-    kit, cell = _kit_and_cell(args)
-    library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
-    comparisons = checks.capacitance_rerun(kit, cell, args.method, args.corner, BUILD, library)
-    for comparison in comparisons:
-        _print(comparison.line())
-    missed = [comparison for comparison in comparisons if not comparison.passed]
-    _print(f"capacitance rerun {cell.name} {args.method}: {len(comparisons) - len(missed)} of "
-           f"{len(comparisons)} within bound")
+    kit = kits.Kit.open(args.kit)
+    missed, total = [], 0
+    for cell in _cells_of(args.method, kit, args.cell):
+        library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
+        comparisons = checks.capacitance_rerun(kit, cell, args.method, args.corner, BUILD, library)
+        for comparison in comparisons:
+            _print(comparison.line())
+        failed = [comparison for comparison in comparisons if not comparison.passed]
+        _print(f"capacitance rerun {cell.name} {args.method}: {len(comparisons) - len(failed)} of "
+               f"{len(comparisons)} within bound")
+        missed += failed
+        total += len(comparisons)
+    if missed:
+        _print(f"capacitance rerun {args.method}: {len(missed)} of {total} outside bound")
     return 1 if missed else 0
 
 
@@ -344,6 +380,10 @@ def parser() -> argparse.ArgumentParser:
     common(sub, method=False)
     sub.set_defaults(run=command_extract)
 
+    sub = commands.add_parser("extract-twins", help="the twins' netlists from the kit's layout, by signoff extract")
+    common(sub, method=False, many=True)
+    sub.set_defaults(run=command_extract_twins)
+
     sub = commands.add_parser("device", help="unit ELT drive and gate charge in every method")
     common(sub, method=False)
     sub.add_argument("--report", default=None)
@@ -355,14 +395,14 @@ def parser() -> argparse.ArgumentParser:
     sub = commands.add_parser("lib", help="rewrite Liberty from saved measurements")
     common(sub)
     sub.set_defaults(run=command_lib)
-    sub = commands.add_parser("char", help="characterise one cell")
-    common(sub, cell=True)
+    sub = commands.add_parser("char", help="characterise cells of one method and write their Liberty")
+    common(sub, many=True)
     sub.set_defaults(run=command_char)
     sub = commands.add_parser("cap", help="rise and fall capacitance of one pin and its Miller part")
     common(sub, cell=True, pin=True)
     sub.set_defaults(run=command_cap)
     sub = commands.add_parser("rerun", help="capacitance and Miller part against separate ngspice runs")
-    common(sub, cell=True)
+    common(sub, many=True)
     sub.set_defaults(run=command_rerun)
     sub = commands.add_parser("study", help="characterise every built cell and method")
     common(sub, method=False)
@@ -378,7 +418,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"mlp: refused: {error}", file=sys.stderr)
         return 2
     except (char.CharError, spice.SpiceError, checks.CheckError, extract.ExtractError,
-            device.DeviceError, bins.BinError) as error:
+            extracted.ExtractedError, device.DeviceError, bins.BinError) as error:
         print(f"mlp: failed: {error}", file=sys.stderr)
         return 1
 

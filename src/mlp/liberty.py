@@ -58,10 +58,14 @@ def cell_group(data: dict, area: float) -> list[str]:
     # inputs
     for pin in data["arcs"]:
         scalars = pin_scalars(data, pin)
+        rise, fall = data["pins"][pin]["rise"], data["pins"][pin]["fall"]
         lines += [f"        pin (\"{pin}\") {{",
-                  f"            /* rise_capacitance and fall_capacitance: input charge over the ramp at "
-                  f"input_net_transition {reference['input_net_transition']:.7g}, "
-                  f"total_output_net_capacitance {reference['total_output_net_capacitance']:.7g} */",
+                  "            /* rise_capacitance and fall_capacitance: input charge from the ramp's start "
+                  "until it has settled, over VDD, at "
+                  f"input_net_transition {reference['input_net_transition']:.7g} and "
+                  f"total_output_net_capacitance {reference['total_output_net_capacitance']:.7g}; "
+                  f"side state rise {rise['state']}, fall {fall['state']} (largest of "
+                  f"{len(rise['states'])}, spread {rise['spread']:.2%} rise, {fall['spread']:.2%} fall) */",
                   f"            capacitance : {scalars['capacitance']:.7g};",
                   "            direction : \"input\";",
                   f"            fall_capacitance : {scalars['fall_capacitance']:.7g};",
@@ -80,32 +84,24 @@ def cell_group(data: dict, area: float) -> list[str]:
               "            related_ground_pin : \"VGND\";",
               "            related_power_pin : \"VPWR\";"]
     for pin, arc in data["arcs"].items():
-        rise_out, fall_out = _output_edges(arc["sense"])
-        lines += ["            timing () {"]
         indent = "                "
-        lines += _table("cell_fall", template, arc[fall_out]["delay"], indent)
-        lines += _table("cell_rise", template, arc[rise_out]["delay"], indent)
-        lines += _table("fall_transition", template, arc[fall_out]["transition"], indent)
-        lines += _table("receiver_capacitance1_fall", template, arc["fall"]["receiver_capacitance1"], indent)
-        lines += _table("receiver_capacitance1_rise", template, arc["rise"]["receiver_capacitance1"], indent)
-        lines += _table("receiver_capacitance2_fall", template, arc["fall"]["receiver_capacitance2"], indent)
-        lines += _table("receiver_capacitance2_rise", template, arc["rise"]["receiver_capacitance2"], indent)
+        chosen = arc["chosen"]
+        lines += ["            timing () {",
+                  f"{indent}/* side states {', '.join(arc['states'])}; slowest at the reference point: "
+                  f"cell_rise {chosen['cell_rise']['reference']}, cell_fall {chosen['cell_fall']['reference']}; "
+                  f"receiver capacitance rise {chosen['receiver_capacitance_rise']}, "
+                  f"fall {chosen['receiver_capacitance_fall']} */"]
+        for group in ("cell_fall", "cell_rise", "fall_transition",
+                      "receiver_capacitance1_fall", "receiver_capacitance1_rise",
+                      "receiver_capacitance2_fall", "receiver_capacitance2_rise"):
+            lines += _table(group, template, arc["tables"][group], indent)
         lines += [f"{indent}related_pin : \"{pin}\";"]
-        lines += _table("rise_transition", template, arc[rise_out]["transition"], indent)
+        lines += _table("rise_transition", template, arc["tables"]["rise_transition"], indent)
         lines += [f"{indent}timing_sense : \"{arc['sense']}\";",
                   f"{indent}timing_type : \"combinational\";",
                   "            }"]
     lines += ["        }", "    }"]
     return lines
-
-
-def _output_edges(sense: str) -> tuple[str, str]:
-    """Input edges whose runs give the output's rise and fall tables."""
-    if sense == "negative_unate":
-        return "fall", "rise"
-    if sense == "positive_unate":
-        return "rise", "fall"
-    raise ValueError(f"timing sense {sense!r} has no single input edge per output edge")
 
 
 # ---------------------------------------------------------------------------

@@ -6,6 +6,7 @@ from __future__ import annotations
 import numpy as np
 
 SETTLED = 0.01              # output within this share of VDD of its rail
+PIN_SETTLED = 1e-3          # pin charge changes by less than this share over the run's last tenth
 EDGE_STEPS = 40             # least time steps across the output's slew thresholds
 
 
@@ -85,7 +86,15 @@ def arc(waves: dict, settle: dict) -> dict | None:
     current = -waves[settle["current"]]
     q_first = charge_between(time, current, ramp_start, t_half)
     q_second = charge_between(time, current, t_half, ramp_end)
-    q_settled = charge_between(time, current, ramp_start, time[-1])
+    # settled charge: the window ends on the pin's own charge, never on the output
+    end = float(time[-1])
+    tenth = end - 0.1 * (end - float(time[0]))
+    if tenth <= ramp_end:
+        return None
+    q_settled = charge_between(time, current, ramp_start, end)
+    q_tenth = charge_between(time, current, ramp_start, tenth)
+    if not abs(q_settled - q_tenth) < PIN_SETTLED * abs(q_settled):
+        return None
     result = {
         "receiver_capacitance1": q_first / (swing / 2.0),
         "receiver_capacitance2": q_second / (swing / 2.0),

@@ -20,9 +20,10 @@ TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 
 # fixed options and limits
 OPTIONS = {"reltol": "1e-4", "abstol": "1e-14", "vntol": "1e-7", "seed": "1"}
-MAX_POINTS = 20000          # time points of one transient
+MAX_POINTS = 50000          # time points of one transient; inv_4 at 10 ps and its largest load takes 28 000
 MAX_EXTENSIONS = 3          # doublings of the stop time before a run fails
 MAX_REFINEMENTS = 2         # reruns with a finer step asked for by the measurement
+MAX_NUDGES = 1              # reruns 0.1 % longer after ngspice fails on its last step
 
 
 class SpiceError(RuntimeError):
@@ -227,13 +228,27 @@ def _transient(point: Point, probes: list[str], measure) -> tuple[dict, dict]:
     stop = float(f"{point.stop:.6g}")
     tmax = point.tmax
     refinements = 0
-    stats = {"points": 0, "seconds": 0.0, "extensions": 0, "refinements": 0, "runs": 0}
+    nudges = 0
+    stats = {"points": 0, "seconds": 0.0, "extensions": 0, "refinements": 0, "runs": 0, "nudges": 0}
     extension = 0
     while extension <= MAX_EXTENSIONS:
         for alter in point.alters:
             _command(alter)
         start = time.perf_counter()
-        _command(f"tran {stop / 1000:.6g} {stop:.6g} 0 {tmax:.6g}")
+        try:
+            _command(f"tran {stop / 1000:.6g} {stop:.6g} 0 {tmax:.6g}")
+        except SpiceError:
+            # ngspice 45 can stop with "timestep too small" on the very last step before the
+            # stop time; a run 0.1 % longer moves the stop off that step.
+            stats["seconds"] += time.perf_counter() - start
+            stats["runs"] += 1
+            if nudges == MAX_NUDGES:
+                raise
+            nudges += 1
+            stats["nudges"] = nudges
+            _command("destroy all")
+            stop = float(f"{stop * 1.001:.6g}")
+            continue
         stats["seconds"] += time.perf_counter() - start
         stats["runs"] += 1
         waves = {"time": _vector("time")}
@@ -329,9 +344,12 @@ class Engine:
             counts[worker] = counts.get(worker, 0) + len(report["stats"])
         rates = [counts[worker] / busy[worker] for worker in busy if busy[worker] > 0]
         memory = max(report.get("peak_rss_mb", 0.0) for report in self.stats)
-        return (f"{len(per_point)} transients; load {min(loads):.3f} to {max(loads):.3f} s; "
+        extended = sum(1 for report in self.stats for stat in report["stats"].values() if stat["extensions"])
+        runs = sum(stat["runs"] for report in self.stats for stat in report["stats"].values())
+        return (f"{len(per_point)} points in {runs} transients ({extended} points run longer); "
+                f"load {min(loads):.3f} to {max(loads):.3f} s; "
                 f"{1e3 * sum(per_point) / len(per_point):.1f} ms mean, {1e3 * max(per_point):.1f} ms worst "
-                f"per transient; {min(rates):.0f} to {max(rates):.0f} transients/s per worker; "
+                f"per point; {min(rates):.0f} to {max(rates):.0f} transients/s per worker; "
                 f"peak memory {memory:.0f} MB per worker")
 
     def run(self, jobs: list[Job], progress=None) -> tuple[dict, dict]:

@@ -1,0 +1,8 @@
+* sky130_fd_sc_hd__inv_1, handwritten in the form signoff extract writes
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+Cw0 A VNB 1.3e-16
+Cw1 A Y 4.8e-17
+Cw2 VPWR Y 0.128f
+.ends sky130_fd_sc_hd__inv_1

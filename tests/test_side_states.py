@@ -1,0 +1,173 @@
+# ---------------------------------------------------------------------------
+# test_side_states.py : functions, side states and the worst-state picks
+# ---------------------------------------------------------------------------
+import pytest
+
+from mlp import cells, char, kit as kits
+from mlp.cells import CellError, SideState
+
+# ---------------------------------------------------------------------------
+# functions and side states
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("text, inputs, table", [
+    ("!A", ["A"], {(0,): 1, (1,): 0}),
+    ("!(A&B)", ["A", "B"], {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("!(A|B)", ["A", "B"], {(0, 0): 1, (0, 1): 0, (1, 0): 0, (1, 1): 0}),
+    ("(A0&!S)|(A1&S)", ["A0", "A1", "S"],
+     {(0, 0, 0): 0, (1, 0, 0): 1, (0, 1, 0): 0, (1, 1, 0): 1, (0, 0, 1): 0, (1, 0, 1): 0, (0, 1, 1): 1, (1, 1, 1): 1}),
+])
+def test_function_truth_tables(text, inputs, table):
+    function = cells.parse_function(text, inputs)
+    for levels, expected in table.items():
+        assert function(dict(zip(inputs, levels))) == bool(expected)
+
+
+@pytest.mark.parametrize("text, message", [("!(A&B", "expected \\)"), ("A&&B", "unexpected '&'"),
+                                           ("A&C", "names 'C'"), ("A+B", "cannot read"), ("", "empty")])
+def test_garbled_function_fails(text, message):
+    with pytest.raises(CellError, match=message):
+        cells.parse_function(text, ["A", "B"])
+
+
+def test_side_states_of_the_built_cells(kit):
+    found = {}
+    for name in ("elt_inv_x1", "elt_nand2", "elt_nor2", "elt_mux2"):
+        for arc in cells.load(name, kit).arcs:
+            found[(name, arc.pin)] = (arc.sense, [(state.label, state.positive) for state in arc.states])
+    assert found == {
+        ("elt_inv_x1", "A"): ("negative_unate", [("none", False)]),
+        ("elt_nand2", "A"): ("negative_unate", [("B=1", False)]),
+        ("elt_nand2", "B"): ("negative_unate", [("A=1", False)]),
+        ("elt_nor2", "A"): ("negative_unate", [("B=0", False)]),
+        ("elt_nor2", "B"): ("negative_unate", [("A=0", False)]),
+        ("elt_mux2", "A0"): ("positive_unate", [("A1=0 S=0", True), ("A1=1 S=0", True)]),
+        ("elt_mux2", "A1"): ("positive_unate", [("A0=0 S=1", True), ("A0=1 S=1", True)]),
+        ("elt_mux2", "S"): ("non_unate", [("A0=0 A1=1", True), ("A0=1 A1=0", False)]),
+    }
+
+
+def test_side_state_that_does_not_switch_the_output_is_refused(kit, cases):
+    with pytest.raises(CellError, match="side state {'B': 0} of pin A does not make the output"):
+        cells.load("elt_nand2", kit, cases / "cells_side_state_still.toml")
+
+
+def test_pin_that_never_switches_the_output_is_refused():
+    with pytest.raises(CellError, match="pin B never makes the output"):
+        cells.make_arcs("A", ["A", "B"])
+
+
+def test_twin_without_a_kit_subcircuit_is_refused(kit, cases):
+    with pytest.raises(CellError, match="subcircuit sky130_fd_sc_hd__nand5_1 not found"):
+        cells.load("elt_nand5", kit, cases / "cells_twin_not_in_kit.toml")
+
+
+def test_garbled_function_in_the_definitions_is_refused(kit, cases):
+    with pytest.raises(CellError, match="expected"):
+        cells.load("elt_nand2", kit, cases / "cells_garbled_function.toml")
+
+
+def test_arc_on_an_unknown_pin_is_refused(kit):
+    with pytest.raises(CellError, match="no input pin 'C'"):
+        cells.load("elt_nand2", kit).arc("C")
+    with pytest.raises(CellError, match="no side state 'A0=1'"):
+        cells.load("elt_mux2", kit).arc("S").state("A0=1")
+
+
+# ---------------------------------------------------------------------------
+# slowest, largest and spread
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second, expected", [(1.0, 2.0, "b"), (2.0, 1.0, "a"), (1.5, 1.5, "a")])
+def test_slowest_takes_the_larger_delay_in_either_order(first, second, expected):
+    assert char.slowest({"a": first, "b": second}) == expected
+
+
+@pytest.mark.parametrize("first, second, expected", [(3.1e-15, 3.3e-15, "b"), (3.3e-15, 3.1e-15, "a"),
+                                                     (-3.1e-15, -3.3e-15, "b"), (-3.3e-15, -3.1e-15, "a")])
+def test_largest_takes_the_larger_capacitance_in_either_order_and_sign(first, second, expected):
+    assert char.largest({"a": first, "b": second}) == expected
+
+
+def test_spread_is_a_share_of_the_largest():
+    assert char.spread([4.0, 3.0]) == pytest.approx(0.25)
+    assert char.spread([3.0, 4.0]) == pytest.approx(0.25)
+    assert char.spread([-4.0, -3.0]) == pytest.approx(0.25)
+    assert char.spread([2.0]) == 0.0
+    with pytest.raises(char.CharError):
+        char.spread([])
+
+
+# ---------------------------------------------------------------------------
+# tables across side states
+# ---------------------------------------------------------------------------
+
+def approx_table(rows):
+    return [pytest.approx(row) for row in rows]
+
+
+def two_state_cell():
+    states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=False)]
+    arc = cells.Arc("A", "non_unate", states)
+    return cells.Cell("two_state", "two_state", ["A", "B", "Y"], ["A", "B"], "Y", "A^B", [arc]), arc
+
+
+def synthetic(arc, delays: dict, settled: dict):
+    """Roles and results of a 2 x 2 grid; delays[(state, edge)] is a 2 x 2 table in ns."""
+    roles, results = {}, {}
+    for state in arc.states:
+        for edge in ("rise", "fall"):
+            for row in range(2):
+                for column in range(2):
+                    key = f"{state.label}/{edge}/{row}/{column}"
+                    roles[(arc.pin, state.label, edge, "grid", row, column)] = key
+                    delay = delays[(state.label, edge)][row][column]
+                    results[key] = {"delay": delay * 1e-9, "transition": 2.0 * delay * 1e-9,
+                                    "receiver_capacitance1": settled[(state.label, edge)] * (1 + row) * 1e-15,
+                                    "receiver_capacitance2": settled[(state.label, edge)] * (1 + column) * 1e-15,
+                                    "ramp_capacitance": settled[(state.label, edge)] * 0.9e-15,
+                                    "settled_capacitance": settled[(state.label, edge)] * 1e-15}
+            key = f"{state.label}/{edge}/held"
+            roles[(arc.pin, state.label, edge, "held")] = key
+            results[key] = {"ramp_capacitance": 0.5e-15, "settled_capacitance": 0.6e-15}
+    return roles, results
+
+
+def test_delay_takes_the_slowest_state_point_by_point_with_its_own_transition(kit):
+    cell, arc = two_state_cell()
+    grid = char.Grid([0.1, 0.2], [0.01, 0.02])
+    header = kits.read_header(kit.liberty("tt"))
+    # output rise: B=0 with the input rising, B=1 with the input falling
+    delays = {("B=0", "rise"): [[0.10, 0.30], [0.50, 0.70]], ("B=1", "fall"): [[0.20, 0.25], [0.55, 0.60]],
+              ("B=0", "fall"): [[0.11, 0.31], [0.51, 0.71]], ("B=1", "rise"): [[0.21, 0.26], [0.56, 0.61]]}
+    settled = {("B=0", "rise"): 3.0, ("B=1", "rise"): 3.2, ("B=0", "fall"): 2.9, ("B=1", "fall"): 2.8}
+    roles, results = synthetic(arc, delays, settled)
+    data = char.tables(cell, "plain", "tt", grid, header, roles, results)
+    tables = data["arcs"]["A"]["tables"]
+    assert tables["cell_rise"] == approx_table([[0.20, 0.30], [0.55, 0.70]])
+    assert tables["rise_transition"] == approx_table([[0.40, 0.60], [1.10, 1.40]])
+    assert tables["cell_fall"] == approx_table([[0.21, 0.31], [0.56, 0.71]])
+    assert data["arcs"]["A"]["chosen"]["cell_rise"]["points"] == {"B=0 rise": 2, "B=1 fall": 2}
+    # capacitance: the largest settled state per input edge, and its receiver tables
+    pins = data["pins"]["A"]
+    assert (pins["rise"]["state"], pins["fall"]["state"]) == ("B=1", "B=0")
+    assert pins["rise"]["capacitance"] == pytest.approx(3.2e-3)
+    assert pins["fall"]["capacitance"] == pytest.approx(2.9e-3)
+    assert pins["rise"]["spread"] == pytest.approx(0.2 / 3.2)
+    assert pins["rise"]["miller_settled"] == pytest.approx(3.2e-3 - 0.6e-3)
+    assert tables["receiver_capacitance1_rise"] == approx_table([[3.2e-3, 3.2e-3], [6.4e-3, 6.4e-3]])
+    assert tables["receiver_capacitance2_fall"] == approx_table([[2.9e-3, 5.8e-3], [2.9e-3, 5.8e-3]])
+
+
+def test_delay_pick_in_the_other_order(kit):
+    cell, arc = two_state_cell()
+    grid = char.Grid([0.1, 0.2], [0.01, 0.02])
+    header = kits.read_header(kit.liberty("tt"))
+    delays = {("B=0", "rise"): [[0.20, 0.25], [0.55, 0.60]], ("B=1", "fall"): [[0.10, 0.30], [0.50, 0.70]],
+              ("B=0", "fall"): [[0.1] * 2] * 2, ("B=1", "rise"): [[0.1] * 2] * 2}
+    settled = {("B=0", "rise"): 3.2, ("B=1", "rise"): 3.0, ("B=0", "fall"): 2.8, ("B=1", "fall"): 2.9}
+    roles, results = synthetic(arc, delays, settled)
+    data = char.tables(cell, "plain", "tt", grid, header, roles, results)
+    assert data["arcs"]["A"]["tables"]["cell_rise"] == approx_table([[0.20, 0.30], [0.55, 0.70]])
+    assert (data["pins"]["A"]["rise"]["state"], data["pins"]["A"]["fall"]["state"]) == ("B=0", "B=1")

@@ -39,17 +39,20 @@ on a failed simulation, for which nothing is written.
 | `mlp layout` | draws the unit ELT from cells/unit_elt.toml into build/gds, with its schematic, and prints drawn against table figures |
 | `mlp extract` | Magic 8.3 extraction of the drawn unit ELT (W, L, AD, AS, PD, PS and coupling capacitance) |
 | `mlp device [--report FILE]` | drain current at VGS = VDS = VDD and full-swing gate charge of the unit ELT in every method, against split |
-| `mlp char --cell CELL --method METHOD` | characterises one cell and rewrites that method's Liberty |
-| `mlp cap --cell CELL --pin PIN --method METHOD` | rise and fall capacitance of a pin at the reference point, with the Miller part |
-| `mlp rerun --cell CELL --method METHOD` | the written capacitance and Miller part against separate ngspice runs (0.5 % and 2 %) |
+| `mlp char --method METHOD [--cell CELL ...]` | characterises the cells (default: the method's CI sample) and rewrites that method's Liberty |
+| `mlp cap --cell CELL --pin PIN --method METHOD` | settled and ramp-window capacitance of a pin per edge and side state, each Miller part, the state used and the spread |
+| `mlp rerun --method METHOD [--cell CELL ...]` | the written capacitance, Miller parts and side states against separate ngspice runs (0.5 % and 2 %) |
 | `mlp netlist --method METHOD` | writes the cell netlists of one method only |
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
 | `mlp study --kit sky130A` | characterises every built cell and method and prints the pending list |
 
 The methods are eq1 (Eq. 1 with alpha 0.05), eq1fit (alpha 0.056), magic (Magic's W and L of the drawn unit ELT),
 perimeter (the centre-line perimeter of the gate ring less the strip) and split (the eq1fit device plus the rest of
-the drawn gate area as a measured gate-to-source capacitance) for ELT cells, and plain (the kit's SPICE) for
-twins. Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
+the drawn gate area as a measured gate-to-source capacitance) for ELT cells, and plain (the kit's SPICE) and
+extracted (the netlist that `signoff extract` writes from the kit's layout, in build/extracted) for twins. An ELT
+cell's netlist is its twin's kit subcircuit with every nfet_01v8 finger turned into one unit ELT, drain on the node
+farther from VGND. Side states come from the cell's function: a delay table takes the slowest state point by point
+and the capacitance the largest, and both choices are written into the Liberty comments. Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
 `build/meas/CORNER/METHOD/`, per-cell Liberty in `build/lib/CORNER/cells/METHOD/`, one library per method in
 `build/lib/CORNER/library/`, and the result cache in `build/cache/`.
 
@@ -58,14 +61,18 @@ twins. Every netlist is checked against the model bins and refused when a device
 The table below lists the cells of the CI sample at tt. The Liberty of each is committed in `libs/` as the sample
 that signoff's rebuilt check compares with a fresh build.
 
-| Cell | Method | Library |
+| Cells | Method | Library |
 |---|---|---|
-| sky130_fd_sc_hd__inv_1 | plain | libs/mlp_plain_tt.lib |
-| elt_inv_x1 | eq1 | libs/mlp_eq1_tt.lib |
-| elt_inv_x1 | eq1fit | libs/mlp_eq1fit_tt.lib |
-| elt_inv_x1 | magic | libs/mlp_magic_tt.lib |
-| elt_inv_x1 | perimeter | libs/mlp_perimeter_tt.lib |
-| elt_inv_x1 | split | libs/mlp_split_tt.lib |
+| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1 | plain | libs/mlp_plain_tt.lib |
+| sky130_fd_sc_hd__inv_1, nand2_1 | extracted | libs/mlp_extracted_tt.lib |
+| elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2 | eq1 | libs/mlp_eq1_tt.lib |
+| elt_inv_x1, elt_nand2 | eq1fit | libs/mlp_eq1fit_tt.lib |
+| elt_inv_x1, elt_nand2 | magic | libs/mlp_magic_tt.lib |
+| elt_inv_x1, elt_nand2 | perimeter | libs/mlp_perimeter_tt.lib |
+| elt_inv_x1, elt_nand2 | split | libs/mlp_split_tt.lib |
+
+The extracted twins inv_4, nor2_1 and mux2_1 are built and signed off by `make signoff-study`
+(signoff/twins_extracted_study.toml), because CI on 2 cores would pass 40 minutes with them.
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
 prints that list. The accuracy gates of later steps (the midpoint sweep, capacitance playback at unseen points
@@ -80,12 +87,13 @@ CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the u
 
 | Configuration | Cells | Reference |
 |---|---|---|
-| signoff/twins.toml | sky130_fd_sc_hd__inv_1 from the kit's SPICE | kit median error at most 25 % |
-| signoff/elt.toml (`-D method=eq1`, `-D method=eq1fit`) | elt_inv_x1 | transistor runs only, no kit table |
-| signoff/elt_drawn.toml (`-D method=magic`, `perimeter`, `split`) | elt_inv_x1 | transistor runs only, no kit table |
+| signoff/twins.toml | the five twins from the kit's SPICE | kit median error at most 25 % |
+| signoff/twins_extracted.toml | inv_1 and nand2_1 extracted from the kit's layout | kit median error at most 10 % |
+| signoff/elt.toml | the five ELT cells in eq1, with the planted faults | transistor runs only, no kit table |
+| signoff/elt_pair.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | elt_inv_x1, elt_nand2 | transistor runs only, no kit table |
 | signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
 
-The two planted faults built so far sit in signoff/elt.toml and are patches in tests/faults. The unit ELT's
+The three planted faults built so far sit in signoff/elt.toml and are patches in tests/faults. The unit ELT's
 configuration ends SIGNOFF OPEN, not PASS: the kit's rules poly.11 and x.2 refuse a closed gate ring with 45 degree
 corners, and the strip's gap breaks diff/tap.2, poly.7 and poly.8. These items and the LVS size stand in
 signoff/pending with their measured reasons (doc/design_review.rst, section 3). The device figures per method are in
