@@ -20,7 +20,7 @@ $(VENV)/done: pyproject.toml
 
 setup: $(VENV)/done
 
-study: setup
+study: setup extract-twins
 	$(MLP) study --kit sky130A --corner $(CORNER)
 
 test: setup

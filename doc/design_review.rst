@@ -362,3 +362,138 @@ error per table, with the median signed error in parentheses, from ``signoff run
 ``signoff/twins_extracted.toml`` and ``make signoff-study`` at tt on the commit that closes the side-state step.
 The bars are 25 % plain and 10 % extracted.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 17 17 17 17
+
+   * - Twin
+     - Netlist
+     - Kit median
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - inv_1
+     - plain
+     - 11.73 %
+     - 20.2 % (+20.2)
+     - 8.8 % (−8.8)
+     - 15.0 % (+9.9)
+     - 6.8 % (−6.8)
+   * - inv_4
+     - plain
+     - 7.21 %
+     - 3.2 % (−1.7)
+     - 8.3 % (−7.3)
+     - 5.3 % (−5.3)
+     - 9.7 % (−9.7)
+   * - nand2_1
+     - plain
+     - 6.96 %
+     - 11.0 % (+10.8)
+     - 4.9 % (−2.2)
+     - 10.5 % (+5.0)
+     - 4.6 % (−0.1)
+   * - nor2_1
+     - plain
+     - 9.64 %
+     - 12.1 % (+11.8)
+     - 7.4 % (−7.4)
+     - 12.1 % (+7.6)
+     - 5.8 % (−5.8)
+   * - mux2_1
+     - plain
+     - 17.85 %
+     - 14.2 % (−10.6)
+     - 19.8 % (−19.8)
+     - 20.1 % (+10.0)
+     - 18.3 % (−18.3)
+   * - inv_1
+     - extracted
+     - 9.37 %
+     - 25.9 % (+25.9)
+     - 3.5 % (−3.5)
+     - 27.0 % (+27.0)
+     - 3.9 % (−1.6)
+   * - inv_4
+     - extracted
+     - 2.80 %
+     - 1.7 % (+1.5)
+     - 4.4 % (−1.4)
+     - 1.2 % (+0.5)
+     - 4.0 % (−3.1)
+   * - nand2_1
+     - extracted
+     - 9.20 %
+     - 17.9 % (+17.9)
+     - 5.3 % (+5.2)
+     - 19.6 % (+19.6)
+     - 6.8 % (+6.8)
+   * - nor2_1
+     - extracted
+     - 9.24 %
+     - 21.2 % (+21.2)
+     - 1.3 % (−0.0)
+     - 24.3 % (+24.3)
+     - 1.4 % (+0.3)
+   * - mux2_1
+     - extracted
+     - 7.57 %
+     - 14.8 % (+14.8)
+     - 3.3 % (+3.3)
+     - 21.7 % (+21.6)
+     - 3.8 % (+1.6)
+
+Signoff's reference check takes one median over each library: 12.06 % for the five plain twins, 9.24 % for
+inv_1 and nand2_1 extracted (CI) and 7.16 % for all five extracted (``make signoff-study``), so every library
+meets its bar. Extraction brings every twin's fall tables within 7 % of the kit's (median of the absolute error),
+while the rise tables of inv_1, nand2_1 and nor2_1 go from 11 to 20 % slow (plain) to 18 to 27 % slow
+(extracted), because the junction and wiring capacitance that extraction adds slows an edge that was already
+too slow. This is the rise gap of section 3 of the architecture: neither model set on this machine reproduces
+the kit's rise. mux2_1's rise goes from 10.6 % fast to 14.8 % slow.
+
+
+7 Findings of the side-state step
+=================================
+
+Building the side states showed the faults and weak points below. Each names the run that showed it, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Measured
+     - Status
+   * - ngspice stops on the last step before the stop time
+     - inv_4 extracted, input rising at the 1.217 ns slew and 1.61 fF, refined to a 1.86 ps step: "Timestep
+       too small" at 2.6427 ns, the stop time itself. The same run 0.1 % longer passes.
+     - Fixed. A refused transient runs once more, 0.1 % longer (``spice.MAX_NUDGES`` = 1), and fails past
+       that. tests/test_limits.py covers one refusal and two.
+   * - The fastest ramp's step over the longest run
+     - inv_4 at the 10 ps slew and its two largest loads needs 21 502 and 27 718 time points, past the old
+       limit of 20 000.
+     - The limit is 50 000 points. The step is held to a twentieth of the ramp for the whole run, which is
+       what makes the fast rows cost most. A step relaxed after the ramp moved inv_4's receiver tables by up
+       to 3.7 % at the fastest slews, so it was not taken.
+   * - A Miller part at the level of numerical noise
+     - elt_mux2 S: the ramp-window Miller part was 0.0007 fF rise in the characterisation and −0.0017 fF in
+       the rerun, 0.0024 fF apart on a 5.2 fF pin, past the 0.002 fF floor.
+     - Fixed. The loaded and held runs at the reference point take the rerun's step (a two-hundredth of the
+       ramp). Every Miller comparison of the sample now lies within 0.0002 fF.
+   * - Settled rise and fall differ on a stack
+     - elt_nand2 B (A = 1): 3.2025 fF rise and 3.1374 fF fall, because the node between the two devices ends
+       at 0 V after a rise and creeps up after a fall. A single inverter's settled rise and fall are equal
+       (inv_1: 2.0564 fF on both).
+     - Reported. On such a pin the rerun catches a swapped scalar (tests/test_settled.py); on inv_1 a swap
+       shows only in the receiver tables (tests/test_capacitance.py).
+   * - Side states of elt_mux2 differ widely in delay
+     - At the reference point elt_mux2 A0's output fall is 33.8 % slower with A1 = 0 than with A1 = 1, and S's
+       output rise 44.1 % apart between its two states. The settled capacitance of S differs by 6.0 % rise and
+       5.3 % fall between states.
+     - Handled. Delay tables take the slowest state point by point, and capacitance the largest state,
+       both recorded in the Liberty comments.
+   * - Every NMOS finger becomes one unit ELT
+     - mux2_1's eight 0.42 µm NMOS become unit ELTs of W 1.4535 µm (eq1) beside the 0.42 µm PMOS, so
+       elt_mux2's internal stages are far stronger pulling down than up.
+     - The architecture's rule, kept. The study step reports it beside the method comparison.
