@@ -171,8 +171,8 @@ and 4.5), which is a later step.
 
 Two more cases, found by reading the plan and the specification with nothing simulated, were filed against
 the plan. They were entered with figures from this project's run ``make sample`` at tt at commit 64a7a5b, and
-the side-state step settles both, with figures from ``make sample`` and ``make rerun`` at tt on the commit
-that closes that step.
+the side-state step settles both, with figures from ``make sample`` and ``make rerun`` at tt at commit
+c2c94ca.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +359,7 @@ side-state step.
 
 The table below gives each twin's kit median error (signoff's reference check) and the median of the absolute
 error per table, with the median signed error in parentheses, from ``signoff run signoff/twins.toml``,
-``signoff/twins_extracted.toml`` and ``make signoff-study`` at tt on the commit that closes the side-state step.
+``signoff/twins_extracted.toml`` and ``make signoff-study`` at tt at commit c2c94ca.
 The bars are 25 % plain and 10 % extracted.
 
 .. list-table::
@@ -456,7 +456,9 @@ the kit's rise. mux2_1's rise goes from 10.6 % fast to 14.8 % slow.
 7 Findings of the side-state step
 =================================
 
-Building the side states showed the faults and weak points below. Each names the run that showed it, at tt.
+Building the side states showed the faults and weak points below. The figures come from ``make sample``,
+``make rerun`` and ``mlp cap`` at tt on the work tree while the step was built, before the fix that each row
+names, and the last three rows from commit c2c94ca.
 
 .. list-table::
    :header-rows: 1
@@ -482,7 +484,7 @@ Building the side states showed the faults and weak points below. Each names the
      - Fixed. The loaded and held runs at the reference point take the rerun's step (a two-hundredth of the
        ramp). Every Miller comparison of the sample now lies within 0.0002 fF.
    * - Settled rise and fall differ on a stack
-     - elt_nand2 B (A = 1): 3.2025 fF rise and 3.1374 fF fall, because the node between the two devices ends
+     - elt_nand2 B (A = 1): 3.2025 fF rise and 3.1385 fF fall, because the node between the two devices ends
        at 0 V after a rise and creeps up after a fall. A single inverter's settled rise and fall are equal
        (inv_1: 2.0564 fF on both).
      - Reported. On such a pin the rerun catches a swapped scalar (tests/test_settled.py); on inv_1 a swap

@@ -24,6 +24,17 @@ def cases():
     return Path(__file__).with_name("cases")
 
 
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory, request):
+    """A build folder shared by one test module's runs."""
+    return tmp_path_factory.mktemp(request.module.__name__.rsplit(".", 1)[-1]) / "build"
+
+
+@pytest.fixture(scope="module")
+def engine(folder):
+    return spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+
+
 @pytest.fixture(scope="session")
 def kit():
     return kits.Kit.open("sky130A")

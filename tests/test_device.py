@@ -33,16 +33,6 @@ def oxide_capacitance(kit) -> float:
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    return tmp_path_factory.mktemp("device") / "build"
-
-
-@pytest.fixture(scope="module")
-def engine(folder):
-    return spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
-
-
-@pytest.fixture(scope="module")
 def area(kit, folder, engine):
     return device.area_capacitance(kit, "tt", folder, engine)
 

@@ -6,21 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from mlp import cells, char, checks, kit as kits, spice
+from mlp import cells, char, checks, kit as kits
 
 RERUN_BOUND = 0.005
 FIXTURES = Path(__file__).with_name("fixtures")
 INV = "sky130_fd_sc_hd__inv_1"
-
-
-@pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    return tmp_path_factory.mktemp("settled") / "build"
-
-
-@pytest.fixture(scope="module")
-def engine(folder):
-    return spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
 
 
 def second_run(kit, cell, method, folder, pin, label, input_rises, slew, load) -> float:
