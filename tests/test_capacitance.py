@@ -9,7 +9,7 @@ TWIN = "sky130_fd_sc_hd__inv_1"
 
 
 def ramp_capacitance(data: dict, edge: str, row: int, column: int) -> float:
-    tables = data["arcs"]["A"]["tables"]
+    tables = data["arcs"]["A"][0]["tables"]
     return (tables[f"receiver_capacitance1_{edge}"][row][column]
             + tables[f"receiver_capacitance2_{edge}"][row][column]) / 2.0
 

@@ -55,3 +55,22 @@ def test_design_rules_are_the_grid_ends(inv1_build):
     data = char.read(inv1_build, "tt", "plain", "sky130_fd_sc_hd__inv_1")
     assert re.findall(r"max_capacitance : ([0-9.e-]+);", text) == [f"{data['index_2'][-1]:.7g}"]
     assert re.findall(r"max_transition : ([0-9.e-]+);", text) == [f"{data['index_1'][-1]:.7g}"] * 2
+
+
+# ---------------------------------------------------------------------------
+# one timing group per sense
+# ---------------------------------------------------------------------------
+
+def test_table_of_each_sense(library):
+    assert liberty.read_table(library, "two_senses", "S", "receiver_capacitance1_rise", "positive_unate") == [[0.011]]
+    assert liberty.read_table(library, "two_senses", "S", "receiver_capacitance1_rise", "negative_unate") == [[0.012]]
+
+
+def test_two_senses_without_a_sense_fail(library):
+    with pytest.raises(KitError, match="2 receiver_capacitance1_rise"):
+        liberty.read_table(library, "two_senses", "S", "receiver_capacitance1_rise")
+
+
+def test_unknown_sense_fails(library):
+    with pytest.raises(KitError, match="0 receiver_capacitance1_rise tables related to S, sense non_unate"):
+        liberty.read_table(library, "two_senses", "S", "receiver_capacitance1_rise", "non_unate")

@@ -119,3 +119,29 @@ def test_mlp_cap_on_an_unknown_pin_writes_nothing(capsys, build):
     assert cli.main(["cap", "--cell", "elt_nand2", "--pin", "C", "--method", "eq1"]) == 2
     assert "no input pin 'C'" in capsys.readouterr().err
     assert not build.exists()
+
+
+# ---------------------------------------------------------------------------
+# the settled window against a window twice as long
+# ---------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=False, reason=(
+    "listed miss (design review F2): elt_mux2 S falling, the settled Miller part is -0.0062 fF in the "
+    "characterisation's window and +0.0046 fF in a window twice as long, 0.011 fF apart against the "
+    "0.002 fF floor, because the settled window ends while an internal node still creeps"))
+def test_mux2_s_settled_miller_part_in_a_window_twice_as_long(kit, folder, engine):
+    cell = cells.load("elt_mux2", kit)
+    figures = char.pin_capacitance(kit, cell, cell.arc("S"), "eq1", "tt", folder, engine)["fall"]
+    slew, load = char.pin_capacitance(kit, cell, cell.arc("S"), "eq1", "tt", folder, engine)["reference"]
+    header = kits.read_header(kit.liberty("tt"))
+    bench = char.Bench(kit, cell, "eq1", kits.corner("tt"), header, cells.netlist_path(folder, "eq1", cell.name))
+    state = cell.arc("S").state(figures["state"])
+    level = char.start_level(state, False, 1.8)
+    where = folder / "second" / "window"
+    free = checks.batch_charge(checks.rerun_deck(bench, "S", state, False, slew, load, None, stretch=1), where / "free")
+    held = checks.batch_charge(checks.rerun_deck(bench, "S", state, False, slew, None, level, stretch=1),
+                               where / "held")
+    miller = (free["q_settled"] - held["q_settled"]) / 1.8 / header.cap_scale
+    print(f"S fall settled Miller part: {figures['miller_settled'] * 1e3:.4f} fF in the characterisation, "
+          f"{miller * 1e3:.4f} fF in a window twice as long")
+    assert abs(miller - figures["miller_settled"]) <= checks.MILLER_FLOOR

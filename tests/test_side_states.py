@@ -107,14 +107,17 @@ def approx_table(rows):
     return [pytest.approx(row) for row in rows]
 
 
-def two_state_cell():
-    states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=False)]
-    arc = cells.Arc("A", "non_unate", states)
-    return cells.Cell("two_state", "two_state", ["A", "B", "Y"], ["A", "B"], "Y", "A^B", [arc]), arc
+def make_cell(sense, states):
+    arc = cells.Arc("A", sense, states)
+    return cells.Cell("made_up", "made_up", ["A", "B", "Y"], ["A", "B"], "Y", "made up", [arc]), arc
 
 
-def synthetic(arc, delays: dict, settled: dict):
-    """Roles and results of a 2 x 2 grid; delays[(state, edge)] is a 2 x 2 table in ns."""
+def synthetic(arc, delays: dict, ramps: dict, settled: dict):
+    """Roles and results of a 2 x 2 grid.
+
+    delays[(state, edge)] and ramps[(state, edge)] are 2 x 2 tables (ns, fF);
+    settled[(state, edge)] is one figure (fF).
+    """
     roles, results = {}, {}
     for state in arc.states:
         for edge in ("rise", "fall"):
@@ -123,10 +126,11 @@ def synthetic(arc, delays: dict, settled: dict):
                     key = f"{state.label}/{edge}/{row}/{column}"
                     roles[(arc.pin, state.label, edge, "grid", row, column)] = key
                     delay = delays[(state.label, edge)][row][column]
+                    ramp = ramps[(state.label, edge)][row][column]
                     results[key] = {"delay": delay * 1e-9, "transition": 2.0 * delay * 1e-9,
-                                    "receiver_capacitance1": settled[(state.label, edge)] * (1 + row) * 1e-15,
-                                    "receiver_capacitance2": settled[(state.label, edge)] * (1 + column) * 1e-15,
-                                    "ramp_capacitance": settled[(state.label, edge)] * 0.9e-15,
+                                    "receiver_capacitance1": 0.9 * ramp * 1e-15,
+                                    "receiver_capacitance2": 1.1 * ramp * 1e-15,
+                                    "ramp_capacitance": ramp * 1e-15,
                                     "settled_capacitance": settled[(state.label, edge)] * 1e-15}
             key = f"{state.label}/{edge}/held"
             roles[(arc.pin, state.label, edge, "held")] = key
@@ -134,40 +138,73 @@ def synthetic(arc, delays: dict, settled: dict):
     return roles, results
 
 
-def test_delay_takes_the_slowest_state_point_by_point_with_its_own_transition(kit):
-    cell, arc = two_state_cell()
-    grid = char.Grid([0.1, 0.2], [0.01, 0.02])
-    header = kits.read_header(kit.liberty("tt"))
-    # output rise: B=0 with the input rising, B=1 with the input falling
-    delays = {("B=0", "rise"): [[0.10, 0.30], [0.50, 0.70]], ("B=1", "fall"): [[0.20, 0.25], [0.55, 0.60]],
-              ("B=0", "fall"): [[0.11, 0.31], [0.51, 0.71]], ("B=1", "rise"): [[0.21, 0.26], [0.56, 0.61]]}
-    settled = {("B=0", "rise"): 3.0, ("B=1", "rise"): 3.2, ("B=0", "fall"): 2.9, ("B=1", "fall"): 2.8}
-    roles, results = synthetic(arc, delays, settled)
-    data = char.tables(cell, "plain", "tt", grid, header, roles, results)
-    tables = data["arcs"]["A"]["tables"]
-    assert tables["cell_rise"] == approx_table([[0.20, 0.30], [0.55, 0.70]])
-    assert tables["rise_transition"] == approx_table([[0.40, 0.60], [1.10, 1.40]])
-    assert tables["cell_fall"] == approx_table([[0.21, 0.31], [0.56, 0.71]])
-    assert data["arcs"]["A"]["chosen"]["cell_rise"]["points"] == {"B=0 rise": 2, "B=1 fall": 2}
-    # capacitance: the largest settled state per input edge, and its receiver tables
-    pins = data["pins"]["A"]
-    assert (pins["rise"]["state"], pins["fall"]["state"]) == ("B=1", "B=0")
-    assert pins["rise"]["capacitance"] == pytest.approx(3.2e-3)
-    assert pins["fall"]["capacitance"] == pytest.approx(2.9e-3)
-    assert pins["rise"]["spread"] == pytest.approx(0.2 / 3.2)
-    assert pins["rise"]["miller_settled"] == pytest.approx(3.2e-3 - 0.6e-3)
-    assert tables["receiver_capacitance1_rise"] == approx_table([[3.2e-3, 3.2e-3], [6.4e-3, 6.4e-3]])
-    assert tables["receiver_capacitance2_fall"] == approx_table([[2.9e-3, 5.8e-3], [2.9e-3, 5.8e-3]])
+GRID = char.Grid([0.1, 0.2], [0.01, 0.02])
+FLAT = [[1.0, 1.0], [1.0, 1.0]]
 
 
-def test_delay_pick_in_the_other_order(kit):
-    cell, arc = two_state_cell()
-    grid = char.Grid([0.1, 0.2], [0.01, 0.02])
-    header = kits.read_header(kit.liberty("tt"))
-    delays = {("B=0", "rise"): [[0.20, 0.25], [0.55, 0.60]], ("B=1", "fall"): [[0.10, 0.30], [0.50, 0.70]],
-              ("B=0", "fall"): [[0.1] * 2] * 2, ("B=1", "rise"): [[0.1] * 2] * 2}
-    settled = {("B=0", "rise"): 3.2, ("B=1", "rise"): 3.0, ("B=0", "fall"): 2.8, ("B=1", "fall"): 2.9}
-    roles, results = synthetic(arc, delays, settled)
-    data = char.tables(cell, "plain", "tt", grid, header, roles, results)
-    assert data["arcs"]["A"]["tables"]["cell_rise"] == approx_table([[0.20, 0.30], [0.55, 0.70]])
-    assert (data["pins"]["A"]["rise"]["state"], data["pins"]["A"]["fall"]["state"]) == ("B=0", "B=1")
+@pytest.fixture(scope="module")
+def header(kit):
+    return kits.read_header(kit.liberty("tt"))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_delay_takes_the_slowest_state_point_by_point_with_its_own_transition(header, swap):
+    states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=True)]
+    cell, arc = make_cell("positive_unate", states)
+    first, second = [[0.10, 0.30], [0.50, 0.70]], [[0.20, 0.25], [0.55, 0.60]]
+    if swap:
+        first, second = second, first
+    delays = {("B=0", "rise"): first, ("B=1", "rise"): second, ("B=0", "fall"): FLAT, ("B=1", "fall"): FLAT}
+    ramps = {key: FLAT for key in delays}
+    settled = {key: 3.0 for key in delays}
+    roles, results = synthetic(arc, delays, ramps, settled)
+    (timing,) = char.tables(cell, "plain", "tt", GRID, header, roles, results)["arcs"]["A"]
+    assert timing["tables"]["cell_rise"] == approx_table([[0.20, 0.30], [0.55, 0.70]])
+    assert timing["tables"]["rise_transition"] == approx_table([[0.40, 0.60], [1.10, 1.40]])
+    slow, fast = ("B=1", "B=0") if not swap else ("B=0", "B=1")
+    assert timing["chosen"]["cell_rise"]["points"] == {f"{fast} rise": 2, f"{slow} rise": 2}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_receiver_tables_take_the_largest_ramp_charge_point_by_point(header, swap):
+    states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=True)]
+    cell, arc = make_cell("positive_unate", states)
+    first, second = [[3.0, 2.0], [2.0, 3.0]], [[2.5, 2.5], [2.5, 2.5]]
+    if swap:
+        first, second = second, first
+    delays = {(label, edge): FLAT for label in ("B=0", "B=1") for edge in ("rise", "fall")}
+    ramps = {("B=0", "rise"): first, ("B=1", "rise"): second, ("B=0", "fall"): FLAT, ("B=1", "fall"): FLAT}
+    # the settled pick goes the other way, and must not steer the receiver tables
+    settled = {("B=0", "rise"): 3.1, ("B=1", "rise"): 3.2, ("B=0", "fall"): 2.9, ("B=1", "fall"): 2.8}
+    roles, results = synthetic(arc, delays, ramps, settled)
+    data = char.tables(cell, "plain", "tt", GRID, header, roles, results)
+    (timing,) = data["arcs"]["A"]
+    assert timing["tables"]["receiver_capacitance1_rise"] == approx_table(
+        [[0.9 * 3.0e-3, 0.9 * 2.5e-3], [0.9 * 2.5e-3, 0.9 * 3.0e-3]])
+    assert timing["tables"]["receiver_capacitance2_rise"] == approx_table(
+        [[1.1 * 3.0e-3, 1.1 * 2.5e-3], [1.1 * 2.5e-3, 1.1 * 3.0e-3]])
+    assert (data["pins"]["A"]["rise"]["state"], data["pins"]["A"]["fall"]["state"]) == ("B=1", "B=0")
+    assert data["pins"]["A"]["rise"]["capacitance"] == pytest.approx(3.2e-3)
+    assert data["pins"]["A"]["rise"]["spread"] == pytest.approx(0.1 / 3.2)
+    assert data["pins"]["A"]["rise"]["miller_settled"] == pytest.approx(3.2e-3 - 0.6e-3)
+
+
+def test_non_unate_pin_gets_one_timing_group_per_sense(header):
+    states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=False)]
+    cell, arc = make_cell("non_unate", states)
+    # output rise: B=0 with the input rising (fast), B=1 with the input falling (slow)
+    delays = {("B=0", "rise"): [[0.10, 0.11], [0.12, 0.13]], ("B=1", "fall"): [[0.50, 0.51], [0.52, 0.53]],
+              ("B=0", "fall"): [[0.20, 0.21], [0.22, 0.23]], ("B=1", "rise"): [[0.30, 0.31], [0.32, 0.33]]}
+    ramps = {("B=0", "rise"): FLAT, ("B=1", "rise"): [[2.0] * 2] * 2, ("B=0", "fall"): FLAT,
+             ("B=1", "fall"): [[2.0] * 2] * 2}
+    settled = {key: 3.0 for key in delays}
+    roles, results = synthetic(arc, delays, ramps, settled)
+    positive, negative = char.tables(cell, "plain", "tt", GRID, header, roles, results)["arcs"]["A"]
+    assert (positive["sense"], positive["states"]) == ("positive_unate", ["B=0"])
+    assert (negative["sense"], negative["states"]) == ("negative_unate", ["B=1"])
+    assert positive["tables"]["cell_rise"] == approx_table(delays[("B=0", "rise")])
+    assert positive["tables"]["cell_fall"] == approx_table(delays[("B=0", "fall")])
+    assert negative["tables"]["cell_rise"] == approx_table(delays[("B=1", "fall")])
+    assert negative["tables"]["cell_fall"] == approx_table(delays[("B=1", "rise")])
+    assert positive["tables"]["receiver_capacitance1_rise"] == approx_table([[0.9e-3] * 2] * 2)
+    assert negative["tables"]["receiver_capacitance1_rise"] == approx_table([[1.8e-3] * 2] * 2)

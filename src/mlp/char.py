@@ -15,7 +15,7 @@ RAMP_DELAY = 50e-12          # input ramp starts here, after a settled operating
 STOP_MARGIN = 0.5e-9         # first stop time past the ramp, before the load term
 STOP_PER_FARAD = 40e3        # load term of the first stop time (ohms)
 STEPS_PER_RAMP = 20          # largest step is the ramp over this, or the stop over STEPS_PER_RUN
-REFERENCE_STEPS_PER_RAMP = 200   # the scalars' and Miller parts' runs, as fine as the capacitance rerun
+REFERENCE_STEPS_PER_RAMP = 100   # the scalars' and Miller parts' runs; the capacitance rerun takes 200
 STEPS_PER_RUN = 200
 
 
@@ -166,7 +166,7 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
                     for row in rows[part::split]:
                         for column in columns:
                             # The Miller part is the difference of two charges a few thousandths apart
-                            # on a mux2 select pin, so its two runs take the rerun's step.
+                            # on a mux2 select pin, so its two runs take a step five times finer.
                             fine = REFERENCE_STEPS_PER_RAMP if (row, column) == grid.reference else None
                             point = bench.point(f"{edge}:{row}:{column}", arc.pin, state.levels, input_rises,
                                                 rises, grid.slews[row], grid.loads[column], steps_per_ramp=fine)
@@ -281,14 +281,23 @@ def pin_figures(arc: cells.Arc, edge: str, reference: dict, held: dict, cap_unit
                                 "states": per_state}
 
 
+def sense_groups(arc: cells.Arc) -> list[tuple[str, list]]:
+    """Timing groups of one arc: a non_unate pin gets one per sense, as the kit writes mux2_1's S."""
+    if arc.sense != "non_unate":
+        return [(arc.sense, list(arc.states))]
+    return [("positive_unate", [state for state in arc.states if state.positive]),
+            ("negative_unate", [state for state in arc.states if not state.positive])]
+
+
 def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.Header,
            roles: dict, results: dict) -> dict:
     """Measured figures in Liberty units, the input of the Liberty writer.
 
-    A delay table takes, point by point, the slowest of the side states and input
-    edges that give its output edge, and its transition comes from the same run.
-    The receiver tables and the scalars of an input edge come from the side state
-    of the largest settled capacitance.
+    Each sense of an arc is one timing group. Its delay tables take, point by point,
+    the slowest of its side states, and each transition comes from the same run.
+    Its receiver tables take, point by point, the state of the largest ramp-window
+    charge. The scalars of an input edge come from the state of the largest settled
+    charge over every state of the pin.
     """
     time_unit = header.time_scale
     cap_unit = header.cap_scale
@@ -304,45 +313,62 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
         def run(state, edge, row, column):
             return results[roles[(arc.pin, state.label, edge, "grid", row, column)]]
 
-        entry = {"sense": arc.sense, "states": [state.label for state in arc.states], "tables": {},
-                 "chosen": {}, "spread": {}}
+        timings = []
+        for sense, states in sense_groups(arc):
+            entry = {"sense": sense, "states": [state.label for state in states], "tables": {},
+                     "chosen": {}, "spread": {}}
 
-        # delay and transition per output edge
-        for out_edge in EDGES:
-            candidates = [(state, edge) for state in arc.states for edge, rises in EDGES.items()
-                          if output_rises(state, rises) == (out_edge == "rise")]
-            delay = [[0.0 for _ in size[1]] for _ in size[0]]
-            transition = [[0.0 for _ in size[1]] for _ in size[0]]
-            counts: dict[str, int] = {}
-            for row in size[0]:
-                for column in size[1]:
-                    delays = {f"{state.label} {edge}": run(state, edge, row, column)["delay"]
-                              for state, edge in candidates}
-                    name = slowest(delays)
-                    state, edge = candidates[list(delays).index(name)]
-                    delay[row][column] = delays[name] / time_unit
-                    transition[row][column] = run(state, edge, row, column)["transition"] / time_unit
-                    counts[name] = counts.get(name, 0) + 1
-            at_reference = {f"{state.label} {edge}": run(state, edge, row_ref, column_ref)["delay"]
-                            for state, edge in candidates}
-            entry["tables"][f"cell_{out_edge}"] = delay
-            entry["tables"][f"{out_edge}_transition"] = transition
-            entry["chosen"][f"cell_{out_edge}"] = {"reference": slowest(at_reference), "points": counts}
-            entry["spread"][f"cell_{out_edge}"] = spread(list(at_reference.values()))
+            # delay and transition per output edge
+            for out_edge in EDGES:
+                candidates = [(state, edge) for state in states for edge, rises in EDGES.items()
+                              if output_rises(state, rises) == (out_edge == "rise")]
+                delay = [[0.0 for _ in size[1]] for _ in size[0]]
+                transition = [[0.0 for _ in size[1]] for _ in size[0]]
+                counts: dict[str, int] = {}
+                for row in size[0]:
+                    for column in size[1]:
+                        delays = {f"{state.label} {edge}": run(state, edge, row, column)["delay"]
+                                  for state, edge in candidates}
+                        name = slowest(delays)
+                        state, edge = candidates[list(delays).index(name)]
+                        delay[row][column] = delays[name] / time_unit
+                        transition[row][column] = run(state, edge, row, column)["transition"] / time_unit
+                        counts[name] = counts.get(name, 0) + 1
+                at_reference = {f"{state.label} {edge}": run(state, edge, row_ref, column_ref)["delay"]
+                                for state, edge in candidates}
+                entry["tables"][f"cell_{out_edge}"] = delay
+                entry["tables"][f"{out_edge}_transition"] = transition
+                entry["chosen"][f"cell_{out_edge}"] = {"reference": slowest(at_reference), "points": counts}
+                entry["spread"][f"cell_{out_edge}"] = spread(list(at_reference.values()))
 
-        # pin charge per input edge
+            # receiver tables per input edge, both parts from the state of the largest ramp charge
+            for edge in EDGES:
+                parts = {"1": [[0.0 for _ in size[1]] for _ in size[0]],
+                         "2": [[0.0 for _ in size[1]] for _ in size[0]]}
+                counts = {}
+                for row in size[0]:
+                    for column in size[1]:
+                        ramps = {state.label: run(state, edge, row, column)["ramp_capacitance"] for state in states}
+                        label = largest(ramps)
+                        found = run(arc.state(label), edge, row, column)
+                        for part, table in parts.items():
+                            table[row][column] = found[f"receiver_capacitance{part}"] / cap_unit
+                        counts[label] = counts.get(label, 0) + 1
+                at_reference = {state.label: run(state, edge, row_ref, column_ref)["ramp_capacitance"]
+                                for state in states}
+                for part, table in parts.items():
+                    entry["tables"][f"receiver_capacitance{part}_{edge}"] = table
+                entry["chosen"][f"receiver_capacitance_{edge}"] = {"reference": largest(at_reference),
+                                                                   "points": counts}
+            timings.append(entry)
+
+        # pin charge per input edge, over every state of the pin
         pin = {}
         for edge in EDGES:
             reference = {state.label: run(state, edge, row_ref, column_ref) for state in arc.states}
             held = {state.label: results[roles[(arc.pin, state.label, edge, "held")]] for state in arc.states}
             pin[edge] = pin_figures(arc, edge, reference, held, cap_unit)
-            state = arc.state(pin[edge]["state"])
-            for part in ("1", "2"):
-                entry["tables"][f"receiver_capacitance{part}_{edge}"] = [
-                    [run(state, edge, row, column)[f"receiver_capacitance{part}"] / cap_unit for column in size[1]]
-                    for row in size[0]]
-            entry["chosen"][f"receiver_capacitance_{edge}"] = state.label
-        data["arcs"][arc.pin] = entry
+        data["arcs"][arc.pin] = timings
         data["pins"][arc.pin] = pin
     return data
 

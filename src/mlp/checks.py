@@ -16,7 +16,7 @@ from mlp import cells, char, kit as kits, liberty, spice
 RERUN_BOUND = 0.005          # capacitance rerun at the characterisation point
 MILLER_BOUND = 0.02          # Miller part against its second simulation
 MILLER_FLOOR = 0.002e-3      # pF; a smaller difference always passes
-RERUN_STEPS_PER_RAMP = 200   # ten times finer than the characterisation
+RERUN_STEPS_PER_RAMP = 200   # ten times the grid's steps, twice the reference point's
 NGSPICE = "ngspice"
 RERUN_STRETCHES = 3          # doublings of the run before an unsettled charge fails
 PIN_SETTLED = 1e-3           # the pin's charge over the run's last tenth, as in the characterisation
@@ -87,6 +87,8 @@ def rerun_deck(bench: char.Bench, pin: str, state: cells.SideState, input_rises:
     header = bench.header
     ramp = header.ramp_time(slew) * header.time_scale
     load_farad = None if load is None else load * header.cap_scale
+    # The first stop is the characterisation's: a stack's middle node creeps, so the settled charge
+    # of a window twice as long differs (design review F2).
     stop = (char.RAMP_DELAY + ramp + char.STOP_MARGIN + char.STOP_PER_FARAD * (load_farad or 0.0)) * 2 ** stretch
     control = spice.render("control.sp", step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}",
                            tmax=f"{ramp / RERUN_STEPS_PER_RAMP:.6g}", delay=f"{char.RAMP_DELAY:.6g}",
@@ -143,14 +145,14 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
                 raise CheckError(f"{library}: pin {arc.pin} of {cell.name} has no {edge}_capacitance")
             state = arc.state(data["pins"][arc.pin][edge]["state"])
             folder = Path(build) / "run" / "rerun" / method / cell.name / arc.pin / edge
-            for where, point in (("reference", slew), ("fastest", slews[0]), ("slowest", slews[-1])):
+            for other in arc.states:
+                runs[(arc.pin, edge, "state", other.label)] = (
+                    arc.pin, other, input_rises, slew, load, None,
+                    folder / other.label.replace(" ", "_").replace("=", ""))
+            for where, point in (("fastest", slews[0]), ("slowest", slews[-1])):
                 runs[(arc.pin, edge, where)] = (arc.pin, state, input_rises, point, load, None, folder / where)
             level = char.start_level(state, input_rises, corner.vdd)
             runs[(arc.pin, edge, "held")] = (arc.pin, state, input_rises, slew, None, level, folder / "held")
-            for other in arc.states:
-                if other.label != state.label:
-                    runs[(arc.pin, edge, other.label)] = (arc.pin, other, input_rises, slew, load, None,
-                                                          folder / other.label.replace(" ", "_").replace("=", ""))
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0)) or 1) as pool:
         futures = {key: pool.submit(settled_charge, bench, *task) for key, task in runs.items()}
         found = {key: future.result() for key, future in futures.items()}
@@ -168,19 +170,23 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
 
             # scalar at the reference point, the fastest and the slowest slew
             key = f"{edge}_capacitance"
-            for where in ("reference", "fastest", "slowest"):
+            free = found[(arc.pin, edge, "state", figures["state"])]
+            for where, run in (("reference", free), ("fastest", found[(arc.pin, edge, "fastest")]),
+                               ("slowest", found[(arc.pin, edge, "slowest")])):
                 comparisons.append(Comparison(f"{name}/{key}@{where}", written[arc.pin][key],
-                                              capacitance(found[(arc.pin, edge, where)]["q_settled"]),
-                                              RERUN_BOUND))
+                                              capacitance(run["q_settled"]), RERUN_BOUND))
 
-            # receiver tables at the reference point
-            free = found[(arc.pin, edge, "reference")]
-            first = capacitance(free["q_first"], swing / 2.0)
-            second = capacitance(free["q_ramp"] - free["q_first"], swing / 2.0)
-            for part, rerun in (("1", first), ("2", second)):
-                group = f"receiver_capacitance{part}_{edge}"
-                table = liberty.read_table(library, cell.name, arc.pin, group)
-                comparisons.append(Comparison(f"{name}/{group}", table[row][column], rerun, RERUN_BOUND))
+            # receiver tables at the reference point, in the state each timing group records there
+            for timing in data["arcs"][arc.pin]:
+                label = timing["chosen"][f"receiver_capacitance_{edge}"]["reference"]
+                chosen = found[(arc.pin, edge, "state", label)]
+                first = capacitance(chosen["q_first"], swing / 2.0)
+                second = capacitance(chosen["q_ramp"] - chosen["q_first"], swing / 2.0)
+                for part, rerun in (("1", first), ("2", second)):
+                    group = f"receiver_capacitance{part}_{edge}"
+                    table = liberty.read_table(library, cell.name, arc.pin, group, timing["sense"])
+                    comparisons.append(Comparison(f"{name}/{timing['sense']}/{group}", table[row][column],
+                                                  rerun, RERUN_BOUND))
 
             # Miller parts, ramp window and settled
             held = found[(arc.pin, edge, "held")]
@@ -195,6 +201,6 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
                 if other.label != figures["state"]:
                     comparisons.append(Comparison(f"{name}/{edge}_settled[{other.label}]",
                                                   figures["states"][other.label]["settled"],
-                                                  capacitance(found[(arc.pin, edge, other.label)]["q_settled"]),
+                                                  capacitance(found[(arc.pin, edge, "state", other.label)]["q_settled"]),
                                                   RERUN_BOUND))
     return comparisons

@@ -334,7 +334,7 @@ def command_rerun(args) -> int:
     missed, total = [], 0
     for cell in _cells_of(args.method, kit, args.cell):
         library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
-        comparisons = checks.capacitance_rerun(kit, cell, args.method, args.corner, BUILD, library)
+        comparisons = checks.capacitance_rerun(kit, cell, args.method, args.corner, BUILD, library, args.jobs)
         for comparison in comparisons:
             _print(comparison.line())
         failed = [comparison for comparison in comparisons if not comparison.passed]

@@ -83,24 +83,30 @@ def cell_group(data: dict, area: float) -> list[str]:
               f"            max_transition : {data['index_1'][-1]:.7g};",
               "            related_ground_pin : \"VGND\";",
               "            related_power_pin : \"VPWR\";"]
-    for pin, arc in data["arcs"].items():
-        indent = "                "
-        chosen = arc["chosen"]
-        lines += ["            timing () {",
-                  f"{indent}/* side states {', '.join(arc['states'])}; slowest at the reference point: "
-                  f"cell_rise {chosen['cell_rise']['reference']}, cell_fall {chosen['cell_fall']['reference']}; "
-                  f"receiver capacitance rise {chosen['receiver_capacitance_rise']}, "
-                  f"fall {chosen['receiver_capacitance_fall']} */"]
-        for group in ("cell_fall", "cell_rise", "fall_transition",
-                      "receiver_capacitance1_fall", "receiver_capacitance1_rise",
-                      "receiver_capacitance2_fall", "receiver_capacitance2_rise"):
-            lines += _table(group, template, arc["tables"][group], indent)
-        lines += [f"{indent}related_pin : \"{pin}\";"]
-        lines += _table("rise_transition", template, arc["tables"]["rise_transition"], indent)
-        lines += [f"{indent}timing_sense : \"{arc['sense']}\";",
-                  f"{indent}timing_type : \"combinational\";",
-                  "            }"]
+    for pin, timings in data["arcs"].items():
+        for timing in timings:
+            lines += timing_group(pin, timing, template)
     lines += ["        }", "    }"]
+    return lines
+
+
+def timing_group(pin: str, timing: dict, template: str) -> list[str]:
+    indent = "                "
+    chosen = timing["chosen"]
+    lines = ["            timing () {",
+             f"{indent}/* side states {', '.join(timing['states'])}; slowest at the reference point: "
+             f"cell_rise {chosen['cell_rise']['reference']}, cell_fall {chosen['cell_fall']['reference']}; "
+             f"largest receiver capacitance there: rise {chosen['receiver_capacitance_rise']['reference']}, "
+             f"fall {chosen['receiver_capacitance_fall']['reference']} */"]
+    for group in ("cell_fall", "cell_rise", "fall_transition",
+                  "receiver_capacitance1_fall", "receiver_capacitance1_rise",
+                  "receiver_capacitance2_fall", "receiver_capacitance2_rise"):
+        lines += _table(group, template, timing["tables"][group], indent)
+    lines += [f"{indent}related_pin : \"{pin}\";"]
+    lines += _table("rise_transition", template, timing["tables"]["rise_transition"], indent)
+    lines += [f"{indent}timing_sense : \"{timing['sense']}\";",
+              f"{indent}timing_type : \"combinational\";",
+              "            }"]
     return lines
 
 
@@ -176,14 +182,17 @@ def twin_area(kit: kits.Kit, corner_name: str, twin: str) -> float:
 # reading back
 # ---------------------------------------------------------------------------
 
-def read_table(path: Path, cell: str, related_pin: str, group: str) -> list[list[float]]:
-    """One table of the timing group of `cell` whose related_pin is `related_pin`."""
+def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str | None = None) -> list[list[float]]:
+    """One table of the timing group of `cell` whose related_pin is `related_pin` (and sense, if given)."""
     block = kits._cell_block(kits.read_file(path), cell)
     found = []
     for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", block):
         body = kits.braced(block, timing.start())
         related = re.search(r"related_pin\s*:\s*\"([^\"]+)\"\s*;", body)
         if not related or related.group(1) != related_pin:
+            continue
+        found_sense = re.search(r"timing_sense\s*:\s*\"?(\w+)\"?\s*;", body)
+        if sense is not None and (not found_sense or found_sense.group(1) != sense):
             continue
         table = re.search(rf"\b{group}\s*\(\s*\"?[\w.]*\"?\s*\)\s*\{{", body)
         if not table:
@@ -197,7 +206,8 @@ def read_table(path: Path, cell: str, related_pin: str, group: str) -> list[list
         except ValueError as error:
             raise kits.KitError(f"{path}: {cell} {group}: {error}") from error
     if len(found) != 1:
-        raise kits.KitError(f"{path}: {cell} has {len(found)} {group} tables related to {related_pin}, not one")
+        which = f"{related_pin}, sense {sense}" if sense else related_pin
+        raise kits.KitError(f"{path}: {cell} has {len(found)} {group} tables related to {which}, not one")
     return found[0]
 
 

@@ -51,4 +51,22 @@ library ("receiver_tables") {
             }
         }
     }
+    cell ("two_senses") {
+        pin ("X") {
+            timing () {
+                receiver_capacitance1_rise ("tmpl") {
+                    values ( "0.011" );
+                }
+                related_pin : "S";
+                timing_sense : "positive_unate";
+            }
+            timing () {
+                receiver_capacitance1_rise ("tmpl") {
+                    values ( "0.012" );
+                }
+                related_pin : "S";
+                timing_sense : "negative_unate";
+            }
+        }
+    }
 }
