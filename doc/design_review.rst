@@ -359,7 +359,7 @@ side-state step.
 
 The table below gives each twin's kit median error (signoff's reference check) and the median of the absolute
 error per table, with the median signed error in parentheses, from ``signoff run signoff/twins.toml``,
-``signoff/twins_extracted.toml`` and ``make signoff-study`` at tt at commit c2c94ca.
+``signoff/twins_extracted.toml`` and ``make signoff-study`` at tt at commit 71f79dc.
 The bars are 25 % plain and 10 % extracted.
 
 .. list-table::
@@ -403,11 +403,11 @@ The bars are 25 % plain and 10 % extracted.
      - 5.8 % (−5.8)
    * - mux2_1
      - plain
-     - 17.85 %
-     - 14.2 % (−10.6)
-     - 19.8 % (−19.8)
-     - 20.1 % (+10.0)
-     - 18.3 % (−18.3)
+     - 18.43 %
+     - 14.6 % (−10.9)
+     - 21.8 % (−21.8)
+     - 19.8 % (+10.4)
+     - 18.7 % (−18.7)
    * - inv_1
      - extracted
      - 9.37 %
@@ -438,19 +438,19 @@ The bars are 25 % plain and 10 % extracted.
      - 1.4 % (+0.3)
    * - mux2_1
      - extracted
-     - 7.57 %
-     - 14.8 % (+14.8)
-     - 3.3 % (+3.3)
-     - 21.7 % (+21.6)
-     - 3.8 % (+1.6)
+     - 7.81 %
+     - 14.5 % (+14.5)
+     - 2.9 % (+2.9)
+     - 22.0 % (+22.0)
+     - 3.8 % (+1.7)
 
-Signoff's reference check takes one median over each library: 12.06 % for the five plain twins, 9.24 % for
-inv_1 and nand2_1 extracted (CI) and 7.16 % for all five extracted (``make signoff-study``), so every library
+Signoff's reference check takes one median over each library: 12.89 % for the five plain twins, 9.24 % for
+inv_1 and nand2_1 extracted (CI) and 7.30 % for all five extracted (``make signoff-study``), so every library
 meets its bar. Extraction brings every twin's fall tables within 7 % of the kit's (median of the absolute error),
 while the rise tables of inv_1, nand2_1 and nor2_1 go from 11 to 20 % slow (plain) to 18 to 27 % slow
 (extracted), because the junction and wiring capacitance that extraction adds slows an edge that was already
 too slow. This is the rise gap of section 3 of the architecture: neither model set on this machine reproduces
-the kit's rise. mux2_1's rise goes from 10.6 % fast to 14.8 % slow.
+the kit's rise. mux2_1's rise goes from 10.9 % fast to 14.5 % slow.
 
 
 7 Findings of the side-state step
@@ -481,8 +481,9 @@ names, and the last three rows from commit c2c94ca.
    * - A Miller part at the level of numerical noise
      - elt_mux2 S: the ramp-window Miller part was 0.0007 fF rise in the characterisation and −0.0017 fF in
        the rerun, 0.0024 fF apart on a 5.2 fF pin, past the 0.002 fF floor.
-     - Fixed. The loaded and held runs at the reference point take the rerun's step (a two-hundredth of the
-       ramp). Every Miller comparison of the sample now lies within 0.0002 fF.
+     - Fixed. The loaded and held runs at the reference point take a step five times finer than the grid's
+       (a hundredth of the ramp, twice the rerun's). Every Miller comparison of the sample now lies within
+       0.0007 fF.
    * - Settled rise and fall differ on a stack
      - elt_nand2 B (A = 1): 3.2025 fF rise and 3.1385 fF fall, because the node between the two devices ends
        at 0 V after a rise and creeps up after a fall. A single inverter's settled rise and fall are equal
@@ -499,3 +500,67 @@ names, and the last three rows from commit c2c94ca.
      - mux2_1's eight 0.42 µm NMOS become unit ELTs of W 1.4535 µm (eq1) beside the 0.42 µm PMOS, so
        elt_mux2's internal stages are far stronger pulling down than up.
      - The architecture's rule, kept. The study step reports it beside the method comparison.
+
+
+8 Review of the side-state step
+===============================
+
+One reviewer with no part in the step read the specification, the architecture, the task and the change, ran
+``mlp cap``, ``mlp char``, ``mlp rerun``, separate ngspice decks and OpenSTA on its own build, and reported five
+faults. The table below gives each with its fix or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - F1
+     - elt_mux2 S was one non_unate timing group whose cell_rise took the slower of both input edges at every
+       point. OpenSTA gave S rising to X rising 263.0 ps at the reference point against 147.1 ps in ngspice
+       (+79 %), and 8.7 times the run at 1.5 ns and 0.5 fF, so a timed path through S would miss its 10 %.
+     - high
+     - Fixed. A non_unate pin gets one timing group per sense (positive_unate and negative_unate, as the
+       kit writes mux2_1's S), each from its own side states and with its own receiver tables.
+     - tests/test_side_states.py (each group's tables equal its own runs), tests/test_liberty_read.py
+       (tables read back by sense); signoff's arcs check on elt_mux2 and mux2_1.
+   * - F2
+     - The settled window ends while a stack's middle node still creeps. elt_nand2 B falling (A = 1) gives
+       3.1385 fF at the 1.12 ns run, 3.1564 fF at 10 ns and 3.196 fF at 10 µs, each run meeting the 0.1 %
+       last-tenth rule, against 3.2025 fF rising. Because the first stop grows with load, the figure moves
+       0.59 % over the grid's corners.
+     - medium
+     - Not fixed. The rule is the architecture's (section 6.1, finding C1). Over the three slews that the
+       rerun holds at the reference load it moves 0.12 %. A rule over a whole decade of time, or one that
+       asks every internal node to reach its DC level, is a change to the plan.
+     - tests/test_settled.py (fastest and slowest slew within 0.5 %, and the window twice as long on
+       elt_mux2 S as a listed miss). The load dependence is named in the closing note of the side-state
+       step.
+   * - F3
+     - The receiver tables came from the state of the largest settled charge. On elt_mux2 A0 rising the two
+       states settle 27 zF apart, and the one taken has the smaller ramp-window charge:
+       receiver_capacitance2_rise 2.7133 fF against 3.0538 fF in the other state (−11.1 %).
+     - medium
+     - Fixed. Each receiver table takes, point by point, the state of the largest ramp-window charge, and
+       the state at the reference point is recorded. The scalars keep the state of the largest settled
+       charge.
+     - tests/test_side_states.py (both orders, with the settled pick the other way); ``mlp rerun`` holds the
+       receiver tables in the recorded state.
+   * - F4
+     - At the reference point the rerun ran the characterisation's own deck with the same step and stop, so
+       only the integration differed.
+     - medium
+     - Fixed in part. The rerun's step is half the reference runs' (a two-hundredth against a hundredth of
+       the ramp). Its window stays the characterisation's: with a first stop twice as long, elt_mux2 S's
+       settled fall Miller part moved from −0.0062 to +0.0046 fF, past the 0.002 fF floor, which is F2. The
+       deck and its side sources are shared, because the playback of the three-state step must run the
+       recorded state of the very netlist.
+     - ``make rerun``; tests/test_settled.py holds the window twice as long as a listed miss.
+   * - F5
+     - ``mlp rerun --jobs`` was ignored, so the rerun ran one ngspice per core of the affinity mask.
+     - low
+     - Fixed. ``--jobs`` reaches the rerun's thread pool.
+     - ``mlp rerun --jobs 1``.
