@@ -38,7 +38,7 @@ def settled(kit, tmp_path_factory):
     figures = {}
     for name, method in ((TWIN, "plain"), ("elt_inv_x1", "eq1")):
         cell = cells.load(name, kit)
-        result = char.pin_capacitance(kit, cell, cell.arc("A"), method, "tt", folder, engine)
+        result = char.pin_capacitance(kit, cell, "A", method, "tt", folder, engine)
         netlist = cells.netlist_path(folder, method, name).read_text()
         figures[name] = {edge: result[edge]["settled"] * 1e3 for edge in ("rise", "fall")}
         figures[name]["area"] = gate_area(netlist)

@@ -19,7 +19,8 @@ def second_run(kit, cell, method, folder, pin, label, input_rises, slew, load) -
     bench = char.Bench(kit, cell, method, kits.corner("tt"), header, cells.netlist_path(folder, method, cell.name))
     state = cell.arc(pin).state(label)
     where = folder / "second" / cell.name / pin / label.replace(" ", "_") / f"{input_rises}_{slew}"
-    found = checks.settled_charge(bench, pin, state, input_rises, slew, load, None, where)
+    run = checks.Run(pin, tuple(sorted(state.levels.items())), input_rises, slew, load)
+    found = checks.settled_charge(bench, run, where)
     swing = 1.8 if input_rises else -1.8
     return -found["q_settled"] / swing / header.cap_scale
 
@@ -31,7 +32,7 @@ def second_run(kit, cell, method, folder, pin, label, input_rises, slew, load) -
 @pytest.fixture(scope="module")
 def nand2_b(kit, folder, engine):
     cell = cells.load("elt_nand2", kit)
-    figures = char.pin_capacitance(kit, cell, cell.arc("B"), "eq1", "tt", folder, engine)
+    figures = char.pin_capacitance(kit, cell, "B", "eq1", "tt", folder, engine)
     grid = char.cell_grid(kit, cell, "tt")
     return cell, figures, grid
 
@@ -67,7 +68,7 @@ def test_nand2_b_settled_scalar_against_a_second_simulation(kit, folder, nand2_b
 def test_mux2_spread_against_second_simulations(kit, folder, engine):
     cell = cells.load("elt_mux2", kit)
     arc = cell.arc("S")
-    figures = char.pin_capacitance(kit, cell, arc, "eq1", "tt", folder, engine)
+    figures = char.pin_capacitance(kit, cell, arc.pin, "eq1", "tt", folder, engine)
     slew, load = figures["reference"]
     for edge, rises in char.EDGES.items():
         values = [second_run(kit, cell, "eq1", folder, "S", state.label, rises, slew, load) for state in arc.states]
@@ -92,7 +93,7 @@ def test_extracted_inv_1_settled_capacitance_nearer_the_kit(kit, folder, engine)
     shipped = kits.cell_pin_capacitance(kit.liberty("tt"), INV)["A"]["capacitance"]
     settled = {}
     for method in ("plain", "extracted"):
-        figures = char.pin_capacitance(kit, cell, cell.arc("A"), method, "tt", folder, engine)
+        figures = char.pin_capacitance(kit, cell, "A", method, "tt", folder, engine)
         settled[method] = max(figures["rise"]["capacitance"], figures["fall"]["capacitance"])
         print(f"{method}: settled {settled[method] * 1e3:.4f} fF, kit {shipped * 1e3:.4f} fF, "
               f"{settled[method] / shipped - 1:+.1%}")
@@ -131,15 +132,18 @@ def test_mlp_cap_on_an_unknown_pin_writes_nothing(capsys, build):
     "0.002 fF floor, because the settled window ends while an internal node still creeps"))
 def test_mux2_s_settled_miller_part_in_a_window_twice_as_long(kit, folder, engine):
     cell = cells.load("elt_mux2", kit)
-    figures = char.pin_capacitance(kit, cell, cell.arc("S"), "eq1", "tt", folder, engine)["fall"]
-    slew, load = char.pin_capacitance(kit, cell, cell.arc("S"), "eq1", "tt", folder, engine)["reference"]
+    figures = char.pin_capacitance(kit, cell, "S", "eq1", "tt", folder, engine)["fall"]
+    slew, load = char.pin_capacitance(kit, cell, "S", "eq1", "tt", folder, engine)["reference"]
     header = kits.read_header(kit.liberty("tt"))
     bench = char.Bench(kit, cell, "eq1", kits.corner("tt"), header, cells.netlist_path(folder, "eq1", cell.name))
     state = cell.arc("S").state(figures["state"])
     level = char.start_level(state, False, 1.8)
     where = folder / "second" / "window"
-    free = checks.batch_charge(checks.rerun_deck(bench, "S", state, False, slew, load, None, stretch=1), where / "free")
-    held = checks.batch_charge(checks.rerun_deck(bench, "S", state, False, slew, None, level, stretch=1),
+    levels = tuple(sorted(state.levels.items()))
+    free = checks.batch_charge(checks.rerun_deck(bench, checks.Run("S", levels, False, slew, load), stretch=1),
+                               where / "free")
+    held = checks.batch_charge(checks.rerun_deck(bench, checks.Run("S", levels, False, slew, None, hold=level),
+                                                 stretch=1),
                                where / "held")
     miller = (free["q_settled"] - held["q_settled"]) / 1.8 / header.cap_scale
     print(f"S fall settled Miller part: {figures['miller_settled'] * 1e3:.4f} fF in the characterisation, "

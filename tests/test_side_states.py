@@ -109,7 +109,8 @@ def approx_table(rows):
 
 def make_cell(sense, states):
     arc = cells.Arc("A", sense, states)
-    return cells.Cell("made_up", "made_up", ["A", "B", "Y"], ["A", "B"], "Y", "made up", [arc]), arc
+    # B is a side input only: the made-up cell has an arc and a capacitance on A alone
+    return cells.Cell("made_up", "made_up", ["A", "B", "Y"], ["A"], "Y", "made up", [arc]), arc
 
 
 def synthetic(arc, delays: dict, ramps: dict, settled: dict):

@@ -113,10 +113,17 @@ def parse_function(text: str, inputs: list[str]):
 class SideState:
     levels: dict               # side input name to 0 or 1
     positive: bool             # output follows the pin in this state
+    rises: bool | None = None  # three-state arcs: the output's way, fixed by the state (up or down)
 
     @property
     def label(self) -> str:
         return " ".join(f"{name}={level}" for name, level in sorted(self.levels.items())) or "none"
+
+
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+BOTH_EDGES = ("rise", "fall")
 
 
 @dataclass(frozen=True)
@@ -124,6 +131,8 @@ class Arc:
     pin: str
     sense: str
     states: list
+    kind: str = COMBINATIONAL
+    edges: tuple = BOTH_EDGES      # input edges that the arc runs
 
     def state(self, label: str) -> SideState:
         for state in self.states:
@@ -155,23 +164,79 @@ def arc_sense(states: list[SideState]) -> str:
     return "non_unate"
 
 
-def make_arcs(function_text: str, inputs: list[str], chosen: dict | None = None) -> list[Arc]:
-    """Arcs of every input, each with its side states; `chosen` narrows a pin's states."""
+def names_in(text: str) -> list[str]:
+    """Pin names of a Liberty function, in order of first use."""
+    words = re.findall(r"[A-Za-z_]\w*", text)
+    return list(dict.fromkeys(words))
+
+
+def _narrowed(states: list[SideState], chosen: dict | None, pin: str, function_text: str) -> list[SideState]:
+    if not chosen or pin not in chosen:
+        return states
+    picked = []
+    for levels in chosen[pin]:
+        found = [state for state in states if state.levels == dict(levels)]
+        if not found:
+            raise CellError(f"side state {dict(levels)} of pin {pin} does not make the output of "
+                            f"{function_text!r} switch")
+        picked += found
+    return picked
+
+
+def enable_states(function, off, inputs: list[str], pin: str) -> tuple[str, list[SideState]]:
+    """The edge of an enable pin that turns the driver on, and every state of the other inputs where it does.
+
+    Each state records the output's way on enabling (towards the function's level).
+    """
+    others = [name for name in inputs if name != pin]
+    states, edges = [], set()
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        sides = dict(zip(others, levels))
+        if function(sides | {pin: 0}) != function(sides | {pin: 1}):
+            raise CellError(f"pin {pin} is in both the function and three_state; such a cell is not built")
+        off_low, off_high = off(sides | {pin: 0}), off(sides | {pin: 1})
+        if off_low == off_high:
+            continue
+        on_level = 0 if off_high else 1
+        edges.add("fall" if on_level == 0 else "rise")
+        states.append(SideState(sides, positive=on_level == 1, rises=bool(function(sides | {pin: on_level}))))
+    if len(edges) > 1:
+        raise CellError(f"pin {pin} turns the driver on with both edges; such a cell is not built")
+    return (edges.pop() if edges else ""), states
+
+
+def make_arcs(function_text: str, inputs: list[str], chosen: dict | None = None,
+              three_state: str | None = None) -> list[Arc]:
+    """Arcs of every input, each with its side states; `chosen` narrows a pin's states.
+
+    With `three_state` (the Liberty expression that turns the output off), a data
+    pin's states are those with the driver on, and each pin of the expression has
+    a three_state_enable arc on the edge that turns the driver on and a
+    three_state_disable arc on the other. An enable state records the output's way
+    towards the function's level; a disable state the way out of its driven level.
+    """
     function = parse_function(function_text, inputs)
+    off = parse_function(three_state, inputs) if three_state else None
+    enables = names_in(three_state) if three_state else []
     arcs = []
     for pin in inputs:
+        if pin in enables:
+            edge, states = enable_states(function, off, inputs, pin)
+            if not states:
+                raise CellError(f"pin {pin} never turns the output of {function_text!r} on or off")
+            states = _narrowed(states, chosen, pin, function_text)
+            other = "rise" if edge == "fall" else "fall"
+            arcs.append(Arc(pin, "negative_unate" if edge == "fall" else "positive_unate", states, ENABLE, (edge,)))
+            leaving = [SideState(state.levels, state.positive, rises=not state.rises) for state in states]
+            arcs.append(Arc(pin, "positive_unate" if edge == "fall" else "negative_unate", leaving, DISABLE,
+                            (other,)))
+            continue
         states = side_states(function, inputs, pin)
+        if off is not None:
+            states = [state for state in states if not off(state.levels | {pin: 0})]
         if not states:
             raise CellError(f"pin {pin} never makes the output of {function_text!r} switch")
-        if chosen and pin in chosen:
-            picked = []
-            for levels in chosen[pin]:
-                found = [state for state in states if state.levels == dict(levels)]
-                if not found:
-                    raise CellError(f"side state {dict(levels)} of pin {pin} does not make the output of "
-                                    f"{function_text!r} switch")
-                picked += found
-            states = picked
+        states = _narrowed(states, chosen, pin, function_text)
         arcs.append(Arc(pin, arc_sense(states), states))
     return arcs
 
@@ -179,6 +244,30 @@ def make_arcs(function_text: str, inputs: list[str], chosen: dict | None = None)
 # ---------------------------------------------------------------------------
 # definitions
 # ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ScalarState:
+    """Where a pin's scalar capacitance is measured: the other inputs' levels and the output's termination.
+
+    output is "loaded" (free into the reference load), "held" (held at the rail
+    `level` by a DC source) or "driven" (the pin is the three-state output itself,
+    with the driver off).
+    """
+    levels: dict
+    output: str
+    level: int | None = None
+
+    @property
+    def label(self) -> str:
+        return " ".join(f"{name}={value}" for name, value in sorted(self.levels.items())) or "none"
+
+    def describe(self, pin: str, cell_output: str) -> str:
+        if self.output == "held":
+            return f"{cell_output} held at {self.level} by a DC source"
+        if self.output == "driven":
+            return f"{pin} driven with the driver off"
+        return f"{cell_output} free into the reference load"
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -189,16 +278,64 @@ class Cell:
     output: str
     function: str
     arcs: list[Arc]
+    three_state: str | None = None     # Liberty expression that turns the output off
 
     @property
     def is_twin(self) -> bool:
         return self.name == self.twin
 
+    def arcs_of(self, pin: str) -> list[Arc]:
+        found = [arc for arc in self.arcs if arc.pin == pin]
+        if not found:
+            raise CellError(f"cell {self.name} has no input pin {pin!r}; pins: {', '.join(self.inputs)}")
+        return found
+
     def arc(self, pin: str) -> Arc:
-        for arc in self.arcs:
-            if arc.pin == pin:
-                return arc
-        raise CellError(f"cell {self.name} has no input pin {pin!r}; pins: {', '.join(self.inputs)}")
+        """The pin's first arc (a combinational one, or an enable pin's three_state_enable)."""
+        return self.arcs_of(pin)[0]
+
+    @property
+    def capacitance_pins(self) -> list[str]:
+        """Pins with a scalar capacitance: every input, and a three-state output."""
+        return self.inputs + ([self.output] if self.three_state else [])
+
+    def scalar_states(self, pin: str) -> list[ScalarState]:
+        """Where each scalar capacitance of the pin is measured (§6.1 of the architecture).
+
+        An ordinary cell's pin takes its arc's side states with the output free. On
+        a three-state cell a data pin is measured with the driver off, an enable
+        pin with the output held at the rail that the data selects, and the output
+        itself with the driver off.
+        """
+        if self.three_state is None:
+            return [ScalarState(state.levels, "loaded") for state in self.arc(pin).states]
+        off = parse_function(self.three_state, self.inputs)
+        function = parse_function(self.function, self.inputs)
+        if pin == self.output:
+            found = [ScalarState(dict(zip(self.inputs, levels)), "driven")
+                     for levels in itertools.product((0, 1), repeat=len(self.inputs))
+                     if off(dict(zip(self.inputs, levels)))]
+        elif pin in names_in(self.three_state):
+            enable = next(arc for arc in self.arcs_of(pin) if arc.kind == ENABLE)
+            on_level = 1 if enable.edges == ("rise",) else 0
+            found = [ScalarState(state.levels, "held", int(function(state.levels | {pin: on_level})))
+                     for state in enable.states]
+        else:
+            others = [name for name in self.inputs if name != pin]
+            found = []
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                sides = dict(zip(others, levels))
+                if off(sides | {pin: 0}):
+                    found.append(ScalarState(sides, "loaded"))
+        if not found:
+            raise CellError(f"cell {self.name}: pin {pin} has no state in which to measure its capacitance")
+        return found
+
+    def scalar_state(self, pin: str, label: str) -> ScalarState:
+        for state in self.scalar_states(pin):
+            if state.label == label:
+                return state
+        raise CellError(f"pin {pin} of {self.name} has no capacitance state {label!r}")
 
 
 def definitions(path: Path = CELLS_FILE) -> dict:
@@ -224,14 +361,15 @@ def load(name: str, kit: Kit, path: Path = CELLS_FILE) -> Cell:
             raise CellError(f"unknown cell {name!r}; known cells: {', '.join(known)}")
         logic = twins[twin]
         inputs, output, function = list(logic["inputs"]), logic["output"], logic["function"]
+        three_state = logic.get("three_state")
     except KeyError as error:
         raise CellError(f"cell {name}: definition in {path} lacks {error}") from error
     ports = subckt_ports(kit, twin)
     for pin in inputs + [output]:
         if pin not in ports:
             raise CellError(f"cell {name}: pin {pin} is not a port of {twin} ({' '.join(ports)})")
-    arcs = make_arcs(function, inputs, entry.get("sides"))
-    return Cell(name, twin, ports, inputs, output, function, arcs)
+    arcs = make_arcs(function, inputs, entry.get("sides"), three_state)
+    return Cell(name, twin, ports, inputs, output, function, arcs, three_state)
 
 
 def check_method_name(method: str) -> None:

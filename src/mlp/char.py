@@ -17,6 +17,11 @@ STOP_PER_FARAD = 40e3        # load term of the first stop time (ohms)
 STEPS_PER_RAMP = 20          # largest step is the ramp over this, or the stop over STEPS_PER_RUN
 REFERENCE_STEPS_PER_RAMP = 100   # the scalars' and Miller parts' runs; the capacitance rerun takes 200
 STEPS_PER_RUN = 200
+DISABLE_PULL = 100e3         # ohms from a disabled output to the rail it leaves towards (§6.1)
+OWN_OUTPUT = 5e-15           # farads taken for the cell's own output in the first stop of a pulled run
+DRIVEN_MARGIN = 5e-9         # first stop past the ramp when the pin is a three-state output with its
+                             # driver off: an internal node follows it through a device that is turning off,
+                             # and its charge creeps by about 0.7 % per doubling of the run (ebufn_1, A high)
 
 
 class CharError(RuntimeError):
@@ -94,39 +99,103 @@ class Bench:
         return [start, end, RAMP_DELAY, ramp, ramp, 1.0, 2.0]
 
     def deck(self, pin: str, sides: dict, input_rises: bool, ramp: float, load: float | None,
-             hold: float | None, control: str = "") -> str:
+             hold: float | None, control: str = "", pull: float | None = None,
+             initial: float | None = None) -> str:
+        """One input edge into the cell. The output is loaded (`load` F), held at `hold` V, or, with
+        neither, it is the driven pin itself; `pull` adds DISABLE_PULL to the rail at that voltage and
+        `initial` sets the output's level at the operating point, released in the transient."""
         start, end, delay, rise, fall, _, _ = self.pulse(input_rises, ramp)
         side_lines = "\n".join(f"vside_{name.lower()} {name} 0 {self.corner.vdd * level}"
                                for name, level in sorted(sides.items()))
-        if hold is None:
-            termination, line = "loaded", f"cload {self.cell.output} 0 {load:.6g}"
+        output = self.cell.output
+        if hold is not None:
+            termination, lines = "held", [f"vhold {output} 0 {hold:.6g}"]
+        elif load is not None:
+            termination, lines = "loaded", [f"cload {output} 0 {load:.6g}"]
+        elif pin == output:
+            termination, lines = "driven", [f"* {output} is the driven pin, with its driver off"]
         else:
-            termination, line = "held", f"vhold {self.cell.output} 0 {hold:.6g}"
+            raise CharError(f"{self.cell.name} {pin}: an output neither loaded nor held")
+        if pull is not None:
+            rail = "VPWR" if pull > 0.0 else "VGND"
+            termination += " and pulled"
+            lines.append(f"rpull {output} {rail} {DISABLE_PULL:.6g}")
+        if initial is not None:
+            termination += f" from {initial:g} V"
+            lines.append(f".ic v({output})={initial:.6g}")
         return spice.render(
             "arc.sp", cell=self.cell.name, method=self.method, corner=self.corner.name, pin=pin,
-            edge="rise" if input_rises else "fall", output=self.cell.output, termination=termination,
+            edge="rise" if input_rises else "fall", output=output, termination=termination,
             section=self.section, temp=self.corner.temp,
             netlist=self.netlist, vdd=self.corner.vdd, v_start=start, v_end=end, delay=delay,
             ramp=f"{rise:.6g}", sides=side_lines, ports=" ".join(self.ports),
-            termination_line=line, control=control, **spice.OPTIONS)
+            termination_line="\n".join(lines), control=control, **spice.OPTIONS)
 
     def point(self, label: str, pin: str, sides: dict, input_rises: bool, output_rises: bool | None,
               slew: float, load: float | None, hold: float | None = None,
-              steps_per_ramp: float | None = None) -> spice.Point:
+              steps_per_ramp: float | None = None, pull: float | None = None,
+              initial: float | None = None) -> spice.Point:
         ramp = self.header.ramp_time(slew) * self.header.time_scale
         load_farad = None if load is None else load * self.header.cap_scale
-        stop = RAMP_DELAY + ramp + STOP_MARGIN + STOP_PER_FARAD * (load_farad or 0.0)
+        stop = first_stop(ramp, load_farad, pull is not None, driven=pin == self.cell.output)
         tmax = min(ramp / (steps_per_ramp or STEPS_PER_RAMP), stop / STEPS_PER_RUN)
         pulse = " ".join(f"{value:.6g}" for value in self.pulse(input_rises, ramp))
         alters = [f"alter @vin[pulse] = [ {pulse} ]"]
         if load_farad is not None:
             alters.append(f"alter cload = {load_farad:.6g}")
-        deck = self.deck(pin, sides, input_rises, ramp, load_farad, hold)
-        return spice.Point(label=label, alters=alters, stop=stop, tmax=tmax,
-                           settle=self.settle(pin, input_rises, output_rises, ramp), deck=deck)
+        deck = self.deck(pin, sides, input_rises, ramp, load_farad, hold, pull=pull, initial=initial)
+        settle = self.settle(pin, input_rises, output_rises, ramp) | {"disable": pull is not None}
+        return spice.Point(label=label, alters=alters, stop=stop, tmax=tmax, settle=settle, deck=deck)
+
+    def arc_point(self, label: str, arc: cells.Arc, state: cells.SideState, edge: str, slew: float,
+                  load: float, steps_per_ramp: float | None = None) -> spice.Point:
+        """A loaded run of one arc: an enabled output starts at the other rail, a disabled one is pulled
+        towards the rail it leaves for."""
+        input_rises = EDGES[edge]
+        rises = output_rises(state, input_rises)
+        vdd = self.corner.vdd
+        pull = initial = None
+        if arc.kind == cells.ENABLE:
+            initial = start_level(state, input_rises, vdd)
+        elif arc.kind == cells.DISABLE:
+            pull = vdd if rises else 0.0
+        return self.point(label, arc.pin, state.levels, input_rises, rises, slew, load,
+                          steps_per_ramp=steps_per_ramp, pull=pull, initial=initial)
+
+    def held_point(self, label: str, arc: cells.Arc, state: cells.SideState, edge: str,
+                   slew: float) -> spice.Point:
+        """The arc's input edge with the output held at its starting level (the Miller part's other run)."""
+        input_rises = EDGES[edge]
+        return self.point(label, arc.pin, state.levels, input_rises, None, slew, None,
+                          hold=start_level(state, input_rises, self.corner.vdd),
+                          steps_per_ramp=REFERENCE_STEPS_PER_RAMP)
+
+    def scalar_point(self, label: str, pin: str, scalar: cells.ScalarState, edge: str, slew: float,
+                     load: float, steps_per_ramp: float | None = REFERENCE_STEPS_PER_RAMP) -> spice.Point:
+        """The pin's own charge in one of its capacitance states (three-state cells)."""
+        input_rises = EDGES[edge]
+        if scalar.output == "held":
+            return self.point(label, pin, scalar.levels, input_rises, None, slew, None,
+                              hold=self.corner.vdd * scalar.level, steps_per_ramp=steps_per_ramp)
+        if scalar.output == "driven":
+            return self.point(label, pin, scalar.levels, input_rises, None, slew, None,
+                              steps_per_ramp=steps_per_ramp)
+        return self.point(label, pin, scalar.levels, input_rises, None, slew, load,
+                          steps_per_ramp=steps_per_ramp)
+
+
+def first_stop(ramp: float, load_farad: float | None, pulled: bool = False, driven: bool = False) -> float:
+    """The first stop time of a run; the measurement asks for longer runs from there."""
+    stop = RAMP_DELAY + ramp + (DRIVEN_MARGIN if driven else STOP_MARGIN) + STOP_PER_FARAD * (load_farad or 0.0)
+    if pulled:
+        stop += DISABLE_PULL * ((load_farad or 0.0) + OWN_OUTPUT)
+    return stop
 
 
 def output_rises(state: cells.SideState, input_rises: bool) -> bool:
+    """The output's way: a three-state arc's state fixes it, else the input edge and the sense."""
+    if state.rises is not None:
+        return state.rises
     return input_rises if state.positive else not input_rises
 
 
@@ -144,19 +213,31 @@ EDGES = {"rise": True, "fall": False}
 
 def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list[str] | None = None,
                reference_only: bool = False) -> tuple[list[spice.Job], dict]:
-    """Jobs of every arc point in every side state and of the held-output reruns; role to point key."""
+    """Jobs of every arc point in every side state, the held-output runs and the scalars' runs.
+
+    Roles map to point keys: (pin, state, edge, "grid", row, column), (pin, state,
+    edge, "held") and, on a three-state cell, (pin, scalar state, edge, "scalar").
+    An ordinary cell's scalar is its loaded run at the reference point
+    (scalar_role).
+    """
     jobs: list[spice.Job] = []
     roles: dict = {}
     base = Path(bench.netlist).parent
     middle_slew, middle_load = grid.reference
-    for arc in bench.cell.arcs:
+    cell = bench.cell
+
+    def keyed(point: spice.Point) -> spice.Point:
+        point.key = spice.point_key(point.deck, base, engine_key)
+        return point
+
+    for arc in cell.arcs:
         if pins is not None and arc.pin not in pins:
             continue
         for state in arc.states:
-            for edge, input_rises in EDGES.items():
-                rises = output_rises(state, input_rises)
-                probes = [arc.pin.lower(), bench.cell.output.lower(), "vin#branch"]
-                name = f"{bench.cell.name}/{bench.method}/{arc.pin}/{state.label.replace(' ', ',')}/{edge}"
+            for edge in arc.edges:
+                probes = [arc.pin.lower(), cell.output.lower(), "vin#branch"]
+                kind = "" if arc.kind == cells.COMBINATIONAL else f"{arc.kind}/"
+                name = f"{cell.name}/{bench.method}/{arc.pin}/{kind}{state.label.replace(' ', ',')}/{edge}"
 
                 # loaded output over the grid, split by slew rows across workers
                 rows = [middle_slew] if reference_only else list(range(len(grid.slews)))
@@ -168,22 +249,31 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
                             # The Miller part is the difference of two charges a few thousandths apart
                             # on a mux2 select pin, so its two runs take a step five times finer.
                             fine = REFERENCE_STEPS_PER_RAMP if (row, column) == grid.reference else None
-                            point = bench.point(f"{edge}:{row}:{column}", arc.pin, state.levels, input_rises,
-                                                rises, grid.slews[row], grid.loads[column], steps_per_ramp=fine)
-                            point.key = spice.point_key(point.deck, base, engine_key)
+                            point = keyed(bench.arc_point(f"{edge}:{row}:{column}", arc, state, edge,
+                                                          grid.slews[row], grid.loads[column], fine))
                             roles[(arc.pin, state.label, edge, "grid", row, column)] = point.key
                             points.append(point)
                     if points:
                         jobs.append(spice.Job(f"{name}/{part}", points[0].deck, points, "arc", probes))
 
                 # held output at the reference point (Miller part)
-                level = start_level(state, input_rises, bench.corner.vdd)
-                held = bench.point(f"{edge}:held", arc.pin, state.levels, input_rises, None,
-                                   grid.slews[middle_slew], None, hold=level,
-                                   steps_per_ramp=REFERENCE_STEPS_PER_RAMP)
-                held.key = spice.point_key(held.deck, base, engine_key)
+                held = keyed(bench.held_point(f"{edge}:held", arc, state, edge, grid.slews[middle_slew]))
                 roles[(arc.pin, state.label, edge, "held")] = held.key
                 jobs.append(spice.Job(f"{name}/held", held.deck, [held], "arc", [arc.pin.lower(), "vin#branch"]))
+
+    # scalar capacitance
+    for pin in cell.capacitance_pins:
+        if pins is not None and pin not in pins:
+            continue
+        for scalar in cell.scalar_states(pin):
+            for edge in EDGES:
+                if cell.three_state is None:
+                    continue           # the loaded run at the reference point (scalar_role)
+                point = keyed(bench.scalar_point(f"{edge}:scalar", pin, scalar, edge, grid.slews[middle_slew],
+                                                 grid.loads[middle_load]))
+                roles[(pin, scalar.label, edge, "scalar")] = point.key
+                name = f"{cell.name}/{bench.method}/{pin}/scalar/{scalar.label.replace(' ', ',')}/{edge}"
+                jobs.append(spice.Job(name, point.deck, [point], "arc", [pin.lower(), "vin#branch"]))
     return jobs, roles
 
 
@@ -213,12 +303,15 @@ def characterise(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build
     return tables(cell, method, corner_name, grid, bench.header, roles, results)
 
 
-def pin_capacitance(kit: kits.Kit, cell: Cell, arc: cells.Arc, method: str, corner_name: str, build: Path,
+def pin_capacitance(kit: kits.Kit, cell: Cell, pin: str, method: str, corner_name: str, build: Path,
                     engine: spice.Engine) -> dict:
-    """Settled and ramp-window capacitance of one pin in every side state, at the reference point."""
+    """Settled and ramp-window capacitance of one pin in every state, at the reference point."""
+    if pin not in cell.capacitance_pins:
+        raise cells.CellError(f"cell {cell.name} has no input pin {pin!r} (pins with a capacitance: "
+                              f"{', '.join(cell.capacitance_pins)})")
     bench, grid, engine_key = prepare(kit, cell, method, corner_name, build)
-    jobs, roles = build_jobs(bench, grid, engine_key, 1, pins=[arc.pin], reference_only=True)
-    results = _run(engine, jobs, f"{cell.name} {arc.pin} {method} {corner_name}")
+    jobs, roles = build_jobs(bench, grid, engine_key, 1, pins=[pin], reference_only=True)
+    results = _run(engine, jobs, f"{cell.name} {pin} {method} {corner_name}")
     decks = Path(build) / "decks"
     decks.mkdir(parents=True, exist_ok=True)
     runs = {}
@@ -230,10 +323,7 @@ def pin_capacitance(kit: kits.Kit, cell: Cell, arc: cells.Arc, method: str, corn
     row, column = grid.reference
     figures = {"reference": (grid.slews[row], grid.loads[column]), "runs": runs}
     for edge in EDGES:
-        reference = {state.label: results[roles[(arc.pin, state.label, edge, "grid", row, column)]]
-                     for state in arc.states}
-        held = {state.label: results[roles[(arc.pin, state.label, edge, "held")]] for state in arc.states}
-        figures[edge] = pin_figures(arc, edge, reference, held, bench.header.cap_scale)
+        figures[edge] = pin_figures(cell, pin, edge, roles, results, grid, bench.header.cap_scale)
     return figures
 
 
@@ -259,26 +349,63 @@ def spread(values: list[float]) -> float:
     return (max(magnitudes) - min(magnitudes)) / max(magnitudes)
 
 
-def pin_figures(arc: cells.Arc, edge: str, reference: dict, held: dict, cap_unit: float) -> dict:
-    """Settled and ramp-window capacitance of one input edge, per state, and the state taken.
+def scalar_role(cell: Cell, pin: str, label: str, edge: str, grid: Grid) -> tuple:
+    """The run of a scalar: an ordinary cell's loaded run at the reference point, else its own."""
+    if cell.three_state is None:
+        return (pin, label, edge, "grid", *grid.reference)
+    return (pin, label, edge, "scalar")
 
-    `reference` and `held` map each state label to its loaded run at the
-    reference point and its held-output run.
+
+def miller_arc(cell: Cell, pin: str, edge: str) -> cells.Arc | None:
+    """The arc whose free and held runs give the pin's Miller part on this input edge."""
+    for arc in cell.arcs_of(pin) if pin in cell.inputs else []:
+        if edge in arc.edges:
+            return arc
+    return None
+
+
+def pin_figures(cell: Cell, pin: str, edge: str, roles: dict, results: dict, grid: Grid, cap_unit: float) -> dict:
+    """Settled and ramp-window capacitance of one input edge, per state, the state taken and the Miller parts.
+
+    The scalar is the settled charge of the largest of the pin's capacitance
+    states. The Miller part is the loaded arc run at the reference point less the
+    same edge with the output held at its starting level, per side state of the
+    arc that runs this edge; a three-state output has none.
     """
     per_state = {}
+    for scalar in cell.scalar_states(pin):
+        run = results[roles[scalar_role(cell, pin, scalar.label, edge, grid)]]
+        per_state[scalar.label] = {"settled": run["settled_capacitance"] / cap_unit,
+                                   "ramp": run["ramp_capacitance"] / cap_unit}
+    chosen = largest({label: figures["settled"] for label, figures in per_state.items()})
+    scalar = cell.scalar_state(pin, chosen)
+    figures = per_state[chosen] | {"capacitance": per_state[chosen]["settled"], "state": chosen,
+                                   "measured": scalar.describe(pin, cell.output),
+                                   "spread": spread([item["settled"] for item in per_state.values()]),
+                                   "states": per_state, "miller": {}}
+    arc = miller_arc(cell, pin, edge)
+    if arc is None:
+        return figures
+    row, column = grid.reference
     for state in arc.states:
-        free, kept = reference[state.label], held[state.label]
-        per_state[state.label] = {
-            "settled": free["settled_capacitance"] / cap_unit,
-            "ramp": free["ramp_capacitance"] / cap_unit,
+        free = results[roles[(pin, state.label, edge, "grid", row, column)]]
+        kept = results[roles[(pin, state.label, edge, "held")]]
+        figures["miller"][state.label] = {
+            "kind": arc.kind,
             "held_settled": kept["settled_capacitance"] / cap_unit,
             "held_ramp": kept["ramp_capacitance"] / cap_unit,
             "miller_settled": (free["settled_capacitance"] - kept["settled_capacitance"]) / cap_unit,
             "miller_ramp": (free["ramp_capacitance"] - kept["ramp_capacitance"]) / cap_unit}
-    chosen = largest({label: figures["settled"] for label, figures in per_state.items()})
-    return per_state[chosen] | {"capacitance": per_state[chosen]["settled"], "state": chosen,
-                                "spread": spread([figures["settled"] for figures in per_state.values()]),
-                                "states": per_state}
+    # the Miller part reported beside the scalar: the scalar's own state where the arc has it,
+    # else the arc state of the largest free charge (elt_ebufn A is measured with the driver off)
+    if chosen in figures["miller"]:
+        label = chosen
+    else:
+        label = largest({state.label: results[roles[(pin, state.label, edge, "grid", row, column)]][
+            "settled_capacitance"] for state in arc.states})
+    figures |= {"miller_state": label, "miller_settled": figures["miller"][label]["miller_settled"],
+                "miller_ramp": figures["miller"][label]["miller_ramp"]}
+    return figures
 
 
 def sense_groups(arc: cells.Arc) -> list[tuple[str, list]]:
@@ -294,17 +421,18 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
     """Measured figures in Liberty units, the input of the Liberty writer.
 
     Each sense of an arc is one timing group. Its delay tables take, point by point,
-    the slowest of its side states, and each transition comes from the same run.
-    Its receiver tables take, point by point, the state of the largest ramp-window
-    charge. The scalars of an input edge come from the state of the largest settled
-    charge over every state of the pin.
+    the slowest of its side states, and each transition comes from the same run (a
+    three_state_disable group has no transition). Its receiver tables take, point by
+    point, the state of the largest ramp-window charge, on each input edge that the
+    arc runs. The scalars of an input edge come from the largest settled charge over
+    the pin's capacitance states.
     """
     time_unit = header.time_scale
     cap_unit = header.cap_scale
     row_ref, column_ref = grid.reference
     size = range(len(grid.slews)), range(len(grid.loads))
     data = {"cell": cell.name, "twin": cell.twin, "method": method, "corner": corner_name,
-            "output": cell.output, "function": cell.function,
+            "output": cell.output, "function": cell.function, "three_state": cell.three_state,
             "index_1": grid.slews, "index_2": grid.loads,
             "reference": {"input_net_transition": grid.slews[row_ref],
                           "total_output_net_capacitance": grid.loads[column_ref]},
@@ -315,13 +443,15 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
 
         timings = []
         for sense, states in sense_groups(arc):
-            entry = {"sense": sense, "states": [state.label for state in states], "tables": {},
-                     "chosen": {}, "spread": {}}
+            entry = {"sense": sense, "kind": arc.kind, "edges": list(arc.edges),
+                     "states": [state.label for state in states], "tables": {}, "chosen": {}, "spread": {}}
 
             # delay and transition per output edge
             for out_edge in EDGES:
-                candidates = [(state, edge) for state in states for edge, rises in EDGES.items()
-                              if output_rises(state, rises) == (out_edge == "rise")]
+                candidates = [(state, edge) for state in states for edge in arc.edges
+                              if output_rises(state, EDGES[edge]) == (out_edge == "rise")]
+                if not candidates:
+                    continue
                 delay = [[0.0 for _ in size[1]] for _ in size[0]]
                 transition = [[0.0 for _ in size[1]] for _ in size[0]]
                 counts: dict[str, int] = {}
@@ -332,17 +462,19 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
                         name = slowest(delays)
                         state, edge = candidates[list(delays).index(name)]
                         delay[row][column] = delays[name] / time_unit
-                        transition[row][column] = run(state, edge, row, column)["transition"] / time_unit
+                        if arc.kind != cells.DISABLE:
+                            transition[row][column] = run(state, edge, row, column)["transition"] / time_unit
                         counts[name] = counts.get(name, 0) + 1
                 at_reference = {f"{state.label} {edge}": run(state, edge, row_ref, column_ref)["delay"]
                                 for state, edge in candidates}
                 entry["tables"][f"cell_{out_edge}"] = delay
-                entry["tables"][f"{out_edge}_transition"] = transition
+                if arc.kind != cells.DISABLE:
+                    entry["tables"][f"{out_edge}_transition"] = transition
                 entry["chosen"][f"cell_{out_edge}"] = {"reference": slowest(at_reference), "points": counts}
                 entry["spread"][f"cell_{out_edge}"] = spread(list(at_reference.values()))
 
             # receiver tables per input edge, both parts from the state of the largest ramp charge
-            for edge in EDGES:
+            for edge in arc.edges:
                 parts = {"1": [[0.0 for _ in size[1]] for _ in size[0]],
                          "2": [[0.0 for _ in size[1]] for _ in size[0]]}
                 counts = {}
@@ -361,15 +493,11 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
                 entry["chosen"][f"receiver_capacitance_{edge}"] = {"reference": largest(at_reference),
                                                                    "points": counts}
             timings.append(entry)
+        data["arcs"].setdefault(arc.pin, []).extend(timings)
 
-        # pin charge per input edge, over every state of the pin
-        pin = {}
-        for edge in EDGES:
-            reference = {state.label: run(state, edge, row_ref, column_ref) for state in arc.states}
-            held = {state.label: results[roles[(arc.pin, state.label, edge, "held")]] for state in arc.states}
-            pin[edge] = pin_figures(arc, edge, reference, held, cap_unit)
-        data["arcs"][arc.pin] = timings
-        data["pins"][arc.pin] = pin
+    # pin charge per input edge, over the pin's capacitance states
+    for pin in cell.capacitance_pins:
+        data["pins"][pin] = {edge: pin_figures(cell, pin, edge, roles, results, grid, cap_unit) for edge in EDGES}
     return data
 
 

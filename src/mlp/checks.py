@@ -82,27 +82,75 @@ def batch_charge(deck: str, folder: Path) -> dict[str, float]:
     return found
 
 
-def rerun_deck(bench: char.Bench, pin: str, state: cells.SideState, input_rises: bool, slew: float,
-               load: float | None, hold: float | None, stretch: int = 0) -> str:
+@dataclass(frozen=True)
+class Run:
+    """One second simulation: an input edge on a pin, the other inputs' levels and the output's termination."""
+    pin: str
+    levels: tuple               # sorted (name, level) pairs
+    input_rises: bool
+    slew: float                 # Liberty time unit
+    load: float | None          # Liberty capacitance unit
+    hold: float | None = None   # V
+    pull: float | None = None   # V of the rail that a disabled output is pulled to
+    initial: float | None = None  # V of an enabled output at the operating point
+
+    @property
+    def folder_name(self) -> str:
+        levels = "_".join(f"{name}{level}" for name, level in self.levels) or "none"
+        output = ("held" if self.hold is not None else "pulled" if self.pull is not None
+                  else "enabled" if self.initial is not None else "free")
+        edge = "rise" if self.input_rises else "fall"
+        return f"{self.pin}/{edge}/{levels}_{output}_{self.slew:.6g}_{self.load}"
+
+
+def arc_run(bench: char.Bench, arc: cells.Arc, state: cells.SideState, edge: str, slew: float,
+            load: float) -> Run:
+    """The characterisation's loaded run of one arc, as a second simulation."""
+    point = bench.arc_point("rerun", arc, state, edge, slew, load)
+    vdd = bench.corner.vdd
+    pull = initial = None
+    if arc.kind == cells.DISABLE:
+        pull = vdd if point.settle["output_rises"] else 0.0
+    elif arc.kind == cells.ENABLE:
+        initial = char.start_level(state, char.EDGES[edge], vdd)
+    return Run(arc.pin, tuple(sorted(state.levels.items())), char.EDGES[edge], slew, load, pull=pull, initial=initial)
+
+
+def held_run(bench: char.Bench, arc: cells.Arc, state: cells.SideState, edge: str, slew: float) -> Run:
+    level = char.start_level(state, char.EDGES[edge], bench.corner.vdd)
+    return Run(arc.pin, tuple(sorted(state.levels.items())), char.EDGES[edge], slew, None, hold=level)
+
+
+def scalar_run(bench: char.Bench, pin: str, scalar: cells.ScalarState, edge: str, slew: float,
+               load: float) -> Run:
+    levels = tuple(sorted(scalar.levels.items()))
+    if scalar.output == "held":
+        return Run(pin, levels, char.EDGES[edge], slew, None, hold=bench.corner.vdd * scalar.level)
+    if scalar.output == "driven":
+        return Run(pin, levels, char.EDGES[edge], slew, None)
+    return Run(pin, levels, char.EDGES[edge], slew, load)
+
+
+def rerun_deck(bench: char.Bench, run: Run, stretch: int = 0) -> str:
     header = bench.header
-    ramp = header.ramp_time(slew) * header.time_scale
-    load_farad = None if load is None else load * header.cap_scale
+    ramp = header.ramp_time(run.slew) * header.time_scale
+    load_farad = None if run.load is None else run.load * header.cap_scale
     # The first stop is the characterisation's: a stack's middle node creeps, so the settled charge
     # of a window twice as long differs (design review F2).
-    stop = (char.RAMP_DELAY + ramp + char.STOP_MARGIN + char.STOP_PER_FARAD * (load_farad or 0.0)) * 2 ** stretch
+    stop = char.first_stop(ramp, load_farad, run.pull is not None, driven=run.pin == bench.cell.output) * 2 ** stretch
     control = spice.render("control.sp", step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}",
                            tmax=f"{ramp / RERUN_STEPS_PER_RAMP:.6g}", delay=f"{char.RAMP_DELAY:.6g}",
                            ramp_end=f"{char.RAMP_DELAY + ramp:.6g}",
                            ramp_mid=f"{char.RAMP_DELAY + ramp / 2.0:.6g}",
                            tenth=f"{stop - 0.1 * stop:.6g}")
-    return bench.deck(pin, state.levels, input_rises, ramp, load_farad, hold, control=control)
+    return bench.deck(run.pin, dict(run.levels), run.input_rises, ramp, load_farad, run.hold, control=control,
+                      pull=run.pull, initial=run.initial)
 
 
-def settled_charge(bench: char.Bench, pin: str, state: cells.SideState, input_rises: bool, slew: float,
-                   load: float | None, hold: float | None, folder: Path) -> dict[str, float]:
+def settled_charge(bench: char.Bench, run: Run, folder: Path) -> dict[str, float]:
     """Integrals of one second simulation whose run is long enough for the pin's charge to settle."""
     for stretch in range(RERUN_STRETCHES + 1):
-        found = batch_charge(rerun_deck(bench, pin, state, input_rises, slew, load, hold, stretch), folder)
+        found = batch_charge(rerun_deck(bench, run, stretch), folder)
         if abs(found["q_settled"] - found["q_tenth"]) < PIN_SETTLED * abs(found["q_settled"]):
             return found
     raise CheckError(f"{folder}: the pin's charge has not settled after {RERUN_STRETCHES} doublings of the run")
@@ -117,9 +165,10 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
     """Liberty capacitance figures, Miller parts and side states against separate ngspice runs.
 
     The pin scalars are held to the settled charge at the reference point and at
-    the fastest and the slowest slew; the receiver tables, both Miller parts and
-    every side state's settled charge are held at the reference point. Every run
-    takes the side state that the measurement file records.
+    the fastest and the slowest slew, in the state that the measurement file
+    records and with the output as it was measured (free, held, or the driven
+    pin); the receiver tables, both Miller parts and every other state's settled
+    charge are held at the reference point.
     """
     corner = kits.corner(corner_name)
     header = kits.read_header(kit.liberty(corner_name))
@@ -135,72 +184,73 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
     row = slews.index(slew)
     column = data["index_2"].index(load)
 
-    # second simulations, each in its own folder
-    runs = {}
-    for arc in cell.arcs:
-        if arc.pin not in written:
-            raise CheckError(f"{library}: cell {cell.name} has no capacitance on pin {arc.pin}")
-        for edge, input_rises in char.EDGES.items():
-            if f"{edge}_capacitance" not in written[arc.pin]:
-                raise CheckError(f"{library}: pin {arc.pin} of {cell.name} has no {edge}_capacitance")
-            state = arc.state(data["pins"][arc.pin][edge]["state"])
-            folder = Path(build) / "run" / "rerun" / method / cell.name / arc.pin / edge
-            for other in arc.states:
-                runs[(arc.pin, edge, "state", other.label)] = (
-                    arc.pin, other, input_rises, slew, load, None,
-                    folder / other.label.replace(" ", "_").replace("=", ""))
-            for where, point in (("fastest", slews[0]), ("slowest", slews[-1])):
-                runs[(arc.pin, edge, where)] = (arc.pin, state, input_rises, point, load, None, folder / where)
-            level = char.start_level(state, input_rises, corner.vdd)
-            runs[(arc.pin, edge, "held")] = (arc.pin, state, input_rises, slew, None, level, folder / "held")
-    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0)) or 1) as pool:
-        futures = {key: pool.submit(settled_charge, bench, *task) for key, task in runs.items()}
-        found = {key: future.result() for key, future in futures.items()}
-
-    comparisons = []
-    for arc in cell.arcs:
-        for edge, input_rises in char.EDGES.items():
-            figures = data["pins"][arc.pin][edge]
-            swing = corner.vdd if input_rises else -corner.vdd
-            name = f"{cell.name}/{method}/{arc.pin}"
-
-            def capacitance(charge: float, span: float = swing) -> float:
-                # i(vin) flows from + through the source, so the pin's charge is its negative
-                return -charge / span / header.cap_scale
+    # what each comparison needs, then every distinct run once, each in its own folder
+    wanted: list[tuple] = []      # (name, table value, run, part, bound, floor, minus run)
+    for pin in cell.capacitance_pins:
+        if pin not in written:
+            raise CheckError(f"{library}: cell {cell.name} has no capacitance on pin {pin}")
+        if pin not in data["pins"]:
+            raise CheckError(f"measurements of {cell.name} {method} have no pin {pin}")
+        for edge in char.EDGES:
+            key = f"{edge}_capacitance"
+            if key not in written[pin]:
+                raise CheckError(f"{library}: pin {pin} of {cell.name} has no {key}")
+            figures = data["pins"][pin][edge]
+            name = f"{cell.name}/{method}/{pin}"
+            scalar = cell.scalar_state(pin, figures["state"])
 
             # scalar at the reference point, the fastest and the slowest slew
-            key = f"{edge}_capacitance"
-            free = found[(arc.pin, edge, "state", figures["state"])]
-            for where, run in (("reference", free), ("fastest", found[(arc.pin, edge, "fastest")]),
-                               ("slowest", found[(arc.pin, edge, "slowest")])):
-                comparisons.append(Comparison(f"{name}/{key}@{where}", written[arc.pin][key],
-                                              capacitance(run["q_settled"]), RERUN_BOUND))
+            for where, point in (("reference", slew), ("fastest", slews[0]), ("slowest", slews[-1])):
+                wanted.append((f"{name}/{key}@{where}", written[pin][key],
+                               scalar_run(bench, pin, scalar, edge, point, load), "settled", RERUN_BOUND, 0.0, None))
+
+            # every other state's settled charge, the inputs of the spread
+            for other in cell.scalar_states(pin):
+                if other.label != figures["state"]:
+                    wanted.append((f"{name}/{edge}_settled[{other.label}]", figures["states"][other.label]["settled"],
+                                   scalar_run(bench, pin, other, edge, slew, load), "settled", RERUN_BOUND, 0.0, None))
 
             # receiver tables at the reference point, in the state each timing group records there
-            for timing in data["arcs"][arc.pin]:
+            for timing in data["arcs"].get(pin, []):
+                if edge not in timing.get("edges", list(char.EDGES)):
+                    continue
+                arc = next(arc for arc in cell.arcs_of(pin) if arc.kind == timing.get("kind", cells.COMBINATIONAL))
                 label = timing["chosen"][f"receiver_capacitance_{edge}"]["reference"]
-                chosen = found[(arc.pin, edge, "state", label)]
-                first = capacitance(chosen["q_first"], swing / 2.0)
-                second = capacitance(chosen["q_ramp"] - chosen["q_first"], swing / 2.0)
-                for part, rerun in (("1", first), ("2", second)):
+                run = arc_run(bench, arc, arc.state(label), edge, slew, load)
+                for part in ("1", "2"):
                     group = f"receiver_capacitance{part}_{edge}"
-                    table = liberty.read_table(library, cell.name, arc.pin, group, timing["sense"])
-                    comparisons.append(Comparison(f"{name}/{timing['sense']}/{group}", table[row][column],
-                                                  rerun, RERUN_BOUND))
+                    table = liberty.read_table(library, cell.name, pin, group, timing["sense"], arc.kind)
+                    wanted.append((f"{name}/{timing['sense']}/{group}", table[row][column], run, part,
+                                   RERUN_BOUND, 0.0, None))
 
             # Miller parts, ramp window and settled
-            held = found[(arc.pin, edge, "held")]
-            comparisons.append(Comparison(f"{name}/{edge}_miller_ramp", figures["miller_ramp"],
-                                          capacitance(free["q_ramp"] - held["q_ramp"]), MILLER_BOUND, MILLER_FLOOR))
-            comparisons.append(Comparison(f"{name}/{edge}_miller_settled", figures["miller_settled"],
-                                          capacitance(free["q_settled"] - held["q_settled"]),
-                                          MILLER_BOUND, MILLER_FLOOR))
+            arc = char.miller_arc(cell, pin, edge)
+            if arc is not None:
+                state = arc.state(figures["miller_state"])
+                free = arc_run(bench, arc, state, edge, slew, load)
+                held = held_run(bench, arc, state, edge, slew)
+                wanted.append((f"{name}/{edge}_miller_ramp", figures["miller_ramp"], free, "ramp",
+                               MILLER_BOUND, MILLER_FLOOR, held))
+                wanted.append((f"{name}/{edge}_miller_settled", figures["miller_settled"], free, "settled",
+                               MILLER_BOUND, MILLER_FLOOR, held))
 
-            # every other side state's settled charge, the inputs of the spread
-            for other in arc.states:
-                if other.label != figures["state"]:
-                    comparisons.append(Comparison(f"{name}/{edge}_settled[{other.label}]",
-                                                  figures["states"][other.label]["settled"],
-                                                  capacitance(found[(arc.pin, edge, "state", other.label)]["q_settled"]),
-                                                  RERUN_BOUND))
+    runs = list(dict.fromkeys([item[2] for item in wanted] + [item[6] for item in wanted if item[6]]))
+    base = Path(build) / "run" / "rerun" / method / cell.name
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0)) or 1) as pool:
+        futures = {run: pool.submit(settled_charge, bench, run, base / run.folder_name) for run in runs}
+        found = {run: future.result() for run, future in futures.items()}
+
+    def capacitance(run: Run, part: str) -> float:
+        # i(vin) flows from + through the source, so the pin's charge is its negative
+        swing = corner.vdd if run.input_rises else -corner.vdd
+        charges = found[run]
+        charge, span = {"settled": (charges["q_settled"], swing), "ramp": (charges["q_ramp"], swing),
+                        "1": (charges["q_first"], swing / 2.0),
+                        "2": (charges["q_ramp"] - charges["q_first"], swing / 2.0)}[part]
+        return -charge / span / header.cap_scale
+
+    comparisons = []
+    for name, table, run, part, bound, floor, minus in wanted:
+        rerun = capacitance(run, part) - (capacitance(minus, part) if minus else 0.0)
+        comparisons.append(Comparison(name, table, rerun, bound, floor))
     return comparisons

@@ -10,16 +10,17 @@ import sys
 import time
 from pathlib import Path
 
-from mlp import bins, cells, char, checks, device, extract, extracted, geometry, kit as kits, layout, liberty, spice
+from mlp import bins, cells, char, checks, device, extract, extracted, geometry, kit as kits, layout, liberty, playback, spice
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
 
 # the sample that CI characterises and signs off, by method
 TWINS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1",
-         "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__mux2_1"]
-ELT_CELLS = ["elt_inv_x1", "elt_inv_x4", "elt_nand2", "elt_nor2", "elt_mux2"]
-# extracted twins past inv_1 and nand2_1 are signed off by make signoff-study (CI over 40 minutes on 2 cores)
-EXTRACTED_IN_CI = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+         "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__ebufn_1"]
+ELT_CELLS = ["elt_inv_x1", "elt_inv_x4", "elt_nand2", "elt_nor2", "elt_mux2", "elt_ebufn"]
+# extracted twins past inv_1, nand2_1 and ebufn_1 are signed off by make signoff-study (CI over 40 minutes
+# on 2 cores, design review C2)
+EXTRACTED_IN_CI = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__ebufn_1"]
 SAMPLE = ({"plain": TWINS, "extracted": EXTRACTED_IN_CI, "eq1": ELT_CELLS}
           | {method: ["elt_inv_x1", "elt_nand2"] for method in cells.METHODS if method != "eq1"})
 
@@ -298,26 +299,31 @@ def command_study(args) -> int:
 
 def command_cap(args) -> int:
     kit, cell = _kit_and_cell(args)
-    arc = cell.arc(args.pin)
-    figures = char.pin_capacitance(kit, cell, arc, args.method, args.corner, BUILD, _engine(args))
+    figures = char.pin_capacitance(kit, cell, args.pin, args.method, args.corner, BUILD, _engine(args))
     slew, load = figures["reference"]
-    _print(f"{cell.name} pin {arc.pin} method {args.method} corner {args.corner}: input_net_transition "
+    _print(f"{cell.name} pin {args.pin} method {args.method} corner {args.corner}: input_net_transition "
            f"{slew:.7g} ns, total_output_net_capacitance {load:.7g} pF")
     _print("  settled: charge from the ramp's start until it has settled, over VDD (rise_capacitance, "
            "fall_capacitance)")
     _print("  ramp: charge over the input ramp, over VDD (receiver_capacitance1 plus 2, halved)")
     _print("  Miller: the same charge with the output free, less the charge with the output held")
-    _print(f"  {'edge':<5} {'side state':<12} {'settled fF':>11} {'Miller fF':>10} {'ramp fF':>9} "
-           f"{'Miller fF':>10}")
+    _print(f"  {'edge':<5} {'state':<12} {'settled fF':>11} {'ramp fF':>9}  measured with")
     for edge in char.EDGES:
         row = figures[edge]
         for label, state in row["states"].items():
             mark = "  <- used" if label == row["state"] else ""
-            _print(f"  {edge:<5} {label:<12} {state['settled'] * 1e3:>11.4f} {state['miller_settled'] * 1e3:>10.4f} "
-                   f"{state['ramp'] * 1e3:>9.4f} {state['miller_ramp'] * 1e3:>10.4f}{mark}")
+            where = cell.scalar_state(args.pin, label).describe(args.pin, cell.output)
+            _print(f"  {edge:<5} {label:<12} {state['settled'] * 1e3:>11.4f} {state['ramp'] * 1e3:>9.4f}  "
+                   f"{where}{mark}")
+    if any(figures[edge]["miller"] for edge in char.EDGES):
+        _print(f"  {'edge':<5} {'side state':<12} {'arc':<20} {'Miller settled fF':>18} {'Miller ramp fF':>15}")
+    for edge in char.EDGES:
+        for label, miller in figures[edge]["miller"].items():
+            _print(f"  {edge:<5} {label:<12} {miller['kind']:<20} {miller['miller_settled'] * 1e3:>18.4f} "
+                   f"{miller['miller_ramp'] * 1e3:>15.4f}")
     for edge in char.EDGES:
         row = figures[edge]
-        _print(f"  {edge}_capacitance {row['capacitance'] * 1e3:.4f} fF, side state {row['state']} (the largest "
+        _print(f"  {edge}_capacitance {row['capacitance'] * 1e3:.4f} fF, state {row['state']} (the largest "
                f"of {len(row['states'])}), spread across side states {row['spread']:.2%}")
     _print("  runs:")
     for name, path in sorted(figures["runs"].items()):
@@ -344,6 +350,31 @@ def command_rerun(args) -> int:
         total += len(comparisons)
     if missed:
         _print(f"capacitance rerun {args.method}: {len(missed)} of {total} outside bound")
+    return 1 if missed else 0
+
+
+# ---------------------------------------------------------------------------
+# mlp playback
+# ---------------------------------------------------------------------------
+
+def command_playback(args) -> int:
+    kit = kits.Kit.open(args.kit)
+    engine = _engine(args)
+    found = []
+    for cell in _cells_of(args.method, kit, args.cell):
+        library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
+        compared = playback.playback(kit, cell, args.method, args.corner, BUILD, library, engine)
+        missed = [item for item in compared if not item.passed]
+        for item in missed:
+            _print(item.line())
+        _print(f"capacitance playback {cell.name} {args.method}: {len(compared) - len(missed)} of {len(compared)} "
+               f"points within {playback.BOUND:.0%} or {playback.FLOOR * 1e15:g} fF; worst per pin:")
+        for item in playback.worst(compared).values():
+            _print(f"  {item.line()}")
+        found += compared
+    missed = [item for item in found if not item.passed]
+    if missed:
+        _print(f"capacitance playback {args.method}: {len(missed)} of {len(found)} points outside the bound")
     return 1 if missed else 0
 
 
@@ -404,6 +435,9 @@ def parser() -> argparse.ArgumentParser:
     sub = commands.add_parser("rerun", help="capacitance and Miller part against separate ngspice runs")
     common(sub, many=True)
     sub.set_defaults(run=command_rerun)
+    sub = commands.add_parser("playback", help="written capacitance against direct runs at points off the grid")
+    common(sub, many=True)
+    sub.set_defaults(run=command_playback)
     sub = commands.add_parser("study", help="characterise every built cell and method")
     common(sub, method=False)
     sub.set_defaults(run=command_study)
@@ -418,7 +452,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"mlp: refused: {error}", file=sys.stderr)
         return 2
     except (char.CharError, spice.SpiceError, checks.CheckError, extract.ExtractError,
-            extracted.ExtractedError, device.DeviceError, bins.BinError) as error:
+            extracted.ExtractedError, device.DeviceError, bins.BinError, playback.PlaybackError) as error:
         print(f"mlp: failed: {error}", file=sys.stderr)
         return 1
 

@@ -24,6 +24,12 @@ def _table(group: str, template: str, values: list[list[float]], indent: str) ->
     return lines
 
 
+def _group(group: str, template: str, values, indent: str) -> list[str]:
+    if values == "scalar":
+        return [f"{indent}{group} (\"scalar\") {{", f"{indent}    values (\"0\");", f"{indent}}}"]
+    return _table(group, template, values, indent)
+
+
 def template_name(data: dict) -> str:
     return f"del_{len(data['index_1'])}x{len(data['index_2'])}_{data['twin'].split('__')[-1]}"
 
@@ -57,32 +63,27 @@ def cell_group(data: dict, area: float) -> list[str]:
 
     # inputs
     for pin in data["arcs"]:
-        scalars = pin_scalars(data, pin)
-        rise, fall = data["pins"][pin]["rise"], data["pins"][pin]["fall"]
-        lines += [f"        pin (\"{pin}\") {{",
-                  "            /* rise_capacitance and fall_capacitance: input charge from the ramp's start "
-                  "until it has settled, over VDD, at "
-                  f"input_net_transition {reference['input_net_transition']:.7g} and "
-                  f"total_output_net_capacitance {reference['total_output_net_capacitance']:.7g}; "
-                  f"side state rise {rise['state']}, fall {fall['state']} (largest of "
-                  f"{len(rise['states'])}, spread {rise['spread']:.2%} rise, {fall['spread']:.2%} fall) */",
-                  f"            capacitance : {scalars['capacitance']:.7g};",
-                  "            direction : \"input\";",
-                  f"            fall_capacitance : {scalars['fall_capacitance']:.7g};",
+        lines += [f"        pin (\"{pin}\") {{"]
+        lines += capacitance_lines(data, pin)
+        lines += ["            direction : \"input\";",
                   f"            max_transition : {data['index_1'][-1]:.7g};",
                   "            related_ground_pin : \"VGND\";",
                   "            related_power_pin : \"VPWR\";",
-                  f"            rise_capacitance : {scalars['rise_capacitance']:.7g};",
                   "        }"]
 
-    # output and its arcs
-    lines += [f"        pin (\"{data['output']}\") {{",
-              "            direction : \"output\";",
+    # output and its arcs; a three-state output has its capacitance with the driver off
+    output = data["output"]
+    lines += [f"        pin (\"{output}\") {{"]
+    if data.get("three_state"):
+        lines += capacitance_lines(data, output)
+    lines += ["            direction : \"output\";",
               f"            function : \"({data['function']})\";",
               f"            max_capacitance : {data['index_2'][-1]:.7g};",
               f"            max_transition : {data['index_1'][-1]:.7g};",
               "            related_ground_pin : \"VGND\";",
               "            related_power_pin : \"VPWR\";"]
+    if data.get("three_state"):
+        lines.append(f"            three_state : \"({data['three_state']})\";")
     for pin, timings in data["arcs"].items():
         for timing in timings:
             lines += timing_group(pin, timing, template)
@@ -90,22 +91,51 @@ def cell_group(data: dict, area: float) -> list[str]:
     return lines
 
 
+def capacitance_lines(data: dict, pin: str) -> list[str]:
+    """capacitance, rise_capacitance and fall_capacitance of one pin, with where they were measured."""
+    scalars = pin_scalars(data, pin)
+    rise, fall = data["pins"][pin]["rise"], data["pins"][pin]["fall"]
+    reference = data["reference"]
+    return ["            /* rise_capacitance and fall_capacitance: charge into the pin from the ramp's start "
+            "until it has settled, over VDD, at "
+            f"input_net_transition {reference['input_net_transition']:.7g} and "
+            f"total_output_net_capacitance {reference['total_output_net_capacitance']:.7g}; "
+            f"state rise {rise['state']}, fall {fall['state']} ({rise.get('measured', 'output free')}; largest of "
+            f"{len(rise['states'])}, spread {rise['spread']:.2%} rise, {fall['spread']:.2%} fall) */",
+            f"            capacitance : {scalars['capacitance']:.7g};",
+            f"            fall_capacitance : {scalars['fall_capacitance']:.7g};",
+            f"            rise_capacitance : {scalars['rise_capacitance']:.7g};"]
+
+
+TABLE_ORDER = ("cell_fall", "cell_rise", "fall_transition",
+               "receiver_capacitance1_fall", "receiver_capacitance1_rise",
+               "receiver_capacitance2_fall", "receiver_capacitance2_rise")
+
+
 def timing_group(pin: str, timing: dict, template: str) -> list[str]:
     indent = "                "
     chosen = timing["chosen"]
+    delays = ", ".join(f"{group} {chosen[group]['reference']}" for group in ("cell_rise", "cell_fall")
+                       if group in chosen)
+    receivers = ", ".join(f"{edge} {chosen[f'receiver_capacitance_{edge}']['reference']}"
+                          for edge in ("rise", "fall") if f"receiver_capacitance_{edge}" in chosen)
     lines = ["            timing () {",
              f"{indent}/* side states {', '.join(timing['states'])}; slowest at the reference point: "
-             f"cell_rise {chosen['cell_rise']['reference']}, cell_fall {chosen['cell_fall']['reference']}; "
-             f"largest receiver capacitance there: rise {chosen['receiver_capacitance_rise']['reference']}, "
-             f"fall {chosen['receiver_capacitance_fall']['reference']} */"]
-    for group in ("cell_fall", "cell_rise", "fall_transition",
-                  "receiver_capacitance1_fall", "receiver_capacitance1_rise",
-                  "receiver_capacitance2_fall", "receiver_capacitance2_rise"):
-        lines += _table(group, template, timing["tables"][group], indent)
+             f"{delays}; largest receiver capacitance there: {receivers} */"]
+    tables = dict(timing["tables"])
+    if timing.get("kind") == "three_state_disable":
+        # A disabled output is left floating, so it has no driven edge to take a slew from. The
+        # transitions are written as a scalar zero, which OpenSTA asks for and no check reads.
+        lines.append(f"{indent}/* rise_transition and fall_transition: zero, a disabled output has no driven edge */")
+        tables |= {"fall_transition": "scalar", "rise_transition": "scalar"}
+    for group in TABLE_ORDER:
+        if group in tables:
+            lines += _group(group, template, tables[group], indent)
     lines += [f"{indent}related_pin : \"{pin}\";"]
-    lines += _table("rise_transition", template, timing["tables"]["rise_transition"], indent)
+    if "rise_transition" in tables:
+        lines += _group("rise_transition", template, tables["rise_transition"], indent)
     lines += [f"{indent}timing_sense : \"{timing['sense']}\";",
-              f"{indent}timing_type : \"combinational\";",
+              f"{indent}timing_type : \"{timing.get('kind', 'combinational')}\";",
               "            }"]
     return lines
 
@@ -182,8 +212,10 @@ def twin_area(kit: kits.Kit, corner_name: str, twin: str) -> float:
 # reading back
 # ---------------------------------------------------------------------------
 
-def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str | None = None) -> list[list[float]]:
-    """One table of the timing group of `cell` whose related_pin is `related_pin` (and sense, if given)."""
+def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str | None = None,
+               kind: str | None = None) -> list[list[float]]:
+    """One table of the timing group of `cell` whose related_pin is `related_pin` (and sense and
+    timing_type, if given)."""
     block = kits._cell_block(kits.read_file(path), cell)
     found = []
     for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", block):
@@ -193,6 +225,9 @@ def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str |
             continue
         found_sense = re.search(r"timing_sense\s*:\s*\"?(\w+)\"?\s*;", body)
         if sense is not None and (not found_sense or found_sense.group(1) != sense):
+            continue
+        found_kind = re.search(r"timing_type\s*:\s*\"?(\w+)\"?\s*;", body)
+        if kind is not None and (found_kind.group(1) if found_kind else "combinational") != kind:
             continue
         table = re.search(rf"\b{group}\s*\(\s*\"?[\w.]*\"?\s*\)\s*\{{", body)
         if not table:
@@ -206,7 +241,7 @@ def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str |
         except ValueError as error:
             raise kits.KitError(f"{path}: {cell} {group}: {error}") from error
     if len(found) != 1:
-        which = f"{related_pin}, sense {sense}" if sense else related_pin
+        which = related_pin + (f", sense {sense}" if sense else "") + (f", timing_type {kind}" if kind else "")
         raise kits.KitError(f"{path}: {cell} has {len(found)} {group} tables related to {which}, not one")
     return found[0]
 

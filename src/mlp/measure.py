@@ -7,7 +7,8 @@ import numpy as np
 
 SETTLED = 0.01              # output within this share of VDD of its rail
 PIN_SETTLED = 1e-3          # pin charge changes by less than this share over the run's last tenth
-EDGE_STEPS = 40             # least time steps across the output's slew thresholds
+EDGE_STEPS = 20             # least time steps across the output's slew thresholds; 40 moved inv_1's
+                            # 19 x 19 delay and slew tables by at most 0.26 % and cost a quarter more time
 
 
 class MeasureError(ValueError):
@@ -63,7 +64,8 @@ def arc(waves: dict, settle: dict) -> dict | None:
     """Figures of one point; None asks for a longer run.
 
     settle holds vdd, ramp_start, ramp, input_rises, output_rises (None when the
-    output is held), the probe names and the header's thresholds as fractions.
+    output is held or is the driven pin), disable (the output is being turned off
+    into a resistive load), the probe names and the header's thresholds as fractions.
     """
     time = waves["time"]
     vdd = settle["vdd"]
@@ -106,8 +108,20 @@ def arc(waves: dict, settle: dict) -> dict | None:
     if output_rises is None:
         return result
 
-    # output delay and transition
+    # a disabled output: the delay ends when it has left its driven level by the output threshold
     out = waves[settle["output"]]
+    if settle.get("disable"):
+        edge = "rise" if output_rises else "fall"
+        driven = float(np.interp(ramp_start, time, out))
+        move = settle["output_threshold"][edge] * vdd
+        t_out = crossing(time, out, driven + move if output_rises else driven - move, output_rises,
+                         after=ramp_start)
+        if t_out is None:
+            return None
+        result["delay"] = t_out - t_in
+        return result
+
+    # output delay and transition
     target = vdd if output_rises else 0.0
     if abs(out[-1] - target) > SETTLED * vdd:
         return None

@@ -1,0 +1,315 @@
+# ---------------------------------------------------------------------------
+# playback.py : written capacitance against direct runs at points the tables never saw
+# ---------------------------------------------------------------------------
+# The capacitance playback of the architecture (§8.2): every receiver-capacitance
+# table and every scalar capacitance of a written cell, read back from its
+# Liberty, against ngspice runs of the transistor netlist at slews and loads off
+# the characterisation grid, in the side state that the measurement file records.
+# The bound is 5 % or 0.05 fF, whichever is larger. A missing table, an unread
+# value or a failed run fails the check; it never passes or counts as zero.
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from mlp import cells, char, kit as kits, spice
+
+BOUND = 0.05                 # share of the direct run's figure
+FLOOR = 0.05e-15             # farads; the larger of the two bounds applies
+PLAYBACK_STEPS_PER_RAMP = char.REFERENCE_STEPS_PER_RAMP
+
+
+class PlaybackError(RuntimeError):
+    """A playback that cannot run; never a pass."""
+
+
+# ---------------------------------------------------------------------------
+# points and interpolation
+# ---------------------------------------------------------------------------
+
+def unseen_points(index_1: list[float], index_2: list[float]) -> list[tuple[float, float]]:
+    """One point inside every interval of both axes, the last interval of each included.
+
+    The k-th point lies at the middle of the k-th interval of each axis; where one
+    axis has fewer intervals, its last one takes the rest. The rule depends on the
+    index alone.
+    """
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if len(index) < 2:
+            raise PlaybackError(f"{name} has {len(index)} values; a table needs two or more per axis")
+        if any(high <= low for low, high in zip(index, index[1:])):
+            raise PlaybackError(f"{name} does not rise: {index}")
+    count = max(len(index_1), len(index_2)) - 1
+    points = []
+    for k in range(count):
+        i, j = min(k, len(index_1) - 2), min(k, len(index_2) - 2)
+        points.append((float(f"{(index_1[i] + index_1[i + 1]) / 2.0:.7g}"),
+                       float(f"{(index_2[j] + index_2[j + 1]) / 2.0:.7g}")))
+    return points
+
+
+def _interval(index: list[float], value: float, name: str) -> int:
+    if not index[0] <= value <= index[-1]:
+        raise PlaybackError(f"{name} {value:g} lies outside the table's index {index[0]:g} to {index[-1]:g}")
+    for position in range(len(index) - 1):
+        if value <= index[position + 1]:
+            return position
+    return len(index) - 2
+
+
+def bilinear(index_1: list[float], index_2: list[float], values: list[list[float]], x: float, y: float) -> float:
+    """The table's value at (x, y), bilinear inside the interval that holds the point, as OpenSTA reads it."""
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise PlaybackError(f"table of {len(values)} rows does not match its index of "
+                            f"{len(index_1)} x {len(index_2)}")
+    i, j = _interval(index_1, x, "index_1"), _interval(index_2, y, "index_2")
+    x0, x1, y0, y1 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
+    u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+# ---------------------------------------------------------------------------
+# reading the written Liberty
+# ---------------------------------------------------------------------------
+
+def _numbers(text: str, what: str) -> list[float]:
+    try:
+        return [float(item) for item in re.split(r"[,\s]+", text.strip()) if item]
+    except ValueError as error:
+        raise PlaybackError(f"{what}: {error}") from error
+
+
+def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str,
+               kind: str) -> tuple[list[float], list[float], list[list[float]]]:
+    """index_1, index_2 and values of one table of the timing group (related_pin, timing_sense,
+    timing_type); the index is the table's own or its template's."""
+    text = kits.read_file(path)
+    block = kits._cell_block(text, cell)
+    found = []
+    for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", block):
+        body = kits.braced(block, timing.start())
+        related = re.search(r"related_pin\s*:\s*\"([^\"]+)\"\s*;", body)
+        found_sense = re.search(r"timing_sense\s*:\s*\"?(\w+)\"?\s*;", body)
+        found_kind = re.search(r"timing_type\s*:\s*\"?(\w+)\"?\s*;", body)
+        if not related or related.group(1) != related_pin:
+            continue
+        if not found_sense or found_sense.group(1) != sense:
+            continue
+        if (found_kind.group(1) if found_kind else cells.COMBINATIONAL) != kind:
+            continue
+        table = re.search(rf"\b{group}\s*\(\s*\"?([\w.]*)\"?\s*\)\s*\{{", body)
+        if table:
+            found.append((table.group(1), kits.braced(body, table.start())))
+    where = f"{path}: {cell} {group} related to {related_pin}, {sense}, {kind}"
+    if len(found) != 1:
+        raise PlaybackError(f"{where}: {len(found)} tables, not one")
+    template, table = found[0]
+    axes = {}
+    for axis in ("index_1", "index_2"):
+        own = re.search(rf"\b{axis}\s*\(\s*\"([^\"]*)\"\s*\)", table)
+        if own:
+            axes[axis] = _numbers(own.group(1), f"{where} {axis}")
+    if len(axes) < 2:
+        start = re.search(rf"lu_table_template\s*\(\s*\"?{re.escape(template)}\"?\s*\)\s*\{{", text)
+        if not start:
+            raise PlaybackError(f"{where}: no lu_table_template {template!r}")
+        body = kits.braced(text, start.start())
+        for axis in ("index_1", "index_2"):
+            if axis not in axes:
+                index = re.search(rf"\b{axis}\s*\(\s*\"([^\"]*)\"\s*\)", body)
+                if not index:
+                    raise PlaybackError(f"{where}: template {template} has no {axis}")
+                axes[axis] = _numbers(index.group(1), f"{where} template {axis}")
+    values = re.search(r"values\s*\((.*?)\)\s*;", table, re.S)
+    if not values:
+        raise PlaybackError(f"{where}: no values")
+    rows = [_numbers(row, f"{where} values") for row in re.findall(r"\"([^\"]*)\"", values.group(1))]
+    return axes["index_1"], axes["index_2"], rows
+
+
+def read_scalars(path: Path, cell: str) -> dict[str, dict[str, float]]:
+    """capacitance, rise_capacitance and fall_capacitance of every pin that has them."""
+    block = kits._cell_block(kits.read_file(path), cell)
+    pins: dict[str, dict[str, float]] = {}
+    for match in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
+        body = kits.braced(block, match.start())
+        body = re.sub(r"(?s)\btiming\s*\(\s*\)\s*\{.*", "", body)
+        figures = {}
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            found = re.search(rf"^\s*{key}\s*:\s*([^;]*);", body, re.M)
+            if found:
+                try:
+                    figures[key] = float(found.group(1))
+                except ValueError as error:
+                    raise PlaybackError(f"{path}: {cell} pin {match.group(1)} {key}: {error}") from error
+        pins[match.group(1)] = figures
+    return pins
+
+
+# ---------------------------------------------------------------------------
+# comparisons
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Playback:
+    cell: str
+    pin: str
+    table: str                 # Liberty group or attribute, with its timing group
+    slew: float                # Liberty time unit
+    load: float | None         # Liberty capacitance unit; None where the output is held or driven
+    state: str
+    written: float             # Liberty capacitance unit
+    ngspice: float
+    floor: float               # FLOOR in Liberty units
+
+    @property
+    def allowed(self) -> float:
+        return max(BOUND * abs(self.ngspice), self.floor)
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.written - self.ngspice) <= self.allowed
+
+    @property
+    def error(self) -> float:
+        if self.ngspice == 0.0:
+            raise PlaybackError(f"{self.cell} {self.pin} {self.table}: the direct run gave zero")
+        return (self.written - self.ngspice) / abs(self.ngspice)
+
+    @property
+    def overshoot(self) -> float:
+        """How far the point is from its bound: 1 at the bound, above 1 outside it."""
+        return abs(self.written - self.ngspice) / self.allowed
+
+    def line(self) -> str:
+        where = f"slew {self.slew:.7g}" + (f", load {self.load:.7g}" if self.load is not None else "")
+        return (f"{'pass' if self.passed else 'FAIL'} {self.cell}/{self.pin}/{self.table} at {where} "
+                f"[{self.state}]: Liberty {self.written * 1e3:.4f} fF, ngspice {self.ngspice * 1e3:.4f} fF, "
+                f"{self.error * 100:+.2f} % (allowed {self.allowed * 1e3:.4f} fF)")
+
+
+def worst(found: list[Playback]) -> dict[tuple[str, str], Playback]:
+    """The comparison furthest from its bound per cell and pin; the first found wins a tie."""
+    picked: dict[tuple[str, str], Playback] = {}
+    for item in found:
+        key = (item.cell, item.pin)
+        if key not in picked or item.overshoot > picked[key].overshoot:
+            picked[key] = item
+    return picked
+
+
+# ---------------------------------------------------------------------------
+# direct runs
+# ---------------------------------------------------------------------------
+
+def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path, library: Path,
+             engine: spice.Engine) -> list[Playback]:
+    """Every receiver table and scalar capacitance of one written cell against direct runs."""
+    header = kits.read_header(kit.liberty(corner_name))
+    netlist = cells.netlist_path(build, method, cell.name).resolve()
+    if not netlist.is_file():
+        raise PlaybackError(f"no netlist {netlist}")
+    if not Path(library).is_file():
+        raise PlaybackError(f"no Liberty {library}")
+    bench = char.Bench(kit, cell, method, kits.corner(corner_name), header, netlist)
+    data = char.read(build, corner_name, method, cell.name)
+    base = netlist.parent
+    engine_key = spice.engine_digest(char.MEASURE_SOURCES, header.key())
+    floor = FLOOR / header.cap_scale
+    points = unseen_points(data["index_1"], data["index_2"])
+
+    jobs: dict[str, spice.Job] = {}
+
+    def ask(name: str, point: spice.Point, probes: list[str]) -> str:
+        point.key = spice.point_key(point.deck, base, engine_key)
+        job = jobs.setdefault(name, spice.Job(name, point.deck, [], "arc", probes))
+        if point.key not in {item.key for item in job.points}:
+            job.points.append(point)
+        return point.key
+
+    # receiver tables: every state of the timing group at each point; the largest ramp charge is taken,
+    # as the characterisation takes it
+    receivers = []
+    for pin, timings in data["arcs"].items():
+        for timing in timings:
+            kind = timing.get("kind", cells.COMBINATIONAL)
+            arc = next((arc for arc in cell.arcs_of(pin) if arc.kind == kind), None)
+            if arc is None:
+                raise PlaybackError(f"{cell.name}: the measurements name a {kind} arc on {pin} that the cell lacks")
+            for edge in timing.get("edges", list(char.EDGES)):
+                for part in ("1", "2"):
+                    group = f"receiver_capacitance{part}_{edge}"
+                    index_1, index_2, values = read_table(library, cell.name, pin, group, timing["sense"], kind)
+                    keys = []
+                    for slew, load in points:
+                        runs = {}
+                        for label in timing["states"]:
+                            state = arc.state(label)
+                            name = f"{cell.name}/{method}/{pin}/{kind}/{label}/{edge}/playback"
+                            runs[label] = ask(name, bench.arc_point(f"{edge}:{slew}:{load}", arc, state, edge, slew,
+                                                                    load, PLAYBACK_STEPS_PER_RAMP),
+                                              [pin.lower(), cell.output.lower(), "vin#branch"])
+                        keys.append((slew, load, runs))
+                    receivers.append((pin, f"{timing['sense']}/{kind}/{group}", part,
+                                      (index_1, index_2, values), keys))
+
+    # scalars: the recorded state, with the output as it was measured
+    written = read_scalars(library, cell.name)
+    scalars = []
+    for pin in cell.capacitance_pins:
+        if pin not in written or pin not in data["pins"]:
+            raise PlaybackError(f"{library}: {cell.name} pin {pin} has no written or measured capacitance")
+        for edge in char.EDGES:
+            key = f"{edge}_capacitance"
+            if key not in written[pin]:
+                raise PlaybackError(f"{library}: {cell.name} pin {pin} has no {key}")
+            label = data["pins"][pin][edge]["state"]
+            scalar = cell.scalar_state(pin, label)
+            keys = []
+            for slew, load in points:
+                if cell.three_state is None:
+                    arc = cell.arc(pin)
+                    point = bench.arc_point(f"{edge}:{slew}:{load}", arc, arc.state(label), edge, slew, load,
+                                            PLAYBACK_STEPS_PER_RAMP)
+                    name = f"{cell.name}/{method}/{pin}/{arc.kind}/{label}/{edge}/playback"
+                    probes = [pin.lower(), cell.output.lower(), "vin#branch"]
+                else:
+                    point = bench.scalar_point(f"{edge}:{slew}:{load}", pin, scalar, edge, slew, load,
+                                               PLAYBACK_STEPS_PER_RAMP)
+                    name = f"{cell.name}/{method}/{pin}/scalar/{label}/{edge}/playback"
+                    probes = [pin.lower(), "vin#branch"]
+                keys.append((slew, None if scalar.output != "loaded" else load, ask(name, point, probes)))
+            scalars.append((pin, edge, label, written[pin], keys))
+
+    results, failed = engine.run(list(jobs.values()))
+    if failed:
+        names = "\n  ".join(sorted(failed.values())[:20])
+        raise PlaybackError(f"{cell.name} {method}: {len(failed)} direct runs failed:\n  {names}")
+
+    found = []
+    for pin, table, part, (index_1, index_2, values), keys in receivers:
+        for slew, load, runs in keys:
+            ramps = {label: results[key]["ramp_capacitance"] for label, key in runs.items()}
+            label = char.largest(ramps)
+            direct = results[runs[label]][f"receiver_capacitance{part}"] / header.cap_scale
+            found.append(Playback(cell.name, pin, table, slew, load, label,
+                                  bilinear(index_1, index_2, values, slew, load), direct, floor))
+    for pin, edge, label, figures, keys in scalars:
+        for slew, load, key in keys:
+            direct = results[key]["settled_capacitance"] / header.cap_scale
+            found.append(Playback(cell.name, pin, f"{edge}_capacitance", slew, load, label,
+                                  figures[f"{edge}_capacitance"], direct, floor))
+    # capacitance is the larger of the two edges, played back against the larger direct figure
+    for pin in cell.capacitance_pins:
+        if "capacitance" not in written[pin]:
+            raise PlaybackError(f"{library}: {cell.name} pin {pin} has no capacitance")
+        edges = [item for item in found if item.pin == pin and item.table.endswith("_capacitance")
+                 and item.table != "capacitance"]
+        for slew, load in sorted({(item.slew, item.load) for item in edges}, key=lambda item: item[0]):
+            at = [item for item in edges if (item.slew, item.load) == (slew, load)]
+            larger = max(at, key=lambda item: item.ngspice)
+            found.append(Playback(cell.name, pin, "capacitance", slew, load, larger.state,
+                                  written[pin]["capacitance"], larger.ngspice, floor))
+    return found
