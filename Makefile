@@ -10,7 +10,7 @@ MLP     := PYTHONPATH=src $(PYTHON) -m mlp.cli
 METHOD  ?= eq1
 CORNER  ?= tt
 
-.PHONY: setup study test layout device extract-twins sample rerun netlist lib signoff signoff-study clean
+.PHONY: setup study test layout device extract-twins sample rerun playback netlist lib signoff signoff-study clean
 
 $(VENV)/done: pyproject.toml
 	/usr/bin/python3.13 -m venv $(VENV)
@@ -53,6 +53,15 @@ rerun: setup
 	    $(MLP) rerun --method $$method --corner $(CORNER) || exit 1; \
 	done
 
+# written capacitance against direct runs off the grid; every method is run, then any miss fails
+PLAYBACK_METHODS ?= $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS)
+PLAYBACK_CELLS   ?=
+playback:
+	status=0; for method in $(PLAYBACK_METHODS); do \
+	    $(MLP) playback --method $$method $(foreach cell,$(PLAYBACK_CELLS),--cell $(cell)) --corner $(CORNER) \
+	        || status=1; \
+	done; exit $$status
+
 netlist:
 	$(MLP) netlist --method $(METHOD) --corner $(CORNER)
 
@@ -68,7 +77,7 @@ signoff:
 
 # every built twin extracted, on its own build folder
 STUDY_BUILD := build/study
-STUDY_TWINS := $(foreach twin,inv_1 inv_4 nand2_1 nor2_1 mux2_1,--cell sky130_fd_sc_hd__$(twin))
+STUDY_TWINS := $(foreach twin,inv_1 inv_4 nand2_1 nor2_1 mux2_1 ebufn_1,--cell sky130_fd_sc_hd__$(twin))
 signoff-study: setup
 	MLP_BUILD=$(STUDY_BUILD) $(MLP) extract-twins
 	MLP_BUILD=$(STUDY_BUILD) $(MLP) char --method extracted $(STUDY_TWINS) --corner $(CORNER)

@@ -564,3 +564,65 @@ faults. The table below gives each with its fix or the reason for none.
      - low
      - Fixed. ``--jobs`` reaches the rerun's thread pool.
      - ``mlp rerun --jobs 1``.
+
+
+9 Findings of the three-state step
+==================================
+
+Building elt_ebufn and ebufn_1 and the capacitance playback showed the cases below. The figures come from
+``make sample``, ``make rerun``, ``make playback``, ``make signoff`` and ``mlp cap`` at tt on the work tree of the
+step, on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Measured
+     - Status
+   * - A three-state output's charge never settles
+     - ebufn_1 plain, Z driven with TE_B high and A high: the charge over swing grows with the log of time,
+       1.5079 fF at 2 ns, 1.5261 fF at 5 ns, 1.5464 fF at 20 ns and 1.5569 fF at 50 ns, because the node
+       between the PMOS pair follows Z through a device that is turning off. On elt_ebufn with A low the same
+       happens through the ELT (3.479 fF at 5.4 ns, 3.539 fF at 21.6 ns, 3.626 fF at 200 ns). The settled rule
+       ran out of its three doublings.
+     - Z's charge is taken over a fixed window that ends 5 ns after its ramp (``char.DRIVEN_WINDOW``), in the
+       characterisation and in the rerun, and the Liberty comment says so. The figure depends on that choice
+       by about 0.03 fF per doubling of the window.
+   * - Z's fixed-window charge moves with slew
+     - elt_ebufn Z rising (A low): 3.4781 fF at the reference slew, 3.4991 fF at the fastest (−0.60 % against
+       the rerun's 0.5 %).
+     - The rerun judges Z at the reference point only and prints its fastest and slowest figures as not
+       judged, because a fixed-window charge is no state-to-state quantity. The playback holds Z at 5 % or
+       0.05 fF at 18 slews off the grid, and passes.
+   * - A disabled output into a resistive load
+     - ebufn_1's driver is weak. With a pull resistor to the other rail, Z driven low sits at 0.99 V with 5 kΩ,
+       0.50 V with 10 kΩ and 0.10 V with 50 kΩ, and driven high at 0.31, 0.59 and 1.50 V below VDD's 1.8 V
+       respectively (DC operating points of the kit's SPICE).
+     - The pull is 100 kΩ (``char.DISABLE_PULL``), so the driven level stays near its rail, and the disable
+       delay ends when Z has moved from its level before the edge by 50 % of VDD. The delay is set by that
+       resistor and the load, so it grows with load, while the kit's disable tables stay between 30 and
+       107 ps at every load. Signoff neither simulates disable arcs nor compares them with the kit.
+   * - OpenSTA asks for disable transitions
+     - Without transition tables on the three_state_disable group OpenSTA warns "missing rise_transition"
+       and "missing fall_transition" (warning 1210), which fails signoff's liberty check.
+     - The group carries scalar zero transitions, as the kit writes them, with a comment that a disabled
+       output has no driven edge.
+   * - The extracted ebufn_1 misses the kit median
+     - Signoff's reference check on inv_1, nand2_1 and ebufn_1 extracted: 14.4 %, against the 10 % bar;
+       ebufn_1 alone 18.85 %, every table slower than the kit's (signed medians +14 % cell_rise on A, +22 % on
+       TE_B, +37 % rise_transition on A). The plain ebufn_1 lies at 9.6 %.
+     - ebufn_1 extracted is characterised, rerun and played back in CI and left out of mlp_extracted_tt.lib
+       (cells/left_out.toml). It stands in signoff/pending under twins_extracted:liberty by name with its
+       error.
+   * - TE_B's edges are close at the fastest slew on elt_ebufn
+     - At 10 ps and the reference load elt_ebufn TE_B receiver_capacitance1 is 3.2390 fF rising and
+       3.0853 fF falling, 4.75 % apart, inside the playback bound. The written tables are 26.5 %
+       (receiver_capacitance1) and 27.6 % (receiver_capacitance2) apart at 1.5 ns and 3 fF.
+     - The enable-swap fault is caught at the slower slews, not at the fast ones that the kit's ebufn_1
+       showed (design review B4). tests/test_three_state.py holds the fastest slew as a listed miss.
+   * - Time steps across the output edge
+     - The least number of steps across a 20 % to 80 % edge was 40. At 20 inv_1 plain's 19 × 19 delay and
+       slew tables moved by at most 0.26 % and its receiver tables by 0.43 %, and the run took a quarter less
+       time; at 10 the slews moved by 1.2 %.
+     - 20 steps (``measure.EDGE_STEPS``), to leave room for the three ebufn cells in CI.

@@ -15,6 +15,7 @@ from mlp.kit import Kit
 ROOT = Path(__file__).resolve().parents[2]
 CELLS_FILE = ROOT / "cells" / "cells.toml"
 UNIT_ELT_FILE = ROOT / "cells" / "unit_elt.toml"
+LEFT_OUT_FILE = ROOT / "cells" / "left_out.toml"
 
 # width rules of the annular device; twins are "plain" (kit SPICE) or "extracted" (kit layout)
 METHODS = ("eq1", "eq1fit", "magic", "perimeter", "split")
@@ -218,10 +219,12 @@ def make_arcs(function_text: str, inputs: list[str], chosen: dict | None = None,
     function = parse_function(function_text, inputs)
     off = parse_function(three_state, inputs) if three_state else None
     enables = names_in(three_state) if three_state else []
+    # enable pins first, so that a pin in both expressions is refused for what it is
+    found = {pin: enable_states(function, off, inputs, pin) for pin in enables if pin in inputs}
     arcs = []
     for pin in inputs:
         if pin in enables:
-            edge, states = enable_states(function, off, inputs, pin)
+            edge, states = found[pin]
             if not states:
                 raise CellError(f"pin {pin} never turns the output of {function_text!r} on or off")
             states = _narrowed(states, chosen, pin, function_text)
@@ -370,6 +373,19 @@ def load(name: str, kit: Kit, path: Path = CELLS_FILE) -> Cell:
             raise CellError(f"cell {name}: pin {pin} is not a port of {twin} ({' '.join(ports)})")
     arcs = make_arcs(function, inputs, entry.get("sides"), three_state)
     return Cell(name, twin, ports, inputs, output, function, arcs, three_state)
+
+
+def left_out(method: str, corner_name: str, path: Path = LEFT_OUT_FILE) -> dict[str, str]:
+    """Cells kept out of the method's library at a corner, each with its measured miss."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(f"left-out cells {path}: {error}") from error
+    found = table.get(method, {}).get(corner_name, {})
+    for name, reason in found.items():
+        if not isinstance(reason, str) or not reason.strip():
+            raise CellError(f"{path}: {method} {corner_name} {name} has no reason")
+    return dict(found)
 
 
 def check_method_name(method: str) -> None:

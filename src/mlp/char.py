@@ -19,9 +19,7 @@ REFERENCE_STEPS_PER_RAMP = 100   # the scalars' and Miller parts' runs; the capa
 STEPS_PER_RUN = 200
 DISABLE_PULL = 100e3         # ohms from a disabled output to the rail it leaves towards (§6.1)
 OWN_OUTPUT = 5e-15           # farads taken for the cell's own output in the first stop of a pulled run
-DRIVEN_MARGIN = 5e-9         # first stop past the ramp when the pin is a three-state output with its
-                             # driver off: an internal node follows it through a device that is turning off,
-                             # and its charge creeps by about 0.7 % per doubling of the run (ebufn_1, A high)
+DRIVEN_WINDOW = 5e-9         # a three-state output's charge is taken to this long after its ramp
 
 
 class CharError(RuntimeError):
@@ -137,7 +135,8 @@ class Bench:
               initial: float | None = None) -> spice.Point:
         ramp = self.header.ramp_time(slew) * self.header.time_scale
         load_farad = None if load is None else load * self.header.cap_scale
-        stop = first_stop(ramp, load_farad, pull is not None, driven=pin == self.cell.output)
+        driven = pin == self.cell.output
+        stop = first_stop(ramp, load_farad, pull is not None, driven)
         tmax = min(ramp / (steps_per_ramp or STEPS_PER_RAMP), stop / STEPS_PER_RUN)
         pulse = " ".join(f"{value:.6g}" for value in self.pulse(input_rises, ramp))
         alters = [f"alter @vin[pulse] = [ {pulse} ]"]
@@ -145,6 +144,11 @@ class Bench:
             alters.append(f"alter cload = {load_farad:.6g}")
         deck = self.deck(pin, sides, input_rises, ramp, load_farad, hold, pull=pull, initial=initial)
         settle = self.settle(pin, input_rises, output_rises, ramp) | {"disable": pull is not None}
+        if driven:
+            # An internal node follows a driven three-state output through a device that is turning
+            # off, so the pin's charge creeps with the log of time and never settles (ebufn_1, A high:
+            # +0.7 % per doubling of the run past 2 ns). Its window is fixed instead.
+            settle["window_end"] = stop
         return spice.Point(label=label, alters=alters, stop=stop, tmax=tmax, settle=settle, deck=deck)
 
     def arc_point(self, label: str, arc: cells.Arc, state: cells.SideState, edge: str, slew: float,
@@ -186,7 +190,9 @@ class Bench:
 
 def first_stop(ramp: float, load_farad: float | None, pulled: bool = False, driven: bool = False) -> float:
     """The first stop time of a run; the measurement asks for longer runs from there."""
-    stop = RAMP_DELAY + ramp + (DRIVEN_MARGIN if driven else STOP_MARGIN) + STOP_PER_FARAD * (load_farad or 0.0)
+    if driven:
+        return RAMP_DELAY + ramp + DRIVEN_WINDOW
+    stop = RAMP_DELAY + ramp + STOP_MARGIN + STOP_PER_FARAD * (load_farad or 0.0)
     if pulled:
         stop += DISABLE_PULL * ((load_farad or 0.0) + OWN_OUTPUT)
     return stop
@@ -349,6 +355,15 @@ def spread(values: list[float]) -> float:
     return (max(magnitudes) - min(magnitudes)) / max(magnitudes)
 
 
+def describe(cell: Cell, pin: str, label: str) -> str:
+    """How one capacitance state of the pin is measured, for reports and Liberty comments."""
+    scalar = cell.scalar_state(pin, label)
+    text = scalar.describe(pin, cell.output)
+    if scalar.output == "driven":
+        text += f", charge taken to {DRIVEN_WINDOW * 1e9:g} ns past the ramp"
+    return text
+
+
 def scalar_role(cell: Cell, pin: str, label: str, edge: str, grid: Grid) -> tuple:
     """The run of a scalar: an ordinary cell's loaded run at the reference point, else its own."""
     if cell.three_state is None:
@@ -378,9 +393,8 @@ def pin_figures(cell: Cell, pin: str, edge: str, roles: dict, results: dict, gri
         per_state[scalar.label] = {"settled": run["settled_capacitance"] / cap_unit,
                                    "ramp": run["ramp_capacitance"] / cap_unit}
     chosen = largest({label: figures["settled"] for label, figures in per_state.items()})
-    scalar = cell.scalar_state(pin, chosen)
     figures = per_state[chosen] | {"capacitance": per_state[chosen]["settled"], "state": chosen,
-                                   "measured": scalar.describe(pin, cell.output),
+                                   "measured": describe(cell, pin, chosen),
                                    "spread": spread([item["settled"] for item in per_state.values()]),
                                    "states": per_state, "miller": {}}
     arc = miller_arc(cell, pin, edge)

@@ -229,7 +229,14 @@ def _write_liberty(kit: kits.Kit, method: str, corner_name: str) -> list[Path]:
         text = liberty.library_text(f"{data['cell']}_{method}_{corner_name}", [data], header, corner, areas)
         written.append(liberty.write(BUILD / "lib" / corner_name / "cells" / method / f"{data['cell']}.lib", text))
     name = liberty.library_name(method, corner_name)
-    text = liberty.library_text(name, datasets, header, corner, areas)
+    missing = cells.left_out(method, corner_name)
+    kept = [data for data in datasets if data["cell"] not in missing]
+    for data in datasets:
+        if data["cell"] in missing:
+            _print(f"left out of {name}: {data['cell']}, {missing[data['cell']]}")
+    if not kept:
+        raise char.CharError(f"every measured cell of {method} at {corner_name} is left out; no library written")
+    text = liberty.library_text(name, kept, header, corner, areas)
     written.append(liberty.write(BUILD / "lib" / corner_name / "library" / f"{name}.lib", text))
     return written
 
@@ -312,7 +319,7 @@ def command_cap(args) -> int:
         row = figures[edge]
         for label, state in row["states"].items():
             mark = "  <- used" if label == row["state"] else ""
-            where = cell.scalar_state(args.pin, label).describe(args.pin, cell.output)
+            where = char.describe(cell, args.pin, label)
             _print(f"  {edge:<5} {label:<12} {state['settled'] * 1e3:>11.4f} {state['ramp'] * 1e3:>9.4f}  "
                    f"{where}{mark}")
     if any(figures[edge]["miller"] for edge in char.EDGES):
@@ -343,11 +350,13 @@ def command_rerun(args) -> int:
         comparisons = checks.capacitance_rerun(kit, cell, args.method, args.corner, BUILD, library, args.jobs)
         for comparison in comparisons:
             _print(comparison.line())
-        failed = [comparison for comparison in comparisons if not comparison.passed]
-        _print(f"capacitance rerun {cell.name} {args.method}: {len(comparisons) - len(failed)} of "
-               f"{len(comparisons)} within bound")
+        notes = [comparison for comparison in comparisons if comparison.note]
+        judged = [comparison for comparison in comparisons if not comparison.note]
+        failed = [comparison for comparison in judged if not comparison.passed]
+        _print(f"capacitance rerun {cell.name} {args.method}: {len(judged) - len(failed)} of "
+               f"{len(judged)} within bound" + (f", {len(notes)} reported and not judged" if notes else ""))
         missed += failed
-        total += len(comparisons)
+        total += len(judged)
     if missed:
         _print(f"capacitance rerun {args.method}: {len(missed)} of {total} outside bound")
     return 1 if missed else 0

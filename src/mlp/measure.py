@@ -65,7 +65,9 @@ def arc(waves: dict, settle: dict) -> dict | None:
 
     settle holds vdd, ramp_start, ramp, input_rises, output_rises (None when the
     output is held or is the driven pin), disable (the output is being turned off
-    into a resistive load), the probe names and the header's thresholds as fractions.
+    into a resistive load), window_end (a fixed end of the settled charge's window,
+    for a pin whose charge never settles), the probe names and the header's
+    thresholds as fractions.
     """
     time = waves["time"]
     vdd = settle["vdd"]
@@ -88,15 +90,20 @@ def arc(waves: dict, settle: dict) -> dict | None:
     current = -waves[settle["current"]]
     q_first = charge_between(time, current, ramp_start, t_half)
     q_second = charge_between(time, current, t_half, ramp_end)
-    # settled charge: the window ends on the pin's own charge, never on the output
-    end = float(time[-1])
-    tenth = end - 0.1 * (end - float(time[0]))
-    if tenth <= ramp_end:
-        return None
-    q_settled = charge_between(time, current, ramp_start, end)
-    q_tenth = charge_between(time, current, ramp_start, tenth)
-    if not abs(q_settled - q_tenth) < PIN_SETTLED * abs(q_settled):
-        return None
+    # settled charge: the window ends on the pin's own charge, never on the output, or where it is fixed
+    if settle.get("window_end") is not None:
+        if time[-1] < settle["window_end"] * (1.0 - 1e-6):
+            return None
+        q_settled = charge_between(time, current, ramp_start, min(settle["window_end"], float(time[-1])))
+    else:
+        end = float(time[-1])
+        tenth = end - 0.1 * (end - float(time[0]))
+        if tenth <= ramp_end:
+            return None
+        q_settled = charge_between(time, current, ramp_start, end)
+        q_tenth = charge_between(time, current, ramp_start, tenth)
+        if not abs(q_settled - q_tenth) < PIN_SETTLED * abs(q_settled):
+            return None
     result = {
         "receiver_capacitance1": q_first / (swing / 2.0),
         "receiver_capacitance2": q_second / (swing / 2.0),

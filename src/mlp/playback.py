@@ -9,6 +9,7 @@
 # value or a failed run fails the check; it never passes or counts as zero.
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -74,19 +75,34 @@ def bilinear(index_1: list[float], index_2: list[float], values: list[list[float
 # reading the written Liberty
 # ---------------------------------------------------------------------------
 
-def _numbers(text: str, what: str) -> list[float]:
+def _number(text: str, what: str) -> float:
     try:
-        return [float(item) for item in re.split(r"[,\s]+", text.strip()) if item]
+        value = float(text)
     except ValueError as error:
         raise PlaybackError(f"{what}: {error}") from error
+    if not math.isfinite(value):
+        raise PlaybackError(f"{what}: {text.strip()} is not a finite number")
+    return value
+
+
+def _numbers(text: str, what: str) -> list[float]:
+    return [_number(item, what) for item in re.split(r"[,\s]+", text.strip()) if item]
+
+
+def _cell(path: Path, cell: str) -> tuple[str, str]:
+    """The Liberty's text and the cell's group; an unread file or a missing cell fails the check."""
+    try:
+        text = kits.read_file(path)
+        return text, kits._cell_block(text, cell)
+    except kits.KitError as error:
+        raise PlaybackError(f"{path}: {error}") from error
 
 
 def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str,
                kind: str) -> tuple[list[float], list[float], list[list[float]]]:
     """index_1, index_2 and values of one table of the timing group (related_pin, timing_sense,
     timing_type); the index is the table's own or its template's."""
-    text = kits.read_file(path)
-    block = kits._cell_block(text, cell)
+    text, block = _cell(path, cell)
     found = []
     for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", block):
         body = kits.braced(block, timing.start())
@@ -131,19 +147,18 @@ def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str,
 
 def read_scalars(path: Path, cell: str) -> dict[str, dict[str, float]]:
     """capacitance, rise_capacitance and fall_capacitance of every pin that has them."""
-    block = kits._cell_block(kits.read_file(path), cell)
+    _, block = _cell(path, cell)
     pins: dict[str, dict[str, float]] = {}
     for match in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
         body = kits.braced(block, match.start())
-        body = re.sub(r"(?s)\btiming\s*\(\s*\)\s*\{.*", "", body)
+        # the pin's own attributes, its timing and power groups taken out
+        while (group := re.search(r"\b(?:timing|internal_power)\s*\(\s*\)\s*\{", body)):
+            body = body[:group.start()] + body[group.start() + len(kits.braced(body, group.start())):]
         figures = {}
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             found = re.search(rf"^\s*{key}\s*:\s*([^;]*);", body, re.M)
             if found:
-                try:
-                    figures[key] = float(found.group(1))
-                except ValueError as error:
-                    raise PlaybackError(f"{path}: {cell} pin {match.group(1)} {key}: {error}") from error
+                figures[key] = _number(found.group(1), f"{path}: {cell} pin {match.group(1)} {key}")
         pins[match.group(1)] = figures
     return pins
 

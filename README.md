@@ -40,8 +40,9 @@ on a failed simulation, for which nothing is written.
 | `mlp extract` | Magic 8.3 extraction of the drawn unit ELT (W, L, AD, AS, PD, PS and coupling capacitance) |
 | `mlp device [--report FILE]` | drain current at VGS = VDS = VDD and full-swing gate charge of the unit ELT in every method, against split |
 | `mlp char --method METHOD [--cell CELL ...]` | characterises the cells (default: the method's CI sample) and rewrites that method's Liberty |
-| `mlp cap --cell CELL --pin PIN --method METHOD` | settled and ramp-window capacitance of a pin per edge and side state, each Miller part, the state used and the spread |
+| `mlp cap --cell CELL --pin PIN --method METHOD` | settled and ramp-window capacitance of a pin (an input, or a three-state output) per edge and state, each Miller part, the state used and the spread |
 | `mlp rerun --method METHOD [--cell CELL ...]` | the written capacitance, Miller parts and side states against separate ngspice runs (0.5 % and 2 %) |
+| `mlp playback --method METHOD [--cell CELL ...]` | every written receiver table and scalar capacitance against direct runs at slews and loads off the grid (5 % or 0.05 fF); prints the worst point per cell and pin |
 | `mlp netlist --method METHOD` | writes the cell netlists of one method only |
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
 | `mlp study --kit sky130A` | characterises every built cell and method and prints the pending list |
@@ -52,7 +53,10 @@ the drawn gate area as a measured gate-to-source capacitance) for ELT cells, and
 extracted (the netlist that `signoff extract` writes from the kit's layout, in build/extracted) for twins. An ELT
 cell's netlist is its twin's kit subcircuit with every nfet_01v8 finger turned into one unit ELT, drain on the node
 farther from VGND. Side states come from the cell's function: a delay table takes the slowest state point by point
-and the capacitance the largest, and both choices are written into the Liberty comments. Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
+and the capacitance the largest, and both choices are written into the Liberty comments. On the three-state cells
+(ebufn_1 and elt_ebufn) A is measured with TE_B high (driver off), TE_B with Z held at the rail that A selects, and
+Z with the driver off. Enable arcs start with Z at the other rail, and disable arcs end when Z has left its driven
+level by the output threshold into a 100 kΩ load towards the other rail. Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
 `build/meas/CORNER/METHOD/`, per-cell Liberty in `build/lib/CORNER/cells/METHOD/`, one library per method in
 `build/lib/CORNER/library/`, and the result cache in `build/cache/`.
 
@@ -63,9 +67,9 @@ that signoff's rebuilt check compares with a fresh build.
 
 | Cells | Method | Library |
 |---|---|---|
-| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1 | plain | libs/mlp_plain_tt.lib |
-| sky130_fd_sc_hd__inv_1, nand2_1 | extracted | libs/mlp_extracted_tt.lib |
-| elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2 | eq1 | libs/mlp_eq1_tt.lib |
+| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1, ebufn_1 | plain | libs/mlp_plain_tt.lib |
+| sky130_fd_sc_hd__inv_1, nand2_1, ebufn_1 | extracted | libs/mlp_extracted_tt.lib |
+| elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1 | libs/mlp_eq1_tt.lib |
 | elt_inv_x1, elt_nand2 | eq1fit | libs/mlp_eq1fit_tt.lib |
 | elt_inv_x1, elt_nand2 | magic | libs/mlp_magic_tt.lib |
 | elt_inv_x1, elt_nand2 | perimeter | libs/mlp_perimeter_tt.lib |
@@ -75,25 +79,27 @@ The extracted twins inv_4, nor2_1 and mux2_1 are built and signed off by `make s
 (signoff/twins_extracted_study.toml), because CI on 2 cores would pass 40 minutes with them.
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
-prints that list. The accuracy gates of later steps (the midpoint sweep, capacitance playback at unseen points
-and the timed path) are not built yet. They never stand on that list, because each will fail CI when missed
-from the step that builds it. The design is in doc/, with the review table in doc/design_review.rst.
+prints that list. The capacitance playback at unseen points runs in CI and fails it on any miss. The accuracy
+gates of later steps (the midpoint sweep and the timed path) are not built yet. No accuracy gate stands on that list,
+because each fails CI when missed from the step that builds it. The design is in doc/, with the review table in doc/design_review.rst.
 
 ## 4 Checks
 
 CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the unit ELT and builds the sample
-(`make sample`), runs the capacitance rerun (`make rerun`) and the device table (`make device`), and runs
+(`make sample`), runs the capacitance rerun (`make rerun`), the capacitance playback (`make playback`) and the
+device table (`make device`), and runs
 `signoff run` on each configuration (`make signoff`), then prints signoff/pending and the wall time of each stage.
 
 | Configuration | Cells | Reference |
 |---|---|---|
-| signoff/twins.toml | the five twins from the kit's SPICE | kit median error at most 25 % |
-| signoff/twins_extracted.toml | inv_1 and nand2_1 extracted from the kit's layout | kit median error at most 10 % |
-| signoff/elt.toml | the five ELT cells in eq1, with the planted faults | transistor runs only, no kit table |
+| signoff/twins.toml | the six twins from the kit's SPICE | kit median error at most 25 % |
+| signoff/twins_extracted.toml | inv_1, nand2_1 and ebufn_1 extracted from the kit's layout | kit median error at most 10 % |
+| signoff/elt.toml | the six ELT cells in eq1, with the planted faults | transistor runs only, no kit table |
 | signoff/elt_pair.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | elt_inv_x1, elt_nand2 | transistor runs only, no kit table |
 | signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
 
-The three planted faults built so far sit in signoff/elt.toml and are patches in tests/faults. The unit ELT's
+The four planted faults of the specification sit in signoff/elt.toml and are patches in tests/faults. The
+enable-swap fault is caught by the capacitance playback, whose command the entry runs. The unit ELT's
 configuration ends SIGNOFF OPEN, not PASS: the kit's rules poly.11 and x.2 refuse a closed gate ring with 45 degree
 corners, and the strip's gap breaks diff/tap.2, poly.7 and poly.8. These items and the LVS size stand in
 signoff/pending with their measured reasons (doc/design_review.rst, section 3). The device figures per method are in
