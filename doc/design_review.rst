@@ -72,7 +72,9 @@ unit ELT step (layout, Magic extraction, bins and the magic, perimeter and split
        0.5 % at the reference point and at the fastest and the slowest slew, and the receiver tables and both
        Miller parts at the reference point. tests/test_capacitance.py asserts a rise and fall gap above 5 % at
        the fastest slew on inv_1 and shows that a receiver table swapped between edges fails the rerun. The
-       enable-swap fault and the TE_B gap on elt_ebufn at 53 ps are the three-state step.
+       enable-swap fault is a [[fault]] entry of signoff/elt.toml whose command is the capacitance playback
+       (section 9). On elt_ebufn TE_B's edges are 4.75 % apart at 10 ps, a listed miss in
+       tests/test_three_state.py, and 26 % apart at 1.5 ns.
    * - B5
      - Committing every per-cell file at every corner is bulk results (about 4 MB at 7 × 7 for five
        methods and three corners, 23 MB at the refined grid).
@@ -89,9 +91,8 @@ unit ELT step (layout, Magic extraction, bins and the magic, perimeter and split
      - Ramp-window integration with no settle rule. TE_B is measured with Z held at the rail that A
        selects, and enable arcs start at the opposite rail (section 6.1).
      - The receiver tables need no settle rule, and the settled scalars end on the pin's own charge, never
-       on the output (finding C1, section 5). elt_ebufn and its enable arcs are the three-state step (pending
-       rows study:cell:elt_ebufn and study:twin:sky130_fd_sc_hd__ebufn_1). ``mlp cap`` on elt_ebufn A and
-       TE_B and signoff's enable arcs on twin and ELT cover them then.
+       on the output (finding C1, section 5). tests/test_three_state.py runs ``mlp cap``'s figures on
+       elt_ebufn A, TE_B and Z, and signoff's arcs check passes the enable arcs of ebufn_1 and elt_ebufn.
    * - L2, O3
      - Faults planted in the builder cancel. The factor 1 on the first term leaves K, the 4.40 µm bound
        and the corner term as they are while the aspect falls from 13.91 to 5.79, and a doubled L reaches
@@ -329,13 +330,13 @@ side-state step.
        times) until the charge changes by less than 0.1 % over the run's last tenth. A held-output run
        judges nothing else. The second simulations of ``mlp rerun`` use the same rule.
      - tests/test_measure.py: a charge that moves 0.099 % over the last tenth ends, 0.101 % runs longer, and
-       a held run whose output stays at 0.6 V ends on the pin's charge. elt_ebufn A with TE_B high is the
-       three-state step.
+       a held run whose output stays at 0.6 V ends on the pin's charge. tests/test_three_state.py: elt_ebufn
+       A with TE_B high ends with rise and fall within 0.5 %.
    * - C2
      - The wider CI sample may not fit 60 minutes on 2 cores.
      - high
      - CI time measured at this step (below). Past 40 minutes on 2 cores the extracted twins in CI shrink to
-       inv_1 and nand2_1 (ebufn_1 joins with the three-state step), and inv_4, nor2_1 and mux2_1 extracted
+       inv_1, nand2_1 and, from the three-state step, ebufn_1, and inv_4, nor2_1 and mux2_1 extracted
        run in ``make signoff-study`` (signoff/twins_extracted_study.toml).
      - ``taskset -c 0,1 .ci/run`` and ``.ci/run`` on a clean clone with an empty HOME, each stage timed
        (closing note of the side-state step).

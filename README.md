@@ -68,12 +68,16 @@ that signoff's rebuilt check compares with a fresh build.
 | Cells | Method | Library |
 |---|---|---|
 | sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1, ebufn_1 | plain | libs/mlp_plain_tt.lib |
-| sky130_fd_sc_hd__inv_1, nand2_1, ebufn_1 | extracted | libs/mlp_extracted_tt.lib |
+| sky130_fd_sc_hd__inv_1, nand2_1 (ebufn_1 characterised, left out) | extracted | libs/mlp_extracted_tt.lib |
 | elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1 | libs/mlp_eq1_tt.lib |
 | elt_inv_x1, elt_nand2 | eq1fit | libs/mlp_eq1fit_tt.lib |
 | elt_inv_x1, elt_nand2 | magic | libs/mlp_magic_tt.lib |
 | elt_inv_x1, elt_nand2 | perimeter | libs/mlp_perimeter_tt.lib |
 | elt_inv_x1, elt_nand2 | split | libs/mlp_split_tt.lib |
+
+A cell whose model misses its bar is characterised and played back as usual and left out of its method's
+library, with its measured error in cells/left_out.toml and a row in signoff/pending. The extracted ebufn_1 is
+such a cell: its kit median is 18.85 % against the 10 % bar of extracted netlists.
 
 The extracted twins inv_4, nor2_1 and mux2_1 are built and signed off by `make signoff-study`
 (signoff/twins_extracted_study.toml), because CI on 2 cores would pass 40 minutes with them.
