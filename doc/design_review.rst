@@ -603,7 +603,9 @@ step, on 8 cores.
      - The pull is 100 kΩ (``char.DISABLE_PULL``), so the driven level stays near its rail, and the disable
        delay ends when Z has moved from its level before the edge by 50 % of VDD. The delay is set by that
        resistor and the load, so it grows with load, while the kit's disable tables stay between 30 and
-       107 ps at every load. Signoff neither simulates disable arcs nor compares them with the kit.
+       107 ps at every load. Signoff neither simulates disable arcs nor compares them with the kit, so
+       tests/test_three_state.py compares elt_ebufn's disable delay at the reference point with ngspice's own
+       ``meas`` in a separate process (1013.11 ps out of 0 and 841.34 ps out of 1, equal to 0.01 ps).
    * - OpenSTA asks for disable transitions
      - Without transition tables on the three_state_disable group OpenSTA warns "missing rise_transition"
        and "missing fall_transition" (warning 1210), which fails signoff's liberty check.
@@ -627,3 +629,13 @@ step, on 8 cores.
        slew tables moved by at most 0.26 % and its receiver tables by 0.43 %, and the run took a quarter less
        time; at 10 the slews moved by 1.2 %.
      - 20 steps (``measure.EDGE_STEPS``), to leave room for the three ebufn cells in CI.
+
+The CI run of commit 123aae3 on a clean clone (8 cores) gave the figures below. Signoff's reference check gives a
+kit median of 11.92 % over the six plain twins, with ebufn_1 at 9.60 % (rise tables 11.01 %, fall 7.88 %), and
+9.26 % over inv_1 and nand2_1 extracted (9.40 % and 9.23 %). The extracted ebufn_1, outside the library, gives
+18.85 % (rise 22.83 %, fall 17.13 %) in a separate signoff run on a library of that cell alone. The capacitance
+playback passed every point of the sample. Its worst point is elt_nand2 A's receiver_capacitance2_rise at
+0.3437 ns and 30.6 fF, −2.24 % in eq1fit and split and −2.23 % in eq1, and nearly every cell's worst point is a
+receiver_capacitance2 table read between grid points below the direct run. With the enable-swap patch applied the
+playback fails 67 of elt_ebufn's 306 points, from +5.23 % on receiver_capacitance1_fall at 16.5 ps to +34.4 % on
+receiver_capacitance2_rise at 1.36 ns.

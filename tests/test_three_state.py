@@ -2,6 +2,7 @@
 # test_three_state.py : elt_ebufn arcs, disable delay, Liberty and pin charge
 # ---------------------------------------------------------------------------
 import math
+import re
 
 import numpy as np
 import pytest
@@ -229,3 +230,65 @@ def test_z_driver_off_capacitance_against_a_second_simulation(kit, elt, folder, 
     assert apart > RERUN_BOUND
     assert abs(ours["fall"] - second["rise"]) / second["rise"] > RERUN_BOUND
     assert abs(ours["rise"] - second["fall"]) / second["fall"] > RERUN_BOUND
+
+
+# ---------------------------------------------------------------------------
+# disable delay against a second simulation
+# ---------------------------------------------------------------------------
+
+DISABLE_CONTROL = """.control
+set num_threads=1
+tran {step} {stop} 0 {tmax}
+meas tran z_driven find v(z) at={start}
+let z_level = z_driven {way} {move}
+meas tran t_in when v(te_b)={half} rise=1
+meas tran t_out when v(z)=$&z_level {cross}=1
+.endc
+"""
+
+
+def batch_disable_delay(bench, state, ramp: float, load: float, rises: bool, folder) -> float:
+    """The disable delay of one run in a separate ngspice process, measured by ngspice's own meas."""
+    import subprocess
+
+    vdd = bench.corner.vdd
+    stop = char.first_stop(ramp, load, pulled=True) * 2
+    control = DISABLE_CONTROL.format(step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}", tmax=f"{ramp / 100:.6g}",
+                                     start=f"{char.RAMP_DELAY:.6g}", way="+" if rises else "-",
+                                     move=f"{0.5 * vdd:g}", half=f"{0.5 * vdd:g}",
+                                     cross="rise" if rises else "fall")
+    deck = bench.deck("TE_B", state.levels, True, ramp, load, None, control=control,
+                      pull=vdd if rises else 0.0)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "disable.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "disable.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    found = dict(re.findall(r"^\s*(t_in|t_out)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M))
+    assert run.returncode == 0 and set(found) == {"t_in", "t_out"}, run.stdout[-2000:] + run.stderr[-2000:]
+    return float(found["t_out"]) - float(found["t_in"])
+
+
+def test_disable_delay_against_a_second_simulation(kit, elt, folder, engine):
+    bench, grid, _ = char.prepare(kit, elt, METHOD, "tt", folder)
+    row, column = grid.reference
+    slew, load = grid.slews[row], grid.loads[column]
+    ramp = bench.header.ramp_time(slew) * bench.header.time_scale
+    disable = next(arc for arc in elt.arcs_of("TE_B") if arc.kind == cells.DISABLE)
+    jobs, delays = [], {}
+    for state in disable.states:
+        point = bench.arc_point("rise:disable", disable, state, "rise", slew, load, char.REFERENCE_STEPS_PER_RAMP)
+        point.key = spice.point_key(point.deck, folder, "tests")
+        jobs.append(spice.Job(f"disable/{state.label}", point.deck, [point], "arc", ["te_b", "z", "vin#branch"]))
+    results, failed = engine.run(jobs)
+    assert not failed, failed
+    for job, state in zip(jobs, disable.states):
+        ours = results[job.points[0].key]["delay"]
+        rises = char.output_rises(state, True)
+        second = batch_disable_delay(bench, state, ramp, load * bench.header.cap_scale, rises,
+                                     folder / "disable" / state.label.replace("=", ""))
+        delays[state.label] = ours
+        print(f"disable {state.label} ({'0 to Z' if rises else '1 to Z'}): engine {ours * 1e12:.2f} ps, "
+              f"second run {second * 1e12:.2f} ps")
+        assert ours == pytest.approx(second, rel=0.01)
+    # the two edges lie far enough apart that a swap or a factor of 2 would not pass
+    low, high = sorted(delays.values())
+    assert high / low > 1.02 and 2.0 * low > high * 1.01

@@ -303,7 +303,7 @@ class Cell:
         return self.inputs + ([self.output] if self.three_state else [])
 
     def scalar_states(self, pin: str) -> list[ScalarState]:
-        """Where each scalar capacitance of the pin is measured (§6.1 of the architecture).
+        """Where each scalar capacitance of the pin is measured (architecture, section 6.1).
 
         An ordinary cell's pin takes its arc's side states with the output free. On
         a three-state cell a data pin is measured with the driver off, an enable

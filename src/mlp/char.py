@@ -17,7 +17,7 @@ STOP_PER_FARAD = 40e3        # load term of the first stop time (ohms)
 STEPS_PER_RAMP = 20          # largest step is the ramp over this, or the stop over STEPS_PER_RUN
 REFERENCE_STEPS_PER_RAMP = 100   # the scalars' and Miller parts' runs; the capacitance rerun takes 200
 STEPS_PER_RUN = 200
-DISABLE_PULL = 100e3         # ohms from a disabled output to the rail it leaves towards (§6.1)
+DISABLE_PULL = 100e3         # ohms from a disabled output to the rail it leaves towards
 OWN_OUTPUT = 5e-15           # farads taken for the cell's own output in the first stop of a pulled run
 DRIVEN_WINDOW = 5e-9         # a three-state output's charge is taken to this long after its ramp
 

@@ -1,12 +1,9 @@
 # ---------------------------------------------------------------------------
-# playback.py : written capacitance against direct runs at points the tables never saw
+# playback.py : written capacitance against direct runs off the grid
 # ---------------------------------------------------------------------------
-# The capacitance playback of the architecture (§8.2): every receiver-capacitance
-# table and every scalar capacitance of a written cell, read back from its
-# Liberty, against ngspice runs of the transistor netlist at slews and loads off
-# the characterisation grid, in the side state that the measurement file records.
-# The bound is 5 % or 0.05 fF, whichever is larger. A missing table, an unread
-# value or a failed run fails the check; it never passes or counts as zero.
+# Each receiver table and scalar capacitance is read back from the Liberty and
+# compared, in its recorded side state, with ngspice runs of the transistor
+# netlist at slews and loads that the characterisation never ran.
 from __future__ import annotations
 
 import math
