@@ -638,4 +638,6 @@ playback passed every point of the sample. Its worst point is elt_nand2 A's rece
 0.3437 ns and 30.6 fF, −2.24 % in eq1fit and split and −2.23 % in eq1, and nearly every cell's worst point is a
 receiver_capacitance2 table read between grid points below the direct run. With the enable-swap patch applied the
 playback fails 67 of elt_ebufn's 306 points, from +5.23 % on receiver_capacitance1_fall at 16.5 ps to +34.4 % on
-receiver_capacitance2_rise at 1.36 ns.
+receiver_capacitance2_rise at 1.36 ns. ``.ci/run`` on a clean clone with an empty HOME took 760 s on 8 cores and
+1417 s on 2 cores (``taskset -c 0,1``), of which the sample took 414 s and 1027 s and the playback 89 s and
+104 s, under the 40 minutes past which the extracted twins in CI would shrink further (finding C2).
