@@ -335,11 +335,12 @@ side-state step.
    * - C2
      - The wider CI sample may not fit 60 minutes on 2 cores.
      - high
-     - CI time measured at this step (below). Past 40 minutes on 2 cores the extracted twins in CI shrink to
-       inv_1, nand2_1 and, from the three-state step, ebufn_1, and inv_4, nor2_1 and mux2_1 extracted
-       run in ``make signoff-study`` (signoff/twins_extracted_study.toml).
+     - CI time measured at every step that grows the sample. Past 40 minutes on 2 cores the extracted twins
+       in CI shrink to inv_1, nand2_1 and ebufn_1, and the rest run in ``make signoff-study``
+       (signoff/twins_extracted_study.toml). The side-state step passed 40 minutes and shrank them; from the
+       three-state step, whose CI runs well under 40 minutes (section 9), all six are in CI again.
      - ``taskset -c 0,1 .ci/run`` and ``.ci/run`` on a clean clone with an empty HOME, each stage timed
-       (closing note of the side-state step).
+       (closing notes of the side-state and three-state steps).
    * - C3
      - The split of the old step promised a CI sample that needs the unit ELT, and left the length fault
        away from the cell it touches.

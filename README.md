@@ -68,7 +68,7 @@ that signoff's rebuilt check compares with a fresh build.
 | Cells | Method | Library |
 |---|---|---|
 | sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1, ebufn_1 | plain | libs/mlp_plain_tt.lib |
-| sky130_fd_sc_hd__inv_1, nand2_1 (ebufn_1 characterised, left out) | extracted | libs/mlp_extracted_tt.lib |
+| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1 (ebufn_1 characterised, left out) | extracted | libs/mlp_extracted_tt.lib |
 | elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1 | libs/mlp_eq1_tt.lib |
 | elt_inv_x1, elt_nand2 | eq1fit | libs/mlp_eq1fit_tt.lib |
 | elt_inv_x1, elt_nand2 | magic | libs/mlp_magic_tt.lib |
@@ -79,8 +79,8 @@ A cell whose model misses its bar is characterised and played back as usual and 
 library, with its measured error in cells/left_out.toml and a row in signoff/pending. The extracted ebufn_1 is
 such a cell: its kit median is 18.85 % against the 10 % bar of extracted netlists.
 
-The extracted twins inv_4, nor2_1 and mux2_1 are built and signed off by `make signoff-study`
-(signoff/twins_extracted_study.toml), because CI on 2 cores would pass 40 minutes with them.
+`make signoff-study` extracts and characterises every twin in its own build folder (build/study) and signs it off
+with signoff/twins_extracted_study.toml, for the study report.
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
 prints that list. The capacitance playback at unseen points runs in CI and fails it on any miss. The accuracy
@@ -97,7 +97,7 @@ device table (`make device`), and runs
 | Configuration | Cells | Reference |
 |---|---|---|
 | signoff/twins.toml | the six twins from the kit's SPICE | kit median error at most 25 % |
-| signoff/twins_extracted.toml | inv_1, nand2_1 and ebufn_1 extracted from the kit's layout | kit median error at most 10 % |
+| signoff/twins_extracted.toml | the six twins extracted from the kit's layout (ebufn_1 left out of the library) | kit median error at most 10 % |
 | signoff/elt.toml | the six ELT cells in eq1, with the planted faults | transistor runs only, no kit table |
 | signoff/elt_pair.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | elt_inv_x1, elt_nand2 | transistor runs only, no kit table |
 | signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
