@@ -641,4 +641,5 @@ receiver_capacitance2 table read between grid points below the direct run. With 
 playback fails 67 of elt_ebufn's 306 points, from +5.23 % on receiver_capacitance1_fall at 16.5 ps to +34.4 % on
 receiver_capacitance2_rise at 1.36 ns. ``.ci/run`` on a clean clone with an empty HOME took 760 s on 8 cores and
 1417 s on 2 cores (``taskset -c 0,1``), of which the sample took 414 s and 1027 s and the playback 89 s and
-104 s, under the 40 minutes past which the extracted twins in CI would shrink further (finding C2).
+104 s. That is well under the 40 minutes of finding C2, so inv_4, nor2_1 and mux2_1 extracted joined CI again
+after that run, and the closing note of the three-state step gives the CI time with them.
