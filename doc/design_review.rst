@@ -630,6 +630,14 @@ step, on 8 cores.
        slew tables moved by at most 0.26 % and its receiver tables by 0.43 %, and the run took a quarter less
        time; at 10 the slews moved by 1.2 %.
      - 20 steps (``measure.EDGE_STEPS``), to leave room for the three ebufn cells in CI.
+   * - The cache key held the deck alone
+     - Two points with the same deck and another largest step or measurement setting (an output measured
+       or only the pin's charge) shared one key. No such pair occurred in the sample, but a scalar run of an
+       ordinary cell built apart from its arc run would have taken the arc run's figures.
+     - Fixed. The key also holds each point's stop, largest step and measurement settings
+       (``spice.Point.identity``). A scalar run of an ordinary cell is its arc's loaded run
+       (``Bench.scalar_point``), and a run that two roles share is simulated once. The libraries of the
+       sample came out byte for byte the same.
 
 The CI run of commit 123aae3 on a clean clone (8 cores) gave the figures below. Signoff's reference check gives a
 kit median of 11.92 % over the six plain twins, with ebufn_1 at 9.60 % (rise tables 11.01 %, fall 7.88 %), and

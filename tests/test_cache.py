@@ -74,6 +74,16 @@ def test_changed_header_values_miss():
         spice.engine_digest(sources, "input_threshold_pct_rise=40.0")
 
 
+def test_same_deck_with_another_step_or_measurement_misses(loaded_point, bench):
+    base = bench[0].netlist.parent
+    key = spice.point_key(loaded_point.deck, base, "tests", loaded_point.identity)
+    finer = dataclasses.replace(loaded_point, tmax=loaded_point.tmax / 5)
+    held = dataclasses.replace(loaded_point, settle=loaded_point.settle | {"output_rises": None})
+    assert spice.point_key(loaded_point.deck, base, "tests", loaded_point.identity) == key
+    assert spice.point_key(finer.deck, base, "tests", finer.identity) != key
+    assert spice.point_key(held.deck, base, "tests", held.identity) != key
+
+
 # ---------------------------------------------------------------------------
 # failed runs
 # ---------------------------------------------------------------------------

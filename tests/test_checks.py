@@ -27,6 +27,13 @@ def test_just_past_the_bound_fails(sign):
     assert comparison.line().startswith("FAIL ")
 
 
+def test_a_figure_reported_and_not_judged_says_so_with_its_reason():
+    comparison = Comparison("pin", RERUN * 1.006, RERUN, checks.RERUN_BOUND, note="a fixed window")
+    assert not comparison.passed
+    assert comparison.line().startswith("note ")
+    assert comparison.line().endswith("; not judged: a fixed window")
+
+
 def test_error_sign_follows_the_table():
     assert Comparison("pin", 1.01 * RERUN, RERUN, checks.RERUN_BOUND).error == pytest.approx(0.01)
     assert Comparison("pin", 0.99 * RERUN, RERUN, checks.RERUN_BOUND).error == pytest.approx(-0.01)

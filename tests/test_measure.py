@@ -154,6 +154,21 @@ def test_held_output_ends_on_the_pin_charge_alone():
     assert measure.arc(creeping(0.002, output_end=0.6), held) is None
 
 
+def test_fixed_window_takes_the_charge_to_its_end_however_it_creeps():
+    # a driven three-state output: the window ends at window_end, with no settle rule
+    driven = SETTLE | {"output_rises": None, "window_end": 0.95e-9}
+    result = measure.arc(creeping(0.01, output_end=0.6), driven)
+    # half of the trickle falls between 0.9 and 0.95 ns
+    assert result["settled_capacitance"] == pytest.approx(PIN * 1.005, rel=1e-4)
+
+
+@pytest.mark.parametrize("end, measured", [(1e-9 * (1 - 0.9e-6), True), (1e-9 * (1 + 1.1e-6), False)])
+def test_fixed_window_just_inside_and_past_the_run(end, measured):
+    # a run that stops short of the window asks for a longer one
+    driven = SETTLE | {"output_rises": None, "window_end": end}
+    assert (measure.arc(creeping(0.0), driven) is not None) == measured
+
+
 def test_output_that_never_crosses_raises():
     # output sits at its final rail from the start: a side state that does not switch it
     wave = waves()

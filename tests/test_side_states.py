@@ -133,6 +133,8 @@ def synthetic(arc, delays: dict, ramps: dict, settled: dict):
                                     "receiver_capacitance2": 1.1 * ramp * 1e-15,
                                     "ramp_capacitance": ramp * 1e-15,
                                     "settled_capacitance": settled[(state.label, edge)] * 1e-15}
+            # an ordinary cell's scalar is its loaded run at the reference point
+            roles[(arc.pin, state.label, edge, "scalar")] = f"{state.label}/{edge}/1/1"
             key = f"{state.label}/{edge}/held"
             roles[(arc.pin, state.label, edge, "held")] = key
             results[key] = {"ramp_capacitance": 0.5e-15, "settled_capacitance": 0.6e-15}

@@ -151,20 +151,22 @@ class Bench:
             settle["window_end"] = stop
         return spice.Point(label=label, alters=alters, stop=stop, tmax=tmax, settle=settle, deck=deck)
 
+    def arc_termination(self, arc: cells.Arc, state: cells.SideState, edge: str) -> dict:
+        """Pull and initial level of one arc's loaded run: an enabled output starts at the other rail,
+        a disabled one is pulled towards the rail it leaves for."""
+        input_rises = EDGES[edge]
+        if arc.kind == cells.ENABLE:
+            return {"initial": start_level(state, input_rises, self.corner.vdd)}
+        if arc.kind == cells.DISABLE:
+            return {"pull": self.corner.vdd if output_rises(state, input_rises) else 0.0}
+        return {}
+
     def arc_point(self, label: str, arc: cells.Arc, state: cells.SideState, edge: str, slew: float,
                   load: float, steps_per_ramp: float | None = None) -> spice.Point:
-        """A loaded run of one arc: an enabled output starts at the other rail, a disabled one is pulled
-        towards the rail it leaves for."""
+        """A loaded run of one arc."""
         input_rises = EDGES[edge]
-        rises = output_rises(state, input_rises)
-        vdd = self.corner.vdd
-        pull = initial = None
-        if arc.kind == cells.ENABLE:
-            initial = start_level(state, input_rises, vdd)
-        elif arc.kind == cells.DISABLE:
-            pull = vdd if rises else 0.0
-        return self.point(label, arc.pin, state.levels, input_rises, rises, slew, load,
-                          steps_per_ramp=steps_per_ramp, pull=pull, initial=initial)
+        return self.point(label, arc.pin, state.levels, input_rises, output_rises(state, input_rises), slew, load,
+                          steps_per_ramp=steps_per_ramp, **self.arc_termination(arc, state, edge))
 
     def held_point(self, label: str, arc: cells.Arc, state: cells.SideState, edge: str,
                    slew: float) -> spice.Point:
@@ -174,18 +176,23 @@ class Bench:
                           hold=start_level(state, input_rises, self.corner.vdd),
                           steps_per_ramp=REFERENCE_STEPS_PER_RAMP)
 
+    def scalar_termination(self, scalar: cells.ScalarState, load: float) -> dict:
+        """Load and hold of the run of one capacitance state (three-state cells)."""
+        if scalar.output == "held":
+            return {"load": None, "hold": self.corner.vdd * scalar.level}
+        if scalar.output == "driven":
+            return {"load": None}
+        return {"load": load}
+
     def scalar_point(self, label: str, pin: str, scalar: cells.ScalarState, edge: str, slew: float,
                      load: float, steps_per_ramp: float | None = REFERENCE_STEPS_PER_RAMP) -> spice.Point:
-        """The pin's own charge in one of its capacitance states (three-state cells)."""
-        input_rises = EDGES[edge]
-        if scalar.output == "held":
-            return self.point(label, pin, scalar.levels, input_rises, None, slew, None,
-                              hold=self.corner.vdd * scalar.level, steps_per_ramp=steps_per_ramp)
-        if scalar.output == "driven":
-            return self.point(label, pin, scalar.levels, input_rises, None, slew, None,
-                              steps_per_ramp=steps_per_ramp)
-        return self.point(label, pin, scalar.levels, input_rises, None, slew, load,
-                          steps_per_ramp=steps_per_ramp)
+        """The run of one capacitance state of the pin. On an ordinary cell it is the loaded run of the
+        pin's arc in that side state."""
+        if self.cell.three_state is None:
+            arc = self.cell.arc(pin)
+            return self.arc_point(label, arc, arc.state(scalar.label), edge, slew, load, steps_per_ramp)
+        return self.point(label, pin, scalar.levels, EDGES[edge], None, slew, steps_per_ramp=steps_per_ramp,
+                          **self.scalar_termination(scalar, load))
 
 
 def first_stop(ramp: float, load_farad: float | None, pulled: bool = False, driven: bool = False) -> float:
@@ -222,9 +229,8 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
     """Jobs of every arc point in every side state, the held-output runs and the scalars' runs.
 
     Roles map to point keys: (pin, state, edge, "grid", row, column), (pin, state,
-    edge, "held") and, on a three-state cell, (pin, scalar state, edge, "scalar").
-    An ordinary cell's scalar is its loaded run at the reference point
-    (scalar_role).
+    edge, "held") and (pin, capacitance state, edge, "scalar"). A run that two roles
+    share is simulated once.
     """
     jobs: list[spice.Job] = []
     roles: dict = {}
@@ -233,7 +239,7 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
     cell = bench.cell
 
     def keyed(point: spice.Point) -> spice.Point:
-        point.key = spice.point_key(point.deck, base, engine_key)
+        point.key = spice.point_key(point.deck, base, engine_key, point.identity)
         return point
 
     for arc in cell.arcs:
@@ -267,17 +273,19 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
                 roles[(arc.pin, state.label, edge, "held")] = held.key
                 jobs.append(spice.Job(f"{name}/held", held.deck, [held], "arc", [arc.pin.lower(), "vin#branch"]))
 
-    # scalar capacitance
+    # scalar capacitance; on an ordinary cell, and for a held run met above, the run exists already
+    known = set(roles.values())
     for pin in cell.capacitance_pins:
         if pins is not None and pin not in pins:
             continue
         for scalar in cell.scalar_states(pin):
             for edge in EDGES:
-                if cell.three_state is None:
-                    continue           # the loaded run at the reference point (scalar_role)
                 point = keyed(bench.scalar_point(f"{edge}:scalar", pin, scalar, edge, grid.slews[middle_slew],
                                                  grid.loads[middle_load]))
                 roles[(pin, scalar.label, edge, "scalar")] = point.key
+                if point.key in known:
+                    continue
+                known.add(point.key)
                 name = f"{cell.name}/{bench.method}/{pin}/scalar/{scalar.label.replace(' ', ',')}/{edge}"
                 jobs.append(spice.Job(name, point.deck, [point], "arc", [pin.lower(), "vin#branch"]))
     return jobs, roles
@@ -364,13 +372,6 @@ def describe(cell: Cell, pin: str, label: str) -> str:
     return text
 
 
-def scalar_role(cell: Cell, pin: str, label: str, edge: str, grid: Grid) -> tuple:
-    """The run of a scalar: an ordinary cell's loaded run at the reference point, else its own."""
-    if cell.three_state is None:
-        return (pin, label, edge, "grid", *grid.reference)
-    return (pin, label, edge, "scalar")
-
-
 def miller_arc(cell: Cell, pin: str, edge: str) -> cells.Arc | None:
     """The arc whose free and held runs give the pin's Miller part on this input edge."""
     for arc in cell.arcs_of(pin) if pin in cell.inputs else []:
@@ -389,7 +390,7 @@ def pin_figures(cell: Cell, pin: str, edge: str, roles: dict, results: dict, gri
     """
     per_state = {}
     for scalar in cell.scalar_states(pin):
-        run = results[roles[scalar_role(cell, pin, scalar.label, edge, grid)]]
+        run = results[roles[(pin, scalar.label, edge, "scalar")]]
         per_state[scalar.label] = {"settled": run["settled_capacitance"] / cap_unit,
                                    "ramp": run["ramp_capacitance"] / cap_unit}
     chosen = largest({label: figures["settled"] for label, figures in per_state.items()})

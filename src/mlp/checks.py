@@ -108,14 +108,8 @@ class Run:
 def arc_run(bench: char.Bench, arc: cells.Arc, state: cells.SideState, edge: str, slew: float,
             load: float) -> Run:
     """The characterisation's loaded run of one arc, as a second simulation."""
-    point = bench.arc_point("rerun", arc, state, edge, slew, load)
-    vdd = bench.corner.vdd
-    pull = initial = None
-    if arc.kind == cells.DISABLE:
-        pull = vdd if point.settle["output_rises"] else 0.0
-    elif arc.kind == cells.ENABLE:
-        initial = char.start_level(state, char.EDGES[edge], vdd)
-    return Run(arc.pin, tuple(sorted(state.levels.items())), char.EDGES[edge], slew, load, pull=pull, initial=initial)
+    return Run(arc.pin, tuple(sorted(state.levels.items())), char.EDGES[edge], slew, load,
+               **bench.arc_termination(arc, state, edge))
 
 
 def held_run(bench: char.Bench, arc: cells.Arc, state: cells.SideState, edge: str, slew: float) -> Run:
@@ -125,12 +119,9 @@ def held_run(bench: char.Bench, arc: cells.Arc, state: cells.SideState, edge: st
 
 def scalar_run(bench: char.Bench, pin: str, scalar: cells.ScalarState, edge: str, slew: float,
                load: float) -> Run:
-    levels = tuple(sorted(scalar.levels.items()))
-    if scalar.output == "held":
-        return Run(pin, levels, char.EDGES[edge], slew, None, hold=bench.corner.vdd * scalar.level)
-    if scalar.output == "driven":
-        return Run(pin, levels, char.EDGES[edge], slew, None)
-    return Run(pin, levels, char.EDGES[edge], slew, load)
+    """The run of one capacitance state; on an ordinary cell that is the arc's loaded run."""
+    return Run(pin, tuple(sorted(scalar.levels.items())), char.EDGES[edge], slew,
+               **bench.scalar_termination(scalar, load))
 
 
 def rerun_deck(bench: char.Bench, run: Run, stretch: int = 0) -> str:
@@ -190,7 +181,7 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
     column = data["index_2"].index(load)
 
     # what each comparison needs, then every distinct run once, each in its own folder
-    wanted: list[tuple] = []      # (name, table value, run, part, bound, floor, minus run[, note])
+    wanted: list[tuple] = []      # (name, table value, run, part, bound, floor, minus run, note)
     for pin in cell.capacitance_pins:
         if pin not in written:
             raise CheckError(f"{library}: cell {cell.name} has no capacitance on pin {pin}")
@@ -218,20 +209,21 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
             for other in cell.scalar_states(pin):
                 if other.label != figures["state"]:
                     wanted.append((f"{name}/{edge}_settled[{other.label}]", figures["states"][other.label]["settled"],
-                                   scalar_run(bench, pin, other, edge, slew, load), "settled", RERUN_BOUND, 0.0, None))
+                                   scalar_run(bench, pin, other, edge, slew, load), "settled", RERUN_BOUND, 0.0, None,
+                                   ""))
 
             # receiver tables at the reference point, in the state each timing group records there
             for timing in data["arcs"].get(pin, []):
-                if edge not in timing.get("edges", list(char.EDGES)):
+                if edge not in timing["edges"]:
                     continue
-                arc = next(arc for arc in cell.arcs_of(pin) if arc.kind == timing.get("kind", cells.COMBINATIONAL))
+                arc = next(arc for arc in cell.arcs_of(pin) if arc.kind == timing["kind"])
                 label = timing["chosen"][f"receiver_capacitance_{edge}"]["reference"]
                 run = arc_run(bench, arc, arc.state(label), edge, slew, load)
                 for part in ("1", "2"):
                     group = f"receiver_capacitance{part}_{edge}"
                     table = liberty.read_table(library, cell.name, pin, group, timing["sense"], arc.kind)
                     wanted.append((f"{name}/{timing['sense']}/{group}", table[row][column], run, part,
-                                   RERUN_BOUND, 0.0, None))
+                                   RERUN_BOUND, 0.0, None, ""))
 
             # Miller parts, ramp window and settled
             arc = char.miller_arc(cell, pin, edge)
@@ -240,9 +232,9 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
                 free = arc_run(bench, arc, state, edge, slew, load)
                 held = held_run(bench, arc, state, edge, slew)
                 wanted.append((f"{name}/{edge}_miller_ramp", figures["miller_ramp"], free, "ramp",
-                               MILLER_BOUND, MILLER_FLOOR, held))
+                               MILLER_BOUND, MILLER_FLOOR, held, ""))
                 wanted.append((f"{name}/{edge}_miller_settled", figures["miller_settled"], free, "settled",
-                               MILLER_BOUND, MILLER_FLOOR, held))
+                               MILLER_BOUND, MILLER_FLOOR, held, ""))
 
     runs = list(dict.fromkeys([item[2] for item in wanted] + [item[6] for item in wanted if item[6]]))
     base = Path(build) / "run" / "rerun" / method / cell.name
@@ -260,7 +252,7 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
         return -charge / span / header.cap_scale
 
     comparisons = []
-    for name, table, run, part, bound, floor, minus, *note in wanted:
+    for name, table, run, part, bound, floor, minus, note in wanted:
         rerun = capacitance(run, part) - (capacitance(minus, part) if minus else 0.0)
-        comparisons.append(Comparison(name, table, rerun, bound, floor, *note))
+        comparisons.append(Comparison(name, table, rerun, bound, floor, note))
     return comparisons

@@ -192,7 +192,7 @@ def _run(kit: kits.Kit, corner_name: str, devices: list[Device], figures: tuple[
         points = []
         for figure in figures:
             entry = point(corner, device, figure, section)
-            entry.key = spice.point_key(entry.deck, build, engine_key)
+            entry.key = spice.point_key(entry.deck, build, engine_key, entry.identity)
             points.append(entry)
         jobs.append(spice.Job(f"device/{corner_name}/{device.name}", points[0].deck, points, "device", PROBES))
     results, failed = engine.run(jobs)

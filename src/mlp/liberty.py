@@ -123,7 +123,7 @@ def timing_group(pin: str, timing: dict, template: str) -> list[str]:
              f"{indent}/* side states {', '.join(timing['states'])}; slowest at the reference point: "
              f"{delays}; largest receiver capacitance there: {receivers} */"]
     tables = dict(timing["tables"])
-    if timing.get("kind") == "three_state_disable":
+    if timing["kind"] == "three_state_disable":
         # A disabled output is left floating, so it has no driven edge to take a slew from. The
         # transitions are written as a scalar zero, which OpenSTA asks for and no check reads.
         lines.append(f"{indent}/* rise_transition and fall_transition: zero, a disabled output has no driven edge */")
@@ -135,7 +135,7 @@ def timing_group(pin: str, timing: dict, template: str) -> list[str]:
     if "rise_transition" in tables:
         lines += _group("rise_transition", template, tables["rise_transition"], indent)
     lines += [f"{indent}timing_sense : \"{timing['sense']}\";",
-              f"{indent}timing_type : \"{timing.get('kind', 'combinational')}\";",
+              f"{indent}timing_type : \"{timing['kind']}\";",
               "            }"]
     return lines
 

@@ -233,12 +233,14 @@ def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, bui
     points = unseen_points(data["index_1"], data["index_2"])
 
     jobs: dict[str, spice.Job] = {}
+    asked: set[str] = set()
 
     def ask(name: str, point: spice.Point, probes: list[str]) -> str:
-        point.key = spice.point_key(point.deck, base, engine_key)
-        job = jobs.setdefault(name, spice.Job(name, point.deck, [], "arc", probes))
-        if point.key not in {item.key for item in job.points}:
-            job.points.append(point)
+        """The point's key; a point already asked for under any name runs once."""
+        point.key = spice.point_key(point.deck, base, engine_key, point.identity)
+        if point.key not in asked:
+            asked.add(point.key)
+            jobs.setdefault(name, spice.Job(name, point.deck, [], "arc", probes)).points.append(point)
         return point.key
 
     # receiver tables: every state of the timing group at each point; the largest ramp charge is taken,
@@ -246,11 +248,11 @@ def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, bui
     receivers = []
     for pin, timings in data["arcs"].items():
         for timing in timings:
-            kind = timing.get("kind", cells.COMBINATIONAL)
+            kind = timing["kind"]
             arc = next((arc for arc in cell.arcs_of(pin) if arc.kind == kind), None)
             if arc is None:
                 raise PlaybackError(f"{cell.name}: the measurements name a {kind} arc on {pin} that the cell lacks")
-            for edge in timing.get("edges", list(char.EDGES)):
+            for edge in timing["edges"]:
                 for part in ("1", "2"):
                     group = f"receiver_capacitance{part}_{edge}"
                     index_1, index_2, values = read_table(library, cell.name, pin, group, timing["sense"], kind)
@@ -280,19 +282,12 @@ def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, bui
             label = data["pins"][pin][edge]["state"]
             scalar = cell.scalar_state(pin, label)
             keys = []
+            name = f"{cell.name}/{method}/{pin}/scalar/{label}/{edge}/playback"
             for slew, load in points:
-                if cell.three_state is None:
-                    arc = cell.arc(pin)
-                    point = bench.arc_point(f"{edge}:{slew}:{load}", arc, arc.state(label), edge, slew, load,
-                                            PLAYBACK_STEPS_PER_RAMP)
-                    name = f"{cell.name}/{method}/{pin}/{arc.kind}/{label}/{edge}/playback"
-                    probes = [pin.lower(), cell.output.lower(), "vin#branch"]
-                else:
-                    point = bench.scalar_point(f"{edge}:{slew}:{load}", pin, scalar, edge, slew, load,
-                                               PLAYBACK_STEPS_PER_RAMP)
-                    name = f"{cell.name}/{method}/{pin}/scalar/{label}/{edge}/playback"
-                    probes = [pin.lower(), "vin#branch"]
-                keys.append((slew, None if scalar.output != "loaded" else load, ask(name, point, probes)))
+                point = bench.scalar_point(f"{edge}:{slew}:{load}", pin, scalar, edge, slew, load,
+                                           PLAYBACK_STEPS_PER_RAMP)
+                keys.append((slew, None if scalar.output != "loaded" else load,
+                             ask(name, point, [pin.lower(), cell.output.lower(), "vin#branch"])))
             scalars.append((pin, edge, label, written[pin], keys))
 
     results, failed = engine.run(list(jobs.values()))

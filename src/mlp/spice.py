@@ -116,8 +116,11 @@ def engine_digest(measure_sources: list[Path], header_key: str) -> str:
     return digest.hexdigest()
 
 
-def point_key(deck: str, base: Path, engine: str) -> str:
+def point_key(deck: str, base: Path, engine: str, identity: str = "") -> str:
+    """The cache key of one point: its deck, every file the deck reads, the engine and `identity`
+    (a Point's stop, largest step and measurement settings)."""
     digest = hashlib.sha256(deck.encode())
+    digest.update(identity.encode())
     for path in included_files(deck, base):
         digest.update(str(path).encode())
         digest.update(_file_digest(path).encode())
@@ -159,6 +162,11 @@ class Point:
     settle: dict               # passed to the measurement
     deck: str = ""             # complete point deck, the cache key's text
     key: str = ""
+
+    @property
+    def identity(self) -> str:
+        """What the point's figures depend on beyond its deck, for the cache key."""
+        return json.dumps({"stop": self.stop, "tmax": self.tmax, "settle": self.settle}, sort_keys=True)
 
 
 @dataclass
