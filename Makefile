@@ -10,7 +10,7 @@ MLP     := PYTHONPATH=src $(PYTHON) -m mlp.cli
 METHOD  ?= eq1
 CORNER  ?= tt
 
-.PHONY: setup study test layout device extract-twins sample rerun playback netlist lib signoff signoff-study clean
+.PHONY: setup study test layout device extract-twins sample rerun playback sweep map netlist lib signoff signoff-study clean
 
 $(VENV)/done: pyproject.toml
 	/usr/bin/python3.13 -m venv $(VENV)
@@ -30,7 +30,7 @@ test: setup
 TWIN_METHODS  := plain extracted
 ELT_METHODS   := eq1 eq1fit
 DRAWN_METHODS := magic perimeter split
-PAIR_METHODS  := eq1fit magic perimeter split
+OTHER_METHODS := eq1fit magic perimeter split
 
 layout: setup
 	$(MLP) layout --corner $(CORNER)
@@ -62,6 +62,18 @@ playback:
 	        || status=1; \
 	done; exit $$status
 
+# written delay and slew tables against direct runs at every interval midpoint; any miss fails
+sweep:
+	status=0; for method in $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS); do \
+	    $(MLP) sweep --method $$method --corner $(CORNER) || status=1; \
+	done; exit $$status
+
+# Yosys maps the small design with each method's library and reads each per-cell file
+map:
+	status=0; for method in $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS); do \
+	    $(MLP) map --method $$method --corner $(CORNER) || status=1; \
+	done; exit $$status
+
 netlist:
 	$(MLP) netlist --method $(METHOD) --corner $(CORNER)
 
@@ -72,7 +84,7 @@ signoff:
 	signoff run signoff/twins.toml
 	signoff run signoff/twins_extracted.toml
 	signoff run signoff/elt.toml
-	for method in $(PAIR_METHODS); do signoff run signoff/elt_pair.toml -D method=$$method || exit 1; done
+	for method in $(OTHER_METHODS); do signoff run signoff/elt_methods.toml -D method=$$method || exit 1; done
 	signoff run signoff/unit_elt.toml
 
 # every built twin extracted, on its own build folder

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 # the -D method=... variants of each configuration in CI
-CI_METHODS = {"elt_pair.toml": ("eq1fit", "magic", "perimeter", "split")}
+CI_METHODS = {"elt_methods.toml": ("eq1fit", "magic", "perimeter", "split")}
 
 
 def committed_paths() -> set[str]:

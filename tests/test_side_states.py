@@ -141,7 +141,7 @@ def synthetic(arc, delays: dict, ramps: dict, settled: dict):
     return roles, results
 
 
-GRID = char.Grid([0.1, 0.2], [0.01, 0.02])
+GRID = char.Grid([0.1, 0.2], [0.01, 0.02], (0.2, 0.02))
 FLAT = [[1.0, 1.0], [1.0, 1.0]]
 
 

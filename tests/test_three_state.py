@@ -132,12 +132,13 @@ def test_te_b_takes_the_larger_a_level(kit, elt, folder, engine):
 def reference_grid(kit, cell) -> char.Grid:
     grid = char.cell_grid(kit, cell, "tt")
     row, column = grid.reference
-    return char.Grid([grid.slews[row]], [grid.loads[column]])
+    return char.Grid([grid.slews[row]], [grid.loads[column]], grid.middle)
 
 
 def check_liberty(kit, cell, folder, roles: dict, results: dict) -> None:
     header = kits.read_header(kit.liberty("tt"))
     data = char.tables(cell, METHOD, "tt", reference_grid(kit, cell), header, roles, results)
+    data["sizing"] = {"rounds": [{"size": [1, 1], "midpoints": 0, "misses": 0}], "misses": []}
     text = liberty.library_text("three_state", [data], header, kits.corner("tt"),
                                 {cell.name: liberty.twin_area(kit, "tt", cell.twin)})
     path = liberty.write(folder / "three_state" / f"{cell.name}.lib", text)

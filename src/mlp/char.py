@@ -30,29 +30,30 @@ class CharError(RuntimeError):
 # grid
 # ---------------------------------------------------------------------------
 
-def refine_thirds(values: list[float]) -> list[float]:
-    """The kit's index with every interval split into thirds (7 values give 19)."""
-    refined = []
-    for low, high in zip(values, values[1:]):
-        step = (high - low) / 3.0
-        refined += [low, low + step, low + 2.0 * step]
-    refined.append(values[-1])
-    return [float(f"{value:.7g}") for value in refined]
+def index_value(value: float) -> float:
+    """A grid value as the Liberty writes it, so that the run and the written index agree."""
+    return float(f"{value:.7g}")
 
 
 @dataclass(frozen=True)
 class Grid:
     slews: list[float]        # Liberty time unit
     loads: list[float]        # Liberty capacitance unit
+    middle: tuple[float, float]   # the reference point, the kit index's middle values
 
     @property
     def reference(self) -> tuple[int, int]:
-        return len(self.slews) // 2, len(self.loads) // 2
+        return self.slews.index(self.middle[0]), self.loads.index(self.middle[1])
+
+    @property
+    def size(self) -> str:
+        return f"{len(self.slews)} x {len(self.loads)}"
 
 
 def cell_grid(kit: kits.Kit, cell: Cell, corner_name: str) -> Grid:
+    """The twin's own kit index, where every table starts."""
     slews, loads = kits.cell_index(kit.liberty(corner_name), cell.twin)
-    return Grid(refine_thirds(slews), refine_thirds(loads))
+    return Grid(slews, loads, (slews[len(slews) // 2], loads[len(loads) // 2]))
 
 
 # ---------------------------------------------------------------------------
@@ -309,12 +310,12 @@ def _run(engine: spice.Engine, jobs: list[spice.Job], what: str, progress=None) 
     return results
 
 
-def characterise(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Path,
-                 engine: spice.Engine, split: int = 4, progress=None) -> dict:
-    bench, grid, engine_key = prepare(kit, cell, method, corner_name, build)
+def measure(bench: Bench, grid: Grid, engine_key: str, engine: spice.Engine, split: int = 4,
+            progress=None) -> dict:
+    """Measured tables of a prepared testbench on one grid."""
     jobs, roles = build_jobs(bench, grid, engine_key, split)
-    results = _run(engine, jobs, f"{cell.name} {method} {corner_name}", progress)
-    return tables(cell, method, corner_name, grid, bench.header, roles, results)
+    results = _run(engine, jobs, f"{bench.cell.name} {bench.method} {bench.corner.name}", progress)
+    return tables(bench.cell, bench.method, bench.corner.name, grid, bench.header, roles, results)
 
 
 def pin_capacitance(kit: kits.Kit, cell: Cell, pin: str, method: str, corner_name: str, build: Path,
@@ -431,6 +432,12 @@ def sense_groups(arc: cells.Arc) -> list[tuple[str, list]]:
             ("negative_unate", [state for state in arc.states if not state.positive])]
 
 
+def delay_candidates(arc: cells.Arc, states: list, out_edge: str) -> list[tuple[cells.SideState, str]]:
+    """The (side state, input edge) runs of a timing group that give this output edge."""
+    return [(state, edge) for state in states for edge in arc.edges
+            if output_rises(state, EDGES[edge]) == (out_edge == "rise")]
+
+
 def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.Header,
            roles: dict, results: dict) -> dict:
     """Measured figures in Liberty units, the input of the Liberty writer.
@@ -463,8 +470,7 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
 
             # delay and transition per output edge
             for out_edge in EDGES:
-                candidates = [(state, edge) for state in states for edge in arc.edges
-                              if output_rises(state, EDGES[edge]) == (out_edge == "rise")]
+                candidates = delay_candidates(arc, states, out_edge)
                 if not candidates:
                     continue
                 delay = [[0.0 for _ in size[1]] for _ in size[0]]
@@ -536,7 +542,7 @@ def read(build: Path, corner_name: str, method: str, cell: str) -> dict:
     except json.JSONDecodeError as error:
         raise CharError(f"measurements at {path} cannot be read: {error}") from error
     for key in ("cell", "twin", "method", "corner", "output", "function", "index_1", "index_2",
-                "reference", "arcs", "pins"):
+                "reference", "arcs", "pins", "sizing"):
         if key not in data:
             raise CharError(f"measurements at {path} lack {key!r}")
     return data

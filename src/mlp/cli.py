@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from mlp import bins, cells, char, checks, device, extract, extracted, geometry, kit as kits, layout, liberty, playback, spice
+from mlp import bins, cells, char, checks, device, extract, extracted, geometry, kit as kits, layout, liberty, mapping, playback, spice, sweep
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
 
@@ -21,8 +21,9 @@ ELT_CELLS = ["elt_inv_x1", "elt_inv_x4", "elt_nand2", "elt_nor2", "elt_mux2", "e
 # every twin extracted: CI stays under the 40 minutes on 2 cores past which this would shrink to inv_1,
 # nand2_1 and ebufn_1 (design review C2)
 EXTRACTED_IN_CI = TWINS
+# ABC maps with three cell classes or more, so every other method holds an inverter, a NAND and a NOR
 SAMPLE = ({"plain": TWINS, "extracted": EXTRACTED_IN_CI, "eq1": ELT_CELLS}
-          | {method: ["elt_inv_x1", "elt_nand2"] for method in cells.METHODS if method != "eq1"})
+          | {method: ["elt_inv_x1", "elt_nand2", "elt_nor2"] for method in cells.METHODS if method != "eq1"})
 
 
 def _print(text: str = "") -> None:
@@ -229,7 +230,7 @@ def _write_liberty(kit: kits.Kit, method: str, corner_name: str) -> list[Path]:
         text = liberty.library_text(f"{data['cell']}_{method}_{corner_name}", [data], header, corner, areas)
         written.append(liberty.write(BUILD / "lib" / corner_name / "cells" / method / f"{data['cell']}.lib", text))
     name = liberty.library_name(method, corner_name)
-    missing = cells.left_out(method, corner_name)
+    missing = cells.left_out(method, corner_name) | sweep.left_out(datasets)
     kept = [data for data in datasets if data["cell"] not in missing]
     for data in datasets:
         if data["cell"] in missing:
@@ -250,8 +251,8 @@ def command_lib(args) -> int:
 
 def _characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, engine: spice.Engine) -> dict:
     started = time.perf_counter()
-    data = char.characterise(kit, cell, method, corner_name, BUILD, engine,
-                             progress=lambda line: _print(f"  {cell.name} {method}: {line}"))
+    data = sweep.characterise(kit, cell, method, corner_name, BUILD, engine,
+                              progress=lambda line: _print(f"  {cell.name} {method}: {line}"))
     path = char.save(data, BUILD)
     _print(f"measured {cell.name} {method} {corner_name} in {time.perf_counter() - started:.1f} s: {path}")
     _print(f"  engine: {engine.summary()}")
@@ -388,6 +389,61 @@ def command_playback(args) -> int:
 
 
 # ---------------------------------------------------------------------------
+# mlp sweep
+# ---------------------------------------------------------------------------
+
+def command_sweep(args) -> int:
+    kit = kits.Kit.open(args.kit)
+    engine = _engine(args)
+    header = kits.read_header(kit.liberty(args.corner))
+    found = []
+    for cell in _cells_of(args.method, kit, args.cell):
+        library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
+        netlist = cells.netlist_path(BUILD, args.method, cell.name).resolve()
+        if not library.is_file() or not netlist.is_file():
+            raise sweep.SweepError(f"{cell.name} {args.method}: no Liberty {library} or netlist {netlist}")
+        bench = char.Bench(kit, cell, args.method, kits.corner(args.corner), header, netlist)
+        data = char.read(BUILD, args.corner, args.method, cell.name)
+        compared = sweep.sweep(bench, data, engine, sweep.liberty_reader(library, cell.name))
+        missed = [item for item in compared if not item.passed]
+        for item in missed:
+            _print(item.line())
+        if missed and cell.name in sweep.left_out([data]):
+            # its library leaves it out, and signoff's present item fails unless signoff/pending lists it
+            _print(f"midpoint sweep {cell.name} {args.method}: {len(missed)} misses not judged, the cell is left out "
+                   f"of {liberty.library_name(args.method, args.corner)}: {sweep.left_out([data])[cell.name]}")
+            continue
+        _print(f"midpoint sweep {cell.name} {args.method}: grid {len(data['index_1'])} x {len(data['index_2'])}, "
+               f"{len(compared) - len(missed)} of {len(compared)} midpoints within {sweep.BOUND:.0%} or "
+               f"{sweep.FLOOR * 1e12:g} ps; worst per table:")
+        for item in sweep.worst_per_table(compared).values():
+            _print(f"  {item.line()}")
+        found += compared
+    missed = [item for item in found if not item.passed]
+    if missed:
+        _print(f"midpoint sweep {args.method}: {len(missed)} of {len(found)} midpoints outside the bound")
+    return 1 if missed else 0
+
+
+# ---------------------------------------------------------------------------
+# mlp map
+# ---------------------------------------------------------------------------
+
+def command_map(args) -> int:
+    kit = kits.Kit.open(args.kit)
+    chosen = _cells_of(args.method, kit, args.cell)
+    folder = BUILD / "mapping" / args.corner / args.method
+    library = BUILD / "lib" / args.corner / "library" / f"{liberty.library_name(args.method, args.corner)}.lib"
+    mapped = mapping.map_library(library, folder)
+    _print(f"mapped {mapping.DESIGN.name} with {mapped.line()}")
+    for cell in chosen:
+        read = mapping.read_cell(BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib", cell,
+                                 folder / "cells")
+        _print(f"read {read.line()} under a one-instance design")
+    return 0
+
+
+# ---------------------------------------------------------------------------
 # parser
 # ---------------------------------------------------------------------------
 
@@ -447,6 +503,12 @@ def parser() -> argparse.ArgumentParser:
     sub = commands.add_parser("playback", help="written capacitance against direct runs at points off the grid")
     common(sub, many=True)
     sub.set_defaults(run=command_playback)
+    sub = commands.add_parser("sweep", help="written delay and slew tables against direct runs at every midpoint")
+    common(sub, many=True)
+    sub.set_defaults(run=command_sweep)
+    sub = commands.add_parser("map", help="Yosys mapping with the method's library, and each per-cell file read")
+    common(sub, many=True)
+    sub.set_defaults(run=command_map)
     sub = commands.add_parser("study", help="characterise every built cell and method")
     common(sub, method=False)
     sub.set_defaults(run=command_study)
@@ -461,7 +523,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"mlp: refused: {error}", file=sys.stderr)
         return 2
     except (char.CharError, spice.SpiceError, checks.CheckError, extract.ExtractError,
-            extracted.ExtractedError, device.DeviceError, bins.BinError, playback.PlaybackError) as error:
+            extracted.ExtractedError, device.DeviceError, bins.BinError, playback.PlaybackError,
+            sweep.SweepError, mapping.MappingError) as error:
         print(f"mlp: failed: {error}", file=sys.stderr)
         return 1
 

@@ -47,8 +47,11 @@ def pin_scalars(data: dict, pin: str) -> dict:
 
 def cell_group(data: dict, area: float) -> list[str]:
     template = template_name(data)
-    reference = data["reference"]
+    rounds = ", ".join(f"{round_['size'][0]} x {round_['size'][1]} with {round_['misses']} of "
+                       f"{round_['midpoints']} outside" for round_ in data["sizing"]["rounds"])
     lines = [f"    cell (\"{data['cell']}\") {{",
+             f"        /* index sized by the midpoint sweep from the kit's own (5 % or 2 ps at every interval "
+             f"midpoint): {rounds} */",
              f"        area : {area:.7g};",
              "        driver_waveform_fall : \"ramp\";",
              "        driver_waveform_rise : \"ramp\";",

@@ -9,6 +9,7 @@ from __future__ import annotations
 import math
 import re
 from dataclasses import dataclass
+from typing import ClassVar
 from pathlib import Path
 
 from mlp import cells, char, kit as kits, spice
@@ -166,6 +167,9 @@ def read_scalars(path: Path, cell: str) -> dict[str, dict[str, float]]:
 
 @dataclass
 class Playback:
+    SHARE: ClassVar[float] = BOUND
+    UNIT: ClassVar[str] = "fF"     # a thousandth of the Liberty unit (pF here, ns for the sweep's ps)
+
     cell: str
     pin: str
     table: str                 # Liberty group or attribute, with its timing group
@@ -178,7 +182,7 @@ class Playback:
 
     @property
     def allowed(self) -> float:
-        return max(BOUND * abs(self.ngspice), self.floor)
+        return max(self.SHARE * abs(self.ngspice), self.floor)
 
     @property
     def passed(self) -> bool:
@@ -198,15 +202,15 @@ class Playback:
     def line(self) -> str:
         where = f"slew {self.slew:.7g}" + (f", load {self.load:.7g}" if self.load is not None else "")
         return (f"{'pass' if self.passed else 'FAIL'} {self.cell}/{self.pin}/{self.table} at {where} "
-                f"[{self.state}]: Liberty {self.written * 1e3:.4f} fF, ngspice {self.ngspice * 1e3:.4f} fF, "
-                f"{self.error * 100:+.2f} % (allowed {self.allowed * 1e3:.4f} fF)")
+                f"[{self.state}]: Liberty {self.written * 1e3:.4f} {self.UNIT}, ngspice {self.ngspice * 1e3:.4f} "
+                f"{self.UNIT}, {self.error * 100:+.2f} % (allowed {self.allowed * 1e3:.4f} {self.UNIT})")
 
 
-def worst(found: list[Playback]) -> dict[tuple[str, str], Playback]:
-    """The comparison furthest from its bound per cell and pin; the first found wins a tie."""
-    picked: dict[tuple[str, str], Playback] = {}
+def worst(found: list[Playback], group=lambda item: (item.cell, item.pin)) -> dict:
+    """The comparison furthest from its bound per group (cell and pin by default); the first found wins a tie."""
+    picked: dict = {}
     for item in found:
-        key = (item.cell, item.pin)
+        key = group(item)
         if key not in picked or item.overshoot > picked[key].overshoot:
             picked[key] = item
     return picked

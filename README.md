@@ -39,10 +39,12 @@ on a failed simulation, for which nothing is written.
 | `mlp layout` | draws the unit ELT from cells/unit_elt.toml into build/gds, with its schematic, and prints drawn against table figures |
 | `mlp extract` | Magic 8.3 extraction of the drawn unit ELT (W, L, AD, AS, PD, PS and coupling capacitance) |
 | `mlp device [--report FILE]` | drain current at VGS = VDS = VDD and full-swing gate charge of the unit ELT in every method, against split |
-| `mlp char --method METHOD [--cell CELL ...]` | characterises the cells (default: the method's CI sample) and rewrites that method's Liberty |
+| `mlp char --method METHOD [--cell CELL ...]` | characterises the cells (default: the method's CI sample) on grids sized by the midpoint sweep and rewrites that method's Liberty |
 | `mlp cap --cell CELL --pin PIN --method METHOD` | settled and ramp-window capacitance of a pin (an input, or a three-state output) per edge and state, each Miller part, the state used and the spread |
 | `mlp rerun --method METHOD [--cell CELL ...]` | the written capacitance, Miller parts and side states against separate ngspice runs (0.5 % and 2 %) |
 | `mlp playback --method METHOD [--cell CELL ...]` | every written receiver table and scalar capacitance against direct runs at slews and loads off the grid (5 % or 0.05 fF); prints the worst point per cell and pin |
+| `mlp sweep --method METHOD [--cell CELL ...]` | every written delay and transition table against direct runs at the middle of every interval (5 % or 2 ps); prints the worst midpoint per table |
+| `mlp map --method METHOD [--cell CELL ...]` | Yosys maps tests/cases/map_design.v with the method's library, checks the cells used and proves the netlist equal to the design, then reads each per-cell file under a one-instance design |
 | `mlp netlist --method METHOD` | writes the cell netlists of one method only |
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
 | `mlp study --kit sky130A` | characterises every built cell and method and prints the pending list |
@@ -70,10 +72,13 @@ that signoff's rebuilt check compares with a fresh build.
 | sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1, ebufn_1 | plain | libs/mlp_plain_tt.lib |
 | sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1 (ebufn_1 characterised, left out) | extracted | libs/mlp_extracted_tt.lib |
 | elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1 | libs/mlp_eq1_tt.lib |
-| elt_inv_x1, elt_nand2 | eq1fit | libs/mlp_eq1fit_tt.lib |
-| elt_inv_x1, elt_nand2 | magic | libs/mlp_magic_tt.lib |
-| elt_inv_x1, elt_nand2 | perimeter | libs/mlp_perimeter_tt.lib |
-| elt_inv_x1, elt_nand2 | split | libs/mlp_split_tt.lib |
+| elt_inv_x1, elt_nand2, elt_nor2 | eq1fit | libs/mlp_eq1fit_tt.lib |
+| elt_inv_x1, elt_nand2, elt_nor2 | magic | libs/mlp_magic_tt.lib |
+| elt_inv_x1, elt_nand2, elt_nor2 | perimeter | libs/mlp_perimeter_tt.lib |
+| elt_inv_x1, elt_nand2, elt_nor2 | split | libs/mlp_split_tt.lib |
+
+Every method other than eq1 holds three cells in CI, because ABC maps only with a library of three cell
+classes or more ("Library with only 2 cell classes cannot be used").
 
 A cell whose model misses its bar is characterised and played back as usual and left out of its method's
 library, with its measured error in cells/left_out.toml and a row in signoff/pending. The extracted ebufn_1 is
@@ -83,23 +88,41 @@ such a cell: its kit median is 18.85 % against the 10 % bar of extracted netlist
 with signoff/twins_extracted_study.toml, for the study report.
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
-prints that list. The capacitance playback at unseen points runs in CI and fails it on any miss. The accuracy
-gates of later steps (the midpoint sweep and the timed path) are not built yet. No accuracy gate stands on that list,
+prints that list. The capacitance playback at unseen points and the midpoint sweep run in CI and fail it on any
+miss. The accuracy gate of a later step (the timed path) is not built yet. No accuracy gate stands on that list,
 because each fails CI when missed from the step that builds it. The design is in doc/, with the review table in doc/design_review.rst.
 
-## 4 Checks
+## 4 Grids
+
+Every table of a cell starts from its twin's kit index (7 × 7). After each characterisation the cell's delay and
+transition tables are compared with direct runs at the middle of every interval on both axes, the slowest side
+state taken as in the tables. Where a midpoint misses 5 % or 2 ps, whichever is larger, the middle of that
+interval is added on both axes, so the missed point becomes a grid point, and the cell is characterised again.
+The kit's values and the reference point (the kit index's middle slew and load) are kept. The budget is 19 values
+per axis, spent on the worst misses first. A cell that still misses at the budget is left out of its method's
+library with its error, and `mlp sweep` names it without judging it. Each cell's Liberty comment gives the
+size and misses of every round.
+
+## 5 Checks
 
 CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the unit ELT and builds the sample
-(`make sample`), runs the capacitance rerun (`make rerun`), the capacitance playback (`make playback`) and the
-device table (`make device`), and runs
-`signoff run` on each configuration (`make signoff`), then prints signoff/pending and the wall time of each stage.
+(`make sample`), runs the capacitance rerun (`make rerun`), the capacitance playback (`make playback`), the
+midpoint sweep of the written tables (`make sweep`), Yosys mapping with each method's library (`make map`) and
+the device table (`make device`), and runs `signoff run` on each configuration (`make signoff`), then prints
+signoff/pending and the wall time of each stage.
+
+Yosys maps with ABC's classic mapper (`abc -liberty LIB -script +strash;dch,-f;map;topo`). ABC's default
+script runs the `&nf` mapper, which ends on signal 11 ("ABC failed with status B") when the library holds no
+buffer cell. The kit's own inv_1, nand2_1 and nor2_1 fail the same way and map once buf_1 is added
+(tests/test_mapping.py). The mapped netlist must hold library cells only and is proved equal to the design by
+SAT in Yosys.
 
 | Configuration | Cells | Reference |
 |---|---|---|
 | signoff/twins.toml | the six twins from the kit's SPICE | kit median error at most 25 % |
 | signoff/twins_extracted.toml | the six twins extracted from the kit's layout (ebufn_1 left out of the library) | kit median error at most 10 % |
 | signoff/elt.toml | the six ELT cells in eq1, with the planted faults | transistor runs only, no kit table |
-| signoff/elt_pair.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | elt_inv_x1, elt_nand2 | transistor runs only, no kit table |
+| signoff/elt_methods.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | elt_inv_x1, elt_nand2, elt_nor2 | transistor runs only, no kit table |
 | signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
 
 The four planted faults of the specification sit in signoff/elt.toml and are patches in tests/faults. The
