@@ -17,8 +17,10 @@ builds it.
 The table below lists every finding of the design review of the architecture. Section numbers in the fix
 column refer to the architecture. Steps of the order of work are named by their content, because the
 architecture renumbered them on 2026-12-22. Built so far are the first step, the side-state step (elt_inv_x4,
-elt_nand2, elt_nor2 and elt_mux2 with their twins plain and extracted, settled scalars, the length fault) and the
-unit ELT step (layout, Magic extraction, bins and the magic, perimeter and split methods).
+elt_nand2, elt_nor2 and elt_mux2 with their twins plain and extracted, settled scalars, the length fault), the
+unit ELT step (layout, Magic extraction, bins and the magic, perimeter and split methods), the three-state step
+(ebufn_1 and elt_ebufn, capacitance playback, the enable-swap fault) and the midpoint-sweep step (grids sized by
+the sweep, Yosys mapping).
 
 .. list-table::
    :header-rows: 1
@@ -45,17 +47,19 @@ unit ELT step (layout, Magic extraction, bins and the magic, perimeter and split
      - high
      - A sweep runs every interval midpoint against direct runs, and the index gains points where one misses.
        The kit's values are kept and the budget is 19 × 19 (section 6.2).
-     - In this step the kit index is split into thirds (19 × 19, ``char.refine_thirds``). The midpoint
-       sweep and the refinement it drives are the midpoint-sweep step (an accuracy gate, so it is not on the pending list).
-       The sweep must list the 11 misses of inv_1 at 7 × 7 and none at the refined grid.
+     - Each cell's grid starts from the kit index and gains the middle of every missed interval on both
+       axes until every midpoint passes (``sweep.characterise``), within 19 values per axis. ``make sweep``
+       runs every midpoint of every written table in CI and fails it on a miss. tests/test_sweep.py finds
+       inv_1's 11 misses of 36 on cell_fall at 7 × 7 and none at the 10 × 12 grid it settles on. The sizes
+       of every cell are in section 10.
    * - B3
      - CI cannot build all 42 (cell, netlist) sets in 60 minutes. The tt corner alone takes about
        107 CPU minutes at 7 × 7, and faults placed in every variant would need 20 fault copies.
      - high
      - CI builds a fixed sample and ``make signoff-study`` runs the full build. Each fault sits in one
        configuration (sections 8.1 and 12).
-     - CI builds the five twins plain, inv_1 and nand2_1 extracted, the five ELT cells in eq1 and
-       elt_inv_x1 and elt_nand2 in eq1fit, magic, perimeter and split, and draws and extracts the unit ELT.
+     - CI builds the six twins plain and extracted, the six ELT cells in eq1 and elt_inv_x1, elt_nand2
+       and elt_nor2 in eq1fit, magic, perimeter and split, and draws and extracts the unit ELT.
        ``.ci/run`` prints the wall time of each stage. The three faults sit in signoff/elt.toml (eq1 only).
        The figures of the clean-clone runs are in section 5 (C2).
    * - B4, O1
@@ -157,8 +161,10 @@ unit ELT step (layout, Magic extraction, bins and the magic, perimeter and split
      - medium
      - Mapping uses each method's library, and per-cell files are read with a one-instance design
        (sections 8.2 and 10).
-     - The step of the midpoint sweep and Yosys mapping (pending row study:yosys:mapping), which must also
-       reproduce the status-B failure and explain or list it. Signoff's liberty check already reads every written library in Yosys.
+     - ``make map`` maps a small design with each method's library and reads every per-cell file under a
+       one-instance design. Status B is ABC ending on signal 11 in its ``&nf`` mapper when the library holds no
+       buffer, so the classic mapper is used. ABC also refuses two cell classes, so every method holds three
+       cells in CI. tests/test_mapping.py reproduces both and section 10 gives the figures.
 
 Two further observations of the review are not faults and have no row. At the unit ELT eq1 and eq1fit differ
 by 0.35 % in W, and the W rule (W/L)eff × Leff differs by about 6 % in drive from a rule matched to the
@@ -185,9 +191,8 @@ c2c94ca.
    * - CI sample lacks the timed-path and Yosys cells
      - CI built only elt_inv_x1 (eq1, eq1fit) and the twin inv_1. The timed path needs elt_inv_x1,
        elt_nand2, elt_nor2, elt_mux2, elt_inv_x4 and elt_ebufn, and ABC refuses a library of one cell.
-     - Settled but for elt_ebufn. CI builds the five ELT cells of this step in eq1 and elt_inv_x1 and
-       elt_nand2 in every other method, so every method library holds two cell kinds. elt_ebufn joins with
-       the three-state step (pending row study:sample:ci_cells).
+     - Settled. CI builds the six ELT cells in eq1, and elt_inv_x1, elt_nand2 and elt_nor2 in every
+       other method, because ABC refuses a library of fewer than three cell classes (section 10).
    * - Scalar pin capacitance cannot meet 5 % playback across slews and loads
      - The ramp-window capacitance of elt_inv_x1 (eq1, pin A, rise) ran from 2.60 fF at the 10 ps slew and
        the largest load to 3.20 fF at the 1.5 ns slew and the lightest load, 18.5 % from the scalar at the
@@ -651,3 +656,120 @@ receiver_capacitance2_rise at 1.36 ns. ``.ci/run`` on a clean clone with an empt
 1417 s on 2 cores (``taskset -c 0,1``), of which the sample took 414 s and 1027 s and the playback 89 s and
 104 s. That is well under the 40 minutes of finding C2, so inv_4, nor2_1 and mux2_1 extracted joined CI again
 after that run, and the closing note of the three-state step gives the CI time with them.
+
+
+10 Findings of the midpoint-sweep step
+======================================
+
+Every table now starts from the twin's kit index and grows where the sweep finds a midpoint outside 5 % or
+2 ps (README, section 4). The table below gives the grid of each cell of the CI sample and the midpoints
+outside the bound in each round, from ``make sample`` and ``make sweep`` at tt in the clean-clone CI run of
+commit COMMIT. A midpoint is counted once per table, so a cell with two pins and two side states has four
+tables per pin and edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Method
+     - Cell
+     - Rounds (grid, midpoints outside the bound of those run)
+   * - plain
+     - inv_1
+     - 7 × 7 (11 of 144), 10 × 12 (0 of 396)
+   * - plain
+     - inv_4
+     - 7 × 7 (13 of 144), 11 × 12 (2 of 440), 13 × 13 (0 of 576)
+   * - plain
+     - nand2_1
+     - 7 × 7 (16 of 288), 9 × 12 (0 of 704)
+   * - plain
+     - nor2_1
+     - 7 × 7 (15 of 288), 9 × 13 (0 of 768)
+   * - plain, extracted
+     - mux2_1, ebufn_1
+     - 7 × 7 (0 of 576 and 0 of 360)
+   * - extracted
+     - inv_1
+     - 7 × 7 (9 of 144), 9 × 12 (0 of 352)
+   * - extracted
+     - inv_4
+     - 7 × 7 (12 of 144), 10 × 13 (1 of 432), 11 × 14 (0 of 520)
+   * - extracted
+     - nand2_1
+     - 7 × 7 (9 of 288), 8 × 12 (0 of 616)
+   * - extracted
+     - nor2_1
+     - 7 × 7 (13 of 288), 9 × 12 (0 of 704)
+   * - eq1, eq1fit, perimeter, split
+     - elt_inv_x1
+     - 7 × 7 (11 of 144), 10 × 12 (2 of 396), 12 × 13 (0 of 528)
+   * - magic
+     - elt_inv_x1
+     - 7 × 7 (13 of 144), 11 × 12 (2 of 440), 13 × 13 (0 of 576)
+   * - eq1
+     - elt_inv_x4
+     - 7 × 7 (13 of 144), 11 × 11 (2 of 400), 13 × 12 (0 of 528)
+   * - every ELT method
+     - elt_nand2
+     - 7 × 7 (22 or 23 of 288), 10 × 13 (2 or 3 of 864), 12 × 14 (0 of 1144)
+   * - eq1, eq1fit, perimeter, split
+     - elt_nor2
+     - 7 × 7 (23 or 24 of 288), 10 × 13 (1 of 864), 11 × 14 (0 of 1040)
+   * - magic
+     - elt_nor2
+     - 7 × 7 (23 of 288), 10 × 13 (0 of 864)
+   * - eq1
+     - elt_mux2
+     - 7 × 7 (6 of 576), 8 × 9 (0 of 896)
+   * - eq1
+     - elt_ebufn
+     - 7 × 7 (0 of 360)
+
+At the kit index nearly every miss lies on the cell_fall table of an inverting cell. elt_mux2 misses twice on
+the cell_rise table of each of its pins, and elt_inv_x4 once on rise_transition. The table below lists what
+else the step showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Measured
+     - Status
+   * - inv_1 at the kit index (B2)
+     - 11 of 36 midpoints of cell_fall miss, as the plan review found. The one furthest from its bound is
+       −17.5 % at 1.075 ns and 2.45 fF (31.10 ps written, 37.68 ps simulated), and the largest relative error
+       −32.4 % at 1.075 ns and 0.92 fF. The plan review gave −25.9 % as the worst.
+     - Sized to 10 × 12. tests/test_sweep.py holds the 11 misses and the clean grid.
+   * - mux2_1 at the kit index (B2)
+     - No midpoint misses on plain or extracted mux2_1. The plan review found 5 of 36 on the S slew
+       (−31.9 %), before S was written as one timing group per sense (finding F1). The cause of the
+       difference was not measured.
+     - Written at 7 × 7.
+   * - Midpoints that pass only by the floor
+     - At the final grids the worst midpoints of elt_nor2 B cell_fall lie at 0.95 to 1.00 of the bound, where
+       the delay is 6 to 20 ps at 0.86 ns and 2 ps is the larger bound (elt_nor2 magic: 18.198 ps written,
+       20.197 ps simulated).
+     - Within the bound. A grid refined past the kit's middle would be needed to keep more margin there.
+   * - Edge midpoints
+     - The sweep runs the centre of every table cell. A probe of every edge midpoint (one axis at an
+       interval's middle, the other on the grid) at the final grids of the whole sample found no point outside
+       the bound. The worst was −4.85 % on plain mux2_1 A1 rise_transition at 1.5 ns and 6.4 fF.
+     - Not part of CI. Signoff's arcs check runs one point between grid points on every table and passes.
+   * - ABC refuses two cell classes
+     - The two-cell libraries of eq1fit, magic, perimeter and split (elt_inv_x1 and elt_nand2) fail with
+       "Library with only 2 cell classes cannot be used", as a one-cell file does with 1.
+     - elt_nor2 joins those methods in CI (signoff/elt_methods.toml), the cheapest third class.
+       tests/test_mapping.py holds one and two classes failing and three mapping.
+   * - ABC failed with status B (O5)
+     - ABC's default script ends on signal 11 in ``&nf`` when the library holds no buffer cell. The kit's own
+       inv_1, nand2_1 and nor2_1 fail the same way and map once buf_1 is added.
+     - ``mlp map`` uses the classic mapper (``+strash;dch,-f;map;topo``). tests/test_mapping.py reproduces
+       both outcomes with the kit's cells. Every method's library maps map_design.v onto 14 inverters,
+       23 NAND2 and 10 NOR2 cells, proved equal to the design by SAT.
+   * - The CI sweep reuses the sizing runs
+     - ``make sweep`` reads the written per-cell Liberty, but its direct runs are the decks of the sizing
+       loop's last round and come from the result cache.
+     - It judges the writer, the index and the rounding of every table. Signoff's arcs check simulates one
+       point between grid points of every table afresh.

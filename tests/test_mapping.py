@@ -150,3 +150,12 @@ def test_a_cell_whose_pins_differ_from_the_liberty_fails(inv1_build, kit, tmp_pa
 
 def test_map_command_refuses_an_unknown_kit():
     assert cli.main(["map", "--method", "eq1", "--kit", "nokit"]) == 2
+
+
+def test_a_refusal_names_the_cells_left_out_of_the_library(build, capsys):
+    library = build / "lib" / "tt" / "library" / "mlp_eq1fit_tt.lib"
+    library.parent.mkdir(parents=True)
+    subset(EQ1.read_text(), ["elt_inv_x1", "elt_nand2"], library)
+    assert cli.main(["map", "--method", "eq1fit"]) == 1
+    error = capsys.readouterr().err
+    assert "2 cell classes" in error and "left out of the library: elt_nor2" in error

@@ -169,6 +169,23 @@ def test_delay_takes_the_slowest_state_point_by_point_with_its_own_transition(he
 
 
 @pytest.mark.parametrize("swap", [False, True])
+def test_transition_takes_the_slowest_state_even_where_its_delay_is_not(header, swap):
+    states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=True)]
+    cell, arc = make_cell("positive_unate", states)
+    delays = {("B=0", "rise"): [[0.10, 0.30], [0.50, 0.70]], ("B=1", "rise"): [[0.20, 0.25], [0.55, 0.60]],
+              ("B=0", "fall"): FLAT, ("B=1", "fall"): FLAT}
+    roles, results = synthetic(arc, delays, {key: FLAT for key in delays}, {key: 3.0 for key in delays})
+    # at (0, 0) the faster state B=0 has the slower edge
+    results[roles[("A", "B=0", "rise", "grid", 0, 0)]]["transition"] = 0.9e-9
+    if swap:
+        results = dict(reversed(list(results.items())))
+    (timing,) = char.tables(cell, "plain", "tt", GRID, header, roles, results)["arcs"]["A"]
+    assert timing["tables"]["cell_rise"][0][0] == pytest.approx(0.20)
+    assert timing["tables"]["rise_transition"] == approx_table([[0.90, 0.60], [1.10, 1.40]])
+    assert timing["chosen"]["rise_transition"]["points"] == {"B=0 rise": 3, "B=1 rise": 1}
+
+
+@pytest.mark.parametrize("swap", [False, True])
 def test_receiver_tables_take_the_largest_ramp_charge_point_by_point(header, swap):
     states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=True)]
     cell, arc = make_cell("positive_unate", states)

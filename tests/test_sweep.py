@@ -64,6 +64,45 @@ def test_two_picoseconds_where_it_is_the_larger():
     assert "ps" in midpoint(0.03, 0.03).line()
 
 
+def test_the_sizing_bound_at_the_cells_smallest_value():
+    # 80 % of 5 % of the smallest value 0.08 ns is 3.2 ps
+    assert sweep.SIZING_MARGIN == 0.8
+    inside = Midpoint("c", "A", FALL, 0.1, 0.01, "none rise", 0.10319, 0.1, FLOOR, smallest=0.08)
+    assert inside.passed and inside.within_cell
+    past = Midpoint("c", "A", FALL, 0.1, 0.01, "none rise", 0.10321, 0.1, FLOOR, smallest=0.08)
+    assert past.passed and not past.within_cell
+    assert past.cell_overshoot == pytest.approx(0.00321 / 0.0032)
+    # where 2 ps is the larger, the sizing bound is 1.6 ps
+    small = Midpoint("c", "A", FALL, 0.1, 0.01, "none rise", 0.03159, 0.03, FLOOR, smallest=0.01)
+    assert small.within_cell
+    assert not Midpoint("c", "A", FALL, 0.1, 0.01, "none rise", 0.03161, 0.03, FLOOR, smallest=0.01).within_cell
+
+
+def test_receiver_midpoints_take_the_capacitance_bound():
+    floor = 0.05e-15 / 1e-12
+    assert sweep.ReceiverMidpoint("c", "A", "receiver", 0.1, 0.01, "none", 5e-4, 5e-4, floor).allowed == floor
+    assert not sweep.ReceiverMidpoint("c", "A", "receiver", 0.1, 0.01, "none", 5e-4 + 5.01e-5, 5e-4, floor).passed
+    assert not sweep.ReceiverMidpoint("c", "A", "receiver", 0.1, 0.01, "none", 3e-3 * 1.0501, 3e-3, floor).passed
+    assert sweep.ReceiverMidpoint("c", "A", "receiver", 0.1, 0.01, "none", 3e-3 * 1.0499, 3e-3, floor).passed
+    assert "fF" in sweep.ReceiverMidpoint("c", "A", "receiver", 0.1, 0.01, "none", 3e-3, 3e-3, floor).line()
+
+
+def test_unseen_points_lie_inside_their_cells_away_from_edges_and_middles():
+    index_1, index_2 = [0.01, 0.02, 0.05, 0.1], [0.001, 0.004, 0.01]
+    found = sweep.inside(index_1, index_2)
+    assert len(found) == sweep.UNSEEN == 36
+    assert found == sweep.inside(index_1, index_2) and found != sweep.inside(index_1, index_2, seed=2)
+    assert {(row, column) for row, column, _, _ in found} == {(r, c) for r in range(3) for c in range(2)}
+    middles = {(slew, load) for _, _, slew, load in sweep.centres(index_1, index_2)}
+    for row, column, slew, load in found:
+        u = (slew - index_1[row]) / (index_1[row + 1] - index_1[row])
+        v = (load - index_2[column]) / (index_2[column + 1] - index_2[column])
+        assert 0.1 <= u <= 0.9 and 0.1 <= v <= 0.9
+        assert (slew, load) not in middles
+    with pytest.raises(SweepError):
+        sweep.inside([0.01, 0.01], index_2)
+
+
 def test_worst_per_table_in_both_orders():
     small, large = midpoint(0.101, 0.1), midpoint(0.12, 0.1, row=2)
     other = midpoint(0.2, 0.1, table="negative_unate/combinational/cell_rise")
@@ -159,9 +198,10 @@ def test_sweep_command_fails_without_a_written_liberty(inv1_build, monkeypatch, 
 def test_inv1_misses_at_the_kit_index_and_none_at_its_sized_grid(inv1_build):
     data = char.read(inv1_build, "tt", "plain", TWIN)
     first, last = data["sizing"]["rounds"][0], data["sizing"]["rounds"][-1]
-    assert first["size"] == [7, 7] and first["midpoints"] == 4 * 36
+    assert first["size"] == [7, 7] and first["midpoints"] == 8 * 36
     assert first["missed_tables"] == {f"A/{FALL}": 11}
-    assert last["misses"] == 0 and data["sizing"]["misses"] == []
+    assert first["refine"] > first["misses"]
+    assert last["misses"] == 0 and last["refine"] == 0
     assert [len(data["index_1"]), len(data["index_2"])] == last["size"]
     slews, loads = kits.cell_index(kits.Kit.open().liberty("tt"), TWIN)
     assert set(slews) <= set(data["index_1"]) and set(loads) <= set(data["index_2"])
@@ -172,7 +212,9 @@ def test_inv1_written_tables_pass_the_sweep(inv1_build, monkeypatch, capsys):
     monkeypatch.setattr(cli, "BUILD", inv1_build)
     assert cli.main(["sweep", "--method", "plain", "--cell", TWIN, "--jobs", "2"]) == 0
     out = capsys.readouterr().out
-    assert "FAIL" not in out and f"midpoint sweep {TWIN} plain: grid" in out
+    size = f"{len(char.read(inv1_build, 'tt', 'plain', TWIN)['index_1'])} x "
+    assert "FAIL" not in out and f"midpoint sweep {TWIN} plain on {size}" in out
+    assert "36 unseen points per table" in out
 
 
 def test_a_scaled_fall_table_fails_the_sweep(bench, inv1_build, engine, tmp_path):
@@ -183,6 +225,12 @@ def test_a_scaled_fall_table_fails_the_sweep(bench, inv1_build, engine, tmp_path
     found = sweep.sweep(testbench, data, engine, sweep.measured_reader(data))
     missed = {item.table for item in found if not item.passed}
     assert missed == {FALL}
+
+    # the sizing bound's smallest value: the four corners of the cell and the direct figure
+    table = timing["tables"]["cell_fall"]
+    item = next(item for item in found if item.table == FALL and (item.row, item.column) == (2, 3))
+    corners = [table[2][3], table[3][3], table[2][4], table[3][4]]
+    assert item.smallest == min(corners + [item.ngspice])
 
 
 # ---------------------------------------------------------------------------
@@ -242,9 +290,10 @@ def test_a_midpoint_against_ngspice_in_a_separate_process(bench, inv1_build, eng
 def test_a_cell_that_misses_at_the_budget_is_left_out_by_name(kit, inv1_build, engine, folder, monkeypatch, capsys):
     cell = cells.load(TWIN, kit)
     data = sweep.characterise(kit, cell, "plain", "tt", folder, engine, budget=7)
-    assert data["sizing"]["rounds"][-1]["size"] == [7, 7] and len(data["sizing"]["misses"]) == 11
+    assert len(data["sizing"]["rounds"]) == 1 and data["sizing"]["rounds"][-1]["misses"] == 11
     reason = sweep.left_out([data])[TWIN]
-    assert reason.startswith("11 midpoints outside 5% or 2 ps at the 7 x 7 budget; worst FAIL")
+    assert reason.startswith("11 midpoints outside 5% or 2 ps (0.05 fF on receiver tables) at the 7 x 7 budget; "
+                             "worst FAIL")
 
     # beside a passing cell, the library leaves it out and the sweep names it without judging it
     char.save(data, folder)
@@ -258,7 +307,9 @@ def test_a_cell_that_misses_at_the_budget_is_left_out_by_name(kit, inv1_build, e
     assert f"left out of mlp_plain_tt: {TWIN}, 11 midpoints" in capsys.readouterr().out
     assert sweep.left_out([passing]) == {}
     assert cli.main(["sweep", "--method", "plain", "--cell", TWIN, "--jobs", "2"]) == 0
-    assert "11 misses not judged, the cell is left out of mlp_plain_tt" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    failed = sum(line.startswith("FAIL") for line in out.splitlines())
+    assert failed > 11 and f"{failed} misses not judged, the cell is left out of mlp_plain_tt" in out
 
 
 def test_a_measurement_file_without_its_sizing_fails(inv1_build, tmp_path):

@@ -138,7 +138,7 @@ def reference_grid(kit, cell) -> char.Grid:
 def check_liberty(kit, cell, folder, roles: dict, results: dict) -> None:
     header = kits.read_header(kit.liberty("tt"))
     data = char.tables(cell, METHOD, "tt", reference_grid(kit, cell), header, roles, results)
-    data["sizing"] = {"rounds": [{"size": [1, 1], "midpoints": 0, "misses": 0}], "misses": []}
+    data["sizing"] = {"rounds": [{"size": [1, 1], "midpoints": 0, "misses": 0, "refine": 0}]}
     text = liberty.library_text("three_state", [data], header, kits.corner("tt"),
                                 {cell.name: liberty.twin_area(kit, "tt", cell.twin)})
     path = liberty.write(folder / "three_state" / f"{cell.name}.lib", text)

@@ -442,9 +442,9 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
            roles: dict, results: dict) -> dict:
     """Measured figures in Liberty units, the input of the Liberty writer.
 
-    Each sense of an arc is one timing group. Its delay tables take, point by point,
-    the slowest of its side states, and each transition comes from the same run (a
-    three_state_disable group has no transition). Its receiver tables take, point by
+    Each sense of an arc is one timing group. Its delay and transition tables each
+    take, point by point, the slowest of its side states (a three_state_disable group
+    has no transition). Its receiver tables take, point by
     point, the state of the largest ramp-window charge, on each input edge that the
     arc runs. The scalars of an input edge come from the largest settled charge over
     the pin's capacitance states.
@@ -473,26 +473,26 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
                 candidates = delay_candidates(arc, states, out_edge)
                 if not candidates:
                     continue
-                delay = [[0.0 for _ in size[1]] for _ in size[0]]
-                transition = [[0.0 for _ in size[1]] for _ in size[0]]
-                counts: dict[str, int] = {}
-                for row in size[0]:
-                    for column in size[1]:
-                        delays = {f"{state.label} {edge}": run(state, edge, row, column)["delay"]
-                                  for state, edge in candidates}
-                        name = slowest(delays)
-                        state, edge = candidates[list(delays).index(name)]
-                        delay[row][column] = delays[name] / time_unit
-                        if arc.kind != cells.DISABLE:
-                            transition[row][column] = run(state, edge, row, column)["transition"] / time_unit
-                        counts[name] = counts.get(name, 0) + 1
-                at_reference = {f"{state.label} {edge}": run(state, edge, row_ref, column_ref)["delay"]
-                                for state, edge in candidates}
-                entry["tables"][f"cell_{out_edge}"] = delay
-                if arc.kind != cells.DISABLE:
-                    entry["tables"][f"{out_edge}_transition"] = transition
-                entry["chosen"][f"cell_{out_edge}"] = {"reference": slowest(at_reference), "points": counts}
-                entry["spread"][f"cell_{out_edge}"] = spread(list(at_reference.values()))
+                # The transition is the slowest of the states too, not the slowest delay's own: where two
+                # states' delays cross, the latter jumps (mux2_1 A0 rise_transition by 9.8 %), and no grid
+                # can interpolate a jump to 5 %.
+                figures = ("delay",) if arc.kind == cells.DISABLE else ("delay", "transition")
+                for figure in figures:
+                    table = [[0.0 for _ in size[1]] for _ in size[0]]
+                    counts: dict[str, int] = {}
+                    for row in size[0]:
+                        for column in size[1]:
+                            values = {f"{state.label} {edge}": run(state, edge, row, column)[figure]
+                                      for state, edge in candidates}
+                            name = slowest(values)
+                            table[row][column] = values[name] / time_unit
+                            counts[name] = counts.get(name, 0) + 1
+                    at_reference = {f"{state.label} {edge}": run(state, edge, row_ref, column_ref)[figure]
+                                    for state, edge in candidates}
+                    group = f"cell_{out_edge}" if figure == "delay" else f"{out_edge}_transition"
+                    entry["tables"][group] = table
+                    entry["chosen"][group] = {"reference": slowest(at_reference), "points": counts}
+                    entry["spread"][group] = spread(list(at_reference.values()))
 
             # receiver tables per input edge, both parts from the state of the largest ramp charge
             for edge in arc.edges:

@@ -374,17 +374,26 @@ def command_playback(args) -> int:
     for cell in _cells_of(args.method, kit, args.cell):
         library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
         compared = playback.playback(kit, cell, args.method, args.corner, BUILD, library, engine)
-        missed = [item for item in compared if not item.passed]
-        for item in missed:
-            _print(item.line())
-        _print(f"capacitance playback {cell.name} {args.method}: {len(compared) - len(missed)} of {len(compared)} "
-               f"points within {playback.BOUND:.0%} or {playback.FLOOR * 1e15:g} fF; worst per pin:")
-        for item in playback.worst(compared).values():
-            _print(f"  {item.line()}")
+        _report(f"capacitance playback {cell.name} {args.method}", compared,
+                f"{playback.BOUND:.0%} or {playback.FLOOR * 1e15:g} fF", "pin", playback.worst(compared))
         found += compared
+    return _verdict(f"capacitance playback {args.method}", found)
+
+
+def _report(check: str, compared: list[playback.Playback], bound: str, per: str, worst: dict) -> None:
+    """Every miss, the count within the bound and the worst point per group."""
+    missed = [item for item in compared if not item.passed]
+    for item in missed:
+        _print(item.line())
+    _print(f"{check}: {len(compared) - len(missed)} of {len(compared)} points within {bound}; worst per {per}:")
+    for item in worst.values():
+        _print(f"  {item.line()}")
+
+
+def _verdict(check: str, found: list[playback.Playback]) -> int:
     missed = [item for item in found if not item.passed]
     if missed:
-        _print(f"capacitance playback {args.method}: {len(missed)} of {len(found)} points outside the bound")
+        _print(f"{check}: {len(missed)} of {len(found)} points outside the bound")
     return 1 if missed else 0
 
 
@@ -404,25 +413,24 @@ def command_sweep(args) -> int:
             raise sweep.SweepError(f"{cell.name} {args.method}: no Liberty {library} or netlist {netlist}")
         bench = char.Bench(kit, cell, args.method, kits.corner(args.corner), header, netlist)
         data = char.read(BUILD, args.corner, args.method, cell.name)
-        compared = sweep.sweep(bench, data, engine, sweep.liberty_reader(library, cell.name))
+        reader = sweep.liberty_reader(library, cell.name)
+        bound = f"{sweep.BOUND:.0%} or {sweep.FLOOR * 1e12:g} ps ({playback.FLOOR * 1e15:g} fF on receiver tables)"
+        grid = f"{len(data['index_1'])} x {len(data['index_2'])}"
+        compared = sweep.sweep(bench, data, engine, reader)
+        _report(f"midpoint sweep {cell.name} {args.method} on {grid}, interval midpoints", compared, bound, "table",
+                sweep.worst_per_table(compared))
+        unseen = sweep.sweep(bench, data, engine, reader, where=sweep.inside)
+        _report(f"midpoint sweep {cell.name} {args.method} on {grid}, {sweep.UNSEEN} unseen points per table", unseen,
+                bound, "table", sweep.worst_per_table(unseen))
+        compared += unseen
         missed = [item for item in compared if not item.passed]
-        for item in missed:
-            _print(item.line())
         if missed and cell.name in sweep.left_out([data]):
             # its library leaves it out, and signoff's present item fails unless signoff/pending lists it
             _print(f"midpoint sweep {cell.name} {args.method}: {len(missed)} misses not judged, the cell is left out "
                    f"of {liberty.library_name(args.method, args.corner)}: {sweep.left_out([data])[cell.name]}")
             continue
-        _print(f"midpoint sweep {cell.name} {args.method}: grid {len(data['index_1'])} x {len(data['index_2'])}, "
-               f"{len(compared) - len(missed)} of {len(compared)} midpoints within {sweep.BOUND:.0%} or "
-               f"{sweep.FLOOR * 1e12:g} ps; worst per table:")
-        for item in sweep.worst_per_table(compared).values():
-            _print(f"  {item.line()}")
         found += compared
-    missed = [item for item in found if not item.passed]
-    if missed:
-        _print(f"midpoint sweep {args.method}: {len(missed)} of {len(found)} midpoints outside the bound")
-    return 1 if missed else 0
+    return _verdict(f"midpoint sweep {args.method}", found)
 
 
 # ---------------------------------------------------------------------------
@@ -434,7 +442,14 @@ def command_map(args) -> int:
     chosen = _cells_of(args.method, kit, args.cell)
     folder = BUILD / "mapping" / args.corner / args.method
     library = BUILD / "lib" / args.corner / "library" / f"{liberty.library_name(args.method, args.corner)}.lib"
-    mapped = mapping.map_library(library, folder)
+    try:
+        mapped = mapping.map_library(library, folder)
+    except mapping.MappingError as error:
+        # a cell left out of the library can take ABC below its three cell classes
+        absent = sorted({cell.name for cell in chosen} - set(mapping.library_cells(library))) if library.is_file() else []
+        if absent:
+            raise mapping.MappingError(f"{error}; left out of the library: {', '.join(absent)}") from error
+        raise
     _print(f"mapped {mapping.DESIGN.name} with {mapped.line()}")
     for cell in chosen:
         read = mapping.read_cell(BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib", cell,

@@ -6,7 +6,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from mlp import kit as kits
+from mlp import kit as kits, sweep
 
 GENERATOR = "mlp lib"
 
@@ -47,11 +47,11 @@ def pin_scalars(data: dict, pin: str) -> dict:
 
 def cell_group(data: dict, area: float) -> list[str]:
     template = template_name(data)
-    rounds = ", ".join(f"{round_['size'][0]} x {round_['size'][1]} with {round_['misses']} of "
-                       f"{round_['midpoints']} outside" for round_ in data["sizing"]["rounds"])
+    rounds = ", ".join(f"{round_['size'][0]} x {round_['size'][1]} ({round_['misses']} and {round_['refine']} of "
+                       f"{round_['midpoints']})" for round_ in data["sizing"]["rounds"])
     lines = [f"    cell (\"{data['cell']}\") {{",
-             f"        /* index sized by the midpoint sweep from the kit's own (5 % or 2 ps at every interval "
-             f"midpoint): {rounds} */",
+             f"        /* index sized from the kit's own; midpoints of each round outside 5 % or 2 ps (0.05 fF on "
+             f"receiver tables), and outside {sweep.SIZING_MARGIN * 100:g} % of it at their cell's smallest value: {rounds} */",
              f"        area : {area:.7g};",
              "        driver_waveform_fall : \"ramp\";",
              "        driver_waveform_rise : \"ramp\";",

@@ -231,21 +231,9 @@ def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, bui
         raise PlaybackError(f"no Liberty {library}")
     bench = char.Bench(kit, cell, method, kits.corner(corner_name), header, netlist)
     data = char.read(build, corner_name, method, cell.name)
-    base = netlist.parent
-    engine_key = spice.engine_digest(char.MEASURE_SOURCES, header.key())
+    requests = spice.Requests(netlist.parent, spice.engine_digest(char.MEASURE_SOURCES, header.key()))
     floor = FLOOR / header.cap_scale
     points = unseen_points(data["index_1"], data["index_2"])
-
-    jobs: dict[str, spice.Job] = {}
-    asked: set[str] = set()
-
-    def ask(name: str, point: spice.Point, probes: list[str]) -> str:
-        """The point's key; a point already asked for under any name runs once."""
-        point.key = spice.point_key(point.deck, base, engine_key, point.identity)
-        if point.key not in asked:
-            asked.add(point.key)
-            jobs.setdefault(name, spice.Job(name, point.deck, [], "arc", probes)).points.append(point)
-        return point.key
 
     # receiver tables: every state of the timing group at each point; the largest ramp charge is taken,
     # as the characterisation takes it
@@ -266,9 +254,9 @@ def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, bui
                         for label in timing["states"]:
                             state = arc.state(label)
                             name = f"{cell.name}/{method}/{pin}/{kind}/{label}/{edge}/playback"
-                            runs[label] = ask(name, bench.arc_point(f"{edge}:{slew}:{load}", arc, state, edge, slew,
-                                                                    load, PLAYBACK_STEPS_PER_RAMP),
-                                              [pin.lower(), cell.output.lower(), "vin#branch"])
+                            point = bench.arc_point(f"{edge}:{slew}:{load}", arc, state, edge, slew, load,
+                                                    PLAYBACK_STEPS_PER_RAMP)
+                            runs[label] = requests.ask(name, point, [pin.lower(), cell.output.lower(), "vin#branch"])
                         keys.append((slew, load, runs))
                     receivers.append((pin, f"{timing['sense']}/{kind}/{group}", part,
                                       (index_1, index_2, values), keys))
@@ -291,10 +279,10 @@ def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, bui
                 point = bench.scalar_point(f"{edge}:{slew}:{load}", pin, scalar, edge, slew, load,
                                            PLAYBACK_STEPS_PER_RAMP)
                 keys.append((slew, None if scalar.output != "loaded" else load,
-                             ask(name, point, [pin.lower(), cell.output.lower(), "vin#branch"])))
+                             requests.ask(name, point, [pin.lower(), cell.output.lower(), "vin#branch"])))
             scalars.append((pin, edge, label, written[pin], keys))
 
-    results, failed = engine.run(list(jobs.values()))
+    results, failed = engine.run(list(requests.jobs.values()))
     if failed:
         names = "\n  ".join(sorted(failed.values())[:20])
         raise PlaybackError(f"{cell.name} {method}: {len(failed)} direct runs failed:\n  {names}")

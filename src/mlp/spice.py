@@ -68,12 +68,18 @@ _closures: dict[tuple[str, str], list[Path]] = {}
 _open_files: set[Path] = set()
 
 
+_resolved: dict[tuple[str, str], Path] = {}
+
+
 def _resolve(name: str, base: Path, reader: Path | None) -> Path:
-    path = (Path(name) if Path(name).is_absolute() else base / name).resolve()
-    if not path.is_file():
-        where = f"{reader} reads" if reader else "deck reads"
-        raise SpiceError(f"{where} a missing file: {path}")
-    return path
+    memo = (name, str(base))
+    if memo not in _resolved:
+        path = (Path(name) if Path(name).is_absolute() else base / name).resolve()
+        if not path.is_file():
+            where = f"{reader} reads" if reader else "deck reads"
+            raise SpiceError(f"{where} a missing file: {path}")
+        _resolved[memo] = path
+    return _resolved[memo]
 
 
 def _closure(path: Path) -> list[Path]:
@@ -84,25 +90,21 @@ def _closure(path: Path) -> list[Path]:
             raise SpiceError(f"{path} includes itself")
         _open_files.add(path)
         try:
-            found = [path]
+            found = {path: None}
             for name in _children(path):
-                for child in _closure(_resolve(name, path.parent, path)):
-                    if child not in found:
-                        found.append(child)
+                found.update(dict.fromkeys(_closure(_resolve(name, path.parent, path))))
         finally:
             _open_files.discard(path)
-        _closures[memo] = found
+        _closures[memo] = list(found)
     return _closures[memo]
 
 
 def included_files(text: str, base: Path) -> list[Path]:
     """Every file a deck reads, followed through .include and .lib recursively."""
-    found: list[Path] = []
+    found: dict[Path, None] = {}
     for name in INCLUDE.findall(text):
-        for path in _closure(_resolve(name, base, None)):
-            if path not in found:
-                found.append(path)
-    return found
+        found.update(dict.fromkeys(_closure(_resolve(name, base, None))))
+    return list(found)
 
 
 def engine_digest(measure_sources: list[Path], header_key: str) -> str:
@@ -176,6 +178,23 @@ class Job:
     points: list[Point]
     measure: str               # measurement function name in mlp.measure
     probes: list[str] = field(default_factory=list)
+
+
+class Requests:
+    """Points gathered into jobs by name; a point asked for again under any name runs once."""
+
+    def __init__(self, base: Path, engine: str):
+        self.base = base
+        self.engine = engine
+        self.jobs: dict[str, Job] = {}
+        self.asked: set[str] = set()
+
+    def ask(self, name: str, point: Point, probes: list[str]) -> str:
+        point.key = point_key(point.deck, self.base, self.engine, point.identity)
+        if point.key not in self.asked:
+            self.asked.add(point.key)
+            self.jobs.setdefault(name, Job(name, point.deck, [], "arc", probes)).points.append(point)
+        return point.key
 
 
 # ---------------------------------------------------------------------------

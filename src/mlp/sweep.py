@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 from __future__ import annotations
 
+import random
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, ClassVar
@@ -12,7 +13,12 @@ from mlp import cells, char, kit as kits, playback, spice
 BOUND = 0.05                 # share of the direct run's figure
 FLOOR = 2e-12                # seconds; the larger of the two bounds applies
 BUDGET = 19                  # values per axis of a cell's grid
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SEED = 1                     # unseen points of the CI check
+UNSEEN = 36                  # unseen points per table, one per cell of the kit's 7 x 7 index
+SIZING_MARGIN = 0.8          # share of the bound that a midpoint may use while the grid is sized
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RECEIVER_TABLES = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                   "receiver_capacitance2_rise", "receiver_capacitance2_fall")
 
 
 class SweepError(RuntimeError):
@@ -26,6 +32,25 @@ class Midpoint(playback.Playback):
 
     row: int = 0               # slew interval
     column: int = 0            # load interval
+    smallest: float = 0.0      # least magnitude of the table cell's corners and the direct figure
+
+    @property
+    def cell_overshoot(self) -> float:
+        """Distance from the sizing bound: SIZING_MARGIN of the bound taken at the cell's smallest value.
+        The smallest value holds the bound over the cell where the interpolation error peaks at the middle,
+        and the margin leaves room for a cell whose error peaks off the middle (elt_ebufn A's
+        receiver_capacitance2_rise rises steeply over the first third of the 23 to 53 ps interval)."""
+        return abs(self.written - self.ngspice) / (SIZING_MARGIN * max(self.SHARE * self.smallest, self.floor))
+
+    @property
+    def within_cell(self) -> bool:
+        return self.cell_overshoot <= 1.0
+
+
+@dataclass
+class ReceiverMidpoint(Midpoint):
+    SHARE: ClassVar[float] = playback.BOUND
+    UNIT: ClassVar[str] = "fF"
 
 
 # ---------------------------------------------------------------------------
@@ -42,6 +67,21 @@ def centres(index_1: list[float], index_2: list[float]) -> list[tuple[int, int, 
     return [(row, column, char.index_value((index_1[row] + index_1[row + 1]) / 2.0),
              char.index_value((index_2[column] + index_2[column + 1]) / 2.0))
             for row in range(len(index_1) - 1) for column in range(len(index_2) - 1)]
+
+
+def inside(index_1: list[float], index_2: list[float], count: int = UNSEEN, seed: int = SEED
+           ) -> list[tuple[int, int, float, float]]:
+    """`count` points, each inside a table cell drawn at random and away from that cell's edges, from a fixed
+    seed, so that every table of one index gets the same points."""
+    centres(index_1, index_2)
+    draw = random.Random(seed)
+    found = []
+    for _ in range(count):
+        row, column = draw.randrange(len(index_1) - 1), draw.randrange(len(index_2) - 1)
+        u, v = 0.1 + 0.8 * draw.random(), 0.1 + 0.8 * draw.random()
+        found.append((row, column, char.index_value(index_1[row] + u * (index_1[row + 1] - index_1[row])),
+                      char.index_value(index_2[column] + v * (index_2[column + 1] - index_2[column]))))
+    return found
 
 
 Reader = Callable[[str, str, dict], tuple[list[float], list[float], list[list[float]]]]
@@ -69,66 +109,70 @@ def arc_of(cell: cells.Cell, pin: str, kind: str) -> cells.Arc:
     raise SweepError(f"{cell.name}: the measurements name a {kind} arc on {pin} that the cell lacks")
 
 
-def sweep(bench: char.Bench, data: dict, engine: spice.Engine, reader: Reader) -> list[Midpoint]:
-    """Every delay and transition table at the middle of every interval, against the slowest side state
-    run there, as the characterisation takes it point by point."""
+def sweep(bench: char.Bench, data: dict, engine: spice.Engine, reader: Reader, where=centres) -> list[Midpoint]:
+    """Every delay, transition and receiver table against direct runs at the points `where` gives for its
+    index, by default the middle of every interval. A delay or transition takes the slowest side state run
+    there, a receiver table the state of the largest ramp charge, as the characterisation takes them point
+    by point."""
     cell = bench.cell
     header = bench.header
-    base = Path(bench.netlist).parent
-    engine_key = spice.engine_digest(char.MEASURE_SOURCES, header.key())
-    floor = FLOOR / header.time_scale
-    jobs: dict[str, spice.Job] = {}
-    asked: set[str] = set()
+    requests = spice.Requests(Path(bench.netlist).parent, spice.engine_digest(char.MEASURE_SOURCES, header.key()))
+    time_floor = FLOOR / header.time_scale
+    cap_floor = playback.FLOOR / header.cap_scale
 
-    def ask(name: str, point: spice.Point, probes: list[str]) -> str:
-        point.key = spice.point_key(point.deck, base, engine_key, point.identity)
-        if point.key not in asked:
-            asked.add(point.key)
-            jobs.setdefault(name, spice.Job(name, point.deck, [], "arc", probes)).points.append(point)
-        return point.key
-
-    # every table, then each of its midpoints in each candidate run
+    # every table, then each of its points in each candidate run
     wanted = []
     for pin, timings in data["arcs"].items():
         for timing in timings:
             arc = arc_of(cell, pin, timing["kind"])
             states = [arc.state(label) for label in timing["states"]]
-            for group in TABLES:
+            for group in DELAY_TABLES + RECEIVER_TABLES:
                 if group not in timing["tables"]:
                     continue
                 index_1, index_2, values = reader(pin, group, timing)
-                out_edge = group.split("_")[-1] if group.startswith("cell_") else group.split("_")[0]
-                candidates = char.delay_candidates(arc, states, out_edge)
+                if group in RECEIVER_TABLES:
+                    candidates = [(state, group.rsplit("_", 1)[1]) for state in states]
+                else:
+                    out_edge = group.split("_")[-1] if group.startswith("cell_") else group.split("_")[0]
+                    candidates = char.delay_candidates(arc, states, out_edge)
                 if not candidates:
-                    raise SweepError(f"{cell.name} {pin} {timing['sense']}: no run gives the output's {out_edge}")
+                    raise SweepError(f"{cell.name} {pin} {timing['sense']} {group}: no run gives it")
                 points = []
-                for row, column, slew, load in centres(index_1, index_2):
+                for row, column, slew, load in where(index_1, index_2):
                     runs = {}
                     for state, edge in candidates:
                         kind = "" if arc.kind == cells.COMBINATIONAL else f"{arc.kind}/"
                         name = f"{cell.name}/{bench.method}/{pin}/{kind}{state.label.replace(' ', ',')}/{edge}/sweep"
-                        runs[f"{state.label} {edge}"] = ask(
+                        runs[f"{state.label} {edge}"] = requests.ask(
                             name, bench.arc_point(f"{edge}:{slew}:{load}", arc, state, edge, slew, load),
                             [pin.lower(), cell.output.lower(), "vin#branch"])
                     points.append((row, column, slew, load, runs))
                 wanted.append((pin, f"{timing['sense']}/{timing['kind']}/{group}", group,
                                (index_1, index_2, values), points))
 
-    results, failed = engine.run(split_jobs(list(jobs.values()), getattr(engine, "jobs", 1)))
+    results, failed = engine.run(split_jobs(list(requests.jobs.values()), getattr(engine, "jobs", 1)))
     if failed:
         names = "\n  ".join(sorted(failed.values())[:20])
         raise SweepError(f"{cell.name} {bench.method}: {len(failed)} direct runs failed:\n  {names}")
 
     found = []
     for pin, table, group, (index_1, index_2, values), points in wanted:
-        figure = "delay" if group.startswith("cell_") else "transition"
         for row, column, slew, load, runs in points:
-            delays = {name: results[key]["delay"] for name, key in runs.items()}
-            name = char.slowest(delays)
-            direct = results[runs[name]][figure] / header.time_scale
-            found.append(Midpoint(cell.name, pin, table, slew, load, name,
-                                  playback.bilinear(index_1, index_2, values, slew, load), direct, floor,
-                                  row=row, column=column))
+            if group in RECEIVER_TABLES:
+                name = char.largest({name: results[key]["ramp_capacitance"] for name, key in runs.items()})
+                part = group[len("receiver_capacitance")]
+                direct = results[runs[name]][f"receiver_capacitance{part}"] / header.cap_scale
+                kind, floor = ReceiverMidpoint, cap_floor
+            else:
+                figure = "delay" if group.startswith("cell_") else "transition"
+                name = char.slowest({name: results[key][figure] for name, key in runs.items()})
+                direct = results[runs[name]][figure] / header.time_scale
+                kind, floor = Midpoint, time_floor
+            corners = [values[row][column], values[row + 1][column], values[row][column + 1],
+                       values[row + 1][column + 1]]
+            found.append(kind(cell.name, pin, table, slew, load, name,
+                              playback.bilinear(index_1, index_2, values, slew, load), direct, floor,
+                              row=row, column=column, smallest=min(abs(value) for value in corners + [direct])))
     return found
 
 
@@ -152,12 +196,12 @@ def worst_per_table(found: list[Midpoint]) -> dict:
 # ---------------------------------------------------------------------------
 
 def refine(grid: char.Grid, misses: list[Midpoint], budget: int = BUDGET) -> char.Grid | None:
-    """The grid with the middle of each missed interval added on both axes, the worst misses first
-    while an axis has room in the budget; None when no value can be added."""
+    """The grid with the middle of each missed interval added on both axes, the worst misses (at their
+    cell's smallest value) first while an axis has room in the budget; None when no value can be added."""
     slews, loads = list(grid.slews), list(grid.loads)
     added_slews: set[float] = set()
     added_loads: set[float] = set()
-    for item in sorted(misses, key=lambda item: -item.overshoot):
+    for item in sorted(misses, key=lambda item: -item.cell_overshoot):
         slew = char.index_value((grid.slews[item.row] + grid.slews[item.row + 1]) / 2.0)
         load = char.index_value((grid.loads[item.column] + grid.loads[item.column + 1]) / 2.0)
         if slew not in added_slews and len(slews) + len(added_slews) < budget:
@@ -171,9 +215,9 @@ def refine(grid: char.Grid, misses: list[Midpoint], budget: int = BUDGET) -> cha
 
 @dataclass
 class Sizing:
-    """How one cell's grid was sized: the size and misses of each round."""
+    """How one cell's grid was sized: the size, misses and refinements of each round."""
     rounds: list[dict] = field(default_factory=list)
-    misses: list[Midpoint] = field(default_factory=list)
+    refine: list[Midpoint] = field(default_factory=list)
 
     def record(self, grid: char.Grid, found: list[Midpoint]) -> None:
         if not found:
@@ -182,43 +226,44 @@ class Sizing:
         per_table: dict[str, int] = {}
         for item in missed:
             per_table[f"{item.pin}/{item.table}"] = per_table.get(f"{item.pin}/{item.table}", 0) + 1
+        self.refine = [item for item in found if not item.within_cell]
         worst = max(found, key=lambda item: item.overshoot)
         self.rounds.append({"size": [len(grid.slews), len(grid.loads)], "midpoints": len(found),
-                            "misses": len(missed), "missed_tables": per_table, "worst": worst.line()})
-        self.misses = missed
+                            "misses": len(missed), "missed_tables": per_table, "refine": len(self.refine),
+                            "worst": worst.line()})
 
 
 def left_out(datasets: list[dict]) -> dict[str, str]:
     """Cells whose tables still miss at the budget, with their error: they stay out of the method's library."""
     found = {}
     for data in datasets:
-        misses = data["sizing"]["misses"]
-        if misses:
-            last = data["sizing"]["rounds"][-1]
-            found[data["cell"]] = (f"{len(misses)} midpoints outside {BOUND:.0%} or {FLOOR * 1e12:g} ps at the "
-                                   f"{last['size'][0]} x {last['size'][1]} budget; worst {last['worst']}")
+        last = data["sizing"]["rounds"][-1]
+        if last["misses"]:
+            found[data["cell"]] = (f"{last['misses']} midpoints outside {BOUND:.0%} or {FLOOR * 1e12:g} ps "
+                                   f"(0.05 fF on receiver tables) at the {last['size'][0]} x {last['size'][1]} "
+                                   f"budget; worst {last['worst']}")
     return found
 
 
 def characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
                  engine: spice.Engine, budget: int = BUDGET, progress=None) -> dict:
-    """Characterise on the kit index, then add the middle of every interval whose midpoint misses
-    until every midpoint passes or the budget is spent."""
+    """Characterise on the kit index, then add the middle of every interval whose midpoint misses the bound
+    at the cell's smallest value, until every midpoint meets it or the budget is spent."""
     bench, grid, engine_key = char.prepare(kit, cell, method, corner_name, build)
     sizing = Sizing()
     while True:
         data = char.measure(bench, grid, engine_key, engine, progress=progress)
         found = sweep(bench, data, engine, measured_reader(data))
         sizing.record(grid, found)
+        last = sizing.rounds[-1]
         if progress:
-            progress(f"grid {grid.size}: {sizing.rounds[-1]['misses']} of {len(found)} midpoints outside the "
-                     f"bound; worst {sizing.rounds[-1]['worst']}")
-        if not sizing.misses:
+            progress(f"grid {grid.size}: {last['misses']} of {len(found)} midpoints outside the bound, "
+                     f"{last['refine']} outside it at their cell's smallest value; worst {last['worst']}")
+        if not sizing.refine:
             break
-        larger = refine(grid, sizing.misses, budget)
+        larger = refine(grid, sizing.refine, budget)
         if larger is None:
             break
         grid = larger
-    data["sizing"] = {"rounds": sizing.rounds,
-                      "misses": [item.line() for item in sizing.misses]}
+    data["sizing"] = {"rounds": sizing.rounds}
     return data

@@ -54,8 +54,8 @@ perimeter (the centre-line perimeter of the gate ring less the strip) and split 
 the drawn gate area as a measured gate-to-source capacitance) for ELT cells, and plain (the kit's SPICE) and
 extracted (the netlist that `signoff extract` writes from the kit's layout, in build/extracted) for twins. An ELT
 cell's netlist is its twin's kit subcircuit with every nfet_01v8 finger turned into one unit ELT, drain on the node
-farther from VGND. Side states come from the cell's function: a delay table takes the slowest state point by point
-and the capacitance the largest, and both choices are written into the Liberty comments. On the three-state cells
+farther from VGND. Side states come from the cell's function: a delay or transition table takes the slowest state
+point by point and the capacitance the largest, and the choices are written into the Liberty comments. On the three-state cells
 (ebufn_1 and elt_ebufn) A is measured with TE_B high (driver off), TE_B with Z held at the rail that A selects, and
 Z with the driver off. Enable arcs start with Z at the other rail, and disable arcs end when Z has left its driven
 level by the output threshold into a 100 kΩ load towards the other rail. Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
@@ -94,14 +94,23 @@ because each fails CI when missed from the step that builds it. The design is in
 
 ## 4 Grids
 
-Every table of a cell starts from its twin's kit index (7 × 7). After each characterisation the cell's delay and
-transition tables are compared with direct runs at the middle of every interval on both axes, the slowest side
-state taken as in the tables. Where a midpoint misses 5 % or 2 ps, whichever is larger, the middle of that
-interval is added on both axes, so the missed point becomes a grid point, and the cell is characterised again.
-The kit's values and the reference point (the kit index's middle slew and load) are kept. The budget is 19 values
-per axis, spent on the worst misses first. A cell that still misses at the budget is left out of its method's
-library with its error, and `mlp sweep` names it without judging it. Each cell's Liberty comment gives the
-size and misses of every round.
+Every table of a cell starts from its twin's kit index (7 × 7). After each characterisation the cell's delay,
+transition and receiver tables are compared with direct runs at the middle of every interval on both axes. A
+delay or transition takes the slowest side state run there, and a receiver table the state of the largest ramp
+charge, as the tables do point by point. The bound is 5 % or 2 ps (0.05 fF on receiver tables), whichever is
+larger. While the grid is sized a midpoint may use 80 % of that bound, taken at the smallest value of its table
+cell (its four corners and the midpoint), so that the bound holds over the whole cell where the interpolation
+error peaks at the middle, with room where it peaks elsewhere. Where a midpoint misses, the
+middle of that interval is added on both axes, so the missed point becomes a grid point, and the cell is
+characterised again. The kit's values and the reference point (the kit index's middle slew and load) are kept.
+The budget is 19 values per axis, spent on the worst misses first. A cell that still misses 5 % or 2 ps at the
+budget is left out of its method's library with its error, and `mlp sweep` names it without judging it. Each
+cell's Liberty comment gives the size and misses of every round.
+
+`mlp sweep` is the CI gate on the written tables. It reads each per-cell Liberty and compares every table with
+direct runs at every interval midpoint and at 36 points that the sizing never ran, each inside a table cell drawn
+from a fixed seed, against 5 % or 2 ps (0.05 fF). The midpoints come from the result cache of the sizing runs, so
+that half judges the written file, and the 36 points are simulated afresh.
 
 ## 5 Checks
 
