@@ -49,9 +49,9 @@ the sweep, Yosys mapping).
        The kit's values are kept and the budget is 19 × 19 (section 6.2).
      - Each cell's grid starts from the kit index and gains the middle of every missed interval on both
        axes until every midpoint passes (``sweep.characterise``), within 19 values per axis. ``make sweep``
-       runs every midpoint of every written table in CI and fails it on a miss. tests/test_sweep.py finds
-       inv_1's 11 misses of 36 on cell_fall at 7 × 7 and none at the 10 × 12 grid it settles on. The sizes
-       of every cell are in section 10.
+       runs every midpoint and 36 unseen points of every written table in CI and fails it on a miss.
+       tests/test_sweep.py finds inv_1's 11 misses of 36 on cell_fall at 7 × 7 and none at the 14 × 17 grid
+       it settles on. The sizes of every cell are in section 10.
    * - B3
      - CI cannot build all 42 (cell, netlist) sets in 60 minutes. The tt corner alone takes about
        107 CPU minutes at 7 × 7, and faults placed in every variant would need 20 fault copies.
@@ -661,74 +661,113 @@ after that run, and the closing note of the three-state step gives the CI time w
 10 Findings of the midpoint-sweep step
 ======================================
 
-Every table now starts from the twin's kit index and grows where the sweep finds a midpoint outside 5 % or
-2 ps (README, section 4). The table below gives the grid of each cell of the CI sample and the midpoints
-outside the bound in each round, from ``make sample`` and ``make sweep`` at tt in the clean-clone CI run of
-commit COMMIT. A midpoint is counted once per table, so a cell with two pins and two side states has four
-tables per pin and edge.
+Every table now starts from the twin's kit index and grows where the sweep finds a midpoint too far from a
+direct run (README, section 4). The table below gives the grid of each cell of the CI sample in each round, with
+the midpoints outside 5 % or 2 ps (0.05 fF on receiver tables) and those outside the sizing bound (80 % of it at
+the smallest value of their cell), from ``make sample`` at tt on 8 cores at the rules of commit d2a8a64. A
+midpoint is counted once per table, and a cell has eight tables per timing group and input edge.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 16 70
+   :widths: 12 12 76
 
    * - Method
      - Cell
-     - Rounds (grid, midpoints outside the bound of those run)
+     - Rounds: grid (outside the bound and outside the sizing bound, of the midpoints run)
+   * - plain
+     - ebufn_1
+     - 7 × 7 (0 and 5 of 648), 8 × 12 (0 and 0 of 1386)
    * - plain
      - inv_1
-     - 7 × 7 (11 of 144), 10 × 12 (0 of 396)
+     - 7 × 7 (11 and 53 of 288), 11 × 13 (0 and 6 of 960), 14 × 17 (0 and 0 of 1664)
    * - plain
      - inv_4
-     - 7 × 7 (13 of 144), 11 × 12 (2 of 440), 13 × 13 (0 of 576)
+     - 7 × 7 (13 and 47 of 288), 11 × 13 (2 and 14 of 960), 16 × 19 (0 and 0 of 2160)
+   * - plain
+     - mux2_1
+     - 7 × 7 (0 and 14 of 1152), 8 × 10 (0 and 0 of 2016)
    * - plain
      - nand2_1
-     - 7 × 7 (16 of 288), 9 × 12 (0 of 704)
+     - 7 × 7 (18 and 82 of 576), 11 × 13 (0 and 4 of 1920), 13 × 14 (0 and 0 of 2496)
    * - plain
      - nor2_1
-     - 7 × 7 (15 of 288), 9 × 13 (0 of 768)
-   * - plain, extracted
-     - mux2_1, ebufn_1
-     - 7 × 7 (0 of 576 and 0 of 360)
+     - 7 × 7 (16 and 68 of 576), 12 × 13 (0 and 4 of 2112), 14 × 16 (0 and 0 of 3120)
+   * - extracted
+     - ebufn_1
+     - 7 × 7 (0 and 0 of 648)
    * - extracted
      - inv_1
-     - 7 × 7 (9 of 144), 9 × 12 (0 of 352)
+     - 7 × 7 (9 and 43 of 288), 11 × 13 (0 and 1 of 960), 12 × 14 (0 and 0 of 1144)
    * - extracted
      - inv_4
-     - 7 × 7 (12 of 144), 10 × 13 (1 of 432), 11 × 14 (0 of 520)
+     - 7 × 7 (12 and 43 of 288), 12 × 13 (1 and 6 of 1056), 14 × 16 (0 and 0 of 1560)
+   * - extracted
+     - mux2_1
+     - 7 × 7 (2 and 25 of 1152), 10 × 13 (0 and 0 of 3456)
    * - extracted
      - nand2_1
-     - 7 × 7 (9 of 288), 8 × 12 (0 of 616)
+     - 7 × 7 (9 and 65 of 576), 11 × 13 (0 and 0 of 1920)
    * - extracted
      - nor2_1
-     - 7 × 7 (13 of 288), 9 × 12 (0 of 704)
-   * - eq1, eq1fit, perimeter, split
-     - elt_inv_x1
-     - 7 × 7 (11 of 144), 10 × 12 (2 of 396), 12 × 13 (0 of 528)
-   * - magic
-     - elt_inv_x1
-     - 7 × 7 (13 of 144), 11 × 12 (2 of 440), 13 × 13 (0 of 576)
-   * - eq1
-     - elt_inv_x4
-     - 7 × 7 (13 of 144), 11 × 11 (2 of 400), 13 × 12 (0 of 528)
-   * - every ELT method
-     - elt_nand2
-     - 7 × 7 (22 or 23 of 288), 10 × 13 (2 or 3 of 864), 12 × 14 (0 of 1144)
-   * - eq1, eq1fit, perimeter, split
-     - elt_nor2
-     - 7 × 7 (23 or 24 of 288), 10 × 13 (1 of 864), 11 × 14 (0 of 1040)
-   * - magic
-     - elt_nor2
-     - 7 × 7 (23 of 288), 10 × 13 (0 of 864)
-   * - eq1
-     - elt_mux2
-     - 7 × 7 (6 of 576), 8 × 9 (0 of 896)
+     - 7 × 7 (13 and 55 of 576), 11 × 13 (0 and 1 of 1920), 12 × 14 (0 and 0 of 2288)
    * - eq1
      - elt_ebufn
-     - 7 × 7 (0 of 360)
+     - 7 × 7 (0 and 9 of 648), 9 × 13 (0 and 0 of 1728)
+   * - eq1
+     - elt_inv_x1
+     - 7 × 7 (11 and 54 of 288), 13 × 13 (2 and 7 of 1152), 15 × 17 (0 and 0 of 1792)
+   * - eq1
+     - elt_inv_x4
+     - 7 × 7 (13 and 49 of 288), 13 × 13 (2 and 15 of 1152), 17 × 18 (0 and 0 of 2176)
+   * - eq1
+     - elt_mux2
+     - 7 × 7 (6 and 19 of 1152), 9 × 13 (0 and 0 of 3072)
+   * - eq1
+     - elt_nand2
+     - 7 × 7 (27 and 76 of 576), 12 × 13 (3 and 16 of 2112), 17 × 19 (0 and 0 of 4608)
+   * - eq1
+     - elt_nor2
+     - 7 × 7 (24 and 65 of 576), 12 × 13 (1 and 9 of 2112), 14 × 17 (0 and 0 of 3328)
+   * - eq1fit
+     - elt_inv_x1
+     - 7 × 7 (11 and 54 of 288), 13 × 13 (2 and 7 of 1152), 15 × 17 (0 and 0 of 1792)
+   * - eq1fit
+     - elt_nand2
+     - 7 × 7 (26 and 76 of 576), 12 × 13 (3 and 16 of 2112), 17 × 19 (0 and 0 of 4608)
+   * - eq1fit
+     - elt_nor2
+     - 7 × 7 (23 and 65 of 576), 12 × 13 (1 and 9 of 2112), 14 × 17 (0 and 0 of 3328)
+   * - magic
+     - elt_inv_x1
+     - 7 × 7 (13 and 57 of 288), 12 × 13 (2 and 8 of 1056), 16 × 17 (0 and 0 of 1920)
+   * - magic
+     - elt_nand2
+     - 7 × 7 (26 and 73 of 576), 12 × 13 (2 and 11 of 2112), 16 × 19 (0 and 0 of 4320)
+   * - magic
+     - elt_nor2
+     - 7 × 7 (23 and 62 of 576), 12 × 13 (0 and 9 of 2112), 14 × 16 (0 and 0 of 3120)
+   * - perimeter
+     - elt_inv_x1
+     - 7 × 7 (11 and 54 of 288), 13 × 13 (2 and 7 of 1152), 15 × 17 (0 and 0 of 1792)
+   * - perimeter
+     - elt_nand2
+     - 7 × 7 (26 and 72 of 576), 12 × 13 (3 and 13 of 2112), 16 × 19 (0 and 0 of 4320)
+   * - perimeter
+     - elt_nor2
+     - 7 × 7 (24 and 64 of 576), 12 × 13 (1 and 8 of 2112), 14 × 16 (0 and 0 of 3120)
+   * - split
+     - elt_inv_x1
+     - 7 × 7 (11 and 53 of 288), 13 × 13 (2 and 7 of 1152), 15 × 17 (0 and 0 of 1792)
+   * - split
+     - elt_nand2
+     - 7 × 7 (26 and 76 of 576), 12 × 13 (3 and 16 of 2112), 17 × 19 (0 and 0 of 4608)
+   * - split
+     - elt_nor2
+     - 7 × 7 (23 and 64 of 576), 12 × 13 (1 and 9 of 2112), 14 × 17 (0 and 0 of 3328)
 
-At the kit index nearly every miss lies on the cell_fall table of an inverting cell. elt_mux2 misses twice on
-the cell_rise table of each of its pins, and elt_inv_x4 once on rise_transition. The table below lists what
-else the step showed.
+At the kit index nearly every midpoint outside the bound lies on the cell_fall table of an inverting cell.
+elt_mux2 misses twice on the cell_rise table of each of its pins, and elt_inv_x4 once on rise_transition. The
+table below lists what else the step showed.
 
 .. list-table::
    :header-rows: 1
@@ -741,22 +780,36 @@ else the step showed.
      - 11 of 36 midpoints of cell_fall miss, as the plan review found. The one furthest from its bound is
        −17.5 % at 1.075 ns and 2.45 fF (31.10 ps written, 37.68 ps simulated), and the largest relative error
        −32.4 % at 1.075 ns and 0.92 fF. The plan review gave −25.9 % as the worst.
-     - Sized to 10 × 12. tests/test_sweep.py holds the 11 misses and the clean grid.
+     - Sized to 14 × 17. tests/test_sweep.py holds the 11 misses and the clean grid.
    * - mux2_1 at the kit index (B2)
-     - No midpoint misses on plain or extracted mux2_1. The plan review found 5 of 36 on the S slew
-       (−31.9 %), before S was written as one timing group per sense (finding F1). The cause of the
+     - No midpoint misses the bound on plain or extracted mux2_1 at 7 × 7. The plan review found 5 of 36 on
+       the S slew (−31.9 %), before S was written as one timing group per sense (finding F1). The cause of the
        difference was not measured.
-     - Written at 7 × 7.
-   * - Midpoints that pass only by the floor
-     - At the final grids the worst midpoints of elt_nor2 B cell_fall lie at 0.95 to 1.00 of the bound, where
-       the delay is 6 to 20 ps at 0.86 ns and 2 ps is the larger bound (elt_nor2 magic: 18.198 ps written,
-       20.197 ps simulated).
-     - Within the bound. A grid refined past the kit's middle would be needed to keep more margin there.
+     - Both grow under the sizing bound, to 8 × 10 and 10 × 13.
+   * - A transition taken from the slowest delay's run jumps
+     - mux2_1 plain A0 and A1 rise_transition took the transition of the run with the slowest delay. Where
+       the two side states' delays cross, the table jumps between their transitions (88.8 ps written against
+       80.9 ps simulated at 1.46 ns and 5.4 fF, +9.8 %). Sizing against that rule ran to 19 × 19 with 10
+       midpoints still outside the bound, more than at 8 × 8 (2).
+     - Fixed. A transition table takes the slowest state point by point, as a delay table does, so both are
+       continuous. mux2_1 plain then needs 8 × 10. Signoff's arcs check accepts a slew within the range of
+       the side states. tests/test_side_states.py holds a point where the faster state has the slower edge.
+   * - Receiver tables share the grid
+     - Sized on delay and transition alone, the grids left receiver_capacitance2_rise of elt_nand2 A 5.08 %
+       below a direct run (design review, section 11, E2).
+     - Fixed. Receiver tables are swept and sized with the rest, against 5 % or 0.05 fF. ``make playback``
+       passes on the sample.
+   * - An error that peaks off the middle of a cell
+     - elt_ebufn eq1 A receiver_capacitance2_rise rises over the first third of the 23 to 53 ps interval and
+       then flattens. With the sizing bound at the full 5 % of the cell's smallest value, its midpoint passed
+       and a point at 31.7 ps and 47.4 fF missed (3.3406 fF written, 3.5245 fF simulated, −5.22 %).
+     - Fixed by the 80 % margin of the sizing bound, which takes the cell to 9 × 13. The point then passes,
+       and so do the 36 unseen points per table of every cell of the sample.
    * - Edge midpoints
-     - The sweep runs the centre of every table cell. A probe of every edge midpoint (one axis at an
-       interval's middle, the other on the grid) at the final grids of the whole sample found no point outside
-       the bound. The worst was −4.85 % on plain mux2_1 A1 rise_transition at 1.5 ns and 6.4 fF.
-     - Not part of CI. Signoff's arcs check runs one point between grid points on every table and passes.
+     - A probe of every edge midpoint (one axis at an interval's middle, the other on the grid) at the grids
+       of commit 0c41959, which were smaller, found no point outside the bound. The worst was −4.85 % on plain
+       mux2_1 A1 rise_transition at 1.5 ns and 6.4 fF.
+     - Not part of CI. The 36 unseen points per table stand for the points between in CI.
    * - ABC refuses two cell classes
      - The two-cell libraries of eq1fit, magic, perimeter and split (elt_inv_x1 and elt_nand2) fail with
        "Library with only 2 cell classes cannot be used", as a one-cell file does with 1.
@@ -766,10 +819,68 @@ else the step showed.
      - ABC's default script ends on signal 11 in ``&nf`` when the library holds no buffer cell. The kit's own
        inv_1, nand2_1 and nor2_1 fail the same way and map once buf_1 is added.
      - ``mlp map`` uses the classic mapper (``+strash;dch,-f;map;topo``). tests/test_mapping.py reproduces
-       both outcomes with the kit's cells. Every method's library maps map_design.v onto 14 inverters,
-       23 NAND2 and 10 NOR2 cells, proved equal to the design by SAT.
-   * - The CI sweep reuses the sizing runs
-     - ``make sweep`` reads the written per-cell Liberty, but its direct runs are the decks of the sizing
-       loop's last round and come from the result cache.
-     - It judges the writer, the index and the rounding of every table. Signoff's arcs check simulates one
-       point between grid points of every table afresh.
+       both outcomes with the kit's cells. The design maps onto 47 cells in every library, proved equal to it
+       by SAT: 14 inverters, 23 NAND2 and 10 NOR2 with plain, extracted and magic, and 14, 32 and 1 with eq1,
+       eq1fit, perimeter and split. No library's mux2 is used.
+   * - The point key was slow to compute
+     - Each point's cache key followed the deck's 250 included model files with a list search, about 6 ms a
+       point, 33 s of one process for elt_nand2's sweep.
+     - The included files are collected in insertion-ordered dicts and resolved paths are kept, 0.8 ms a
+       point. The keys are unchanged.
+
+
+11 Review of the midpoint-sweep change
+======================================
+
+The change sized the grids by the sweep, added the Yosys mapping and took a third cell into the CI sample of
+every other method. One reviewer with no part in it read the specification, the architecture and the change,
+ran the sweep, the playback, a probe of quarter points and ABC on copies of the sample, and reported four faults.
+Each was checked. The table below gives the fix or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - E1
+     - A grid that passes at its midpoints can miss between them. eq1 elt_inv_x1 A cell_fall passed at the
+       middle of the cell 1.288 to 1.5 ns by 9.52 to 17.47 fF (−4.35 %) and missed at 1.4646 ns and
+       12.17 fF (−5.17 %, −3.02 ps against 2.91 ps allowed), because the delay rises steeply with load. The CI
+       sweep ran the sizing's own midpoints from the cache, so it could not find such a point.
+     - high
+     - Fixed. The sizing bound is 80 % of the bound taken at the smallest value of the cell, and ``mlp sweep``
+       also runs 36 points per table that the sizing never ran, each inside a table cell drawn from a fixed
+       seed.
+     - tests/test_sweep.py (the sizing bound just past, the unseen points). ``make sweep`` in CI.
+   * - E2
+     - The receiver tables share the grid but were not sized. ``mlp playback`` failed in six of seven methods,
+       among them elt_nand2 A receiver_capacitance2_rise at 38.1 ps and 1.11 fF (−5.08 %) and nand2_1 plain at
+       1.288 ns and 115 fF (+6.12 %).
+     - high
+     - Fixed. Receiver tables are swept and sized with the delay and transition tables.
+     - ``make playback`` and ``make sweep`` in CI.
+   * - E3
+     - A cell left out at the budget passes ``mlp sweep``, and in a three-cell method it would take the library
+       below three cell classes, so the mapping would fail with a message about ABC alone.
+     - medium
+     - In part. Leaving the cell out and listing it by name with its error is the specification's rule for a
+       model that misses, and signoff's present item then fails unless signoff/pending lists the cell, so
+       ``mlp sweep`` still names it without judging it. A refused mapping now names the cells of the sample
+       that the library lacks.
+     - tests/test_sweep.py (a cell left out at a budget of 7), tests/test_mapping.py (a refusal naming
+       elt_nor2).
+   * - E4
+     - The change's edge-midpoint probe read as if it settled the accuracy between grid points.
+     - low
+     - Fixed. Section 10 says which points the probe covered, and the unseen points of CI stand for the rest.
+     - This document.
+
+The reviewer also confirmed that signoff's own point between grid points is an interval middle, that adding the
+middle on both axes is needed (with the kit's seven loads kept, 8 of 9 cells still missed), that three cell
+classes map with the SAT proof passing while elt_ebufn is no class for ABC, that 20 to 200 steps per ramp agree
+within 0.02 ps in delay, and that the grids of commit 0c41959, before the fixes, needed about 0.79 times the runs
+of the 19 × 19 sample.

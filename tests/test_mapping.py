@@ -159,3 +159,12 @@ def test_a_refusal_names_the_cells_left_out_of_the_library(build, capsys):
     assert cli.main(["map", "--method", "eq1fit"]) == 1
     error = capsys.readouterr().err
     assert "2 cell classes" in error and "left out of the library: elt_nor2" in error
+
+
+def test_a_relative_build_folder_maps(monkeypatch, tmp_path):
+    # CI runs from the clone's root with build/ relative, and Yosys runs inside the mapping folder
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "libs").mkdir()
+    (tmp_path / "libs" / EQ1.name).write_text(EQ1.read_text())
+    mapped = mapping.map_library(mapping.Path("libs") / EQ1.name, mapping.Path("build") / "map")
+    assert mapped.proved and (tmp_path / "build" / "map" / "map.log").is_file()

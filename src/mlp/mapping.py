@@ -51,10 +51,14 @@ def yosys(script: str, folder: Path, name: str, settings: dict[str, str]) -> str
     """Run one Tcl script in Yosys and return its log; an error, a Yosys warning or a hang fails."""
     if shutil.which(YOSYS) is None:
         raise MappingError(f"{YOSYS} is not on PATH")
+    # Yosys runs inside the folder, so every path it is given is absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / f"{name}.log"
     # ABC hangs where TERM is unset and TMPDIR is long, as in CI's empty environment
-    environment = os.environ | {"TMPDIR": "/tmp"} | {f"MLP_{key.upper()}": str(value) for key, value in settings.items()}
+    environment = os.environ | {"TMPDIR": "/tmp"} | {
+        f"MLP_{key.upper()}": str(Path(value).resolve() if isinstance(value, Path) else value)
+        for key, value in settings.items()}
     try:
         run = subprocess.run([YOSYS, "-q", "-l", str(log), "-c", str(SCRIPTS / script)], cwd=folder,
                              capture_output=True, text=True, env=environment, timeout=HANG_LIMIT)
@@ -67,8 +71,8 @@ def yosys(script: str, folder: Path, name: str, settings: dict[str, str]) -> str
         raise MappingError(f"ABC refuses {settings['liberty']}: it holds {classes.group(1)} cell classes, and ABC "
                            f"maps with three or more; {log}")
     if run.returncode != 0:
-        errors = [line for line in text.splitlines() if line.startswith("ERROR")]
-        raise MappingError(f"yosys {script} failed ({run.returncode}): {errors[0] if errors else 'no error line'}; {log}")
+        errors = [line for line in text.splitlines() if line.startswith("ERROR")] or text.strip().splitlines()[-1:]
+        raise MappingError(f"yosys {script} failed ({run.returncode}): {errors[0] if errors else 'no output'}; {log}")
     warnings = YOSYS_WARNING.findall(text)
     if warnings:
         raise MappingError(f"yosys {script} warned: {warnings[0]}; {log}")
@@ -94,7 +98,7 @@ def map_library(library: Path, folder: Path, design: Path = DESIGN, top: str = T
     if not Path(design).is_file():
         raise MappingError(f"no design {design}")
     known = set(library_cells(library))
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     netlist = folder / f"{top}.mapped.v"
     tally = folder / f"{top}.cells.json"
     for stale in (netlist, tally):
@@ -137,7 +141,7 @@ def read_cell(library: Path, cell: cells.Cell, folder: Path) -> Mapped:
         raise MappingError(f"no Liberty {library}")
     if cell.name not in library_cells(library):
         raise MappingError(f"{library}: no cell {cell.name}")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     top = f"one_{cell.name}"
     design = folder / f"{top}.v"
