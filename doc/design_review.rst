@@ -828,6 +828,12 @@ table below lists what else the step showed.
      - The included files are collected in insertion-ordered dicts and resolved paths are kept, 0.8 ms a
        point. The keys are unchanged.
 
+The clean-clone CI run of commit 834a471 on 8 cores passed in 1120 s, of which the sample took 647 s, the sweep
+of the written tables 158 s and the mapping 6 s. Every midpoint and unseen point of the sample lies within its
+bound, the worst at 0.78 of it (elt_nand2 A receiver_capacitance2_rise in eq1fit, +3.88 % at 0.190 ns and
+34.3 fF). Signoff's reference check gives a kit median of 9.53 % over the six plain twins and 7.37 % over the
+five extracted twins in the library; more grid entries at fast slews moved the plain figure from 11.92 %.
+
 
 11 Review of the midpoint-sweep change
 ======================================
