@@ -343,7 +343,10 @@ side-state step.
      - CI time measured at every step that grows the sample. Past 40 minutes on 2 cores the extracted twins
        in CI shrink to inv_1, nand2_1 and ebufn_1, and the rest run in ``make signoff-study``
        (signoff/twins_extracted_study.toml). The side-state step passed 40 minutes and shrank them; from the
-       three-state step, whose CI runs well under 40 minutes (section 9), all six are in CI again.
+       three-state step, whose CI runs well under 40 minutes (section 9), all six are in CI again. The
+       midpoint-sweep step passed 40 minutes with all six (2732 s at commit df2569f), so CI keeps inv_1,
+       nand2_1 and ebufn_1, with nor2_1 for ABC's third cell class (section 10); inv_4 and mux2_1 extracted
+       run in ``make signoff-study``.
      - ``taskset -c 0,1 .ci/run`` and ``.ci/run`` on a clean clone with an empty HOME, each stage timed
        (closing notes of the side-state and three-state steps).
    * - C3
@@ -833,6 +836,21 @@ of the written tables 158 s and the mapping 6 s. Every midpoint and unseen point
 bound, the worst at 0.78 of it (elt_nand2 A receiver_capacitance2_rise in eq1fit, +3.88 % at 0.190 ns and
 34.3 fF). Signoff's reference check gives a kit median of 9.53 % over the six plain twins and 7.37 % over the
 five extracted twins in the library; more grid entries at fast slews moved the plain figure from 11.92 %.
+
+The same CI run of commit df2569f on 2 cores (``taskset -c 0,1``) passed in 2732 s: tests 157 s, sample
+1932 s, rerun 115 s, playback 104 s, sweep 282 s, mapping 8 s and signoff 131 s. That is past the 40 minutes
+of finding C2, so CI now builds inv_1, nand2_1, nor2_1 and ebufn_1 extracted. nor2_1 stays beside the three
+cells that C2 names, because ebufn_1 is left out of the library and ABC needs three cell classes. Over inv_1,
+nand2_1 and nor2_1 the extracted kit median is 9.02 % (9.49, 8.80 and 9.27 % per cell), from signoff's
+reference check on the libraries of that run. inv_4 and mux2_1 extracted, 57 s and 202 s of that sample, stand
+in signoff/pending under study:sample:extracted_twins.
+
+``farm-bench`` timed the characterisation of the first step's sample (the six twins plain and extracted, the six
+ELT cells in eq1, elt_inv_x1 and elt_nand2 in each other method) from an empty cache, at commit df2569f
+against commit 0608229 with its fixed 19 × 19 grid, in turn in one call, pinned to 4 cores with 4 workers,
+one run each. The sweep's sizing took 1.26 times the wall time (1102 s against 874 s) and 1.18 times the
+processor time, for 1.04 times the points (42994 against 41292) and 1.08 times the transients. The midpoints
+of every round are direct runs, and the final grids of the inverting cells run to 14 × 16 to 17 × 19.
 
 
 11 Review of the midpoint-sweep change

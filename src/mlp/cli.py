@@ -18,9 +18,11 @@ BUILD = Path(os.environ.get("MLP_BUILD", "build"))
 TWINS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1",
          "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__ebufn_1"]
 ELT_CELLS = ["elt_inv_x1", "elt_inv_x4", "elt_nand2", "elt_nor2", "elt_mux2", "elt_ebufn"]
-# every twin extracted: CI stays under the 40 minutes on 2 cores past which this would shrink to inv_1,
-# nand2_1 and ebufn_1 (design review C2)
-EXTRACTED_IN_CI = TWINS
+# CI on 2 cores passed 40 minutes with every twin extracted, so CI keeps inv_1, nand2_1 and ebufn_1 of
+# design review C2 and nor2_1 for ABC's three cell classes (ebufn_1 is left out of the library); inv_4 and
+# mux2_1 extracted are signed off by make signoff-study
+EXTRACTED_IN_CI = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1",
+                   "sky130_fd_sc_hd__ebufn_1"]
 # ABC maps with three cell classes or more, so every other method holds an inverter, a NAND and a NOR
 SAMPLE = ({"plain": TWINS, "extracted": EXTRACTED_IN_CI, "eq1": ELT_CELLS}
           | {method: ["elt_inv_x1", "elt_nand2", "elt_nor2"] for method in cells.METHODS if method != "eq1"})

@@ -70,7 +70,7 @@ that signoff's rebuilt check compares with a fresh build.
 | Cells | Method | Library |
 |---|---|---|
 | sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1, ebufn_1 | plain | libs/mlp_plain_tt.lib |
-| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1 (ebufn_1 characterised, left out) | extracted | libs/mlp_extracted_tt.lib |
+| sky130_fd_sc_hd__inv_1, nand2_1, nor2_1 (ebufn_1 characterised, left out) | extracted | libs/mlp_extracted_tt.lib |
 | elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1 | libs/mlp_eq1_tt.lib |
 | elt_inv_x1, elt_nand2, elt_nor2 | eq1fit | libs/mlp_eq1fit_tt.lib |
 | elt_inv_x1, elt_nand2, elt_nor2 | magic | libs/mlp_magic_tt.lib |
@@ -78,7 +78,10 @@ that signoff's rebuilt check compares with a fresh build.
 | elt_inv_x1, elt_nand2, elt_nor2 | split | libs/mlp_split_tt.lib |
 
 Every method other than eq1 holds three cells in CI, because ABC maps only with a library of three cell
-classes or more ("Library with only 2 cell classes cannot be used").
+classes or more ("Library with only 2 cell classes cannot be used"). CI builds four twins extracted: inv_1,
+nand2_1 and ebufn_1, which design review C2 keeps once CI passes 40 minutes on 2 cores, and nor2_1 for ABC's third
+class. With all six, the clean-clone CI run of commit df2569f took 2732 s on 2 cores. inv_4 and mux2_1 extracted
+are built and signed off by `make signoff-study` alone, and stand in signoff/pending.
 
 A cell whose model misses its bar is characterised and played back as usual and left out of its method's
 library, with its measured error in cells/left_out.toml and a row in signoff/pending. The extracted ebufn_1 is
@@ -129,7 +132,7 @@ SAT in Yosys.
 | Configuration | Cells | Reference |
 |---|---|---|
 | signoff/twins.toml | the six twins from the kit's SPICE | kit median error at most 25 % |
-| signoff/twins_extracted.toml | the six twins extracted from the kit's layout (ebufn_1 left out of the library) | kit median error at most 10 % |
+| signoff/twins_extracted.toml | the four twins that CI builds extracted from the kit's layout (ebufn_1 left out of the library) | kit median error at most 10 % |
 | signoff/elt.toml | the six ELT cells in eq1, with the planted faults | transistor runs only, no kit table |
 | signoff/elt_methods.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | elt_inv_x1, elt_nand2, elt_nor2 | transistor runs only, no kit table |
 | signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
