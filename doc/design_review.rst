@@ -843,7 +843,10 @@ of finding C2, so CI now builds inv_1, nand2_1, nor2_1 and ebufn_1 extracted. no
 cells that C2 names, because ebufn_1 is left out of the library and ABC needs three cell classes. Over inv_1,
 nand2_1 and nor2_1 the extracted kit median is 9.02 % (9.49, 8.80 and 9.27 % per cell), from signoff's
 reference check on the libraries of that run. inv_4 and mux2_1 extracted, 57 s and 202 s of that sample, stand
-in signoff/pending under study:sample:extracted_twins.
+in signoff/pending under study:sample:extracted_twins. ``make signoff-study`` at commit ccb4971 built all six
+extracted and gave a kit median of 7.37 % over the five in its library (inv_4 2.89 %, mux2_1 9.43 %). It had
+failed since the three-state step, because the pending row of the left-out ebufn_1 named twins_extracted alone;
+the row's key now covers both configurations.
 
 ``farm-bench`` timed the characterisation of the first step's sample (the six twins plain and extracted, the six
 ELT cells in eq1, elt_inv_x1 and elt_nand2 in each other method) from an empty cache, at commit df2569f
