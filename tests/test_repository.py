@@ -1,8 +1,10 @@
 # ---------------------------------------------------------------------------
-# test_repository.py : committed Liberty against the [[rebuilt]] rows
+# test_repository.py : committed Liberty against the [[rebuilt]] rows, CI's configurations against the sample
 # ---------------------------------------------------------------------------
 import tomllib
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 # the -D method=... variants of each configuration in CI
@@ -35,3 +37,42 @@ def test_every_libs_file_is_named_by_a_rebuilt_row():
 def test_every_rebuilt_committed_file_is_present():
     missing = {path for path in committed_paths() if not (ROOT / path).is_file()}
     assert missing == set()
+
+
+# each CI configuration signs off exactly the cells that cli.SAMPLE builds for its method
+CI_SAMPLE = {"twins.toml": ("plain",), "twins_extracted.toml": ("extracted",), "elt.toml": ("eq1",),
+             "elt_methods.toml": CI_METHODS["elt_methods.toml"]}
+
+
+def configured_cells(path: Path) -> list[str]:
+    cells = tomllib.loads(path.read_text()).get("library", {}).get("cells")
+    if not cells:
+        raise ValueError(f"{path.name} names no [library] cells")
+    return cells
+
+
+def test_ci_configurations_name_the_sample_cells():
+    from mlp import cli
+    for name, methods in CI_SAMPLE.items():
+        cells = configured_cells(ROOT / "signoff" / name)
+        for method in methods:
+            assert cells == cli.SAMPLE[method], (name, method)
+
+
+def test_a_configuration_without_cells_or_garbled_fails(tmp_path):
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "models"\n')
+    with pytest.raises(ValueError, match="names no"):
+        configured_cells(empty)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[library\ncells = [")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        configured_cells(garbled)
+
+
+def test_a_configuration_that_differs_from_the_sample_is_found(tmp_path):
+    from mlp import cli
+    changed = tmp_path / "twins_extracted.toml"
+    changed.write_text((ROOT / "signoff" / "twins_extracted.toml").read_text()
+                       .replace('"sky130_fd_sc_hd__nor2_1",', ""))
+    assert configured_cells(changed) != cli.SAMPLE["extracted"]
