@@ -10,7 +10,7 @@ MLP     := PYTHONPATH=src $(PYTHON) -m mlp.cli
 METHOD  ?= eq1
 CORNER  ?= tt
 
-.PHONY: setup study test layout device extract-twins sample rerun playback sweep map netlist lib signoff signoff-study clean
+.PHONY: setup study test layout device extract-twins sample rerun playback sweep disable map netlist lib signoff signoff-study clean
 
 $(VENV)/done: pyproject.toml
 	/usr/bin/python3.13 -m venv $(VENV)
@@ -68,6 +68,11 @@ sweep:
 	    $(MLP) sweep --method $$method --corner $(CORNER) || status=1; \
 	done; exit $$status
 
+# the twin's disable tables against the kit's, one point against a second simulation, and the
+# arcs that every written library leaves out
+disable: setup
+	$(MLP) disable --corner $(CORNER)
+
 # Yosys maps the small design with each method's library and reads each per-cell file
 map:
 	status=0; for method in $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS); do \
@@ -87,11 +92,12 @@ signoff:
 	for method in $(OTHER_METHODS); do signoff run signoff/elt_methods.toml -D method=$$method || exit 1; done
 	signoff run signoff/unit_elt.toml
 
-# every built twin extracted, on its own build folder
+# every built twin extracted, on its own build folder; the plain ebufn_1 decides its disable arcs
 STUDY_BUILD := build/study
 STUDY_TWINS := $(foreach twin,inv_1 inv_4 nand2_1 nor2_1 mux2_1 ebufn_1,--cell sky130_fd_sc_hd__$(twin))
 signoff-study: setup
 	MLP_BUILD=$(STUDY_BUILD) $(MLP) extract-twins
+	MLP_BUILD=$(STUDY_BUILD) $(MLP) char --method plain --cell sky130_fd_sc_hd__ebufn_1 --corner $(CORNER)
 	MLP_BUILD=$(STUDY_BUILD) $(MLP) char --method extracted $(STUDY_TWINS) --corner $(CORNER)
 	signoff run signoff/twins_extracted_study.toml
 

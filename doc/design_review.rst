@@ -19,8 +19,8 @@ column refer to the architecture. Steps of the order of work are named by their 
 architecture renumbered them on 2026-12-22. Built so far are the first step, the side-state step (elt_inv_x4,
 elt_nand2, elt_nor2 and elt_mux2 with their twins plain and extracted, settled scalars, the length fault), the
 unit ELT step (layout, Magic extraction, bins and the magic, perimeter and split methods), the three-state step
-(ebufn_1 and elt_ebufn, capacitance playback, the enable-swap fault) and the midpoint-sweep step (grids sized by
-the sweep, Yosys mapping).
+(ebufn_1 and elt_ebufn, capacitance playback, the enable-swap fault), the midpoint-sweep step (grids sized by
+the sweep, Yosys mapping) and the measurement-repair step (disable arcs and the scalar window, section 12).
 
 .. list-table::
    :header-rows: 1
@@ -331,12 +331,10 @@ side-state step.
        ebufn_1 with TE_B high, Z creeps from 0.237 V to 0.362 V over 5 µs while A's charge is final by
        0.3 ns.
      - high
-     - ``measure.arc`` ends the settled window on the pin's own charge: the run is doubled (at most three
-       times) until the charge changes by less than 0.1 % over the run's last tenth. A held-output run
-       judges nothing else. The second simulations of ``mlp rerun`` use the same rule.
-     - tests/test_measure.py: a charge that moves 0.099 % over the last tenth ends, 0.101 % runs longer, and
-       a held run whose output stays at 0.6 V ends on the pin's charge. tests/test_three_state.py: elt_ebufn
-       A with TE_B high ends with rise and fall within 0.5 %.
+     - Superseded by finding D1 (section 12). The window ends 5 ns after the switching is over, which is the
+       ramp's end on a pin whose output is off, so no rule on the output or on the pin's charge is left.
+     - tests/test_measure.py: a held output's window ends 5 ns after the ramp. tests/test_three_state.py:
+       elt_ebufn A with TE_B high ends with rise and fall within 0.5 %.
    * - C2
      - The wider CI sample may not fit 60 minutes on 2 cores.
      - high
@@ -543,12 +541,10 @@ faults. The table below gives each with its fix or the reason for none.
        last-tenth rule, against 3.2025 fF rising. Because the first stop grows with load, the figure moves
        0.59 % over the grid's corners.
      - medium
-     - Not fixed. The rule is the architecture's (section 6.1, finding C1). Over the three slews that the
-       rerun holds at the reference load it moves 0.12 %. A rule over a whole decade of time, or one that
-       asks every internal node to reach its DC level, is a change to the plan.
-     - tests/test_settled.py (fastest and slowest slew within 0.5 %, and the window twice as long on
-       elt_mux2 S as a listed miss). The load dependence is named in the closing note of the side-state
-       step.
+     - Closed by finding D1 (section 12). The window ends 5 ns after the switching is over, so a longer run
+       no longer moves it, and the creep to 50 ns is reported beside each scalar.
+     - tests/test_settled.py (fastest and slowest slew within 0.5 %; elt_mux2 S's settled Miller part at
+       50 ns within the 0.002 fF floor of the one at 5 ns, which was the listed miss).
    * - F3
      - The receiver tables came from the state of the largest settled charge. On elt_mux2 A0 rising the two
        states settle 27 zF apart, and the one taken has the smaller ramp-window charge:
@@ -564,11 +560,10 @@ faults. The table below gives each with its fix or the reason for none.
        only the integration differed.
      - medium
      - Fixed in part. The rerun's step is half the reference runs' (a two-hundredth against a hundredth of
-       the ramp). Its window stays the characterisation's: with a first stop twice as long, elt_mux2 S's
-       settled fall Miller part moved from −0.0062 to +0.0046 fF, past the 0.002 fF floor, which is F2. The
-       deck and its side sources are shared, because the playback of the three-state step must run the
-       recorded state of the very netlist.
-     - ``make rerun``; tests/test_settled.py holds the window twice as long as a listed miss.
+       the ramp). Its window is the characterisation's rule, found by ngspice's own ``meas`` on the output in
+       the rerun's own run (section 12). The deck and its side sources are shared, because the playback of
+       the three-state step must run the recorded state of the very netlist.
+     - ``make rerun``; tests/test_settled.py (a second simulation at one point of elt_nand2 B).
    * - F5
      - ``mlp rerun --jobs`` was ignored, so the rerun ran one ngspice per core of the affinity mask.
      - low
@@ -596,9 +591,8 @@ step, on 8 cores.
        between the PMOS pair follows Z through a device that is turning off. On elt_ebufn with A low the same
        happens through the ELT (3.479 fF at 5.4 ns, 3.539 fF at 21.6 ns, 3.626 fF at 200 ns). The settled rule
        ran out of its three doublings.
-     - Z's charge is taken over a fixed window that ends 5 ns after its ramp (``char.DRIVEN_WINDOW``), in the
-       characterisation and in the rerun, and the Liberty comment says so. The figure depends on that choice
-       by about 0.03 fF per doubling of the window.
+     - Z's charge was taken over a fixed window that ends 5 ns after its ramp. That window is now the rule
+       of every scalar (section 12), and Z's creep to 50 ns is written in the Liberty comment.
    * - Z's fixed-window charge moves with slew
      - elt_ebufn Z rising (A low): 3.4781 fF at the reference slew, 3.4991 fF at the fastest (−0.60 % against
        the rerun's 0.5 %).
@@ -609,12 +603,9 @@ step, on 8 cores.
      - ebufn_1's driver is weak. With a pull resistor to the other rail, Z driven low sits at 0.99 V with 5 kΩ,
        0.50 V with 10 kΩ and 0.10 V with 50 kΩ, and driven high at 0.31, 0.59 and 1.50 V below VDD's 1.8 V
        respectively (DC operating points of the kit's SPICE).
-     - The pull is 100 kΩ (``char.DISABLE_PULL``), so the driven level stays near its rail, and the disable
-       delay ends when Z has moved from its level before the edge by 50 % of VDD. The delay is set by that
-       resistor and the load, so it grows with load, while the kit's disable tables stay between 30 and
-       107 ps at every load. Signoff neither simulates disable arcs nor compares them with the kit, so
-       tests/test_three_state.py compares elt_ebufn's disable delay at the reference point with ngspice's own
-       ``meas`` in a separate process (1013.11 ps out of 0 and 841.34 ps out of 1, equal to 0.01 ps).
+     - Superseded by finding D3 (section 12). The pull of 100 kΩ set the delay by its RC, so the delay grew
+       with load (841 and 1013 ps at the reference point), while the kit's disable tables stay between 30
+       and 107 ps at every load.
    * - OpenSTA asks for disable transitions
      - Without transition tables on the three_state_disable group OpenSTA warns "missing rise_transition"
        and "missing fall_transition" (warning 1210), which fails signoff's liberty check.
@@ -911,3 +902,157 @@ middle on both axes is needed (with the kit's seven loads kept, 8 of 9 cells sti
 classes map with the SAT proof passing while elt_ebufn is no class for ABC, that 20 to 200 steps per ramp agree
 within 0.02 ps in delay, and that the grids of commit 0c41959, before the fixes, needed about 0.79 times the runs
 of the 19 × 19 sample.
+
+
+12 Findings of the measurement-repair step
+==========================================
+
+The review of the change of 2026-12-23 found that no rule on the pin's own charge ends every run (D1) and that no
+held-output current rule fits both of ebufn_1's disable tables (D3). The architecture fixed both rules before any
+comparison (section 6.1). The table below gives the project's fix and the test or run that covers each. The
+figures come from ``make sample``, ``make rerun``, ``make playback``, ``make sweep`` and ``make disable`` at tt
+on the work tree of the step, on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the project
+     - Test or run that covers it
+   * - D1
+     - The scalar window ended on a rule that no run meets where a stack's middle node creeps. elt_nand2 B
+       falling read 3.1384 fF in the library and 3.175 fF in a run to 200 ns, and the charge rises 0.4 to
+       0.6 % a decade up to 10 µs.
+     - high
+     - Fixed. rise_capacitance, fall_capacitance and Z's capacitance take the charge from the ramp's start
+       until 5 ns (``measure.WINDOW``) after the later of the ramp's end and the output's last entry within
+       1 % of its rail (``measure.SETTLED``), or the ramp's end where no output is driven. The
+       characterisation, ``mlp cap`` and the playback use ``measure.arc``. The rerun finds the same window
+       with ngspice's own ``meas`` in its own run (templates/control.sp). The creep, the charge from 5 to
+       50 ns past that point, is measured in a run of its own at the grid's step and written in the Liberty
+       comment and by ``mlp cap``. Of the 104 scalars of the sample none moved by more than 0.5 %. The
+       largest moves are elt_nand2 B falling, +0.44 % in eq1 (3.1384 to 3.1522 fF) and eq1fit and +0.43 %
+       in perimeter. The largest creeps are elt_ebufn Z rising in eq1 (+2.74 %), ebufn_1 Z falling
+       (+2.10 % extracted, +1.96 % plain) and elt_nand2 B falling (+0.44 to +0.46 % in every method).
+     - tests/test_measure.py: a hand-computed window and creep; an output ending 0.99 % and 1.01 % of VDD
+       from its rail; a run just inside and just past the creep's end. tests/test_settled.py: elt_nand2 B in
+       every method within the count limits; B against a second simulation with the same window (within
+       0.01 %) and its creep against a second simulation (a factor of 2 fails). ``make rerun`` in CI.
+   * - D3
+     - The disable arcs were the RC of the 100 kΩ pull, 4 to 400 times the kit's ebufn_1 tables, and no
+       held-output current rule of 80 tried fits both of the kit's tables.
+     - high
+     - Fixed as the architecture states it. The disable run holds Z at VDD/2 with a DC source and no load,
+       one run per slew, and the delay ends where the holding source's current falls to 10 % of its value
+       before the edge (``measure.DISABLE_SHARE``). ``mlp disable`` compares each of the plain ebufn_1's
+       two tables with the kit's at the kit's 49 points, each error over the larger of the kit's magnitude
+       and 20 ps: cell_fall (1 to Z) 26.9 % and cell_rise (0 to Z) 33.4 %, both past 25 %. The disable arcs
+       of ebufn_1 and elt_ebufn are left out of every written library, and stand in signoff/pending by
+       name with both errors.
+     - tests/test_measure.py: a hand-computed 10 % crossing, and a current that stays 0.01 % of its first
+       value above the tenth asks for a longer run. tests/test_disable.py: the median just inside and past
+       25 %, entries on both sides of the 20 ps floor, a missing or garbled kit table and a missing or
+       truncated measurement fail; one point of each table against ngspice's own ``meas`` in a separate
+       process (+0.098 % and −0.065 %), where a factor of 2 and the other table fail. ``make disable`` in
+       CI also fails on a written library that keeps the arcs or a missing row.
+
+The table below gives the plain ebufn_1's disable delays by slew against the kit's, each the median over the
+kit's seven loads (our tables are flat in load).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Slew (ns)
+     - 1 to Z ours (ps)
+     - 1 to Z kit (ps)
+     - Error
+     - 0 to Z ours (ps)
+     - 0 to Z kit (ps)
+     - Error
+   * - 0.01
+     - 31.6
+     - 31.8
+     - −0.9 %
+     - 24.1
+     - 35.7
+     - −32.5 %
+   * - 0.0230506
+     - 32.7
+     - 27.2
+     - +20.3 %
+     - 28.7
+     - 41.0
+     - −30.0 %
+   * - 0.0531329
+     - 28.2
+     - 28.3
+     - −0.4 %
+     - 36.6
+     - 52.4
+     - −30.2 %
+   * - 0.122474
+     - 18.4
+     - 25.2
+     - −26.9 %
+     - 45.3
+     - 68.0
+     - −33.4 %
+   * - 0.282311
+     - 1.8
+     - 16.0
+     - −70.9 %
+     - 49.9
+     - 84.9
+     - −41.3 %
+   * - 0.650743
+     - −31.9
+     - −6.3
+     - −127.8 %
+     - 45.3
+     - 101.2
+     - −55.2 %
+   * - 1.5
+     - −108.8
+     - −58.6
+     - −85.7 %
+     - 6.3
+     - 106.9
+     - −94.1 %
+
+elt_ebufn's disable delays at the reference point (0.122474 ns) are 18.24 ps (1 to Z) and 33.64 ps (0 to Z) in
+eq1. Its 1 to Z table equals the twin's at the slow slews (−108.8 ps at 1.5 ns), because the standard PMOS turns
+off there, while its 0 to Z table falls from 33.6 ps at the reference slew to −83.8 ps at 1.5 ns.
+
+Three choices that the architecture leaves open were made here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Measured
+     - Status
+   * - The disable group's receiver tables
+     - With Z held at VDD/2 the driver conducts through the edge, which is no state that a disable passes
+       through. The receiver tables and the Miller part of the disable edge are taken from a run with Z
+       floating on the load at the level it was driven to. On elt_ebufn TE_B rising at 10 ps
+       receiver_capacitance1 moved from 3.2390 fF (with the pull) to 3.2258 fF.
+     - The enable-swap fault still moves the disable run's tables into the enable group, which is written,
+       and the playback must catch it there (signoff/elt.toml).
+   * - Tables of arcs left out
+     - The 1 to Z delay jumps between neighbouring slews near 0.05 ns (28.5 ps against 34.9 ps at the
+       midpoints of the sizing), and no grid interpolates a jump to 5 %. The cause of the jump was not
+       looked into. Sized by the sweep, ebufn_1 plain ran to 18 × 19 and still missed 18 midpoints, so the
+       whole cell was left out.
+     - Arcs that the written libraries leave out are measured on the cell's grid but do not size it; the
+       kit's index, where the twin check reads, is always in the grid.
+   * - Runs that give a window
+     - The reference step over a 50 ns run passed the limit of 50 000 time points on elt_inv_x4, and a
+       window's run at the grid's step asked for a finer run to resolve an output edge that it does not
+       measure.
+     - The creep takes a run of its own at the grid's step, and a window's run measures the pin's charge
+       alone.

@@ -100,7 +100,7 @@ def test_arc_delay_and_transition():
 
 def test_arc_pin_capacitance():
     result = measure.arc(waves(), SETTLE)
-    for name in ("receiver_capacitance1", "receiver_capacitance2", "ramp_capacitance", "settled_capacitance"):
+    for name in ("receiver_capacitance1", "receiver_capacitance2", "ramp_capacitance"):
         assert result[name] == pytest.approx(PIN, rel=1e-3), name
 
 
@@ -124,49 +124,117 @@ def test_input_never_crossing_raises():
 
 
 # ---------------------------------------------------------------------------
-# settled window: ends on the pin's own charge
+# scalar window: 5 ns after the switching is over, and the creep to 50 ns
 # ---------------------------------------------------------------------------
 
-def creeping(share: float, output_end: float = 0.0) -> dict:
-    """The made waveforms with a constant trickle into the pin over the run's last tenth.
+TRICKLE = 1e-9 * PIN * VDD / 1e-9     # A; adds 0.1 % of the ramp's charge each nanosecond after 1 ns
 
-    The trickle adds `share` of the ramp's charge between 0.9 and 1 ns.
-    """
-    wave = waves(output_end=output_end)
+
+def long_waves(output_end: float = 0.0, stop: float = 60e-9, trickle: float = TRICKLE) -> dict:
+    """The made waveforms run to `stop`, with a constant trickle into the pin from 1 ns on, as a stack's
+    middle node creeps."""
+    time = np.concatenate([np.arange(0.0, 1e-9, STEP), np.linspace(1e-9, stop, 2000)])
+    pin = np.interp(time, [0.0, 50e-12, 250e-12, stop], [0.0, 0.0, VDD, VDD])
+    out = np.interp(time, [0.0, 200e-12, 500e-12, stop], [VDD, VDD, output_end, output_end])
+    into_pin = np.where((time >= 50e-12) & (time <= 250e-12), PIN * VDD / 200e-12, 0.0)
+    into_pin = into_pin + np.where(time >= 1e-9, trickle, 0.0)
+    return {"time": time, "a": pin, "y": out, "vin#branch": -into_pin}
+
+
+def charge_to(end: float) -> float:
+    return PIN * VDD + TRICKLE * (end - 1e-9)
+
+
+def test_window_ends_5_ns_after_the_output_settles():
+    # Y falls linearly from 1.8 V at 200 ps to 0 at 500 ps and enters 18 mV at 497 ps
+    result = measure.arc(long_waves(), SETTLE | {"window": "creep"})
+    switched = 497e-12
+    assert result["switched"] == pytest.approx(switched, rel=1e-6)
+    assert result["settled_capacitance"] == pytest.approx(charge_to(switched + 5e-9) / VDD, rel=1e-6)
+    assert result["creep_capacitance"] == pytest.approx(TRICKLE * 45e-9 / VDD, rel=1e-6)
+    # the window's run measures no delay, so a coarse run asks for no finer one
+    assert "delay" not in result and "finer_tmax" not in result
+
+
+@pytest.mark.parametrize("share, settled", [(0.0099, True), (0.0101, False)])
+def test_output_just_inside_and_past_settled_of_its_rail(share, settled):
+    result = measure.arc(long_waves(output_end=share * VDD), SETTLE | {"window": "window"})
+    assert (result is not None) == settled
+    if settled:
+        # Y enters 18 mV of the rail at 200 + 300 (1.8 - 0.018) / (1.8 - 0.0178) ps
+        switched = 200e-12 + 300e-12 * (VDD - 0.018) / (VDD - share * VDD)
+        assert result["switched"] == pytest.approx(switched, rel=1e-6)
+
+
+def test_held_output_window_ends_5_ns_after_the_ramp():
+    # the output never reaches a rail, as on a three-state pin with the driver off
+    held = SETTLE | {"output_rises": None, "window": "window"}
+    result = measure.arc(long_waves(output_end=0.6), held)
+    assert result["switched"] == pytest.approx(250e-12)
+    assert result["settled_capacitance"] == pytest.approx(charge_to(5.25e-9) / VDD, rel=1e-6)
+    assert "delay" not in result
+
+
+@pytest.mark.parametrize("stop, measured", [(50.497e-9 * (1 + 1e-6), True), (50.497e-9 * (1 - 1e-6), False)])
+def test_creep_window_just_inside_and_past_the_run(stop, measured):
+    # a run that stops short of the creep's end asks for a longer one
+    assert (measure.arc(long_waves(stop=stop), SETTLE | {"window": "creep"}) is not None) == measured
+
+
+def test_run_without_a_window_gives_no_settled_charge():
+    result = measure.arc(waves(), SETTLE)
+    assert "settled_capacitance" not in result and "creep_capacitance" not in result
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_at_takes_the_last_entry_into_the_band(order):
+    # the wave enters the band, leaves it and enters again; the last entry counts, read in either sense
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    wave = order * np.array([1.0, 0.0, 0.0, 0.5, 0.0, 0.0])
+    assert measure.settled_at(time, wave, 0.0, 0.1) == pytest.approx(3.8)
+    assert measure.settled_at(time, wave[:4], 0.0, 0.1) is None
+
+
+# ---------------------------------------------------------------------------
+# disable: the holding source's current falls to 10 %
+# ---------------------------------------------------------------------------
+
+HELD = 100e-6                    # A through the holding source before the edge
+TAU = 50e-12
+
+
+def holding(floor: float = 0.0) -> dict:
+    """The input ramps 50 to 250 ps; from 200 ps the holding source's current decays with TAU towards
+    `floor` of its first value, with the source's sign, as a driver turning off into Z at VDD/2."""
+    wave = waves()
     time = wave["time"]
-    trickle = np.where(time > 0.9e-9, share * PIN * VDD / 0.1e-9, 0.0)
-    wave["vin#branch"] = wave["vin#branch"] - trickle
+    share = floor + (1.0 - floor) * np.exp(-np.clip(time - 200e-12, 0.0, None) / TAU)
+    wave["vhold#branch"] = -HELD * share
     return wave
 
 
-@pytest.mark.parametrize("share, settled", [(0.00099, True), (0.00101, False)])
-def test_pin_charge_just_inside_and_past_the_settle_limit(share, settled):
-    result = measure.arc(creeping(share), SETTLE)
-    assert (result is not None) == settled
+DISABLE = SETTLE | {"output_rises": None, "disable": True, "hold_current": "vhold#branch"}
 
 
-def test_held_output_ends_on_the_pin_charge_alone():
-    # the output never reaches a rail, as on a three-state pin with the driver off
-    held = SETTLE | {"output_rises": None}
-    result = measure.arc(creeping(0.0005, output_end=0.6), held)
-    assert result["settled_capacitance"] == pytest.approx(PIN * 1.0005, rel=1e-4)
-    assert "delay" not in result
-    assert measure.arc(creeping(0.002, output_end=0.6), held) is None
+def test_disable_ends_where_the_current_falls_to_a_tenth():
+    result = measure.arc(holding(), DISABLE)
+    # exp(-t / TAU) = 0.1 at t = TAU ln 10 after 200 ps; the input crosses 0.9 V at 150 ps
+    expected = 200e-12 + TAU * np.log(10.0) - 150e-12
+    assert result["delay"] == pytest.approx(expected, rel=1e-4)
+    assert "transition" not in result
 
 
-def test_fixed_window_takes_the_charge_to_its_end_however_it_creeps():
-    # a driven three-state output: the window ends at window_end, with no settle rule
-    driven = SETTLE | {"output_rises": None, "window_end": 0.95e-9}
-    result = measure.arc(creeping(0.01, output_end=0.6), driven)
-    # half of the trickle falls between 0.9 and 0.95 ns
-    assert result["settled_capacitance"] == pytest.approx(PIN * 1.005, rel=1e-4)
+@pytest.mark.parametrize("floor, ends", [(0.0999, True), (0.1001, False)])
+def test_disable_current_just_inside_and_past_the_tenth(floor, ends):
+    # a current that never falls to 10 % asks for a longer run, which the engine's limit then fails
+    assert (measure.arc(holding(floor), DISABLE) is not None) == ends
 
 
-@pytest.mark.parametrize("end, measured", [(1e-9 * (1 - 0.9e-6), True), (1e-9 * (1 + 1.1e-6), False)])
-def test_fixed_window_just_inside_and_past_the_run(end, measured):
-    # a run that stops short of the window asks for a longer one
-    driven = SETTLE | {"output_rises": None, "window_end": end}
-    assert (measure.arc(creeping(0.0), driven) is not None) == measured
+def test_disable_with_no_current_before_the_edge_raises():
+    wave = holding()
+    wave["vhold#branch"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError, match="no current before the edge"):
+        measure.arc(wave, DISABLE)
 
 
 def test_output_that_never_crosses_raises():

@@ -6,21 +6,23 @@ from pathlib import Path
 
 import pytest
 
-from mlp import cells, char, checks, kit as kits
+from mlp import cells, char, checks, kit as kits, spice
+from mlp.measure import CREEP, WINDOW
 
 RERUN_BOUND = 0.005
 FIXTURES = Path(__file__).with_name("fixtures")
 INV = "sky130_fd_sc_hd__inv_1"
 
 
-def second_run(kit, cell, method, folder, pin, label, input_rises, slew, load) -> float:
-    """Settled capacitance (pF) of one separate ngspice run."""
+def second_run(kit, cell, method, folder, pin, label, input_rises, slew, load, window=WINDOW) -> float:
+    """Settled capacitance (pF) of one separate ngspice run, its window `window` past the switching."""
     header = kits.read_header(kit.liberty("tt"))
     bench = char.Bench(kit, cell, method, kits.corner("tt"), header, cells.netlist_path(folder, method, cell.name))
-    state = cell.arc(pin).state(label)
-    where = folder / "second" / cell.name / pin / label.replace(" ", "_") / f"{input_rises}_{slew}"
-    run = checks.Run(pin, tuple(sorted(state.levels.items())), input_rises, slew, load)
-    found = checks.settled_charge(bench, run, where)
+    arc = cell.arc(pin)
+    edge = "rise" if input_rises else "fall"
+    where = folder / "second" / cell.name / pin / label.replace(" ", "_") / f"{input_rises}_{slew}_{window}"
+    found = checks.settled_charge(bench, checks.arc_run(bench, arc, arc.state(label), edge, slew, load), where,
+                                  window)
     swing = 1.8 if input_rises else -1.8
     return -found["q_settled"] / swing / header.cap_scale
 
@@ -59,6 +61,32 @@ def test_nand2_b_settled_scalar_against_a_second_simulation(kit, folder, nand2_b
     # a swapped edge or a factor of 2 would not pass
     assert abs(figures["fall"]["capacitance"] - rerun["rise"]) / rerun["rise"] > RERUN_BOUND
     assert abs(2.0 * figures["rise"]["capacitance"] - rerun["rise"]) / rerun["rise"] > RERUN_BOUND
+
+
+def test_nand2_b_falling_creep_against_a_second_simulation(kit, folder, nand2_b):
+    # the creep is the charge from 5 to 50 ns past the switching; a factor of 2 must not pass
+    cell, figures, grid = nand2_b
+    slew, load = figures["reference"]
+    ours = figures["fall"]["creep"]
+    second = (second_run(kit, cell, "eq1", folder, "B", "A=1", False, slew, load, CREEP)
+              - second_run(kit, cell, "eq1", folder, "B", "A=1", False, slew, load))
+    print(f"B fall creep: engine {ours * 1e3:.5f} fF, second run {second * 1e3:.5f} fF")
+    assert ours > 0.002 * figures["fall"]["capacitance"]
+    assert abs(ours - second) <= 0.1 * abs(second)
+    assert abs(2.0 * ours - second) > 0.1 * abs(second)
+
+
+@pytest.mark.parametrize("method", cells.METHODS)
+def test_nand2_b_with_a_creeping_stack_node_finishes_in_every_method(kit, folder, engine, method):
+    # the stack's middle node climbs about 70 mV a decade; the fixed window ends inside the count limits
+    cell = cells.load("elt_nand2", kit)
+    figures = char.pin_capacitance(kit, cell, "B", method, "tt", folder, engine)
+    stats = [stat for report in engine.stats for stat in report["stats"].values()]
+    engine.stats.clear()
+    worst = max(stat["extensions"] for stat in stats)
+    print(f"elt_nand2 B {method}: fall {figures['fall']['capacitance'] * 1e3:.4f} fF, creep "
+          f"{figures['fall']['creep'] / figures['fall']['capacitance']:+.3%}; at most {worst} extensions")
+    assert worst < spice.MAX_EXTENSIONS
 
 
 # ---------------------------------------------------------------------------
@@ -123,29 +151,23 @@ def test_mlp_cap_on_an_unknown_pin_writes_nothing(capsys, build):
 
 
 # ---------------------------------------------------------------------------
-# the settled window against a window twice as long
+# the settled Miller part against the creep's window
 # ---------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=False, reason=(
-    "listed miss (design review F2): elt_mux2 S falling, the settled Miller part is -0.0062 fF in the "
-    "characterisation's window and +0.0046 fF in a window twice as long, 0.011 fF apart against the "
-    "0.002 fF floor, because the settled window ends while an internal node still creeps"))
-def test_mux2_s_settled_miller_part_in_a_window_twice_as_long(kit, folder, engine):
+# design review F2: the Miller part no longer moves with the run's length once the window is fixed
+def test_mux2_s_settled_miller_part_at_the_creep_window(kit, folder, engine):
     cell = cells.load("elt_mux2", kit)
-    figures = char.pin_capacitance(kit, cell, "S", "eq1", "tt", folder, engine)["fall"]
-    slew, load = char.pin_capacitance(kit, cell, "S", "eq1", "tt", folder, engine)["reference"]
+    figures = char.pin_capacitance(kit, cell, "S", "eq1", "tt", folder, engine)
+    slew, load = figures["reference"]
+    figures = figures["fall"]
     header = kits.read_header(kit.liberty("tt"))
     bench = char.Bench(kit, cell, "eq1", kits.corner("tt"), header, cells.netlist_path(folder, "eq1", cell.name))
-    state = cell.arc("S").state(figures["state"])
-    level = char.start_level(state, False, 1.8)
+    arc = cell.arc("S")
+    state = arc.state(figures["miller_state"])
     where = folder / "second" / "window"
-    levels = tuple(sorted(state.levels.items()))
-    free = checks.batch_charge(checks.rerun_deck(bench, checks.Run("S", levels, False, slew, load), stretch=1),
-                               where / "free")
-    held = checks.batch_charge(checks.rerun_deck(bench, checks.Run("S", levels, False, slew, None, hold=level),
-                                                 stretch=1),
-                               where / "held")
+    free = checks.settled_charge(bench, checks.arc_run(bench, arc, state, "fall", slew, load), where / "free", CREEP)
+    held = checks.settled_charge(bench, checks.held_run(bench, arc, state, "fall", slew), where / "held", CREEP)
     miller = (free["q_settled"] - held["q_settled"]) / 1.8 / header.cap_scale
-    print(f"S fall settled Miller part: {figures['miller_settled'] * 1e3:.4f} fF in the characterisation, "
-          f"{miller * 1e3:.4f} fF in a window twice as long")
+    print(f"S fall settled Miller part: {figures['miller_settled'] * 1e3:.4f} fF at 5 ns past the switching, "
+          f"{miller * 1e3:.4f} fF at 50 ns")
     assert abs(miller - figures["miller_settled"]) <= checks.MILLER_FLOOR

@@ -132,12 +132,16 @@ def synthetic(arc, delays: dict, ramps: dict, settled: dict):
                                     "receiver_capacitance1": 0.9 * ramp * 1e-15,
                                     "receiver_capacitance2": 1.1 * ramp * 1e-15,
                                     "ramp_capacitance": ramp * 1e-15,
-                                    "settled_capacitance": settled[(state.label, edge)] * 1e-15}
-            # an ordinary cell's scalar is its loaded run at the reference point
+                                    "settled_capacitance": settled[(state.label, edge)] * 1e-15,
+                                    "creep_capacitance": 0.01e-15}
+            # the free run at the reference point is the scalar's run on an ordinary cell
             roles[(arc.pin, state.label, edge, "scalar")] = f"{state.label}/{edge}/1/1"
+            roles[(arc.pin, state.label, edge, "free")] = f"{state.label}/{edge}/1/1"
+            roles[(arc.pin, state.label, edge, "creep")] = f"{state.label}/{edge}/1/1"
             key = f"{state.label}/{edge}/held"
             roles[(arc.pin, state.label, edge, "held")] = key
-            results[key] = {"ramp_capacitance": 0.5e-15, "settled_capacitance": 0.6e-15}
+            results[key] = {"ramp_capacitance": 0.5e-15, "settled_capacitance": 0.6e-15,
+                            "creep_capacitance": 0.0}
     return roles, results
 
 
@@ -207,6 +211,22 @@ def test_receiver_tables_take_the_largest_ramp_charge_point_by_point(header, swa
     assert data["pins"]["A"]["rise"]["capacitance"] == pytest.approx(3.2e-3)
     assert data["pins"]["A"]["rise"]["spread"] == pytest.approx(0.1 / 3.2)
     assert data["pins"]["A"]["rise"]["miller_settled"] == pytest.approx(3.2e-3 - 0.6e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_receiver_tables_count_the_points_of_each_state(header, swap):
+    # B=0 has the larger ramp charge at three of the four points, B=1 at the fourth; counted by hand
+    states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=True)]
+    cell, arc = make_cell("positive_unate", states)
+    first, second = [[3.0, 3.0], [3.0, 2.0]], [[2.5, 2.5], [2.5, 2.5]]
+    if swap:
+        first, second = second, first
+    delays = {(label, edge): FLAT for label in ("B=0", "B=1") for edge in ("rise", "fall")}
+    ramps = {("B=0", "rise"): first, ("B=1", "rise"): second, ("B=0", "fall"): FLAT, ("B=1", "fall"): FLAT}
+    roles, results = synthetic(arc, delays, ramps, {key: 3.0 for key in delays})
+    (timing,) = char.tables(cell, "plain", "tt", GRID, header, roles, results)["arcs"]["A"]
+    more, fewer = ("B=0", "B=1") if not swap else ("B=1", "B=0")
+    assert timing["chosen"]["receiver_capacitance_rise"]["points"] == {more: 3, fewer: 1}
 
 
 def test_non_unate_pin_gets_one_timing_group_per_sense(header):

@@ -1,18 +1,15 @@
 # ---------------------------------------------------------------------------
-# test_three_state.py : elt_ebufn arcs, disable delay, Liberty and pin charge
+# test_three_state.py : elt_ebufn arcs, Liberty and pin charge
 # ---------------------------------------------------------------------------
-import math
-import re
-
-import numpy as np
 import pytest
 
-from mlp import cells, char, checks, kit as kits, liberty, measure, playback, spice
+from mlp import cells, char, checks, disable, kit as kits, liberty, playback, spice
 
 CELL = "elt_ebufn"
 METHOD = "eq1"
 RERUN_BOUND = 0.005
 DRIVEN = "A=1 TE_B=1"
+VDD = 1.8
 
 
 @pytest.fixture(scope="module")
@@ -44,46 +41,6 @@ def test_enable_pin_inside_the_function_is_refused(inputs):
     with pytest.raises(cells.CellError) as refusal:
         cells.make_arcs("A&EN", inputs, three_state="EN")
     assert "pin EN is in both the function and three_state" in str(refusal.value)
-
-
-# ---------------------------------------------------------------------------
-# disable delay on made waveforms
-# ---------------------------------------------------------------------------
-
-VDD = 1.8
-TAU = 200e-12
-SETTLE = {"vdd": VDD, "ramp_start": 50e-12, "ramp": 200e-12, "input_rises": True, "output_rises": True,
-          "disable": True, "input": "te_b", "output": "z", "current": "vin#branch",
-          "input_threshold": {"rise": 0.5, "fall": 0.5}, "output_threshold": {"rise": 0.5, "fall": 0.5},
-          "slew_lower": {"rise": 0.2, "fall": 0.2}, "slew_upper": {"rise": 0.8, "fall": 0.8},
-          "slew_derate": 1.0}
-
-
-def disabled(final: float, rising: bool) -> dict:
-    """TE_B ramps 50 to 250 ps into 2 fF; Z sits at 0.05 V, then from 200 ps runs to `final` through an RC
-    of 200 ps (mirrored about VDD/2 when falling)."""
-    time = np.arange(0.0, 2e-9 + 0.05e-12, 0.1e-12)
-    pin = np.interp(time, [0.0, 50e-12, 250e-12, 2e-9], [0.0, 0.0, VDD, VDD])
-    out = 0.05 + (final - 0.05) * (1.0 - np.exp(-np.clip(time - 200e-12, 0.0, None) / TAU))
-    into_pin = np.where((time >= 50e-12) & (time <= 250e-12), 2e-15 * VDD / 200e-12, 0.0)
-    return {"time": time, "te_b": pin, "z": out if rising else VDD - out, "vin#branch": -into_pin}
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_disable_delay_ends_half_vdd_away_from_the_driven_level(rising):
-    result = measure.arc(disabled(VDD, rising), SETTLE | {"output_rises": rising})
-    # Z leaves 0.05 V (1.75 V falling) and must move 0.9 V: 0.05 + 1.75 (1 - exp(-t/tau)) = 0.95 gives
-    # t = tau ln(1.75 / 0.85) = 144.43 ps after 200 ps; TE_B crosses 0.9 V at 150 ps
-    expected = 200e-12 + TAU * math.log(1.75 / 0.85) - 150e-12
-    print(f"disable delay {'rising' if rising else 'falling'}: {result['delay'] * 1e12:.3f} ps, "
-          f"hand {expected * 1e12:.3f} ps")
-    assert result["delay"] == pytest.approx(expected, rel=1e-4)
-    assert "transition" not in result
-
-
-def test_disabled_output_that_never_moves_far_enough_asks_for_a_longer_run():
-    # Z heads for 0.9 V, never 0.95 V
-    assert measure.arc(disabled(0.9, True), SETTLE) is None
 
 
 # ---------------------------------------------------------------------------
@@ -156,6 +113,14 @@ def check_liberty(kit, cell, folder, roles: dict, results: dict) -> None:
         with pytest.raises(kits.KitError, match=f"has 0 {group} tables"):
             liberty.read_table(path, cell.name, "TE_B", group, sense, kind)
 
+    # with the disable arcs left out, the enable arcs and the pins stay and the reason is written
+    left = disable.without(data, {kind: "made reason"})
+    text = liberty.library_text("three_state", [left], header, kits.corner("tt"),
+                                {cell.name: liberty.twin_area(kit, "tt", cell.twin)})
+    assert "three_state_disable\";" not in text and "three_state_enable\";" in text
+    assert "/* three_state_disable arcs left out: made reason */" in text
+    assert text.count("timing () {") == 2
+
 
 def test_liberty_of_the_reference_point_run(kit, elt, folder, engine):
     # every arc and capacitance state of elt_ebufn at the reference point only, as a 1 x 1 grid
@@ -171,10 +136,10 @@ def test_liberty_of_the_reference_point_run(kit, elt, folder, engine):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss: at 0.01 ns and 0.00842426 pF TE_B receiver_capacitance1 is 3.2390 fF rising (disable, A=1) "
-    "and 3.0853 fF falling (enable, A=0), 0.1537 fF apart, inside the playback bound of 0.1543 fF (5 % of "
-    "the fall) and 0.1620 fF (5 % of the rise), so an edge swap does not show at this slew. The written tables "
-    "differ by up to 26 % at the 1.5 ns slew, where the playback catches the swap (signoff/elt.toml's fault)"))
+    "listed miss: at 0.01 ns and 0.00842426 pF TE_B receiver_capacitance1 is 3.2258 fF rising (disable, A=1, "
+    "Z floating on the load) and 3.0853 fF falling (enable, A=0), 0.1405 fF apart, inside the playback bound of "
+    "0.1543 fF (5 % of the fall) and 0.1613 fF (5 % of the rise), so an edge swap does not show at this slew. "
+    "The playback catches the swap at slower slews (signoff/elt.toml's fault)"))
 def test_te_b_ramp_window_rise_and_fall_differ_past_the_playback_bound(kit, elt, folder, engine):
     bench, grid, _ = char.prepare(kit, elt, METHOD, "tt", folder)
     slew, load = grid.slews[0], grid.loads[grid.reference[1]]
@@ -231,65 +196,3 @@ def test_z_driver_off_capacitance_against_a_second_simulation(kit, elt, folder, 
     assert apart > RERUN_BOUND
     assert abs(ours["fall"] - second["rise"]) / second["rise"] > RERUN_BOUND
     assert abs(ours["rise"] - second["fall"]) / second["fall"] > RERUN_BOUND
-
-
-# ---------------------------------------------------------------------------
-# disable delay against a second simulation
-# ---------------------------------------------------------------------------
-
-DISABLE_CONTROL = """.control
-set num_threads=1
-tran {step} {stop} 0 {tmax}
-meas tran z_driven find v(z) at={start}
-let z_level = z_driven {way} {move}
-meas tran t_in when v(te_b)={half} rise=1
-meas tran t_out when v(z)=$&z_level {cross}=1
-.endc
-"""
-
-
-def batch_disable_delay(bench, state, ramp: float, load: float, rises: bool, folder) -> float:
-    """The disable delay of one run in a separate ngspice process, measured by ngspice's own meas."""
-    import subprocess
-
-    vdd = bench.corner.vdd
-    stop = char.first_stop(ramp, load, pulled=True) * 2
-    control = DISABLE_CONTROL.format(step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}", tmax=f"{ramp / 100:.6g}",
-                                     start=f"{char.RAMP_DELAY:.6g}", way="+" if rises else "-",
-                                     move=f"{0.5 * vdd:g}", half=f"{0.5 * vdd:g}",
-                                     cross="rise" if rises else "fall")
-    deck = bench.deck("TE_B", state.levels, True, ramp, load, None, control=control,
-                      pull=vdd if rises else 0.0)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "disable.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "disable.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    found = dict(re.findall(r"^\s*(t_in|t_out)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M))
-    assert run.returncode == 0 and set(found) == {"t_in", "t_out"}, run.stdout[-2000:] + run.stderr[-2000:]
-    return float(found["t_out"]) - float(found["t_in"])
-
-
-def test_disable_delay_against_a_second_simulation(kit, elt, folder, engine):
-    bench, grid, _ = char.prepare(kit, elt, METHOD, "tt", folder)
-    row, column = grid.reference
-    slew, load = grid.slews[row], grid.loads[column]
-    ramp = bench.header.ramp_time(slew) * bench.header.time_scale
-    disable = next(arc for arc in elt.arcs_of("TE_B") if arc.kind == cells.DISABLE)
-    jobs, delays = [], {}
-    for state in disable.states:
-        point = bench.arc_point("rise:disable", disable, state, "rise", slew, load, char.REFERENCE_STEPS_PER_RAMP)
-        point.key = spice.point_key(point.deck, folder, "tests")
-        jobs.append(spice.Job(f"disable/{state.label}", point.deck, [point], "arc", ["te_b", "z", "vin#branch"]))
-    results, failed = engine.run(jobs)
-    assert not failed, failed
-    for job, state in zip(jobs, disable.states):
-        ours = results[job.points[0].key]["delay"]
-        rises = char.output_rises(state, True)
-        second = batch_disable_delay(bench, state, ramp, load * bench.header.cap_scale, rises,
-                                     folder / "disable" / state.label.replace("=", ""))
-        delays[state.label] = ours
-        print(f"disable {state.label} ({'0 to Z' if rises else '1 to Z'}): engine {ours * 1e12:.2f} ps, "
-              f"second run {second * 1e12:.2f} ps")
-        assert ours == pytest.approx(second, rel=0.01)
-    # the two edges lie far enough apart that a swap or a factor of 2 would not pass
-    low, high = sorted(delays.values())
-    assert high / low > 1.02 and 2.0 * low > high * 1.01

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from mlp import cells, kit as kits, spice
 from mlp.cells import Cell
+from mlp.measure import CREEP, WINDOW
 
 MEASURE_SOURCES = [Path(__file__).with_name(name) for name in ("measure.py", "char.py", "spice.py")]
 RAMP_DELAY = 50e-12          # input ramp starts here, after a settled operating point
@@ -17,9 +18,7 @@ STOP_PER_FARAD = 40e3        # load term of the first stop time (ohms)
 STEPS_PER_RAMP = 20          # largest step is the ramp over this, or the stop over STEPS_PER_RUN
 REFERENCE_STEPS_PER_RAMP = 100   # the scalars' and Miller parts' runs; the capacitance rerun takes 200
 STEPS_PER_RUN = 200
-DISABLE_PULL = 100e3         # ohms from a disabled output to the rail it leaves towards
-OWN_OUTPUT = 5e-15           # farads taken for the cell's own output in the first stop of a pulled run
-DRIVEN_WINDOW = 5e-9         # a three-state output's charge is taken to this long after its ramp
+HOLD_CURRENT = "vhold#branch"
 
 
 class CharError(RuntimeError):
@@ -90,7 +89,7 @@ class Bench:
                 "input": pin.lower(), "output": self.cell.output.lower(), "current": "vin#branch",
                 "input_threshold": pct["input_threshold_pct"], "output_threshold": pct["output_threshold_pct"],
                 "slew_lower": pct["slew_lower_threshold_pct"], "slew_upper": pct["slew_upper_threshold_pct"],
-                "slew_derate": values["slew_derate_from_library"]}
+                "slew_derate": values["slew_derate_from_library"], "window": None}
 
     def pulse(self, input_rises: bool, ramp: float) -> list[float]:
         vdd = self.corner.vdd
@@ -98,11 +97,10 @@ class Bench:
         return [start, end, RAMP_DELAY, ramp, ramp, 1.0, 2.0]
 
     def deck(self, pin: str, sides: dict, input_rises: bool, ramp: float, load: float | None,
-             hold: float | None, control: str = "", pull: float | None = None,
-             initial: float | None = None) -> str:
+             hold: float | None, control: str = "", initial: float | None = None) -> str:
         """One input edge into the cell. The output is loaded (`load` F), held at `hold` V, or, with
-        neither, it is the driven pin itself; `pull` adds DISABLE_PULL to the rail at that voltage and
-        `initial` sets the output's level at the operating point, released in the transient."""
+        neither, it is the driven pin itself; `initial` sets the output's level at the operating point,
+        released in the transient."""
         start, end, delay, rise, fall, _, _ = self.pulse(input_rises, ramp)
         side_lines = "\n".join(f"vside_{name.lower()} {name} 0 {self.corner.vdd * level}"
                                for name, level in sorted(sides.items()))
@@ -115,10 +113,6 @@ class Bench:
             termination, lines = "driven", [f"* {output} is the driven pin, with its driver off"]
         else:
             raise CharError(f"{self.cell.name} {pin}: an output neither loaded nor held")
-        if pull is not None:
-            rail = "VPWR" if pull > 0.0 else "VGND"
-            termination += " and pulled"
-            lines.append(f"rpull {output} {rail} {DISABLE_PULL:.6g}")
         if initial is not None:
             termination += f" from {initial:g} V"
             lines.append(f".ic v({output})={initial:.6g}")
@@ -132,42 +126,44 @@ class Bench:
 
     def point(self, label: str, pin: str, sides: dict, input_rises: bool, output_rises: bool | None,
               slew: float, load: float | None, hold: float | None = None,
-              steps_per_ramp: float | None = None, pull: float | None = None,
-              initial: float | None = None) -> spice.Point:
+              steps_per_ramp: float | None = None, initial: float | None = None,
+              window: str | None = None, disable: bool = False) -> spice.Point:
         ramp = self.header.ramp_time(slew) * self.header.time_scale
         load_farad = None if load is None else load * self.header.cap_scale
-        driven = pin == self.cell.output
-        stop = first_stop(ramp, load_farad, pull is not None, driven)
+        stop = first_stop(ramp, load_farad, window)
         tmax = min(ramp / (steps_per_ramp or STEPS_PER_RAMP), stop / STEPS_PER_RUN)
         pulse = " ".join(f"{value:.6g}" for value in self.pulse(input_rises, ramp))
         alters = [f"alter @vin[pulse] = [ {pulse} ]"]
         if load_farad is not None:
             alters.append(f"alter cload = {load_farad:.6g}")
-        deck = self.deck(pin, sides, input_rises, ramp, load_farad, hold, pull=pull, initial=initial)
-        settle = self.settle(pin, input_rises, output_rises, ramp) | {"disable": pull is not None}
-        if driven:
-            # An internal node follows a driven three-state output through a device that is turning
-            # off, so the pin's charge creeps with the log of time and never settles (ebufn_1, A high:
-            # +0.7 % per doubling of the run past 2 ns). Its window is fixed instead.
-            settle["window_end"] = stop
+        deck = self.deck(pin, sides, input_rises, ramp, load_farad, hold, initial=initial)
+        settle = self.settle(pin, input_rises, output_rises, ramp) | {"window": window}
+        if disable:
+            settle |= {"disable": True, "hold_current": HOLD_CURRENT}
         return spice.Point(label=label, alters=alters, stop=stop, tmax=tmax, settle=settle, deck=deck)
 
     def arc_termination(self, arc: cells.Arc, state: cells.SideState, edge: str) -> dict:
-        """Pull and initial level of one arc's loaded run: an enabled output starts at the other rail,
-        a disabled one is pulled towards the rail it leaves for."""
-        input_rises = EDGES[edge]
+        """Initial level of one arc's loaded run: an enabled output starts at the other rail. A disabled
+        output keeps the level it was driven to and floats on its load."""
         if arc.kind == cells.ENABLE:
-            return {"initial": start_level(state, input_rises, self.corner.vdd)}
-        if arc.kind == cells.DISABLE:
-            return {"pull": self.corner.vdd if output_rises(state, input_rises) else 0.0}
+            return {"initial": start_level(state, EDGES[edge], self.corner.vdd)}
         return {}
 
     def arc_point(self, label: str, arc: cells.Arc, state: cells.SideState, edge: str, slew: float,
-                  load: float, steps_per_ramp: float | None = None) -> spice.Point:
-        """A loaded run of one arc."""
+                  load: float, steps_per_ramp: float | None = None, window: str | None = None) -> spice.Point:
+        """A loaded run of one arc; a disabled output drives nothing, so the run gives only the pin's charge."""
         input_rises = EDGES[edge]
-        return self.point(label, arc.pin, state.levels, input_rises, output_rises(state, input_rises), slew, load,
-                          steps_per_ramp=steps_per_ramp, **self.arc_termination(arc, state, edge))
+        way = None if arc.kind == cells.DISABLE else output_rises(state, input_rises)
+        return self.point(label, arc.pin, state.levels, input_rises, way, slew, load,
+                          steps_per_ramp=steps_per_ramp, window=window, **self.arc_termination(arc, state, edge))
+
+    def disable_point(self, label: str, arc: cells.Arc, state: cells.SideState, edge: str, slew: float,
+                      steps_per_ramp: float | None = None) -> spice.Point:
+        """The disable delay's run: the output held at VDD/2, free of load, until the driver lets go."""
+        if arc.kind != cells.DISABLE:
+            raise CharError(f"{self.cell.name} {arc.pin}: a {arc.kind} arc has no disable run")
+        return self.point(label, arc.pin, state.levels, EDGES[edge], None, slew, None, hold=0.5 * self.corner.vdd,
+                          steps_per_ramp=steps_per_ramp, disable=True)
 
     def held_point(self, label: str, arc: cells.Arc, state: cells.SideState, edge: str,
                    slew: float) -> spice.Point:
@@ -175,7 +171,7 @@ class Bench:
         input_rises = EDGES[edge]
         return self.point(label, arc.pin, state.levels, input_rises, None, slew, None,
                           hold=start_level(state, input_rises, self.corner.vdd),
-                          steps_per_ramp=REFERENCE_STEPS_PER_RAMP)
+                          steps_per_ramp=REFERENCE_STEPS_PER_RAMP, window="window")
 
     def scalar_termination(self, scalar: cells.ScalarState, load: float) -> dict:
         """Load and hold of the run of one capacitance state (three-state cells)."""
@@ -186,24 +182,21 @@ class Bench:
         return {"load": load}
 
     def scalar_point(self, label: str, pin: str, scalar: cells.ScalarState, edge: str, slew: float,
-                     load: float, steps_per_ramp: float | None = REFERENCE_STEPS_PER_RAMP) -> spice.Point:
+                     load: float, steps_per_ramp: float | None = REFERENCE_STEPS_PER_RAMP,
+                     window: str = "window") -> spice.Point:
         """The run of one capacitance state of the pin. On an ordinary cell it is the loaded run of the
         pin's arc in that side state."""
         if self.cell.three_state is None:
             arc = self.cell.arc(pin)
-            return self.arc_point(label, arc, arc.state(scalar.label), edge, slew, load, steps_per_ramp)
+            return self.arc_point(label, arc, arc.state(scalar.label), edge, slew, load, steps_per_ramp, window)
         return self.point(label, pin, scalar.levels, EDGES[edge], None, slew, steps_per_ramp=steps_per_ramp,
-                          **self.scalar_termination(scalar, load))
+                          window=window, **self.scalar_termination(scalar, load))
 
 
-def first_stop(ramp: float, load_farad: float | None, pulled: bool = False, driven: bool = False) -> float:
+def first_stop(ramp: float, load_farad: float | None, window: str | None = None) -> float:
     """The first stop time of a run; the measurement asks for longer runs from there."""
-    if driven:
-        return RAMP_DELAY + ramp + DRIVEN_WINDOW
     stop = RAMP_DELAY + ramp + STOP_MARGIN + STOP_PER_FARAD * (load_farad or 0.0)
-    if pulled:
-        stop += DISABLE_PULL * ((load_farad or 0.0) + OWN_OUTPUT)
-    return stop
+    return stop + {None: 0.0, "window": WINDOW, "creep": CREEP}[window]
 
 
 def output_rises(state: cells.SideState, input_rises: bool) -> bool:
@@ -230,11 +223,13 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
     """Jobs of every arc point in every side state, the held-output runs and the scalars' runs.
 
     Roles map to point keys: (pin, state, edge, "grid", row, column), (pin, state,
-    edge, "held") and (pin, capacitance state, edge, "scalar"). A run that two roles
-    share is simulated once.
+    edge, "disable", row) for a disable arc's delay, (pin, state, edge, "free") and
+    (pin, state, edge, "held") for the Miller part, and (pin, capacitance state,
+    edge, "scalar") and (..., "creep"). A run that two roles share is simulated once.
     """
     jobs: list[spice.Job] = []
     roles: dict = {}
+    known: set[str] = set()
     base = Path(bench.netlist).parent
     middle_slew, middle_load = grid.reference
     cell = bench.cell
@@ -242,6 +237,12 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
     def keyed(point: spice.Point) -> spice.Point:
         point.key = spice.point_key(point.deck, base, engine_key, point.identity)
         return point
+
+    def single(name: str, role: tuple, point: spice.Point, probes: list[str]) -> None:
+        roles[role] = keyed(point).key
+        if point.key not in known:
+            known.add(point.key)
+            jobs.append(spice.Job(name, point.deck, [point], "arc", probes))
 
     for arc in cell.arcs:
         if pins is not None and arc.pin not in pins:
@@ -259,36 +260,55 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
                     points = []
                     for row in rows[part::split]:
                         for column in columns:
-                            # The Miller part is the difference of two charges a few thousandths apart
-                            # on a mux2 select pin, so its two runs take a step five times finer.
+                            # the rerun holds the receiver tables to 0.5 % at the reference point
                             fine = REFERENCE_STEPS_PER_RAMP if (row, column) == grid.reference else None
                             point = keyed(bench.arc_point(f"{edge}:{row}:{column}", arc, state, edge,
                                                           grid.slews[row], grid.loads[column], fine))
                             roles[(arc.pin, state.label, edge, "grid", row, column)] = point.key
                             points.append(point)
                     if points:
+                        known.update(point.key for point in points)
                         jobs.append(spice.Job(f"{name}/{part}", points[0].deck, points, "arc", probes))
 
-                # held output at the reference point (Miller part)
-                held = keyed(bench.held_point(f"{edge}:held", arc, state, edge, grid.slews[middle_slew]))
-                roles[(arc.pin, state.label, edge, "held")] = held.key
-                jobs.append(spice.Job(f"{name}/held", held.deck, [held], "arc", [arc.pin.lower(), "vin#branch"]))
+                # a disable's delay, free of load: one run per slew
+                if arc.kind == cells.DISABLE:
+                    for part in range(split):
+                        points = []
+                        for row in rows[part::split]:
+                            fine = REFERENCE_STEPS_PER_RAMP if row == middle_slew else None
+                            point = keyed(bench.disable_point(f"{edge}:{row}:disable", arc, state, edge,
+                                                              grid.slews[row], fine))
+                            roles[(arc.pin, state.label, edge, "disable", row)] = point.key
+                            points.append(point)
+                        if points:
+                            known.update(point.key for point in points)
+                            jobs.append(spice.Job(f"{name}/disable/{part}", points[0].deck, points, "arc",
+                                                  [arc.pin.lower(), "vin#branch", HOLD_CURRENT]))
 
-    # scalar capacitance; on an ordinary cell, and for a held run met above, the run exists already
-    known = set(roles.values())
+                # free and held output at the reference point, with the scalar's window (Miller part).
+                # The Miller part is the difference of two charges a few thousandths apart on a mux2
+                # select pin, so both runs take a step five times finer than the grid's.
+                free = bench.arc_point(f"{edge}:free", arc, state, edge, grid.slews[middle_slew],
+                                       grid.loads[middle_load], REFERENCE_STEPS_PER_RAMP, window="window")
+                single(f"{name}/free", (arc.pin, state.label, edge, "free"), free, probes)
+                held = bench.held_point(f"{edge}:held", arc, state, edge, grid.slews[middle_slew])
+                single(f"{name}/held", (arc.pin, state.label, edge, "held"), held, [arc.pin.lower(), "vin#branch"])
+
+    # scalar capacitance; on an ordinary cell the free run above is the scalar's run. The creep takes its
+    # own run at the grid's step, because the reference step over 50 ns passes the limit of time points.
     for pin in cell.capacitance_pins:
         if pins is not None and pin not in pins:
             continue
         for scalar in cell.scalar_states(pin):
             for edge in EDGES:
-                point = keyed(bench.scalar_point(f"{edge}:scalar", pin, scalar, edge, grid.slews[middle_slew],
-                                                 grid.loads[middle_load]))
-                roles[(pin, scalar.label, edge, "scalar")] = point.key
-                if point.key in known:
-                    continue
-                known.add(point.key)
                 name = f"{cell.name}/{bench.method}/{pin}/scalar/{scalar.label.replace(' ', ',')}/{edge}"
-                jobs.append(spice.Job(name, point.deck, [point], "arc", [pin.lower(), "vin#branch"]))
+                probes = list(dict.fromkeys([pin.lower(), cell.output.lower(), "vin#branch"]))
+                for role, steps, window in (("scalar", REFERENCE_STEPS_PER_RAMP, "window"),
+                                            ("creep", None, "creep")):
+                    point = bench.scalar_point(f"{edge}:{role}", pin, scalar, edge, grid.slews[middle_slew],
+                                               grid.loads[middle_load], steps, window)
+                    single(f"{name}/{role}" if role == "creep" else name, (pin, scalar.label, edge, role), point,
+                           probes)
     return jobs, roles
 
 
@@ -366,11 +386,7 @@ def spread(values: list[float]) -> float:
 
 def describe(cell: Cell, pin: str, label: str) -> str:
     """How one capacitance state of the pin is measured, for reports and Liberty comments."""
-    scalar = cell.scalar_state(pin, label)
-    text = scalar.describe(pin, cell.output)
-    if scalar.output == "driven":
-        text += f", charge taken to {DRIVEN_WINDOW * 1e9:g} ns past the ramp"
-    return text
+    return cell.scalar_state(pin, label).describe(pin, cell.output)
 
 
 def miller_arc(cell: Cell, pin: str, edge: str) -> cells.Arc | None:
@@ -392,8 +408,9 @@ def pin_figures(cell: Cell, pin: str, edge: str, roles: dict, results: dict, gri
     per_state = {}
     for scalar in cell.scalar_states(pin):
         run = results[roles[(pin, scalar.label, edge, "scalar")]]
+        creep = results[roles[(pin, scalar.label, edge, "creep")]]["creep_capacitance"]
         per_state[scalar.label] = {"settled": run["settled_capacitance"] / cap_unit,
-                                   "ramp": run["ramp_capacitance"] / cap_unit}
+                                   "ramp": run["ramp_capacitance"] / cap_unit, "creep": creep / cap_unit}
     chosen = largest({label: figures["settled"] for label, figures in per_state.items()})
     figures = per_state[chosen] | {"capacitance": per_state[chosen]["settled"], "state": chosen,
                                    "measured": describe(cell, pin, chosen),
@@ -402,9 +419,8 @@ def pin_figures(cell: Cell, pin: str, edge: str, roles: dict, results: dict, gri
     arc = miller_arc(cell, pin, edge)
     if arc is None:
         return figures
-    row, column = grid.reference
     for state in arc.states:
-        free = results[roles[(pin, state.label, edge, "grid", row, column)]]
+        free = results[roles[(pin, state.label, edge, "free")]]
         kept = results[roles[(pin, state.label, edge, "held")]]
         figures["miller"][state.label] = {
             "kind": arc.kind,
@@ -417,8 +433,8 @@ def pin_figures(cell: Cell, pin: str, edge: str, roles: dict, results: dict, gri
     if chosen in figures["miller"]:
         label = chosen
     else:
-        label = largest({state.label: results[roles[(pin, state.label, edge, "grid", row, column)]][
-            "settled_capacitance"] for state in arc.states})
+        label = largest({state.label: results[roles[(pin, state.label, edge, "free")]]["settled_capacitance"]
+                         for state in arc.states})
     figures |= {"miller_state": label, "miller_settled": figures["miller"][label]["miller_settled"],
                 "miller_ramp": figures["miller"][label]["miller_ramp"]}
     return figures
@@ -463,6 +479,11 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
         def run(state, edge, row, column):
             return results[roles[(arc.pin, state.label, edge, "grid", row, column)]]
 
+        def timed(state, edge, row, column):
+            if arc.kind == cells.DISABLE:
+                return results[roles[(arc.pin, state.label, edge, "disable", row)]]
+            return run(state, edge, row, column)
+
         timings = []
         for sense, states in sense_groups(arc):
             entry = {"sense": sense, "kind": arc.kind, "edges": list(arc.edges),
@@ -482,12 +503,12 @@ def tables(cell: Cell, method: str, corner_name: str, grid: Grid, header: kits.H
                     counts: dict[str, int] = {}
                     for row in size[0]:
                         for column in size[1]:
-                            values = {f"{state.label} {edge}": run(state, edge, row, column)[figure]
+                            values = {f"{state.label} {edge}": timed(state, edge, row, column)[figure]
                                       for state, edge in candidates}
                             name = slowest(values)
                             table[row][column] = values[name] / time_unit
                             counts[name] = counts.get(name, 0) + 1
-                    at_reference = {f"{state.label} {edge}": run(state, edge, row_ref, column_ref)[figure]
+                    at_reference = {f"{state.label} {edge}": timed(state, edge, row_ref, column_ref)[figure]
                                     for state, edge in candidates}
                     group = f"cell_{out_edge}" if figure == "delay" else f"{out_edge}_transition"
                     entry["tables"][group] = table

@@ -11,8 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from mlp import cells, char, kit as kits, liberty, spice
-from mlp.measure import PIN_SETTLED
+from mlp import cells, char, disable, kit as kits, liberty, spice
+from mlp.measure import SETTLED, WINDOW
 
 RERUN_BOUND = 0.005          # capacitance rerun at the characterisation point
 MILLER_BOUND = 0.02          # Miller part against its second simulation
@@ -20,8 +20,9 @@ MILLER_FLOOR = 0.002e-3      # pF; a smaller difference always passes
 RERUN_STEPS_PER_RAMP = 200   # ten times the grid's steps, twice the reference point's
 NGSPICE = "ngspice"
 RERUN_STRETCHES = 3          # doublings of the run before an unsettled charge fails
-MEASURE_LINE = re.compile(r"^\s*(q_ramp|q_first|q_settled|q_tenth)\s*=\s*([-+0-9.eE]+)", re.M)
-MEASURED = {"q_ramp", "q_first", "q_settled", "q_tenth"}
+MEASURE_LINE = re.compile(r"^\s*(q_ramp|q_first|q_settled|window_end|t_settled)\s*=\s*([-+0-9.eE]+)", re.M)
+MEASURED = {"q_ramp", "q_first", "q_settled", "window_end"}
+SHORT = "window_end past the run"
 
 
 class CheckError(RuntimeError):
@@ -78,8 +79,10 @@ def batch_charge(deck: str, folder: Path) -> dict[str, float]:
     (folder / "rerun.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise CheckError(f"ngspice rerun failed ({run.returncode}): {path}")
+    if SHORT in run.stdout:
+        return {}
     found = {name: float(value) for name, value in MEASURE_LINE.findall(run.stdout)}
-    if set(found) != MEASURED:
+    if set(found) - {"t_settled"} != MEASURED:
         raise CheckError(f"ngspice rerun printed {sorted(found)}, not {sorted(MEASURED)}: {path}")
     return found
 
@@ -93,23 +96,29 @@ class Run:
     slew: float                 # Liberty time unit
     load: float | None          # Liberty capacitance unit
     hold: float | None = None   # V
-    pull: float | None = None   # V of the rail that a disabled output is pulled to
     initial: float | None = None  # V of an enabled output at the operating point
+    target: float | None = None   # V of the rail a driven output settles at; None where none is driven
 
     @property
     def folder_name(self) -> str:
         levels = "_".join(f"{name}{level}" for name, level in self.levels) or "none"
-        output = ("held" if self.hold is not None else "pulled" if self.pull is not None
-                  else "enabled" if self.initial is not None else "free")
+        output = ("held" if self.hold is not None else "enabled" if self.initial is not None
+                  else "free" if self.target is not None else "floating")
         edge = "rise" if self.input_rises else "fall"
         return f"{self.pin}/{edge}/{levels}_{output}_{self.slew:.6g}_{self.load}"
+
+
+def _target(bench: char.Bench, arc: cells.Arc, state: cells.SideState, edge: str) -> float | None:
+    if arc.kind == cells.DISABLE:
+        return None
+    return bench.corner.vdd if char.output_rises(state, char.EDGES[edge]) else 0.0
 
 
 def arc_run(bench: char.Bench, arc: cells.Arc, state: cells.SideState, edge: str, slew: float,
             load: float) -> Run:
     """The characterisation's loaded run of one arc, as a second simulation."""
     return Run(arc.pin, tuple(sorted(state.levels.items())), char.EDGES[edge], slew, load,
-               **bench.arc_termination(arc, state, edge))
+               target=_target(bench, arc, state, edge), **bench.arc_termination(arc, state, edge))
 
 
 def held_run(bench: char.Bench, arc: cells.Arc, state: cells.SideState, edge: str, slew: float) -> Run:
@@ -120,36 +129,48 @@ def held_run(bench: char.Bench, arc: cells.Arc, state: cells.SideState, edge: st
 def scalar_run(bench: char.Bench, pin: str, scalar: cells.ScalarState, edge: str, slew: float,
                load: float) -> Run:
     """The run of one capacitance state; on an ordinary cell that is the arc's loaded run."""
+    if bench.cell.three_state is None:
+        arc = bench.cell.arc(pin)
+        return arc_run(bench, arc, arc.state(scalar.label), edge, slew, load)
     return Run(pin, tuple(sorted(scalar.levels.items())), char.EDGES[edge], slew,
                **bench.scalar_termination(scalar, load))
 
 
-def rerun_deck(bench: char.Bench, run: Run, stretch: int = 0) -> str:
+def rerun_deck(bench: char.Bench, run: Run, stretch: int = 0, window: float = WINDOW) -> str:
+    """The run as a separate ngspice deck whose own meas takes the scalar's window: from the ramp's start
+    until `window` after the later of the ramp's end and the output's last entry within SETTLED of its rail."""
     header = bench.header
     ramp = header.ramp_time(run.slew) * header.time_scale
     load_farad = None if run.load is None else run.load * header.cap_scale
-    # The first stop is the characterisation's: a stack's middle node creeps, so the settled charge
-    # of a window twice as long differs (design review F2).
-    stop = char.first_stop(ramp, load_farad, run.pull is not None, driven=run.pin == bench.cell.output) * 2 ** stretch
+    stop = (char.first_stop(ramp, load_farad) + window) * 2 ** stretch
+    ramp_end = char.RAMP_DELAY + ramp
+    if run.target is None:
+        switched = f"let switched = {ramp_end:.6g}"
+    else:
+        band = SETTLED * bench.corner.vdd
+        switched = "\n".join([
+            f"let deviation = abs(v({bench.cell.output.lower()}) - {run.target:g})",
+            f"meas tran t_settled when deviation={band:.6g} cross=last",
+            f"let switched = {ramp_end:.6g}",
+            f"if t_settled > {ramp_end:.6g}",
+            "  let switched = t_settled",
+            "end"])
     control = spice.render("control.sp", step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}",
                            tmax=f"{ramp / RERUN_STEPS_PER_RAMP:.6g}", delay=f"{char.RAMP_DELAY:.6g}",
-                           ramp_end=f"{char.RAMP_DELAY + ramp:.6g}",
-                           ramp_mid=f"{char.RAMP_DELAY + ramp / 2.0:.6g}",
-                           tenth=f"{stop - 0.1 * stop:.6g}")
+                           ramp_end=f"{ramp_end:.6g}", ramp_mid=f"{char.RAMP_DELAY + ramp / 2.0:.6g}",
+                           switched=switched, window=f"{window:.6g}")
     return bench.deck(run.pin, dict(run.levels), run.input_rises, ramp, load_farad, run.hold, control=control,
-                      pull=run.pull, initial=run.initial)
+                      initial=run.initial)
 
 
-def settled_charge(bench: char.Bench, run: Run, folder: Path) -> dict[str, float]:
-    """Integrals of one second simulation whose run is long enough for the pin's charge to settle."""
-    if run.pin == bench.cell.output:
-        # a three-state output's window is fixed, as in the characterisation
-        return batch_charge(rerun_deck(bench, run), folder)
+def settled_charge(bench: char.Bench, run: Run, folder: Path, window: float = WINDOW) -> dict[str, float]:
+    """Integrals of one second simulation, run long enough to hold the scalar's window."""
     for stretch in range(RERUN_STRETCHES + 1):
-        found = batch_charge(rerun_deck(bench, run, stretch), folder)
-        if abs(found["q_settled"] - found["q_tenth"]) < PIN_SETTLED * abs(found["q_settled"]):
+        found = batch_charge(rerun_deck(bench, run, stretch, window), folder)
+        # an output that has not settled by the run's end leaves no t_settled and asks for a longer run
+        if found and (run.target is None or "t_settled" in found):
             return found
-    raise CheckError(f"{folder}: the pin's charge has not settled after {RERUN_STRETCHES} doublings of the run")
+    raise CheckError(f"{folder}: the window still ends past the run after {RERUN_STRETCHES} doublings")
 
 
 # ---------------------------------------------------------------------------
@@ -172,7 +193,7 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
     if not netlist.is_file():
         raise CheckError(f"no netlist {netlist}")
     bench = char.Bench(kit, cell, method, corner, header, netlist)
-    data = char.read(build, corner_name, method, cell.name)
+    data = disable.written(kit, build, corner_name, char.read(build, corner_name, method, cell.name))
     written = kits.cell_pin_capacitance(library, cell.name)
     slews = data["index_1"]
     slew = data["reference"]["input_net_transition"]

@@ -10,7 +10,9 @@ import sys
 import time
 from pathlib import Path
 
-from mlp import bins, cells, char, checks, device, extract, extracted, geometry, kit as kits, layout, liberty, mapping, playback, spice, sweep
+from mlp import (bins, cells, char, checks, device, disable, extract, extracted, geometry, kit as kits, layout, liberty,
+                 mapping, playback, spice, sweep)
+from mlp.measure import CREEP, WINDOW
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
 
@@ -225,7 +227,12 @@ def _write_liberty(kit: kits.Kit, method: str, corner_name: str) -> list[Path]:
         raise char.CharError(f"no measurements for method {method} at {corner_name} in {folder}")
     header = kits.read_header(kit.liberty(corner_name))
     corner = kits.corner(corner_name)
-    datasets = [char.read(BUILD, corner_name, method, path.stem) for path in measured]
+    verdicts: dict = {}
+    datasets = [disable.marked(kit, BUILD, corner_name, char.read(BUILD, corner_name, method, path.stem), verdicts)
+                for path in measured]
+    for data in datasets:
+        for kind, reason in data.get("left_out_arcs", {}).items():
+            _print(f"{kind} arcs of {data['cell']} left out of every written library: {reason}")
     areas = {data["cell"]: liberty.twin_area(kit, corner_name, data["twin"]) for data in datasets}
     written = []
     for data in datasets:
@@ -313,18 +320,20 @@ def command_cap(args) -> int:
     slew, load = figures["reference"]
     _print(f"{cell.name} pin {args.pin} method {args.method} corner {args.corner}: input_net_transition "
            f"{slew:.7g} ns, total_output_net_capacitance {load:.7g} pF")
-    _print("  settled: charge from the ramp's start until it has settled, over VDD (rise_capacitance, "
-           "fall_capacitance)")
+    _print(f"  settled: charge from the ramp's start until {WINDOW * 1e9:g} ns after the switching is over, over VDD "
+           "(rise_capacitance, fall_capacitance)")
+    _print(f"  creep: charge from {WINDOW * 1e9:g} to {CREEP * 1e9:g} ns after the switching is over, over VDD, "
+           "reported and not written")
     _print("  ramp: charge over the input ramp, over VDD (receiver_capacitance1 plus 2, halved)")
     _print("  Miller: the same charge with the output free, less the charge with the output held")
-    _print(f"  {'edge':<5} {'state':<12} {'settled fF':>11} {'ramp fF':>9}  measured with")
+    _print(f"  {'edge':<5} {'state':<12} {'settled fF':>11} {'ramp fF':>9} {'creep fF':>9} {'creep':>7}  measured with")
     for edge in char.EDGES:
         row = figures[edge]
         for label, state in row["states"].items():
             mark = "  <- used" if label == row["state"] else ""
             where = char.describe(cell, args.pin, label)
-            _print(f"  {edge:<5} {label:<12} {state['settled'] * 1e3:>11.4f} {state['ramp'] * 1e3:>9.4f}  "
-                   f"{where}{mark}")
+            _print(f"  {edge:<5} {label:<12} {state['settled'] * 1e3:>11.4f} {state['ramp'] * 1e3:>9.4f} "
+                   f"{state['creep'] * 1e3:>9.4f} {state['creep'] / state['settled']:>+7.2%}  {where}{mark}")
     if any(figures[edge]["miller"] for edge in char.EDGES):
         _print(f"  {'edge':<5} {'side state':<12} {'arc':<20} {'Miller settled fF':>18} {'Miller ramp fF':>15}")
     for edge in char.EDGES:
@@ -414,7 +423,7 @@ def command_sweep(args) -> int:
         if not library.is_file() or not netlist.is_file():
             raise sweep.SweepError(f"{cell.name} {args.method}: no Liberty {library} or netlist {netlist}")
         bench = char.Bench(kit, cell, args.method, kits.corner(args.corner), header, netlist)
-        data = char.read(BUILD, args.corner, args.method, cell.name)
+        data = disable.written(kit, BUILD, args.corner, char.read(BUILD, args.corner, args.method, cell.name))
         reader = sweep.liberty_reader(library, cell.name)
         bound = f"{sweep.BOUND:.0%} or {sweep.FLOOR * 1e12:g} ps ({playback.FLOOR * 1e15:g} fF on receiver tables)"
         grid = f"{len(data['index_1'])} x {len(data['index_2'])}"
@@ -458,6 +467,44 @@ def command_map(args) -> int:
                                  folder / "cells")
         _print(f"read {read.line()} under a one-instance design")
     return 0
+
+
+# ---------------------------------------------------------------------------
+# mlp disable
+# ---------------------------------------------------------------------------
+
+def command_disable(args) -> int:
+    kit = kits.Kit.open(args.kit)
+    twins = [cell for cell in _cells_of(disable.TWIN_METHOD, kit, args.cell)
+             if any(arc.kind == cells.DISABLE for arc in cell.arcs)]
+    if not twins:
+        raise disable.DisableError("no twin with a three_state_disable arc to check")
+    libraries = sorted((BUILD / "lib" / args.corner).rglob("*.lib"))
+    if not libraries:
+        raise disable.DisableError(f"no written Liberty under {BUILD / 'lib' / args.corner}")
+    faults = []
+    for twin in twins:
+        tables = disable.twin_check(kit, BUILD, args.corner, twin.name)
+        for table in tables:
+            for line in table.lines():
+                _print(line)
+        reason = disable.left_out(tables)
+        points = disable.rerun_reference(kit, twin, BUILD, args.corner, BUILD / "run" / "disable" / twin.name)
+        for point in points:
+            _print(point.line())
+        faults += [point.line() for point in points if not point.passed]
+        names = [twin.name] + sorted(name for name, entry in cells.definitions().get("cell", {}).items()
+                                     if entry.get("twin") == twin.name)
+        if reason:
+            _print(f"three_state_disable arcs of {', '.join(names)} left out of every written library: {reason}")
+        else:
+            _print(f"three_state_disable arcs of {', '.join(names)} written: every table within {disable.BOUND:.0%}")
+        found = disable.consistency(libraries, names, reason, Path("signoff/pending"))
+        for fault in found:
+            _print(f"FAIL {fault}")
+        faults += found
+    _print(f"disable check: {len(faults)} faults in {len(libraries)} written libraries and the second simulations")
+    return 1 if faults else 0
 
 
 # ---------------------------------------------------------------------------
@@ -523,6 +570,9 @@ def parser() -> argparse.ArgumentParser:
     sub = commands.add_parser("sweep", help="written delay and slew tables against direct runs at every midpoint")
     common(sub, many=True)
     sub.set_defaults(run=command_sweep)
+    sub = commands.add_parser("disable", help="the twin's disable arcs against the kit's, and the arcs left out")
+    common(sub, method=False, many=True)
+    sub.set_defaults(run=command_disable)
     sub = commands.add_parser("map", help="Yosys mapping with the method's library, and each per-cell file read")
     common(sub, many=True)
     sub.set_defaults(run=command_map)
@@ -541,7 +591,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     except (char.CharError, spice.SpiceError, checks.CheckError, extract.ExtractError,
             extracted.ExtractedError, device.DeviceError, bins.BinError, playback.PlaybackError,
-            sweep.SweepError, mapping.MappingError) as error:
+            sweep.SweepError, mapping.MappingError, disable.DisableError) as error:
         print(f"mlp: failed: {error}", file=sys.stderr)
         return 1
 

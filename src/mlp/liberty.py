@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 from mlp import kit as kits, sweep
+from mlp.measure import CREEP, WINDOW
 
 GENERATOR = "mlp lib"
 
@@ -87,9 +88,13 @@ def cell_group(data: dict, area: float) -> list[str]:
               "            related_power_pin : \"VPWR\";"]
     if data.get("three_state"):
         lines.append(f"            three_state : \"({data['three_state']})\";")
+    left_out = data.get("left_out_arcs", {})
+    for kind, reason in sorted(left_out.items()):
+        lines.append(f"            /* {kind} arcs left out: {reason} */")
     for pin, timings in data["arcs"].items():
         for timing in timings:
-            lines += timing_group(pin, timing, template)
+            if timing["kind"] not in left_out:
+                lines += timing_group(pin, timing, template)
     lines += ["        }", "    }"]
     return lines
 
@@ -100,14 +105,20 @@ def capacitance_lines(data: dict, pin: str) -> list[str]:
     rise, fall = data["pins"][pin]["rise"], data["pins"][pin]["fall"]
     reference = data["reference"]
     return ["            /* rise_capacitance and fall_capacitance: charge into the pin from the ramp's start "
-            "until it has settled, over VDD, at "
+            f"until {WINDOW * 1e9:g} ns after the switching is over, over VDD, at "
             f"input_net_transition {reference['input_net_transition']:.7g} and "
             f"total_output_net_capacitance {reference['total_output_net_capacitance']:.7g}; "
             f"state rise {rise['state']}, fall {fall['state']} ({rise.get('measured', 'output free')}; largest of "
-            f"{len(rise['states'])}, spread {rise['spread']:.2%} rise, {fall['spread']:.2%} fall) */",
+            f"{len(rise['states'])}, spread {rise['spread']:.2%} rise, {fall['spread']:.2%} fall); creep to "
+            f"{CREEP * 1e9:g} ns {creep(rise)} rise, {creep(fall)} fall */",
             f"            capacitance : {scalars['capacitance']:.7g};",
             f"            fall_capacitance : {scalars['fall_capacitance']:.7g};",
             f"            rise_capacitance : {scalars['rise_capacitance']:.7g};"]
+
+
+def creep(figures: dict) -> str:
+    """Charge from WINDOW to CREEP past the switching, as a share of the scalar."""
+    return f"{figures['creep'] / figures['capacitance']:+.3%}"
 
 
 TABLE_ORDER = ("cell_fall", "cell_rise", "fall_transition",

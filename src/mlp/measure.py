@@ -6,7 +6,9 @@ from __future__ import annotations
 import numpy as np
 
 SETTLED = 0.01              # output within this share of VDD of its rail
-PIN_SETTLED = 1e-3          # pin charge changes by less than this share over the run's last tenth
+WINDOW = 5e-9               # the scalar's window ends this long after the switching is over
+CREEP = 50e-9               # the creep is the charge to this long after it, against WINDOW
+DISABLE_SHARE = 0.10        # a disable ends when the holding source's current falls to this share
 EDGE_STEPS = 20             # least time steps across the output's slew thresholds; 40 moved inv_1's
                             # 19 x 19 delay and slew tables by at most 0.26 % and cost a quarter more time
 
@@ -60,14 +62,27 @@ def charge_between(time: np.ndarray, current: np.ndarray, start: float, end: flo
 # arc measurement
 # ---------------------------------------------------------------------------
 
+def settled_at(time: np.ndarray, wave: np.ndarray, target: float, band: float) -> float | None:
+    """Time from which `wave` stays within `band` of `target` to the run's end; None when it ends outside."""
+    outside = np.abs(wave - target) > band
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(time[0])
+    last = int(np.nonzero(outside)[0][-1])
+    t0, t1 = time[last], time[last + 1]
+    d0, d1 = abs(wave[last] - target) - band, abs(wave[last + 1] - target) - band
+    return float(t0 + d0 * (t1 - t0) / (d0 - d1))
+
+
 def arc(waves: dict, settle: dict) -> dict | None:
     """Figures of one point; None asks for a longer run.
 
-    settle holds vdd, ramp_start, ramp, input_rises, output_rises (None when the
-    output is held or is the driven pin), disable (the output is being turned off
-    into a resistive load), window_end (a fixed end of the settled charge's window,
-    for a pin whose charge never settles), the probe names and the header's
-    thresholds as fractions.
+    settle holds vdd, ramp_start, ramp, input_rises, output_rises (None where no
+    output is driven: held, floating or the pin itself), disable (the delay is
+    the driver's turn-off into a held output, read from the hold_current probe),
+    window (None, or "window" for the scalar's charge alone, "creep" for it and the
+    charge to CREEP), the probe names and the header's thresholds as fractions.
     """
     time = waves["time"]
     vdd = settle["vdd"]
@@ -86,52 +101,55 @@ def arc(waves: dict, settle: dict) -> dict | None:
         raise MeasureError(f"input never crosses {in_level:.3f} V")
     t_half = crossing(time, waves[settle["input"]], 0.5 * vdd, rising_in)
 
-    # charge into the pin; the source's branch current runs from + through the source
+    # charge into the pin over the ramp; the source's branch current runs from + through the source
     current = -waves[settle["current"]]
     q_first = charge_between(time, current, ramp_start, t_half)
     q_second = charge_between(time, current, t_half, ramp_end)
-    # settled charge: the window ends on the pin's own charge, never on the output, or where it is fixed
-    if settle.get("window_end") is not None:
-        if time[-1] < settle["window_end"] * (1.0 - 1e-6):
-            return None
-        q_settled = charge_between(time, current, ramp_start, min(settle["window_end"], float(time[-1])))
-    else:
-        end = float(time[-1])
-        tenth = end - 0.1 * (end - float(time[0]))
-        if tenth <= ramp_end:
-            return None
-        q_settled = charge_between(time, current, ramp_start, end)
-        q_tenth = charge_between(time, current, ramp_start, tenth)
-        if not abs(q_settled - q_tenth) < PIN_SETTLED * abs(q_settled):
-            return None
     result = {
         "receiver_capacitance1": q_first / (swing / 2.0),
         "receiver_capacitance2": q_second / (swing / 2.0),
         "ramp_capacitance": (q_first + q_second) / swing,
-        "settled_capacitance": q_settled / swing,
     }
 
+    # the switching is over at the ramp's end, or later where a driven output settles at its rail
     output_rises = settle["output_rises"]
+    switched = ramp_end
+    if output_rises is not None:
+        out = waves[settle["output"]]
+        settled = settled_at(time, out, vdd if output_rises else 0.0, SETTLED * vdd)
+        if settled is None:
+            return None
+        switched = max(switched, settled)
+
+    # scalar window, and the creep past it
+    if settle.get("window"):
+        ends = [switched + WINDOW] + ([switched + CREEP] if settle["window"] == "creep" else [])
+        if time[-1] < ends[-1] * (1.0 - 1e-9):
+            return None
+        charges = [charge_between(time, current, ramp_start, min(end, float(time[-1]))) for end in ends]
+        result["settled_capacitance"] = charges[0] / swing
+        result["switched"] = switched
+        if len(charges) > 1:
+            result["creep_capacitance"] = (charges[1] - charges[0]) / swing
+        # a window's run gives the pin's charge alone; the grid's runs give the delays
+        return result
+
+    # a disable: from the input's crossing until the holding source's current falls to DISABLE_SHARE
+    if settle.get("disable"):
+        held = waves[settle["hold_current"]]
+        before = float(np.interp(ramp_start, time, held))
+        if before == 0.0:
+            raise MeasureError("the holding source carries no current before the edge")
+        t_off = crossing(time, held / before, DISABLE_SHARE, rising=False, after=ramp_start)
+        if t_off is None:
+            return None
+        result["delay"] = t_off - t_in
+        return result
+
     if output_rises is None:
         return result
 
-    # a disabled output: the delay ends when it has left its driven level by the output threshold
-    out = waves[settle["output"]]
-    if settle.get("disable"):
-        edge = "rise" if output_rises else "fall"
-        driven = float(np.interp(ramp_start, time, out))
-        move = settle["output_threshold"][edge] * vdd
-        t_out = crossing(time, out, driven + move if output_rises else driven - move, output_rises,
-                         after=ramp_start)
-        if t_out is None:
-            return None
-        result["delay"] = t_out - t_in
-        return result
-
     # output delay and transition
-    target = vdd if output_rises else 0.0
-    if abs(out[-1] - target) > SETTLED * vdd:
-        return None
     edge = "rise" if output_rises else "fall"
     out_level = settle["output_threshold"][edge] * vdd
     t_out = crossing(time, out, out_level, output_rises, after=ramp_start)

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from typing import ClassVar
 from pathlib import Path
 
-from mlp import cells, char, kit as kits, spice
+from mlp import cells, char, disable, kit as kits, spice
 
 BOUND = 0.05                 # share of the direct run's figure
 FLOOR = 0.05e-15             # farads; the larger of the two bounds applies
@@ -230,7 +230,7 @@ def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, bui
     if not Path(library).is_file():
         raise PlaybackError(f"no Liberty {library}")
     bench = char.Bench(kit, cell, method, kits.corner(corner_name), header, netlist)
-    data = char.read(build, corner_name, method, cell.name)
+    data = disable.written(kit, build, corner_name, char.read(build, corner_name, method, cell.name))
     requests = spice.Requests(netlist.parent, spice.engine_digest(char.MEASURE_SOURCES, header.key()))
     floor = FLOOR / header.cap_scale
     points = unseen_points(data["index_1"], data["index_2"])
@@ -277,7 +277,7 @@ def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, bui
             name = f"{cell.name}/{method}/{pin}/scalar/{label}/{edge}/playback"
             for slew, load in points:
                 point = bench.scalar_point(f"{edge}:{slew}:{load}", pin, scalar, edge, slew, load,
-                                           PLAYBACK_STEPS_PER_RAMP)
+                                           PLAYBACK_STEPS_PER_RAMP, window="window")
                 keys.append((slew, None if scalar.output != "loaded" else load,
                              requests.ask(name, point, [pin.lower(), cell.output.lower(), "vin#branch"])))
             scalars.append((pin, edge, label, written[pin], keys))

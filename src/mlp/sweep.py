@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, ClassVar
 
-from mlp import cells, char, kit as kits, playback, spice
+from mlp import cells, char, disable, kit as kits, playback, spice
 
 BOUND = 0.05                 # share of the direct run's figure
 FLOOR = 2e-12                # seconds; the larger of the two bounds applies
@@ -143,9 +143,15 @@ def sweep(bench: char.Bench, data: dict, engine: spice.Engine, reader: Reader, w
                     for state, edge in candidates:
                         kind = "" if arc.kind == cells.COMBINATIONAL else f"{arc.kind}/"
                         name = f"{cell.name}/{bench.method}/{pin}/{kind}{state.label.replace(' ', ',')}/{edge}/sweep"
-                        runs[f"{state.label} {edge}"] = requests.ask(
-                            name, bench.arc_point(f"{edge}:{slew}:{load}", arc, state, edge, slew, load),
-                            [pin.lower(), cell.output.lower(), "vin#branch"])
+                        if arc.kind == cells.DISABLE and group in DELAY_TABLES:
+                            # a disable's delay is free of load, one run per slew
+                            point = bench.disable_point(f"{edge}:{slew}:disable", arc, state, edge, slew)
+                            probes = [pin.lower(), "vin#branch", char.HOLD_CURRENT]
+                            name += "/disable"
+                        else:
+                            point = bench.arc_point(f"{edge}:{slew}:{load}", arc, state, edge, slew, load)
+                            probes = [pin.lower(), cell.output.lower(), "vin#branch"]
+                        runs[f"{state.label} {edge}"] = requests.ask(name, point, probes)
                     points.append((row, column, slew, load, runs))
                 wanted.append((pin, f"{timing['sense']}/{timing['kind']}/{group}", group,
                                (index_1, index_2, values), points))
@@ -248,12 +254,18 @@ def left_out(datasets: list[dict]) -> dict[str, str]:
 def characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
                  engine: spice.Engine, budget: int = BUDGET, progress=None) -> dict:
     """Characterise on the kit index, then add the middle of every interval whose midpoint misses the bound
-    at the cell's smallest value, until every midpoint meets it or the budget is spent."""
+    at the cell's smallest value, until every midpoint meets it or the budget is spent. Arcs left out of the
+    written libraries are measured on the same grid and do not size it."""
     bench, grid, engine_key = char.prepare(kit, cell, method, corner_name, build)
     sizing = Sizing()
+    left = None
     while True:
         data = char.measure(bench, grid, engine_key, engine, progress=progress)
-        found = sweep(bench, data, engine, measured_reader(data))
+        # arcs that the written libraries leave out do not size the grid; the kit's index decides
+        if left is None:
+            left = disable.left_kinds(kit, build, corner_name, data)
+        swept = disable.without(data, left)
+        found = sweep(bench, swept, engine, measured_reader(swept))
         sizing.record(grid, found)
         last = sizing.rounds[-1]
         if progress:

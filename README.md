@@ -40,10 +40,11 @@ on a failed simulation, for which nothing is written.
 | `mlp extract` | Magic 8.3 extraction of the drawn unit ELT (W, L, AD, AS, PD, PS and coupling capacitance) |
 | `mlp device [--report FILE]` | drain current at VGS = VDS = VDD and full-swing gate charge of the unit ELT in every method, against split |
 | `mlp char --method METHOD [--cell CELL ...]` | characterises the cells (default: the method's CI sample) on grids sized by the midpoint sweep and rewrites that method's Liberty |
-| `mlp cap --cell CELL --pin PIN --method METHOD` | settled and ramp-window capacitance of a pin (an input, or a three-state output) per edge and state, each Miller part, the state used and the spread |
+| `mlp cap --cell CELL --pin PIN --method METHOD` | settled and ramp-window capacitance of a pin (an input, or a three-state output) per edge and state, its creep, each Miller part, the state used and the spread |
 | `mlp rerun --method METHOD [--cell CELL ...]` | the written capacitance, Miller parts and side states against separate ngspice runs (0.5 % and 2 %) |
 | `mlp playback --method METHOD [--cell CELL ...]` | every written receiver table and scalar capacitance against direct runs at slews and loads off the grid (5 % or 0.05 fF); prints the worst point per cell and pin |
 | `mlp sweep --method METHOD [--cell CELL ...]` | every written delay and transition table against direct runs at the middle of every interval (5 % or 2 ps); prints the worst midpoint per table |
+| `mlp disable [--cell TWIN ...]` | the plain twin's disable tables against the kit's (25 % median), one point per table against a second simulation (0.5 %), and the disable arcs that every written library leaves out |
 | `mlp map --method METHOD [--cell CELL ...]` | Yosys maps tests/cases/map_design.v with the method's library, checks the cells used and proves the netlist equal to the design, then reads each per-cell file under a one-instance design |
 | `mlp netlist --method METHOD` | writes the cell netlists of one method only |
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
@@ -57,8 +58,14 @@ cell's netlist is its twin's kit subcircuit with every nfet_01v8 finger turned i
 farther from VGND. Side states come from the cell's function: a delay or transition table takes the slowest state
 point by point and the capacitance the largest, and the choices are written into the Liberty comments. On the three-state cells
 (ebufn_1 and elt_ebufn) A is measured with TE_B high (driver off), TE_B with Z held at the rail that A selects, and
-Z with the driver off. Enable arcs start with Z at the other rail, and disable arcs end when Z has left its driven
-level by the output threshold into a 100 kΩ load towards the other rail. Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
+Z with the driver off. Enable arcs start with Z at the other rail. A disable arc is measured with Z held at VDD/2
+by a DC source, free of load, from the enable pin's 50 % crossing until the holding source's current has fallen to
+10 % of its value before the edge; its receiver tables come from the run with Z floating on the load at the level
+it was driven to. The scalar rise and fall capacitance is the pin's charge from the ramp's start until 5 ns after
+the switching is over (the later of the ramp's end and the output's settling within 1 % of its rail, or the
+ramp's end where no output is driven), the same in the characterisation, the rerun, the playback and `mlp cap`.
+The charge from 5 to 50 ns past that point, the creep, is written beside each scalar in the Liberty comment.
+Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
 `build/meas/CORNER/METHOD/`, per-cell Liberty in `build/lib/CORNER/cells/METHOD/`, one library per method in
 `build/lib/CORNER/library/`, and the result cache in `build/cache/`.
 
@@ -86,6 +93,13 @@ are built and signed off by `make signoff-study` alone, and stand in signoff/pen
 A cell whose model misses its bar is characterised and played back as usual and left out of its method's
 library, with its measured error in cells/left_out.toml and a row in signoff/pending. The extracted ebufn_1 is
 such a cell: its kit median is 18.85 % against the 10 % bar of extracted netlists.
+
+The disable arcs of ebufn_1 and elt_ebufn are left out of every written library in the same way. Signoff neither
+simulates nor compares disable arcs, so `mlp disable` compares the plain ebufn_1's two disable tables with the
+kit's, entry by entry, each error taken over the larger of the kit's magnitude and 20 ps. A table whose median
+passes 25 % leaves the disable arcs of the twin and of every ELT cell built on it out of every written library,
+and each stands in signoff/pending with both tables' errors. `make disable` in CI fails when a written library
+keeps arcs that the check leaves out, when a row is missing, or when a point misses its second simulation.
 
 `make signoff-study` extracts and characterises every twin in its own build folder (build/study) and signs it off
 with signoff/twins_extracted_study.toml, for the study report.
@@ -119,7 +133,7 @@ that half judges the written file, and the 36 points are simulated afresh.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the unit ELT and builds the sample
 (`make sample`), runs the capacitance rerun (`make rerun`), the capacitance playback (`make playback`), the
-midpoint sweep of the written tables (`make sweep`), Yosys mapping with each method's library (`make map`) and
+midpoint sweep of the written tables (`make sweep`), the disable check (`make disable`), Yosys mapping with each method's library (`make map`) and
 the device table (`make device`), and runs `signoff run` on each configuration (`make signoff`), then prints
 signoff/pending and the wall time of each stage.
 
