@@ -189,19 +189,23 @@ def test_transition_takes_the_slowest_state_even_where_its_delay_is_not(header, 
     assert timing["chosen"]["rise_transition"]["points"] == {"B=0 rise": 3, "B=1 rise": 1}
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_receiver_tables_take_the_largest_ramp_charge_point_by_point(header, swap):
+def receiver_case(header, first, second, swap, settled=None):
+    """Tables of two states whose rising ramp charges are `first` and `second` (exchanged with `swap`)."""
     states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=True)]
     cell, arc = make_cell("positive_unate", states)
-    first, second = [[3.0, 2.0], [2.0, 3.0]], [[2.5, 2.5], [2.5, 2.5]]
     if swap:
         first, second = second, first
     delays = {(label, edge): FLAT for label in ("B=0", "B=1") for edge in ("rise", "fall")}
     ramps = {("B=0", "rise"): first, ("B=1", "rise"): second, ("B=0", "fall"): FLAT, ("B=1", "fall"): FLAT}
+    roles, results = synthetic(arc, delays, ramps, settled or {key: 3.0 for key in delays})
+    return char.tables(cell, "plain", "tt", GRID, header, roles, results)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_receiver_tables_take_the_largest_ramp_charge_point_by_point(header, swap):
     # the settled pick goes the other way, and must not steer the receiver tables
     settled = {("B=0", "rise"): 3.1, ("B=1", "rise"): 3.2, ("B=0", "fall"): 2.9, ("B=1", "fall"): 2.8}
-    roles, results = synthetic(arc, delays, ramps, settled)
-    data = char.tables(cell, "plain", "tt", GRID, header, roles, results)
+    data = receiver_case(header, [[3.0, 2.0], [2.0, 3.0]], [[2.5, 2.5], [2.5, 2.5]], swap, settled)
     (timing,) = data["arcs"]["A"]
     assert timing["tables"]["receiver_capacitance1_rise"] == approx_table(
         [[0.9 * 3.0e-3, 0.9 * 2.5e-3], [0.9 * 2.5e-3, 0.9 * 3.0e-3]])
@@ -216,15 +220,8 @@ def test_receiver_tables_take_the_largest_ramp_charge_point_by_point(header, swa
 @pytest.mark.parametrize("swap", [False, True])
 def test_receiver_tables_count_the_points_of_each_state(header, swap):
     # B=0 has the larger ramp charge at three of the four points, B=1 at the fourth; counted by hand
-    states = [SideState({"B": 0}, positive=True), SideState({"B": 1}, positive=True)]
-    cell, arc = make_cell("positive_unate", states)
-    first, second = [[3.0, 3.0], [3.0, 2.0]], [[2.5, 2.5], [2.5, 2.5]]
-    if swap:
-        first, second = second, first
-    delays = {(label, edge): FLAT for label in ("B=0", "B=1") for edge in ("rise", "fall")}
-    ramps = {("B=0", "rise"): first, ("B=1", "rise"): second, ("B=0", "fall"): FLAT, ("B=1", "fall"): FLAT}
-    roles, results = synthetic(arc, delays, ramps, {key: 3.0 for key in delays})
-    (timing,) = char.tables(cell, "plain", "tt", GRID, header, roles, results)["arcs"]["A"]
+    data = receiver_case(header, [[3.0, 3.0], [3.0, 2.0]], [[2.5, 2.5], [2.5, 2.5]], swap)
+    (timing,) = data["arcs"]["A"]
     more, fewer = ("B=0", "B=1") if not swap else ("B=1", "B=0")
     assert timing["chosen"]["receiver_capacitance_rise"]["points"] == {more: 3, fewer: 1}
 

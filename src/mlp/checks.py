@@ -216,10 +216,10 @@ def capacitance_rerun(kit: kits.Kit, cell: cells.Cell, method: str, corner_name:
             name = f"{cell.name}/{method}/{pin}"
             scalar = cell.scalar_state(pin, figures["state"])
 
-            # scalar at the reference point, the fastest and the slowest slew; a three-state output's
-            # fixed-window charge is not a settled one, so it moves with slew and only the playback judges it there
+            # scalar at the reference point, the fastest and the slowest slew; a three-state output's charge
+            # still creeps through its window, so it moves with slew and only the playback judges it there
             for where, point in (("reference", slew), ("fastest", slews[0]), ("slowest", slews[-1])):
-                note = ("a three-state output's charge is taken over a fixed window and moves with slew; the "
+                note = ("a three-state output's charge still creeps through its window and moves with slew; the "
                         "playback holds it at 5 % or 0.05 fF" if scalar.output == "driven" and where != "reference"
                         else "")
                 wanted.append((f"{name}/{key}@{where}", written[pin][key],
