@@ -344,7 +344,8 @@ side-state step.
        three-state step, whose CI runs well under 40 minutes (section 9), all six are in CI again. The
        midpoint-sweep step passed 40 minutes with all six (2732 s at commit df2569f), so CI keeps inv_1,
        nand2_1 and ebufn_1, with nor2_1 for ABC's third cell class (section 10); inv_4 and mux2_1 extracted
-       run in ``make signoff-study``.
+       run in ``make signoff-study``. The measurement-repair step took 2328 s on 2 cores at commit
+       ded750f, under 40 minutes with the same sample (section 12).
      - ``taskset -c 0,1 .ci/run`` and ``.ci/run`` on a clean clone with an empty HOME, each stage timed
        (closing notes of the side-state and three-state steps).
    * - C3
@@ -1056,3 +1057,9 @@ Three choices that the architecture leaves open were made here.
        measure.
      - The creep takes a run of its own at the grid's step, and a window's run measures the pin's charge
        alone.
+
+``.ci/run`` on a clean clone with an empty HOME took 1661 s on 8 cores at commit 5550d05 (sample 844 s, rerun
+112 s, playback 120 s, sweep 206 s) and 2328 s on 2 cores (``taskset -c 0,1``) at commit ded750f (sample 1478 s,
+rerun 183 s, playback 156 s, sweep 192 s). The two commits differ only in a rerun note's wording and a test's
+set-up. A first 2-core run of commit 5550d05 took 2586 s while ``make signoff-study`` ran on the other six cores,
+so it is not a figure of CI alone.
