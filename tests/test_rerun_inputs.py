@@ -59,3 +59,29 @@ def test_rerun_on_a_missing_library_fails(copied_build, kit):
     library.unlink()
     with pytest.raises(KitError, match="cannot read"):
         checks.capacitance_rerun(kit, cells.load(TWIN, kit), "plain", "tt", copied_build, library)
+
+
+# ---------------------------------------------------------------------------
+# the rerun's window: an output that ends outside SETTLED of its rail
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deviation, settled", [(0.0179, True), (0.0181, False)])
+def test_rerun_output_just_inside_and_past_settled_at_the_end(kit, tmp_path, monkeypatch, deviation, settled):
+    # 1 % of 1.8 V is 18 mV; a run whose output ends further from its rail is run longer, then fails
+    from mlp import char, kit as kits
+
+    cell = cells.load(TWIN, kit)
+    netlist = cells.write_netlist(cell, "plain", kit, tmp_path)
+    bench = char.Bench(kit, cell, "plain", kits.corner("tt"), kits.read_header(kit.liberty("tt")), netlist)
+    printed = {"q_ramp": 1.0, "q_first": 0.5, "q_settled": 1.1, "window_end": 5e-9, "t_settled": 3e-10,
+               "deviation_end": deviation}
+    calls = []
+    monkeypatch.setattr(checks, "batch_charge", lambda deck, folder: calls.append(deck) or dict(printed))
+    run = checks.Run("A", (), True, 0.1, 0.01, target=0.0)
+    if settled:
+        assert checks.settled_charge(bench, run, tmp_path / "rerun") == printed
+        assert len(calls) == 1
+    else:
+        with pytest.raises(CheckError, match="doublings"):
+            checks.settled_charge(bench, run, tmp_path / "rerun")
+        assert len(calls) == checks.RERUN_STRETCHES + 1

@@ -5,8 +5,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,7 +18,7 @@ MILLER_FLOOR = 0.002e-3      # pF; a smaller difference always passes
 RERUN_STEPS_PER_RAMP = 200   # ten times the grid's steps, twice the reference point's
 NGSPICE = "ngspice"
 RERUN_STRETCHES = 3          # doublings of the run before an unsettled charge fails
-MEASURE_LINE = re.compile(r"^\s*(q_ramp|q_first|q_settled|window_end|t_settled)\s*=\s*([-+0-9.eE]+)", re.M)
+MEASURE_LINE = re.compile(r"^\s*(q_ramp|q_first|q_settled|window_end|t_settled|deviation_end)\s*=\s*([-+0-9.eE]+)", re.M)
 MEASURED = {"q_ramp", "q_first", "q_settled", "window_end"}
 SHORT = "window_end past the run"
 
@@ -67,23 +65,15 @@ class Comparison:
 
 def batch_charge(deck: str, folder: Path) -> dict[str, float]:
     """Run one deck in a separate ngspice process and read its integrals."""
-    if shutil.which(NGSPICE) is None:
-        raise CheckError(f"{NGSPICE} is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "rerun.sp"
-    path.write_text(deck)
     try:
-        run = subprocess.run([NGSPICE, "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired as error:
-        raise CheckError(f"ngspice rerun timed out: {path}") from error
-    (folder / "rerun.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise CheckError(f"ngspice rerun failed ({run.returncode}): {path}")
-    if SHORT in run.stdout:
+        stdout = spice.batch(deck, folder, "rerun", NGSPICE)
+    except spice.SpiceError as error:
+        raise CheckError(f"rerun: {error}") from error
+    if SHORT in stdout:
         return {}
-    found = {name: float(value) for name, value in MEASURE_LINE.findall(run.stdout)}
-    if set(found) - {"t_settled"} != MEASURED:
-        raise CheckError(f"ngspice rerun printed {sorted(found)}, not {sorted(MEASURED)}: {path}")
+    found = {name: float(value) for name, value in MEASURE_LINE.findall(stdout)}
+    if set(found) - {"t_settled", "deviation_end"} != MEASURED:
+        raise CheckError(f"ngspice rerun printed {sorted(found)}, not {sorted(MEASURED)}: {folder / 'rerun.sp'}")
     return found
 
 
@@ -151,6 +141,8 @@ def rerun_deck(bench: char.Bench, run: Run, stretch: int = 0, window: float = WI
         switched = "\n".join([
             f"let deviation = abs(v({bench.cell.output.lower()}) - {run.target:g})",
             f"meas tran t_settled when deviation={band:.6g} cross=last",
+            "let deviation_end = deviation[length(deviation) - 1]",
+            "print deviation_end",
             f"let switched = {ramp_end:.6g}",
             f"if t_settled > {ramp_end:.6g}",
             "  let switched = t_settled",
@@ -167,10 +159,12 @@ def settled_charge(bench: char.Bench, run: Run, folder: Path, window: float = WI
     """Integrals of one second simulation, run long enough to hold the scalar's window."""
     for stretch in range(RERUN_STRETCHES + 1):
         found = batch_charge(rerun_deck(bench, run, stretch, window), folder)
-        # an output that has not settled by the run's end leaves no t_settled and asks for a longer run
-        if found and (run.target is None or "t_settled" in found):
+        # an output that ends outside SETTLED of its rail has not settled and asks for a longer run
+        if found and (run.target is None or ("t_settled" in found and "deviation_end" in found
+                                             and found["deviation_end"] <= SETTLED * bench.corner.vdd)):
             return found
-    raise CheckError(f"{folder}: the window still ends past the run after {RERUN_STRETCHES} doublings")
+    raise CheckError(f"{folder}: the window ends past the run, or the output has not settled, after "
+                     f"{RERUN_STRETCHES} doublings")
 
 
 # ---------------------------------------------------------------------------

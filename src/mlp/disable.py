@@ -5,13 +5,11 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
 import statistics
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from mlp import cells, char, kit as kits, playback
+from mlp import cells, char, kit as kits, playback, spice
 from mlp.measure import DISABLE_SHARE
 
 BOUND = 0.25                 # median error of one table against the kit's
@@ -206,14 +204,11 @@ meas tran t_off when share={share} fall=1 td={start}
 def second_delay(bench: char.Bench, arc: cells.Arc, state: cells.SideState, slew: float, folder: Path) -> float:
     """The disable delay of one point (s), with Z held at VDD/2, measured by ngspice's own meas on the
     holding source's current in a separate process."""
-    if shutil.which("ngspice") is None:
-        raise DisableError("ngspice is not on PATH")
     (edge,) = arc.edges
     input_rises = char.EDGES[edge]
     header = bench.header
     ramp = header.ramp_time(slew) * header.time_scale
     level = header.values[f"input_threshold_pct_{edge}"] / 100.0 * bench.corner.vdd
-    folder.mkdir(parents=True, exist_ok=True)
     for stretch in range(RERUN_STRETCHES + 1):
         stop = char.first_stop(ramp, None) * 2 ** stretch
         control = SECOND_CONTROL.format(step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}",
@@ -221,16 +216,11 @@ def second_delay(bench: char.Bench, arc: cells.Arc, state: cells.SideState, slew
                                         pin=arc.pin.lower(), level=f"{level:.6g}", sense=edge,
                                         share=f"{DISABLE_SHARE:g}")
         deck = bench.deck(arc.pin, state.levels, input_rises, ramp, None, 0.5 * bench.corner.vdd, control=control)
-        (folder / "disable.sp").write_text(deck)
         try:
-            run = subprocess.run(["ngspice", "-b", "disable.sp"], cwd=folder, capture_output=True, text=True,
-                                 timeout=600)
-        except subprocess.TimeoutExpired as error:
-            raise DisableError(f"ngspice disable run timed out: {folder}") from error
-        (folder / "disable.out").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise DisableError(f"ngspice disable run failed ({run.returncode}): {folder}")
-        found = {name: float(value) for name, value in SECOND_LINE.findall(run.stdout)}
+            stdout = spice.batch(deck, folder, "disable")
+        except spice.SpiceError as error:
+            raise DisableError(f"disable second simulation: {error}") from error
+        found = {name: float(value) for name, value in SECOND_LINE.findall(stdout)}
         if "i_before" not in found or "t_in" not in found:
             raise DisableError(f"ngspice disable run printed {sorted(found)}: {folder}")
         if found["i_before"] == 0.0:

@@ -9,6 +9,8 @@ import multiprocessing
 import os
 import re
 import resource
+import shutil
+import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -44,6 +46,25 @@ def render(template: str, folder: Path = TEMPLATES, **fields: object) -> str:
 
 _file_digests: dict[tuple[str, int, int], str] = {}
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.I | re.M)
+
+
+def batch(deck: str, folder: Path, name: str, program: str = "ngspice", timeout: float = 600.0) -> str:
+    """Run one deck in a separate ngspice process and return what it printed; the deck and its output
+    stay in `folder`."""
+    if shutil.which(program) is None:
+        raise SpiceError(f"{program} is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        run = subprocess.run([program, "-b", path.name], cwd=folder, capture_output=True, text=True,
+                             timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{program} timed out: {path}") from error
+    (folder / f"{name}.out").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SpiceError(f"{program} failed ({run.returncode}): {path}")
+    return run.stdout
 
 
 def _file_digest(path: Path) -> str:
