@@ -184,3 +184,16 @@ def test_disable_point_against_ngspice_meas_in_a_separate_process(kit, folder, e
     first, other = list(ours)
     assert not disable.PointCheck(TWIN, "cell_rise", first, slew, ours[first], second[other]).passed
     assert not disable.PointCheck(TWIN, "cell_rise", other, slew, ours[other], second[first]).passed
+
+
+@pytest.mark.parametrize("failing", ["cell_rise", "cell_fall"])
+def test_one_failing_table_leaves_the_arcs_out_in_either_order(cases, failing):
+    # one table equal to the kit's, the other twice it; either way round the arcs are left out
+    data = made_measurement()
+    timing = data["arcs"]["TE_B"][0]
+    timing["tables"][failing] = [[2.0 * value for value in row] for row in timing["tables"][failing]]
+    checks = disable.check_tables(data, cases / "disable_kit.lib", FLOOR)
+    assert {check.group: check.passed for check in checks} == {"cell_rise": failing != "cell_rise",
+                                                              "cell_fall": failing != "cell_fall"}
+    reason = disable.left_out(checks)
+    assert reason is not None and f"{failing} ({disable.TABLES[failing]}) median error" in reason
