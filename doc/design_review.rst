@@ -20,7 +20,8 @@ architecture renumbered them on 2026-12-22. Built so far are the first step, the
 elt_nand2, elt_nor2 and elt_mux2 with their twins plain and extracted, settled scalars, the length fault), the
 unit ELT step (layout, Magic extraction, bins and the magic, perimeter and split methods), the three-state step
 (ebufn_1 and elt_ebufn, capacitance playback, the enable-swap fault), the midpoint-sweep step (grids sized by
-the sweep, Yosys mapping) and the measurement-repair step (disable arcs and the scalar window, section 12).
+the sweep, Yosys mapping), the measurement-repair step (disable arcs and the scalar window, section 12) and the
+reference-repair step (the ring closed by the strip across the source, split on the drawn edges, section 13).
 
 .. list-table::
    :header-rows: 1
@@ -229,14 +230,14 @@ item stands on the pending list under unit_elt.
        0.075 µm of the ring's outer edge on each side of the strip has neither diffusion (poly.7) nor poly
        (poly.8) beyond it. A gap as wide as the strip still fails both at 2 places and adds poly.4 and
        difftap.3. A strip that crosses the source diffusion passes all three.
-     - Open. The gap follows the architecture's drawing of the unit ELT. The review of this change (R1)
-       showed that the gap hides more source edge than Eq. 1 counts, so it stands as a design choice
-       on the pending list (study:geometry:strip_exit).
+     - Closed in the reference-repair step (section 13). The strip now crosses the source diffusion, and
+       diff/tap.2, poly.7 and poly.8 pass.
    * - LVS of the ring
      - Magic 8.3 gives W 1.265 µm and L 0.15 µm. The schematic carries the eq1fit W of 1.4587 µm, so LVS
        fails on size by −13.3 % (bound 1 %) with ports, wiring and kind matching.
      - Open. Magic's W is the study's method magic, 13.9 % weaker in drive than split in this drawing.
        Magic counts only the Manhattan terminal edges, so the figure moves with the strip's exit (R3).
+       With the ring closed Magic gives W 1.55 µm, +6.3 % against the schematic (section 13).
 
 
 4 Review of the unit ELT change
@@ -245,7 +246,8 @@ item stands on the pending list under unit_elt.
 One reviewer with no part in the change read the specification, the architecture and the change (the unit ELT
 drawing, the DRC items left open, the magic, perimeter and split methods, the bin check and the new CI
 configurations) and worked cases on a clone at commit 18cb9b1. The table below gives its five findings. R4 is
-answered with a reason, R5 is fixed, and R1 to R3 stand on the pending list.
+answered with a reason and R5 is fixed. R1 to R3 stood on the pending list until the reference-repair step, which
+fixes them (section 13).
 
 .. list-table::
    :header-rows: 1

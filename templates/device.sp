@@ -13,9 +13,9 @@
 {device}
 
 * terminals
-vd d 0 {v_drain}
-vg g 0 pulse({v_start} {v_end} {delay} {ramp} {ramp} 1 2)
-vs s 0 0
+vd d 0 pulse({drain})
+vg g 0 pulse({gate})
+vs s 0 pulse({source})
 vb b 0 0
 
 .end

@@ -117,6 +117,17 @@ def test_in_bin_netlists_list_nothing(kit, cases):
     assert bins.check_netlist(kit, twin, TWIN, "plain") == []
 
 
+def test_netlist_with_no_device_line_fails(kit, cases):
+    with pytest.raises(BinError, match="elt_inv_x1 split: no device line"):
+        bins.check_netlist(kit, (cases / "bins_no_device.sp").read_text(), "elt_inv_x1", "split")
+
+
+def test_netlist_with_one_device_line_is_checked(kit, cases):
+    text = (cases / "bins_no_device.sp").read_text().replace(
+        ".ends", "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.458684 l=0.150000\n.ends")
+    assert bins.check_netlist(kit, text, "elt_inv_x1", "split") == []
+
+
 @pytest.mark.parametrize("name", ["bins_garbled_number.sp", "bins_garbled_no_length.sp"])
 def test_garbled_device_line_fails(kit, cases, name):
     with pytest.raises(BinError, match="XMN0"):

@@ -50,7 +50,7 @@ def test_vgnd_is_always_outside(derived):
             continue
         drain, source = words[1], words[3]
         assert drain != "VGND"
-        assert re.search(r"\bad=0\.0766", " ".join(words)) and re.search(r"\bas=0\.927", " ".join(words))
+        assert re.search(r"\bad=0\.0766", " ".join(words)) and re.search(r"\bas=0\.9698", " ".join(words))
     grounded = [item for item in twin if item.model == cells.NFET and "VGND" in (item.drain, item.source)]
     assert grounded
 

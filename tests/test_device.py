@@ -133,6 +133,83 @@ def test_figures_against_batch_run(kit, cases, table, tmp_path):
         assert abs(ours - theirs) <= RERUN_BOUND * theirs
 
 
+OVERLAP_LINE = re.compile(r"^\s*(drain_overlap|source_overlap)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def test_overlap_against_batch_run(kit, cases, folder, engine, tmp_path):
+    # A rising terminal draws charge out of the gate, which the gate source's branch current carries
+    # with a positive sign. The separate run uses its own ramp and step, so it is held to 0.5 %.
+    text = (cases / "device_overlap_rerun.sp").read_text()
+    assert GEOMETRY in text, "device_overlap_rerun.sp holds another device than RECT"
+    output = batch(text.replace("{library}", str(kit.model_library)), tmp_path / "device_overlap_rerun.sp")
+    rerun = {name: float(value) for name, value in OVERLAP_LINE.findall(output)}
+    assert set(rerun) == {"drain_overlap", "source_overlap"}, f"ngspice printed {sorted(rerun)}"
+    ours = device.overlap_per_length(kit, "tt", [RECT], folder, engine)
+    scale = 0.65 * kits.corner("tt").vdd
+    for terminal in ("drain", "source"):
+        theirs = rerun[f"{terminal}_overlap"] / scale
+        print(f"{terminal}: {ours[terminal] * 1e15:.5f} fF/um, batch run {theirs * 1e15:.5f} fF/um")
+        assert theirs > 0.0
+        assert abs(ours[terminal] - theirs) <= RERUN_BOUND * theirs
+
+
+def test_overlap_refuses_a_device_with_a_capacitor(kit, folder, engine):
+    with pytest.raises(DeviceError, match="bare device"):
+        device.overlap_per_length(kit, "tt", [RECT, "Cextra g s 1f"], folder, engine)
+
+
+def test_negative_correction_from_the_gate_is_read(kit):
+    parsed = device.parse("split", [RECT, "Crest g s 3f", "Cdrain g d -1f", "Csource s g -0.5f"])
+    assert parsed.capacitance == pytest.approx(1.5e-15)
+
+
+# ---------------------------------------------------------------------------
+# terminal bench verdicts
+# ---------------------------------------------------------------------------
+
+REFERENCES = {"drain_overlap": 0.4e-15, "source_overlap": 1.0e-15}
+REST_CHARGE = 0.6e-15
+
+
+@pytest.mark.parametrize("terminal, share, passed", [
+    ("drain", 1.0099, True), ("drain", 1.0101, False), ("drain", 0.9901, True), ("drain", 0.9899, False),
+    ("source", 1.0099, True), ("source", 1.0101, False), ("source", 0.9901, True), ("source", 0.9899, False),
+])
+def test_bench_bound_at_one_percent(terminal, share, passed):
+    figure = f"{terminal}_overlap"
+    split = dict(REFERENCES)
+    split[figure] = REFERENCES[figure] * share
+    split["source_overlap"] += REST_CHARGE
+    verdicts = device.bench_verdicts(split, REFERENCES, REST_CHARGE)
+    assert verdicts[terminal]["passed"] == passed
+    assert verdicts[terminal]["error"] == pytest.approx(share - 1.0, abs=1e-9)
+    other = "source" if terminal == "drain" else "drain"
+    assert verdicts[other]["passed"] and verdicts[other]["error"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bench_takes_the_area_capacitor_off_the_source_only():
+    # 0.4 + 1.0 + 0.6 fC by hand: the drain bench sees none of the area capacitor
+    split = {"drain_overlap": 0.4e-15, "source_overlap": 1.6e-15}
+    verdicts = device.bench_verdicts(split, REFERENCES, REST_CHARGE)
+    assert verdicts["drain"]["split"] == pytest.approx(0.4e-15)
+    assert verdicts["source"]["split"] == pytest.approx(1.0e-15)
+    assert verdicts["drain"]["passed"] and verdicts["source"]["passed"]
+    # the same charges with the terminals exchanged fail both benches
+    exchanged = {"drain_overlap": 1.0e-15, "source_overlap": 0.4e-15 + REST_CHARGE}
+    verdicts = device.bench_verdicts(exchanged, REFERENCES, REST_CHARGE)
+    assert not verdicts["drain"]["passed"] and not verdicts["source"]["passed"]
+
+
+@pytest.mark.parametrize("split, references, message", [
+    ({"drain_overlap": 0.4e-15}, REFERENCES, "no source_overlap charge"),
+    ({"drain_overlap": 0.4e-15, "source_overlap": 1.6e-15}, {"drain_overlap": 0.0, "source_overlap": 1e-15},
+     "reference charge 0 C is not positive"),
+], ids=["missing", "zero-reference"])
+def test_bench_without_its_figures_fails(split, references, message):
+    with pytest.raises(DeviceError, match=message):
+        device.bench_verdicts(split, references, REST_CHARGE)
+
+
 def test_split_capacitor_adds_c_times_vdd_only_to_the_charge(table):
     rect, split = table["rect"], table["split"]
     added = split["gate_charge"] - rect["gate_charge"]
@@ -182,11 +259,14 @@ def test_point_order_does_not_matter(kit, table, tmp_path):
     (["Csplit g s 5f"], "no sky130_fd_pr__nfet_01v8 X line"),
     ([RECT, "Csplit g s"], "two nodes and a value"),
     ([RECT, "Csplit g s 5meg"], "not understood"),
-    ([RECT, "Csplit g s -5f"], "not positive"),
+    ([RECT, "Csplit d s -5f"], "not positive, nor a correction"),
+    ([RECT, "Csplit b g -5f"], "not positive, nor a correction"),
+    ([RECT, "Csplit g d 0"], "not positive, nor a correction"),
     ([RECT, "Csplit g g 5f"], "are not two of"),
     ([RECT, "Csplit g x 5f"], "are not two of"),
 ], ids=["empty-value", "unit-suffix", "no-width", "zero-width", "multiplier", "twice", "pfet", "order",
-        "m-element", "two-x", "same-name", "no-x", "c-no-value", "c-meg", "c-negative", "c-one-node",
+        "m-element", "two-x", "same-name", "no-x", "c-no-value", "c-meg", "c-negative-d-s", "c-negative-b-g",
+        "c-zero", "c-one-node",
         "c-unknown-node"])
 def test_garbled_device_refused(kit, folder, engine, lines, message):
     runs = len(engine.stats)
@@ -263,7 +343,20 @@ def test_charge_run_ending_inside_the_ramp_asks_for_more():
     assert measure.device(waves, SETTLE) is None
 
 
-@pytest.mark.parametrize("figure", ["gate_charge", "drain_current"])
+@pytest.mark.parametrize("figure, sign", [("drain_overlap", 1.0), ("source_overlap", 1.0),
+                                          ("gate_charge", -1.0)])
+def test_overlap_charge_sign_on_made_waveforms(figure, sign):
+    # 1 uA over the 0.1 ns ramp in the gate source's branch, positive for charge drawn out of the gate
+    waves = charge_waves(0.0)
+    waves["vg#branch"] = -sign * waves["vg#branch"]
+    result = measure.device(waves, dict(SETTLE, figure=figure))
+    assert result[figure] == pytest.approx(1e-6 * 0.1e-9, rel=0.01)
+    waves["vg#branch"] = -waves["vg#branch"]
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.device(waves, dict(SETTLE, figure=figure))
+
+
+@pytest.mark.parametrize("figure", ["gate_charge", "drain_current", "drain_overlap", "source_overlap"])
 def test_zero_figure_raises(figure):
     waves = {"time": TIME, "vg#branch": np.zeros_like(TIME), "vd#branch": np.zeros_like(TIME)}
     with pytest.raises(MeasureError, match="not positive"):

@@ -150,14 +150,14 @@ JUNCTION_TABLES = {
 
 # AD, AS in um2 and PD, PS in um, worked from the tables below
 JUNCTIONS = {
-    "unit":   {"AD": 0.0766,  "AS": 0.92705, "PD": 1.049706, "PS": 6.620538},
-    "differ": {"AD": 0.12555, "AS": 1.2695,  "PD": 1.334558, "PS": 8.168528},
+    "unit":   {"AD": 0.0766,  "AS": 0.9698, "PD": 1.049706, "PS": 6.920538},
+    "differ": {"AD": 0.12555, "AS": 1.3191, "PD": 1.334558, "PS": 8.488528},
 }
 
 
 def junctions_by_hand(table: dict) -> dict[str, float]:
     d, c, lm = table["d"], table["c"], table["lm"]
-    extent, gap = table["source_extent"], table["strip_gap"]
+    extent, strip = table["source_extent"], table["strip"]
 
     # drain octagon
     drain_area = d**2 - 2 * c**2
@@ -169,11 +169,11 @@ def junctions_by_hand(table: dict) -> dict[str, float]:
     outer_area = gate_outer**2 - 2 * outer_cut**2
     outer_perimeter = 4 * (gate_outer - 2 * outer_cut) + 4 * math.sqrt(2) * outer_cut
 
-    # Source square less the octagon and the gap's notch. The notch takes the gap off the
-    # square and off the octagon, and adds its two sides of one extent each.
+    # Source square less the octagon and the strip that crosses it. The strip takes its width off
+    # the square and off the octagon, and adds its two sides of one extent each.
     side = gate_outer + 2 * extent
-    source_area = side**2 - outer_area - gap * extent
-    source_perimeter = 4 * side + outer_perimeter + 2 * extent - 2 * gap
+    source_area = side**2 - outer_area - strip * extent
+    source_perimeter = 4 * side + outer_perimeter + 2 * extent - 2 * strip
 
     return {"AD": drain_area, "AS": source_area, "PD": drain_perimeter, "PS": source_perimeter}
 
@@ -198,5 +198,5 @@ def test_table_for_the_junction_figures_has_no_equal_values():
     # equal dimensions can hide a term swapped for another, as lm and strip do in the unit table
     table = tomllib.loads((cells.ROOT / JUNCTION_TABLES["differ"]).read_text())["unit_elt"]
     values = [value for value in table.values() if isinstance(value, float)]
-    assert len(values) == 7
+    assert len(values) == 6
     assert len(set(values)) == len(values)

@@ -23,16 +23,17 @@ def perimeter(points: list[tuple[float, float]]) -> float:
     return sum(math.hypot(x1 - x0, y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]))
 
 
-def ring_points(path) -> tuple[list, list]:
-    """Hull and hole of the gate ring (poly over diffusion) of a GDS, in um."""
+def gate_points(path) -> tuple[list, list]:
+    """Hull and hole of the gate (poly over diffusion) of a GDS, in um."""
     drawn = kdb.Layout()
     drawn.read(str(path))
     cell = drawn.cell(layout.CELL)
     diffusion = kdb.Region(cell.begin_shapes_rec(drawn.layer(*DIFFUSION)))
     poly = kdb.Region(cell.begin_shapes_rec(drawn.layer(*POLY)))
-    (ring,) = list((diffusion & poly).each())
-    hull = [(point.x / 1000.0, point.y / 1000.0) for point in ring.each_point_hull()]
-    hole = [(point.x / 1000.0, point.y / 1000.0) for point in ring.each_point_hole(0)]
+    gate = (diffusion & poly).merged()
+    (shape,) = list(gate.each())
+    hull = [(point.x / 1000.0, point.y / 1000.0) for point in shape.each_point_hull()]
+    hole = [(point.x / 1000.0, point.y / 1000.0) for point in shape.each_point_hole(0)]
     return hull, hole
 
 
@@ -48,34 +49,54 @@ def drawn(tmp_path_factory):
 # drawn figures against the geometry table
 # ---------------------------------------------------------------------------
 
-def test_unit_elt_gate_ring_by_hand(drawn):
-    hull, hole = ring_points(drawn["unit"])
-    assert len(hull) == len(hole) == 8
+# Worked by hand from each table. The outer octagon has side d + 2 Lm and cut leg c +
+# outer_cut_step; the strip of width A crosses the source extent E, so the source edge is the
+# octagon's perimeter less A plus 2E, and the gate area the ring plus A x E.
+SQRT2 = math.sqrt(2)
+BY_HAND = {
+    # d 0.28, c 0.03, Lm 0.15, outer cut leg 0.115, A 0.15, E 0.285
+    "unit": {"drain_area": 0.28**2 - 2 * 0.03**2,
+             "drain_edge": 4 * 0.22 + 4 * SQRT2 * 0.03,
+             "source_edge": 4 * 0.35 + 4 * SQRT2 * 0.115 - 0.15 + 2 * 0.285,
+             "gate_area": (0.58**2 - 2 * 0.115**2) - (0.28**2 - 2 * 0.03**2) + 0.15 * 0.285,
+             "source_area": 1.15**2 - (0.58**2 - 2 * 0.115**2) - 0.15 * 0.285,
+             "source_perimeter": 4 * 1.15 - 0.15 + (4 * 0.35 + 4 * SQRT2 * 0.115 - 0.15 + 2 * 0.285)},
+    # d 0.36, c 0.045, Lm 0.20, outer cut leg 0.15, A 0.17, E 0.31
+    "differ": {"drain_area": 0.36**2 - 2 * 0.045**2,
+               "drain_edge": 4 * 0.27 + 4 * SQRT2 * 0.045,
+               "source_edge": 4 * 0.46 + 4 * SQRT2 * 0.15 - 0.17 + 2 * 0.31,
+               "gate_area": (0.76**2 - 2 * 0.15**2) - (0.36**2 - 2 * 0.045**2) + 0.17 * 0.31,
+               "source_area": 1.38**2 - (0.76**2 - 2 * 0.15**2) - 0.17 * 0.31,
+               "source_perimeter": 4 * 1.38 - 0.17 + (4 * 0.46 + 4 * SQRT2 * 0.15 - 0.17 + 2 * 0.31)},
+}
 
-    # d 0.28, c 0.03, Lm 0.15, outer cut leg 0.03 + 0.085
-    drain = 0.28**2 - 2 * 0.03**2
-    outer = 0.58**2 - 2 * 0.115**2
-    assert shoelace(hole) == pytest.approx(drain, abs=1e-9)
-    assert shoelace(hull) - shoelace(hole) == pytest.approx(outer - drain, abs=1e-9)
-    assert outer - drain == pytest.approx(0.23335, abs=1e-9)
-    assert perimeter(hole) == pytest.approx(4 * 0.22 + 4 * math.sqrt(2) * 0.03, abs=1e-9)
-    assert perimeter(hull) == pytest.approx(4 * 0.35 + 4 * math.sqrt(2) * 0.115, abs=1e-9)
 
-    unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
-    assert unit.gate_area == pytest.approx(shoelace(hull) - shoelace(hole), abs=1e-9)
-    assert unit.drain_area == pytest.approx(shoelace(hole), abs=1e-9)
-    assert unit.drain_perimeter == pytest.approx(perimeter(hole), abs=1e-9)
-    assert unit.outer_perimeter == pytest.approx(perimeter(hull), abs=1e-9)
+def test_hand_figures_of_the_unit_table():
+    hand = BY_HAND["unit"]
+    assert hand["drain_edge"] == pytest.approx(1.049706, abs=1e-6)
+    assert hand["source_edge"] == pytest.approx(2.470538, abs=1e-6)
+    assert hand["gate_area"] == pytest.approx(0.2761, abs=1e-9)
 
 
-def test_unit_elt_source_junction_by_hand():
-    unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
-    side = 0.58 + 2 * 0.285
-    outer = 0.58**2 - 2 * 0.115**2
-    assert unit.source_area == pytest.approx(side**2 - outer - 0.30 * 0.285, abs=1e-9)
-    assert unit.source_area == pytest.approx(0.92705, abs=1e-9)
-    octagon = 4 * 0.35 + 4 * math.sqrt(2) * 0.115
-    assert unit.source_perimeter == pytest.approx(4 * side + octagon + 2 * 0.285 - 2 * 0.30, abs=1e-9)
+@pytest.mark.parametrize("name, table", [("unit", cells.UNIT_ELT_FILE),
+                                         ("differ", cells.ROOT / "tests/cases/unit_elt_all_differ.toml")])
+def test_drawn_figures_by_hand(drawn, name, table):
+    unit = geometry.UnitElt.load(table)
+    read = layout.drawn_figures(drawn[name])
+    for figure, value in BY_HAND[name].items():
+        assert read[figure] == pytest.approx(value, abs=1e-9), figure
+        assert getattr(unit, figure) == pytest.approx(value, abs=1e-9), figure
+    assert read["drain_perimeter"] == pytest.approx(BY_HAND[name]["drain_edge"], abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["unit", "differ"])
+def test_gate_polygon_by_shoelace(drawn, name):
+    # the ring and the strip over the source are one polygon around the drain
+    hull, hole = gate_points(drawn[name])
+    assert len(hole) == 8 and len(hull) == 12
+    assert shoelace(hull) - shoelace(hole) == pytest.approx(BY_HAND[name]["gate_area"], abs=1e-9)
+    assert shoelace(hole) == pytest.approx(BY_HAND[name]["drain_area"], abs=1e-9)
+    assert perimeter(hole) == pytest.approx(BY_HAND[name]["drain_edge"], abs=1e-9)
 
 
 @pytest.mark.parametrize("name, table", [("unit", cells.UNIT_ELT_FILE),
@@ -87,25 +108,71 @@ def test_table_figures_equal_the_drawn_polygons(drawn, name, table):
         assert getattr(unit, figure) == pytest.approx(value, abs=1e-9), figure
 
 
-def test_table_whose_values_all_differ_by_hand(drawn):
-    # d 0.36, c 0.045, Lm 0.20, outer cut leg 0.15, source extent 0.31, gap 0.33
-    unit = geometry.UnitElt.load(cells.ROOT / "tests/cases/unit_elt_all_differ.toml")
-    outer = 0.76**2 - 2 * 0.15**2
-    side = 0.76 + 2 * 0.31
-    assert unit.drain_area == pytest.approx(0.36**2 - 2 * 0.045**2, abs=1e-12)
-    assert unit.drain_perimeter == pytest.approx(4 * 0.27 + 4 * math.sqrt(2) * 0.045, abs=1e-12)
-    assert unit.source_area == pytest.approx(side**2 - outer - 0.33 * 0.31, abs=1e-12)
-    octagon = 4 * (0.76 - 0.30) + 4 * math.sqrt(2) * 0.15
-    assert unit.source_perimeter == pytest.approx(4 * side + octagon + 2 * 0.31 - 2 * 0.33, abs=1e-12)
-    assert unit.perimeter_width == pytest.approx((unit.drain_perimeter + octagon) / 2 - 0.17, abs=1e-12)
+def test_gate_that_is_not_a_closed_ring_is_refused(tmp_path):
+    # a diffusion square crossed by a straight poly line: two channels and no drain inside
+    drawn = kdb.Layout()
+    drawn.dbu = 0.001
+    cell = drawn.create_cell(layout.CELL)
+    cell.shapes(drawn.layer(*DIFFUSION)).insert(kdb.Box(0, 0, 1000, 1000))
+    cell.shapes(drawn.layer(*POLY)).insert(kdb.Box(400, -200, 550, 1200))
+    path = tmp_path / "line.gds"
+    drawn.write(str(path))
+    with pytest.raises(layout.LayoutError, match="not one closed ring"):
+        layout.drawn_figures(path)
 
 
 def test_perimeter_width_by_hand():
     unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
-    inner = 4 * 0.22 + 4 * math.sqrt(2) * 0.03
-    outer = 4 * 0.35 + 4 * math.sqrt(2) * 0.115
-    assert unit.perimeter_width == pytest.approx((inner + outer) / 2 - 0.15, abs=1e-12)
-    assert round(unit.perimeter_width, 4) == 1.4001
+    inner = 4 * 0.22 + 4 * SQRT2 * 0.03
+    outer = 4 * 0.35 + 4 * SQRT2 * 0.115
+    assert unit.perimeter_width == pytest.approx((inner + outer) / 2, abs=1e-12)
+    assert round(unit.perimeter_width, 4) == 1.5501
+
+
+def test_perimeter_width_of_the_table_whose_values_all_differ():
+    unit = geometry.UnitElt.load(cells.ROOT / "tests/cases/unit_elt_all_differ.toml")
+    assert unit.perimeter_width == pytest.approx((BY_HAND["differ"]["drain_edge"]
+                                                  + 4 * 0.46 + 4 * SQRT2 * 0.15) / 2, abs=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# gate pad against the rules
+# ---------------------------------------------------------------------------
+
+def layer_region(path, name: str) -> kdb.Region:
+    drawn = kdb.Layout()
+    drawn.read(str(path))
+    cell = drawn.cell(layout.CELL)
+    return kdb.Region(cell.begin_shapes_rec(drawn.layer(*layout.LAYERS[name]))).merged()
+
+
+def boxes(region: kdb.Region) -> list[tuple[float, ...]]:
+    return sorted(tuple(value / 1000.0 for value in (box.left, box.bottom, box.right, box.top))
+                  for box in (polygon.bbox() for polygon in region.each()))
+
+
+# Worked from each table: the diffusion edge lies at d/2 + Lm + E, the gate licon starts
+# gate_pad_space beyond it, and the poly pad is the licon grown by 0.05 along the strip
+# (licon.8) and by poly_enclosure across it; npc grows the licon by npc_enclosure.
+PAD_BY_HAND = {
+    # edge 0.14 + 0.15 + 0.285 = 0.575, licon 0.765 to 0.935
+    "unit": {"licon": (0.765, -0.085, 0.935, 0.085), "poly_outside": (0.575, -0.165, 0.985, 0.165),
+             "npc": (0.665, -0.185, 1.035, 0.185)},
+    # edge 0.18 + 0.20 + 0.31 = 0.69, licon 0.88 to 1.05
+    "differ": {"licon": (0.88, -0.085, 1.05, 0.085), "poly_outside": (0.69, -0.165, 1.10, 0.165),
+               "npc": (0.78, -0.185, 1.15, 0.185)},
+}
+
+
+@pytest.mark.parametrize("name", ["unit", "differ"])
+def test_gate_pad_size_and_place_by_hand(drawn, name):
+    poly, diffusion = layer_region(drawn[name], "poly"), layer_region(drawn[name], "diff")
+    hand = PAD_BY_HAND[name]
+    (gate_licon,) = boxes(layer_region(drawn[name], "licon") & poly)
+    assert gate_licon == pytest.approx(hand["licon"], abs=1e-9)
+    # the strip beyond the diffusion and the pad are one shape
+    assert boxes(poly - diffusion) == [pytest.approx(hand["poly_outside"], abs=1e-9)]
+    assert boxes(layer_region(drawn[name], "npc")) == [pytest.approx(hand["npc"], abs=1e-9)]
 
 
 def test_diagonal_gate_length_not_below_lm():
@@ -124,7 +191,7 @@ def test_table_off_the_grid_is_refused(cases, tmp_path, table, named):
 def test_layout_command_prints_table_and_drawn(capsys):
     assert cli.main(["layout"]) == 0
     out = capsys.readouterr().out
-    assert "gate_area" in out and "0.23335" in out
+    assert "gate_area" in out and "0.27610" in out
 
 
 # ---------------------------------------------------------------------------

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from mlp import bins, cells, char, cli, device, geometry, kit as kits, spice
+from mlp import bins, cells, char, cli, device, geometry, kit as kits, layout, spice
 
 DRIVE_BOUND = 0.01           # split against eq1fit DC drive
 
@@ -37,7 +37,7 @@ def test_every_method_netlist_lies_inside_the_bins(kit, netlists):
 
 def test_perimeter_and_eq1fit_widths(kit, netlists):
     unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
-    assert width_of(netlists["perimeter"]) == pytest.approx(1.400122, abs=1e-6)
+    assert width_of(netlists["perimeter"]) == pytest.approx(1.550122, abs=1e-6)
     fitted = unit.aspect(geometry.ALPHA_FITTED, kit.nfet_lint("tt")).width
     assert width_of(netlists["eq1fit"]) == pytest.approx(fitted, abs=1e-6)
     assert width_of(netlists["split"]) == pytest.approx(fitted, abs=1e-6)
@@ -49,16 +49,31 @@ def test_magic_netlist_carries_the_extracted_width(folder, netlists):
 
 
 def test_split_capacitor_is_the_rest_of_the_drawn_area(kit, folder, netlists):
-    unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
+    drawn = layout.drawn_figures(folder / "gds" / f"{layout.CELL}.gds")
     engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
     per_area = device.area_capacitance(kit, "tt", folder, engine)["capacitance"]
     (value,) = re.findall(r"^CX0 A VGND (\S+)$", netlists["split"], re.M)
-    rest = unit.gate_area - width_of(netlists["split"]) * unit.lm
+    rest = drawn["gate_area"] - width_of(netlists["split"]) * 0.15
     assert float(value) == pytest.approx(rest * per_area, rel=1e-5)
-    # the rest of 0.23335 um2 less 1.4587 x 0.15 um2, near Cox's 8.3 fF/um2, is about 0.1 fF
-    assert 0.05e-15 < float(value) < 0.2e-15
+    # the rest of 0.2761 um2 (ring and strip) less 1.4587 x 0.15 um2, at about 6.2 fF/um2, is about 0.36 fF
+    assert 0.25e-15 < float(value) < 0.5e-15
     for method in ("eq1", "eq1fit", "magic", "perimeter"):
         assert not re.search(r"^C", netlists[method], re.M), method
+
+
+def test_split_corrections_follow_the_drawn_edges(kit, folder, netlists):
+    # elt_inv_x1's NMOS has its drain on Y and its source on VGND
+    drawn = layout.drawn_figures(folder / "gds" / f"{layout.CELL}.gds")
+    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    width = width_of(netlists["split"])
+    overlap = device.overlap_per_length(kit, "tt", f"X0 d g s b {cells.NFET} w={width} l=0.15", folder, engine)
+    (drain,) = re.findall(r"^CX0_d A Y (\S+)$", netlists["split"], re.M)
+    (source,) = re.findall(r"^CX0_s A VGND (\S+)$", netlists["split"], re.M)
+    assert float(drain) == pytest.approx((drawn["drain_edge"] - width) * overlap["drain"], rel=1e-5)
+    assert float(source) == pytest.approx((drawn["source_edge"] - width) * overlap["source"], rel=1e-5)
+    # 1.0497 um of drain edge and 2.4705 um of source edge against W 1.4587 um, at about 0.25 fF/um
+    assert -0.12e-15 < float(drain) < -0.08e-15
+    assert 0.22e-15 < float(source) < 0.28e-15
 
 
 def test_split_drive_within_1_percent_of_eq1fit(kit, folder):
@@ -70,10 +85,46 @@ def test_split_drive_within_1_percent_of_eq1fit(kit, folder):
           f"{table['eq1fit']['drain_current'] * 1e6:.3f} uA")
     assert abs(ratio - 1.0) <= DRIVE_BOUND
 
-    # the extra gate charge is the capacitor's over the full swing
-    capacitance = cells.unit_elt_lines("split", kit, folder)[1]["rest"]
+    # with drain, source and body at 0 V every capacitor of split takes its C x VDD
+    elt = cells.unit_elt_lines("split", kit, folder)[1]
+    capacitance = elt["rest"] + sum(elt["corrections"].values())
     extra = table["split"]["gate_charge"] - table["eq1fit"]["gate_charge"]
     assert extra == pytest.approx(capacitance * kits.corner("tt").vdd, rel=0.01)
+
+
+def test_split_terminal_benches_hold_the_drawn_edges(kit, folder):
+    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    lines, elt = cells.unit_elt_lines("split", kit, folder)
+    verdicts = device.terminal_benches(kit, "tt", lines, elt["rest"], elt["edges"], elt["l"], folder, engine)
+    for terminal, verdict in verdicts.items():
+        print(f"{terminal}: split {verdict['split'] * 1e15:.5f} fC, device of the edge "
+              f"{verdict['reference'] * 1e15:.5f} fC, {verdict['error']:+.4%}")
+        assert verdict["passed"], terminal
+
+
+def test_split_with_drain_and_source_corrections_exchanged_fails_the_benches(kit, folder):
+    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    _, elt = cells.unit_elt_lines("split", kit, folder)
+    exchanged = dict(elt, corrections={"drain": elt["corrections"]["source"],
+                                       "source": elt["corrections"]["drain"]})
+    lines = cells.elt_lines("XM0", "d", "g", "s", "b", exchanged)
+    verdicts = device.terminal_benches(kit, "tt", lines, elt["rest"], elt["edges"], elt["l"], folder, engine)
+    assert not verdicts["drain"]["passed"] and not verdicts["source"]["passed"]
+    assert verdicts["drain"]["error"] > 0.5 and verdicts["source"]["error"] < -0.2
+
+
+@pytest.mark.parametrize("terminal", ["drain", "source"])
+def test_correction_that_leaves_a_negative_overlap_is_refused(kit, folder, terminal):
+    _, elt = cells.unit_elt_lines("split", kit, folder)
+    # W x overlap per length plus the correction, just below zero
+    floor = -elt["w"] * elt["overlap"][terminal]
+    for correction, refused in ((floor * 0.999, False), (floor * 1.001, True)):
+        changed = dict(elt, corrections=dict(elt["corrections"], **{terminal: correction}))
+        if refused:
+            with pytest.raises(cells.CellError, match=f"gate-to-{terminal} overlap at .* not positive"):
+                cells.elt_lines("X0", "Y", "A", "VGND", "VNB", changed)
+        else:
+            assert len(cells.elt_lines("X0", "Y", "A", "VGND", "VNB", changed)) == 4
 
 
 # ---------------------------------------------------------------------------
@@ -91,11 +142,15 @@ def test_netlist_with_a_device_below_every_bin_is_refused(kit, cases, tmp_path):
     assert not cells.netlist_path(tmp_path, "perimeter", cell.name).exists()
 
 
-@pytest.mark.parametrize("method, named", [("magic", "Magic extraction"), ("split", "gate capacitance per area")])
-def test_drawn_method_without_its_figures_is_refused(method, named):
+@pytest.mark.parametrize("method, drawn, named", [
+    ("magic", None, "Magic extraction"),
+    ("split", None, "gate capacitance per area"),
+    ("split", {"area_capacitance": 6.2e-15}, "overlap per length and the figures of the drawn layout"),
+], ids=["magic", "split-no-area", "split-no-layout"])
+def test_drawn_method_without_its_figures_is_refused(method, drawn, named):
     unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
     with pytest.raises(cells.CellError, match=named):
-        cells.elt_device(unit, method, 0.0119)
+        cells.elt_device(unit, method, 0.0119, drawn)
 
 
 def test_drawn_method_without_a_build_folder_is_refused(kit):

@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from mlp import bins, device, extract, geometry, spice
+from mlp import bins, device, extract, geometry, layout, spice
 from mlp.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -468,8 +468,9 @@ def ground_distances(devices: list[KitDevice]) -> dict[str, int]:
 def elt_device(unit: geometry.UnitElt, method: str, ld: float, drawn: dict | None = None) -> dict:
     """Width rule of one method for the unit ELT, with the drawn junctions.
 
-    `drawn` carries what the drawn layout gives: Magic's W and L for magic, the
-    measured area capacitance (F/um2) for split.
+    `drawn` carries what the drawn layout gives: Magic's W and L for magic; for split the
+    figures read from the GDS, the measured area capacitance (F/um2) and the device's overlap
+    per length (F/um) on each terminal.
     """
     junctions = {"l": unit.lm, "ad": unit.drain_area, "as": unit.source_area,
                  "pd": unit.drain_perimeter, "ps": unit.source_perimeter}
@@ -478,7 +479,7 @@ def elt_device(unit: geometry.UnitElt, method: str, ld: float, drawn: dict | Non
         return junctions | {"w": figures.width, "note": f"(W/L)eff {figures.aspect:.4f}, LD {ld:.6f} um"}
     if method == "perimeter":
         return junctions | {"w": unit.perimeter_width,
-                            "note": f"centre-line perimeter {unit.centre_perimeter:.4f} um less strip {unit.strip} um"}
+                            "note": f"centre-line perimeter {unit.centre_perimeter:.4f} um, strip left out"}
     if method == "magic":
         if not drawn or "magic" not in drawn:
             raise CellError("method magic needs the Magic extraction of the unit ELT")
@@ -486,17 +487,31 @@ def elt_device(unit: geometry.UnitElt, method: str, ld: float, drawn: dict | Non
         return junctions | {"w": extraction.w, "l": extraction.l,
                             "note": f"Magic {extraction.magic} W {extraction.w} um L {extraction.l} um"}
     if method == "split":
-        if not drawn or "area_capacitance" not in drawn:
-            raise CellError("method split needs the measured gate capacitance per area")
-        base = elt_device(unit, "eq1fit", ld)
-        rest = unit.gate_area - base["w"] * unit.lm
-        if rest < 0.0:
-            raise CellError(f"split: eq1fit W x Lm exceeds the drawn gate area {unit.gate_area:.5f} um2")
-        capacitance = rest * drawn["area_capacitance"]
-        return base | {"rest": capacitance,
-                       "note": f"eq1fit W, rest {rest:.5f} um2 at {drawn['area_capacitance'] * 1e15:.4f} fF/um2 "
-                               f"= {capacitance * 1e15:.5f} fF gate to source"}
+        return split_device(elt_device(unit, "eq1fit", ld), drawn)
     raise CellError(f"method {method!r} has no device rule")
+
+
+def split_device(base: dict, drawn: dict | None) -> dict:
+    """The eq1fit device, the rest of the drawn gate area to the source, and the overlap on the drawn edges."""
+    if not drawn or "area_capacitance" not in drawn:
+        raise CellError("method split needs the measured gate capacitance per area")
+    if "overlap" not in drawn or "layout" not in drawn:
+        raise CellError("method split needs the overlap per length and the figures of the drawn layout")
+    figures, overlap = drawn["layout"], drawn["overlap"]
+    rest_area = figures["gate_area"] - base["w"] * base["l"]
+    if rest_area < 0.0:
+        raise CellError(f"split: eq1fit W x Lm exceeds the drawn gate area {figures['gate_area']:.5f} um2")
+    rest = rest_area * drawn["area_capacitance"]
+    corrections = {terminal: (figures[f"{terminal}_edge"] - base["w"]) * overlap[terminal]
+                   for terminal in ("drain", "source")}
+    note = (f"eq1fit W, rest {rest_area:.5f} um2 at {drawn['area_capacitance'] * 1e15:.4f} fF/um2 "
+            f"= {rest * 1e15:.5f} fF gate to source, drain edge {figures['drain_edge']:.4f} um and source edge "
+            f"{figures['source_edge']:.4f} um at {overlap['drain'] * 1e15:.4f} and "
+            f"{overlap['source'] * 1e15:.4f} fF/um")
+    return base | {"rest": rest, "corrections": corrections,
+                   "overlap": {terminal: overlap[terminal] for terminal in ("drain", "source")},
+                   "edges": {terminal: figures[f"{terminal}_edge"] for terminal in ("drain", "source")},
+                   "note": note}
 
 
 def drawn_figures(method: str, kit: Kit, build: Path | None, corner_name: str, unit_path: Path) -> dict:
@@ -507,8 +522,12 @@ def drawn_figures(method: str, kit: Kit, build: Path | None, corner_name: str, u
         raise CellError(f"method {method} needs a build folder for its runs")
     if method == "magic":
         return {"magic": extract.unit_elt(kit, unit_path, build)}
+    gds = layout.write_gds(unit_path, Path(build) / "gds" / f"{layout.CELL}.gds")
     engine = spice.Engine(Path(build) / "run", spice.Cache(Path(build) / "cache"))
-    return {"area_capacitance": device.area_capacitance(kit, corner_name, build, engine)["capacitance"]}
+    base = elt_device(geometry.UnitElt.load(unit_path), "eq1fit", kit.nfet_lint(corner_name))
+    overlap = device.overlap_per_length(kit, corner_name, elt_lines("X0", "d", "g", "s", "b", base), build, engine)
+    return {"layout": layout.drawn_figures(gds), "overlap": overlap,
+            "area_capacitance": device.area_capacitance(kit, corner_name, build, engine)["capacitance"]}
 
 
 def unit_elt_lines(method: str, kit: Kit, build: Path, corner_name: str = "tt",
@@ -521,11 +540,24 @@ def unit_elt_lines(method: str, kit: Kit, build: Path, corner_name: str = "tt",
 
 
 def elt_lines(instance: str, drain: str, gate: str, source: str, body: str, elt: dict) -> list[str]:
-    """The annular device of one method, and the split model's capacitor."""
+    """The annular device of one method, and the split model's capacitors.
+
+    A correction may be negative, and is refused where it would leave the gate's overlap to that
+    terminal (W times the overlap per length, plus the correction) at or below zero.
+    """
     lines = [f"{instance} {drain} {gate} {source} {body} {NFET} w={elt['w']:.6f} l={elt['l']:.6f} "
              f"ad={elt['ad']:.6f} as={elt['as']:.6f} pd={elt['pd']:.6f} ps={elt['ps']:.6f}"]
     if "rest" in elt:
         lines.append(f"C{instance} {gate} {source} {elt['rest']:.6e}")
+    for terminal, node in (("drain", drain), ("source", source)):
+        if terminal not in elt.get("corrections", {}):
+            continue
+        correction = elt["corrections"][terminal]
+        total = elt["w"] * elt["overlap"][terminal] + correction
+        if not total > 0.0:
+            raise CellError(f"{instance}: the {terminal} correction of {correction * 1e15:.4f} fF leaves the "
+                            f"gate-to-{terminal} overlap at {total * 1e15:.4f} fF, not positive")
+        lines.append(f"C{instance}_{terminal[0]} {gate} {node} {correction:.6e}")
     return lines
 
 

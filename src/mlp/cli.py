@@ -131,6 +131,9 @@ def _commit() -> str:
     return run.stdout.strip() if run.returncode == 0 else "unknown commit"
 
 
+DRIVE_BOUND = 0.01            # split against eq1fit DC drive
+
+
 def command_device(args) -> int:
     kit = kits.Kit.open(args.kit)
     engine = _engine(args)
@@ -141,16 +144,35 @@ def command_device(args) -> int:
     figures = device.device_table(kit, args.corner, lines, BUILD, engine)
     area = device.area_capacitance(kit, args.corner, BUILD, engine)
     reference = figures[REFERENCE_METHOD]
+    split = devices[REFERENCE_METHOD]
+    drawn = layout.drawn_figures(BUILD / "gds" / f"{layout.CELL}.gds")
+    benches = device.terminal_benches(kit, args.corner, lines[REFERENCE_METHOD], split["rest"], split["edges"],
+                                      split["l"], BUILD, engine)
+    drive = figures[REFERENCE_METHOD]["drain_current"] / figures["eq1fit"]["drain_current"] - 1.0
 
+    # figures per method
     command = f"mlp device --corner {args.corner}"
     rows = []
     for method in cells.METHODS:
         elt, run = devices[method], figures[method]
-        gate = unit.gate_area if method == REFERENCE_METHOD else elt["w"] * elt["l"]
+        gate = drawn["gate_area"] if method == REFERENCE_METHOD else elt["w"] * elt["l"]
         rows.append(f"| {method} | {elt['w']:.4f} | {elt['l']:.3f} | {gate:.5f} | "
                     f"{run['drain_current'] * 1e6:.2f} | {run['drain_current'] / reference['drain_current'] - 1:+.2%} | "
                     f"{run['gate_charge'] * 1e15:.4f} | {run['gate_charge'] / reference['gate_charge'] - 1:+.2%} |")
     widths = [devices[method]["w"] for method in cells.METHODS]
+
+    # terminal benches and the drive check
+    verdicts = []
+    for terminal in ("drain", "source"):
+        bench = benches[terminal]
+        verdicts.append(bench["passed"])
+        rows_bench = (f"| {terminal} | {bench['edge']:.4f} | {split['corrections'][terminal] * 1e15:+.5f} | "
+                      f"{bench['split'] * 1e15:.5f} | {bench['reference'] * 1e15:.5f} | {bench['error']:+.3%} | "
+                      f"{'pass' if bench['passed'] else 'FAIL'} |")
+        benches[terminal]["row"] = rows_bench
+    drive_passed = abs(drive) <= DRIVE_BOUND
+    verdicts.append(drive_passed)
+
     text = "\n".join([
         "# Unit ELT device table",
         "",
@@ -160,25 +182,53 @@ def command_device(args) -> int:
         f"{kits.corner(args.corner).vdd:g} V and the gate charge",
         "over a 100 ps ramp of the gate from 0 V to VDD with drain, source and body at 0 V, until it has settled.",
         "The split model is the reference, because its drive is the eq1fit device and its gate charge follows",
-        "the drawn gate area.",
+        "the drawn gate area and the drawn gate edges.",
         "",
         "## 1 Figures per method",
         "",
         "The table below gives each method's device and its two figures against the split reference. The gate",
-        "area is W × L of the device, and for split the drawn gate area of the ring.",
+        "area is W × L of the device, and for split the drawn gate area of the ring and the strip over the source.",
         "",
         "| Method | W (µm) | L (µm) | Gate area (µm²) | Drain current (µA) | against split | Gate charge (fC) | against split |",
         "|---|---|---|---|---|---|---|---|",
         *rows,
         "",
-        "## 2 Inputs",
+        "## 2 Drawn figures",
         "",
-        f"The drawn gate area is {unit.gate_area:.5f} µm² and the centre-line perimeter {unit.centre_perimeter:.4f} µm.",
+        "The figures below are read from the drawn GDS. The strip crosses the source diffusion to its contact,",
+        "so the ring is closed and the source faces every gate edge.",
+        "",
+        "| Figure | Drawn |",
+        "|---|---|",
+        f"| gate area, ring and strip over the source | {drawn['gate_area']:.5f} µm² |",
+        f"| of it the strip over the source | {unit.strip_area:.5f} µm² |",
+        f"| gate edge facing the drain | {drawn['drain_edge']:.4f} µm |",
+        f"| gate edge facing the source, the strip's sides included | {drawn['source_edge']:.4f} µm |",
+        f"| centre-line perimeter of the ring | {unit.centre_perimeter:.4f} µm |",
+        "",
         f"The widths spread from {min(widths):.4f} to {max(widths):.4f} µm ({max(widths) / min(widths) - 1:.1%}); eq1 and",
-        f"eq1fit differ by {devices['eq1fit']['w'] / devices['eq1']['w'] - 1:.2%}. The split model's gate-to-source capacitance is",
-        f"{devices['split']['rest'] * 1e15:.4f} fF, the rest of the drawn area at {area['capacitance'] * 1e15:.4f} fF/µm², measured as the",
+        f"eq1fit differ by {devices['eq1fit']['w'] / devices['eq1']['w'] - 1:.2%}. The split model's gate-to-source area capacitor is",
+        f"{split['rest'] * 1e15:.4f} fF, the rest of the drawn area at {area['capacitance'] * 1e15:.4f} fF/µm², measured as the",
         f"charge difference of two nfet_01v8 of W {area['width']:g} µm and L {area['lengths'][0]:g} and {area['lengths'][1]:g} µm "
         f"(bin {area['bin']}).",
+        "",
+        "## 3 Terminal benches",
+        "",
+        "Each bench holds the gate at 0 V and raises one terminal from 0 V to VDD with the others at 0 V. The",
+        "overlap per length is the gate charge per µm of the eq1fit device in the same bench "
+        f"({split['overlap']['drain'] * 1e15:.4f} fF/µm on the drain,",
+        f"{split['overlap']['source'] * 1e15:.4f} fF/µm on the source). Split's correction capacitor on each terminal is (edge − W) times",
+        "that figure. The table below gives split's charge against that of an nfet_01v8 whose W is the drawn edge, with",
+        "the area capacitor's charge taken off the source bench. The bound is "
+        f"{device.BENCH_BOUND:.0%}.",
+        "",
+        "| Terminal | Drawn edge (µm) | Correction (fF) | Split (fC) | Device of the edge (fC) | Error | Verdict |",
+        "|---|---|---|---|---|---|---|",
+        benches["drain"]["row"],
+        benches["source"]["row"],
+        "",
+        f"The DC drive of split is {drive:+.3%} from that of eq1fit (bound {DRIVE_BOUND:.0%}): "
+        f"{'pass' if drive_passed else 'FAIL'}.",
         "",
     ])
     report = Path(args.report) if args.report else BUILD / "reports" / "unit_elt.md"
@@ -186,6 +236,9 @@ def command_device(args) -> int:
     report.write_text(text)
     _print(text)
     _print(f"wrote {report}")
+    if not all(verdicts):
+        _print("device check FAILED: a terminal bench or the drive lies past its bound")
+        return 1
     return 0
 
 

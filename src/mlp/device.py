@@ -98,13 +98,18 @@ def _capacitor(words: list[str], line: str) -> float:
     if not match:
         raise DeviceError(f"capacitor value {words[3]!r} not understood: {line}")
     value = float(match.group(1)) * kits.PREFIX[match.group(2).lower()]
-    if value <= 0.0:
-        raise DeviceError(f"capacitor value is not positive: {line}")
+    # a correction of the gate's overlap to its drawn edge may be negative
+    if value == 0.0 or (value < 0.0 and sorted(ends) not in (["d", "g"], ["g", "s"])):
+        raise DeviceError(f"capacitor value is not positive, nor a correction from the gate: {line}")
     return value
 
 
 def parse(name: str, lines: list[str] | str) -> Device:
-    """One nfet_01v8 X line on nodes d g s b, with optional C lines between those nodes."""
+    """One nfet_01v8 X line on nodes d g s b, with optional C lines between those nodes.
+
+    A C line from the gate to the drain or the source may be negative, as split's correction of the
+    overlap to a drawn edge shorter than W.
+    """
     if isinstance(lines, str):
         lines = lines.splitlines()
     if not re.fullmatch(r"\w[\w.-]*", name):
@@ -148,28 +153,35 @@ def model_bin(kit: kits.Kit, width: float, length: float) -> str:
 # decks and jobs
 # ---------------------------------------------------------------------------
 
-def _levels(figure: str, vdd: float) -> tuple[float, float, float]:
-    """Drain level and the gate's start and end levels of one figure's point."""
-    if figure == "drain_current":
-        return vdd, vdd, vdd
-    if figure == "gate_charge":
-        return 0.0, 0.0, vdd
-    raise DeviceError(f"unknown device figure {figure!r}")
+# terminal levels of each figure: (start, end) of the drain, gate and source, in units of VDD
+LEVELS = {
+    "drain_current":  {"drain": (1, 1), "gate": (1, 1), "source": (0, 0)},
+    "gate_charge":    {"drain": (0, 0), "gate": (0, 1), "source": (0, 0)},
+    "drain_overlap":  {"drain": (0, 1), "gate": (0, 0), "source": (0, 0)},
+    "source_overlap": {"drain": (0, 0), "gate": (0, 0), "source": (0, 1)},
+}
+SOURCES = {"drain": "vd", "gate": "vg", "source": "vs"}
+
+
+def _pulses(figure: str, vdd: float) -> dict[str, str]:
+    """Pulse parameters of each terminal source for one figure's point."""
+    if figure not in LEVELS:
+        raise DeviceError(f"unknown device figure {figure!r}")
+    return {terminal: " ".join(f"{value:.6g}" for value in (start * vdd, end * vdd, GATE_DELAY, GATE_RAMP,
+                                                             GATE_RAMP, 1.0, 2.0))
+            for terminal, (start, end) in LEVELS[figure].items()}
 
 
 def deck(corner: kits.Corner, device: Device, figure: str, section: str) -> str:
-    drain, start, end = _levels(figure, corner.vdd)
     return spice.render("device.sp", name=device.name, corner=corner.name, figure=figure, section=section,
-                        temp=corner.temp, device="\n".join(device.lines), v_drain=f"{drain:.6g}",
-                        v_start=f"{start:.6g}", v_end=f"{end:.6g}", delay=f"{GATE_DELAY:.6g}",
-                        ramp=f"{GATE_RAMP:.6g}", **spice.OPTIONS)
+                        temp=corner.temp, device="\n".join(device.lines), **_pulses(figure, corner.vdd),
+                        **spice.OPTIONS)
 
 
 def point(corner: kits.Corner, device: Device, figure: str, section: str) -> spice.Point:
-    drain, start, end = _levels(figure, corner.vdd)
-    pulse = " ".join(f"{value:.6g}" for value in (start, end, GATE_DELAY, GATE_RAMP, GATE_RAMP, 1.0, 2.0))
-    # Every point sets both sources, because alters stay on the loaded circuit for the next point.
-    alters = [f"alter vd = {drain:.6g}", f"alter @vg[pulse] = [ {pulse} ]"]
+    # Every point sets every source, because alters stay on the loaded circuit for the next point.
+    alters = [f"alter @{SOURCES[terminal]}[pulse] = [ {pulse} ]"
+              for terminal, pulse in _pulses(figure, corner.vdd).items()]
     if figure == "drain_current":
         stop, tmax = CURRENT_STOP, CURRENT_STOP / STEPS_PER_RUN
     else:
@@ -217,7 +229,7 @@ def _run(kit: kits.Kit, corner_name: str, devices: list[Device], figures: tuple[
 
 
 # ---------------------------------------------------------------------------
-# device table and area capacitance
+# device table, overlap and area capacitance
 # ---------------------------------------------------------------------------
 
 def device_table(kit: kits.Kit, corner_name: str, devices: dict[str, list[str] | str], build: Path,
@@ -257,3 +269,64 @@ def area_capacitance(kit: kits.Kit, corner_name: str, build: Path, engine: spice
             "charges": charges,
             "charge_per_area": [charge / (AREA_WIDTH * length) for charge, length in zip(charges, AREA_LENGTHS)],
             "decks": [table[device.name]["decks"]["gate_charge"] for device in devices]}
+
+
+# ---------------------------------------------------------------------------
+# overlap per length and the terminal benches
+# ---------------------------------------------------------------------------
+
+OVERLAP_FIGURES = ("drain_overlap", "source_overlap")
+BENCH_BOUND = 0.01            # split's charge on each terminal against a device of the drawn edge
+
+
+def overlap_per_length(kit: kits.Kit, corner_name: str, lines: list[str] | str, build: Path,
+                       engine: spice.Engine) -> dict:
+    """Gate charge per um of W and per volt as the drain, then the source, rises with the gate at 0 V.
+
+    Taken on the device itself, so that the figure is that of its own bin.
+    """
+    parsed = parse("overlap", lines)
+    if parsed.capacitance:
+        raise DeviceError("the overlap is taken on a bare device, with no C line")
+    table = _run(kit, corner_name, [parsed], OVERLAP_FIGURES, build, engine)["overlap"]
+    scale = parsed.geometry["w"] * kits.corner(corner_name).vdd
+    return {"drain": table["drain_overlap"] / scale, "source": table["source_overlap"] / scale,
+            "width": parsed.geometry["w"], "bin": model_bin(kit, parsed.geometry["w"], parsed.geometry["l"]),
+            "decks": table["decks"]}
+
+
+def bench_verdicts(split: dict, references: dict, rest_charge: float, bound: float = BENCH_BOUND) -> dict:
+    """Split's charge on each terminal against a plain device whose W is that terminal's drawn edge.
+
+    `split` and `references` hold the drain_overlap and source_overlap charges (C). The split model's
+    area capacitor runs from the gate to the source, so its charge (C x VDD) is taken off the source
+    bench first.
+    """
+    verdicts = {}
+    for figure, terminal in zip(OVERLAP_FIGURES, ("drain", "source")):
+        if figure not in split or figure not in references:
+            raise DeviceError(f"no {figure} charge for the {terminal} bench")
+        reference = references[figure]
+        if not reference > 0.0:
+            raise DeviceError(f"the {terminal} bench's reference charge {reference:.4g} C is not positive")
+        ours = split[figure] - (rest_charge if terminal == "source" else 0.0)
+        error = ours / reference - 1.0
+        verdicts[terminal] = {"split": ours, "reference": reference, "error": error,
+                              "passed": abs(error) <= bound}
+    return verdicts
+
+
+def terminal_benches(kit: kits.Kit, corner_name: str, split_lines: list[str] | str, rest: float,
+                     edges: dict[str, float], length: float, build: Path, engine: spice.Engine) -> dict:
+    """The drain and source benches of the split device against devices of W = each drawn edge."""
+    devices = {"split": parse("split", split_lines)}
+    for terminal in ("drain", "source"):
+        devices[f"edge_{terminal}"] = parse(f"edge_{terminal}",
+                                            f"X{terminal} d g s b {NFET} w={edges[terminal]:.6f} l={length:.6f}")
+    table = _run(kit, corner_name, list(devices.values()), OVERLAP_FIGURES, build, engine)
+    references = {"drain_overlap": table["edge_drain"]["drain_overlap"],
+                  "source_overlap": table["edge_source"]["source_overlap"]}
+    verdicts = bench_verdicts(table["split"], references, rest * kits.corner(corner_name).vdd)
+    for terminal in ("drain", "source"):
+        verdicts[terminal]["edge"] = edges[terminal]
+    return verdicts

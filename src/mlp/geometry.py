@@ -142,7 +142,6 @@ class UnitElt:
     strip: float
     outer_cut_step: float
     source_extent: float
-    strip_gap: float
     status: str
 
     @classmethod
@@ -151,18 +150,15 @@ class UnitElt:
             table = tomllib.loads(Path(path).read_text())["unit_elt"]
             unit = cls(lm=float(table["lm"]), d=float(table["d"]), c=float(table["c"]),
                        strip=float(table["strip"]), outer_cut_step=float(table["outer_cut_step"]),
-                       source_extent=float(table["source_extent"]), strip_gap=float(table["strip_gap"]),
-                       status=str(table["status"]))
+                       source_extent=float(table["source_extent"]), status=str(table["status"]))
         except (OSError, KeyError, ValueError, TypeError, tomllib.TOMLDecodeError) as error:
             raise GeometryError(f"unit ELT table {path}: {error!r}") from error
-        for name in ("lm", "d", "strip", "source_extent", "strip_gap"):
+        for name in ("lm", "d", "strip", "source_extent"):
             if not getattr(unit, name) > 0.0:
                 raise GeometryError(f"unit ELT table {path}: {name} = {getattr(unit, name)} must be positive")
         if not 0.0 <= unit.c < unit.d / 2.0 or unit.outer_cut_step < 0.0:
             raise GeometryError(f"unit ELT table {path}: corner cut c = {unit.c}, step {unit.outer_cut_step} "
                                 "out of range")
-        if unit.strip_gap < unit.strip:
-            raise GeometryError(f"unit ELT table {path}: strip_gap {unit.strip_gap} is narrower than the strip")
         return unit
 
     # inner diffusion (drain), an octagon of side d and cut leg c
@@ -196,10 +192,18 @@ class UnitElt:
         """Gate length across a cut corner."""
         return (2.0 * self.lm - self.outer_cut_step) / math.sqrt(2.0) if self.c > 0.0 else self.lm
 
-    # gate ring
+    # gate: the ring, and the strip where it crosses the source to its contact
+    @property
+    def ring_area(self) -> float:
+        return self.outer_area - self.drain_area
+
+    @property
+    def strip_area(self) -> float:
+        return self.strip * self.source_extent
+
     @property
     def gate_area(self) -> float:
-        return self.outer_area - self.drain_area
+        return self.ring_area + self.strip_area
 
     @property
     def centre_perimeter(self) -> float:
@@ -207,22 +211,31 @@ class UnitElt:
 
     @property
     def perimeter_width(self) -> float:
-        """Centre-line perimeter of the gate ring less the strip, the naive width."""
-        return self.centre_perimeter - self.strip
+        """Centre-line perimeter of the gate ring, the strip left out: the naive width."""
+        return self.centre_perimeter
 
-    # outer diffusion (source), a square ring opened by the strip gap
+    # gate edges facing each terminal
+    @property
+    def drain_edge(self) -> float:
+        return self.drain_perimeter
+
+    @property
+    def source_edge(self) -> float:
+        """Outer gate edge less the strip's foot, plus the strip's two sides over the source."""
+        return self.outer_perimeter - self.strip + 2.0 * self.source_extent
+
+    # outer diffusion (source), a square ring crossed by the strip
     @property
     def source_side(self) -> float:
         return self.gate_outer + 2.0 * self.source_extent
 
     @property
     def source_area(self) -> float:
-        return self.source_side**2 - self.outer_area - self.strip_gap * self.source_extent
+        return self.source_side**2 - self.outer_area - self.strip_area
 
     @property
     def source_perimeter(self) -> float:
-        return (4.0 * self.source_side + self.outer_perimeter + 2.0 * self.source_extent
-                - 2.0 * self.strip_gap)
+        return 4.0 * self.source_side - self.strip + self.source_edge
 
     def aspect(self, alpha: float, ld: float) -> Aspect:
         return aspect(self.d, self.c, alpha, self.strip, self.lm, ld)

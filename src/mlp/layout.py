@@ -101,7 +101,7 @@ def octagon(half: int, cut: int) -> kdb.Region:
 def shapes(unit: geometry.UnitElt, rules: Rules) -> tuple[dict[str, kdb.Region], dict[str, tuple[int, int]]]:
     """Regions by layer and port label positions, in nm about the drain centre.
 
-    The strip leaves the ring towards +x through the gap in the source diffusion.
+    The strip leaves the ring towards +x across the source diffusion, so the ring is closed.
     """
     lm = nm(unit.lm, "lm")
     d = nm(unit.d, "d")
@@ -111,9 +111,8 @@ def shapes(unit: geometry.UnitElt, rules: Rules) -> tuple[dict[str, kdb.Region],
     outer_cut = cut + nm(unit.outer_cut_step, "outer_cut_step") if cut else 0
     strip = nm(unit.strip, "strip")
     source = nm(unit.source_extent, "source_extent")
-    gap = nm(unit.strip_gap, "strip_gap")
-    if strip % (2 * GRID) or gap % (2 * GRID):
-        raise LayoutError("strip and strip_gap must be whole multiples of 10 nm to centre them")
+    if strip % (2 * GRID):
+        raise LayoutError(f"strip = {unit.strip} um must be a whole multiple of {2 * GRID} nm to centre it")
     licon = nm(rules.licon, "licon")
     gate_space = nm(rules.licon_gate_space, "licon_gate_space")
     pad_space = nm(rules.gate_pad_space, "gate_pad_space")
@@ -128,8 +127,8 @@ def shapes(unit: geometry.UnitElt, rules: Rules) -> tuple[dict[str, kdb.Region],
     edge = outer + source
     regions = {name: kdb.Region() for name in LAYERS if name != "label"}
 
-    # diffusion, opened where the strip leaves
-    regions["diff"] = rectangle(-edge, -edge, edge, edge) - rectangle(outer, -gap / 2, edge, gap / 2)
+    # diffusion
+    regions["diff"] = rectangle(-edge, -edge, edge, edge)
 
     # gate ring, strip and gate pad
     pad_left = edge + pad_space
@@ -145,7 +144,7 @@ def shapes(unit: geometry.UnitElt, rules: Rules) -> tuple[dict[str, kdb.Region],
     regions["licon"] += centred(0, 0, licon)
     regions["li"] += centred(0, 0, licon, licon + 2 * LI_LICON)
 
-    # source contacts: side centres clear of the gap, and the four corners
+    # source contacts: side centres clear of the strip, and the four corners
     middle = outer + gate_space + licon // 2
     for x, y in ((-middle, 0), (0, middle), (0, -middle),
                  (middle, middle), (-middle, middle), (middle, -middle), (-middle, -middle)):
@@ -214,12 +213,19 @@ def write_gds(unit_path: Path, path: Path) -> Path:
 # figures read back from the drawn polygons
 # ---------------------------------------------------------------------------
 
-def edge_length(region: kdb.Region) -> float:
-    return sum(math.hypot(edge.dx(), edge.dy()) for edge in region.edges()) / 1000.0
+def edge_length(edges: kdb.Region | kdb.Edges) -> float:
+    """Length in um of a region's outline or of an edge set, each 45 degree edge taken exactly."""
+    if isinstance(edges, kdb.Region):
+        edges = edges.edges()
+    return sum(math.hypot(edge.dx(), edge.dy()) for edge in edges) / 1000.0
 
 
 def drawn_figures(path: Path) -> dict[str, float]:
-    """Gate area and the drain, gate and source figures of a GDS, in um and um2."""
+    """Gate area, gate edges and junctions of a GDS, in um and um2.
+
+    The gate is the ring and the strip's part over the source. The drain is the ring's hole, and
+    the source is the rest of the diffusion.
+    """
     layout = kdb.Layout()
     layout.read(str(path))
     cell = layout.cell(CELL)
@@ -230,18 +236,23 @@ def drawn_figures(path: Path) -> dict[str, float]:
         return kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
     diff, poly = region("diff"), region("poly")
-    gate = diff & poly
-    channels = diff - poly
+    # merged again, because the boolean may give the ring as one polygon with a cut line
+    gate = (diff & poly).merged()
+    channels = (diff - poly).merged()
     if gate.count() != 1:
         raise LayoutError(f"{path}: {gate.count()} gate regions, not one")
-    holes = [polygon for polygon in gate.each() if polygon.holes() == 1]
-    if len(holes) != 1:
+    (shape,) = list(gate.each())
+    if shape.holes() != 1:
         raise LayoutError(f"{path}: the gate is not one closed ring")
-    ring = holes[0]
-    drain = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
-    outer = kdb.Region(kdb.Polygon(list(ring.each_point_hull())))
-    source = channels - outer
+    drain = kdb.Region(kdb.Polygon(list(shape.each_point_hole(0))))
+    source = channels - kdb.Region(kdb.Polygon(list(shape.each_point_hull())))
+    if source.count() != 1 or (channels - drain - source).count() != 0:
+        raise LayoutError(f"{path}: the diffusion outside the gate is not one source")
+
+    def shared(first: kdb.Region, second: kdb.Region) -> float:
+        return edge_length(first.edges() & second.edges())
+
     return {"gate_area": gate.area() / 1e6, "drain_area": drain.area() / 1e6,
-            "drain_perimeter": edge_length(drain), "outer_area": outer.area() / 1e6,
-            "outer_perimeter": edge_length(outer), "source_area": source.area() / 1e6,
-            "source_perimeter": edge_length(source)}
+            "drain_perimeter": edge_length(drain), "drain_edge": shared(gate, drain),
+            "source_area": source.area() / 1e6, "source_perimeter": edge_length(source),
+            "source_edge": shared(gate, source)}

@@ -179,9 +179,12 @@ def arc(waves: dict, settle: dict) -> dict | None:
 
 DEVICE_SETTLED = 1e-3       # a device figure changes by less than this share over the run's last tenth
 
+# sign of the gate source's branch current in each charge figure
+OUT_OF_GATE = {"gate_charge": -1.0, "drain_overlap": 1.0, "source_overlap": 1.0}
+
 
 def device(waves: dict, settle: dict) -> dict | None:
-    """Drain current or full-swing gate charge of one device point; None asks for a longer run.
+    """Drain current, or gate charge over a full swing of one terminal; None asks for a longer run.
 
     settle holds the figure's name, vdd, ramp_start, ramp and the drain and gate
     source branch names.
@@ -199,16 +202,16 @@ def device(waves: dict, settle: dict) -> dict | None:
         if not final > 0.0:
             raise MeasureError(f"drain current {final:.4g} A is not positive")
 
-    # gate charge from the start of the ramp
-    elif figure == "gate_charge":
+    # gate charge from the start of the ramp; a rising drain or source draws it out of the gate
+    elif figure in OUT_OF_GATE:
         ramp_start = settle["ramp_start"]
         if tenth <= ramp_start + settle["ramp"]:
             return None
-        current = -waves[settle["gate"]]
+        current = OUT_OF_GATE[figure] * waves[settle["gate"]]
         final = charge_between(time, current, ramp_start, end)
         earlier = charge_between(time, current, ramp_start, tenth)
         if not final > 0.0:
-            raise MeasureError(f"gate charge {final:.4g} C is not positive")
+            raise MeasureError(f"{figure.replace('_', ' ')} {final:.4g} C is not positive")
     else:
         raise MeasureError(f"unknown device figure {figure!r}")
 

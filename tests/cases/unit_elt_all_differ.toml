@@ -10,7 +10,6 @@ c              = 0.045
 strip          = 0.17
 outer_cut_step = 0.105
 source_extent  = 0.31
-strip_gap      = 0.33
 
 [layout]
 licon            = 0.17

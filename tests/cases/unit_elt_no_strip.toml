@@ -9,4 +9,3 @@ d              = 0.28
 c              = 0.03
 outer_cut_step = 0.085
 source_extent  = 0.285
-strip_gap      = 0.30

@@ -10,4 +10,3 @@ c              = 0.03
 outer_cut_step = 0.085
 strip          = 0.15
 source_extent  = 0.285
-strip_gap      = 0.30

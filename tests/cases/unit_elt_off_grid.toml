@@ -10,7 +10,6 @@ c              = 0.03
 strip          = 0.15
 outer_cut_step = 0.085
 source_extent  = 0.285
-strip_gap      = 0.30
 
 [layout]
 licon            = 0.17

@@ -38,7 +38,7 @@ on a failed simulation, for which nothing is written.
 | `mlp aspect --d --c --alpha --strip --L --LD` | Eq. 1: K, Leff, each term, (W/L)eff, the equivalent W and the validity limits |
 | `mlp layout` | draws the unit ELT from cells/unit_elt.toml into build/gds, with its schematic, and prints drawn against table figures |
 | `mlp extract` | Magic 8.3 extraction of the drawn unit ELT (W, L, AD, AS, PD, PS and coupling capacitance) |
-| `mlp device [--report FILE]` | drain current at VGS = VDS = VDD and full-swing gate charge of the unit ELT in every method, against split |
+| `mlp device [--report FILE]` | drain current at VGS = VDS = VDD and full-swing gate charge of the unit ELT in every method, against split; split's drain and source benches against devices of the drawn edges (1 %) and its drive against eq1fit (1 %), failing on a miss |
 | `mlp char --method METHOD [--cell CELL ...]` | characterises the cells (default: the method's CI sample) on grids sized by the midpoint sweep and rewrites that method's Liberty |
 | `mlp cap --cell CELL --pin PIN --method METHOD` | settled and ramp-window capacitance of a pin (an input, or a three-state output) per edge and state, its creep, each Miller part, the state used and the spread |
 | `mlp rerun --method METHOD [--cell CELL ...]` | the written capacitance, Miller parts and side states against separate ngspice runs (0.5 % and 2 %) |
@@ -51,8 +51,9 @@ on a failed simulation, for which nothing is written.
 | `mlp study --kit sky130A` | characterises every built cell and method and prints the pending list |
 
 The methods are eq1 (Eq. 1 with alpha 0.05), eq1fit (alpha 0.056), magic (Magic's W and L of the drawn unit ELT),
-perimeter (the centre-line perimeter of the gate ring less the strip) and split (the eq1fit device plus the rest of
-the drawn gate area as a measured gate-to-source capacitance) for ELT cells, and plain (the kit's SPICE) and
+perimeter (the centre-line perimeter of the gate ring) and split (the eq1fit device, the rest of the drawn gate area
+as a measured gate-to-source capacitance, and a correction capacitor on the drain and on the source that puts the
+gate's overlap on each terminal's drawn edge) for ELT cells, and plain (the kit's SPICE) and
 extracted (the netlist that `signoff extract` writes from the kit's layout, in build/extracted) for twins. An ELT
 cell's netlist is its twin's kit subcircuit with every nfet_01v8 finger turned into one unit ELT, drain on the node
 farther from VGND. Side states come from the cell's function: a delay or transition table takes the slowest state
@@ -134,7 +135,7 @@ that half judges the written file, and the 36 points are simulated afresh.
 CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the unit ELT and builds the sample
 (`make sample`), runs the capacitance rerun (`make rerun`), the capacitance playback (`make playback`), the
 midpoint sweep of the written tables (`make sweep`), the disable check (`make disable`), Yosys mapping with each method's library (`make map`) and
-the device table (`make device`), and runs `signoff run` on each configuration (`make signoff`), then prints
+the device table with split's terminal benches (`make device`, which fails on a miss), and runs `signoff run` on each configuration (`make signoff`), then prints
 signoff/pending and the wall time of each stage.
 
 Yosys maps with ABC's classic mapper (`abc -liberty LIB -script +strash;dch,-f;map;topo`). ABC's default
@@ -152,8 +153,9 @@ SAT in Yosys.
 | signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
 
 The four planted faults of the specification sit in signoff/elt.toml and are patches in tests/faults. The
-enable-swap fault is caught by the capacitance playback, whose command the entry runs. The unit ELT's
-configuration ends SIGNOFF OPEN, not PASS: the kit's rules poly.11 and x.2 refuse a closed gate ring with 45 degree
-corners, and the strip's gap breaks diff/tap.2, poly.7 and poly.8. These items and the LVS size stand in
-signoff/pending with their measured reasons (doc/design_review.rst, section 3). The device figures per method are in
-reports/unit_elt.md.
+enable-swap fault is caught by the capacitance playback, whose command the entry runs.
+
+The unit ELT's configuration ends SIGNOFF OPEN, not PASS. The poly strip crosses the source diffusion to its
+contact, so the gate ring is closed, and the kit's rules poly.11 and x.2 refuse a closed gate ring with 45 degree
+corners. These items and the LVS size stand in signoff/pending with their measured reasons (doc/design_review.rst,
+sections 3 and 13). The device figures per method and split's terminal benches are in reports/unit_elt.md.
