@@ -1065,3 +1065,237 @@ Three choices that the architecture leaves open were made here.
 rerun 183 s, playback 156 s, sweep 192 s). The two commits differ only in a rerun note's wording and a test's
 set-up. A first 2-core run of commit 5550d05 took 2586 s while ``make signoff-study`` ran on the other six cores,
 so it is not a figure of CI alone.
+
+
+13 Findings of the reference-repair step
+========================================
+
+The unit ELT review (R1 to R3, section 4) and the review of the change of 2026-12-23 (D2) found the split reference
+biased twice: the strip left the ring through a gap in the source, and split carried the eq1fit W of overlap on both
+terminals. The architecture closes the ring and puts split on the drawn edges (sections 4.1 and 4.3). The table below
+gives the project's fix and the test or run that covers each finding. The figures come from ``mlp layout``,
+``mlp extract``, ``mlp device`` and ``mlp cap`` at tt at commit d8ed7c0 on 8 cores, and the figures before the change
+from ``mlp cap`` and the committed libraries at commit 4870a92.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the project
+     - Test or run that covers it
+   * - R1
+     - The 0.30 µm gap took 0.30 µm of source edge away where Eq. 1 counts A = 0.15 µm, and opened
+       diff/tap.2, poly.7 and poly.8.
+     - high
+     - Fixed. The strip crosses the source diffusion to the gate pad, so the ring is closed (cells/unit_elt.toml
+       has no gap). ``signoff run signoff/unit_elt.toml`` reports x.2 at 8 places and poly.11 at 12 places and
+       nothing else, and the rows of diff/tap.2, poly.7, poly.8 and study:geometry:strip_exit are gone.
+     - signoff/unit_elt.toml in CI. tests/test_layout.py: the gate area, drain edge, source edge and source
+       junction of the GDS against a hand calculation, for cells/unit_elt.toml and
+       tests/cases/unit_elt_all_differ.toml; a gate that is not a closed ring is refused.
+   * - R2, D2
+     - Split carried W = 1.4587 µm of overlap on the drain, where the ring has 1.0497 µm of drain edge, and its
+       rest capacitor left out the strip's gate over the source.
+     - high
+     - Fixed. Split reads the gate area (0.27610 µm², of which the strip over the source is 0.04275 µm²), the
+       drain edge (1.0497 µm) and the source edge (2.4705 µm, the strip's sides included) from the drawn GDS. The
+       rest capacitor is 0.3579 fF from gate to source. A correction capacitor of (edge − W) times the overlap per
+       length sits on each terminal: −0.1008 fF on the drain and +0.2493 fF on the source. The overlap per length
+       is the gate charge per µm of the eq1fit device in the terminal's own bench (0.2464 fF/µm on both, against
+       the card's CGDO of 0.2449 fF/µm). A correction that leaves W times the overlap plus the correction at or
+       below zero is refused.
+     - ``mlp device`` in CI fails when a bench or the drive misses: split's charge in the drain bench and in the
+       source bench (less the rest capacitor's) against a plain nfet_01v8 whose W is the drawn edge, +0.004 % and
+       −0.004 % (bound 1 %), and split's drive against eq1fit, +0.000 %. tests/test_device.py: the bound just
+       inside and past 1 % on both benches and both signs, the exchanged charges, the overlap against a separate
+       ngspice run. tests/test_methods.py: the corrections against the drawn edges, a split netlist with its
+       corrections exchanged fails both benches (+135 % and −41 %), and a correction just past a zero overlap is
+       refused.
+   * - R3
+     - Magic's W moved with the strip's exit, from 1.265 µm with the gap.
+     - medium
+     - Settled with R1. Magic gives W 1.55 µm and L 0.15 µm for the closed ring, within 0.01 % of the ring's
+       centre-line perimeter (1.5501 µm), and the LVS row is restated (+6.3 % against the eq1fit schematic).
+     - ``mlp extract`` and tests/test_layout.py (Magic's W·L against the drawn area).
+   * - Fault draw, seed 7310
+     - Three single-token faults passed every test: the gate pad widened by ``4 * POLY_LICON``, the pad moved
+       out by ``licon * 2``, and ``found == 1`` in the bin check, which passes a netlist with no device line.
+     - medium
+     - Fixed by tests. Each fault, applied by hand to a copy, fails the tests named here.
+     - tests/test_layout.py: the gate licon, the poly beyond the diffusion and the npc against a hand calculation
+       from the rules of both tables. tests/test_bins.py: a split netlist with capacitors and no device line is
+       refused.
+
+The table below gives the drawn unit ELT before and after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - With the gap
+     - Closed ring
+   * - Gate area (µm²)
+     - 0.23335
+     - 0.27610
+   * - Gate edge facing the drain (µm)
+     - 1.0497
+     - 1.0497
+   * - Gate edge facing the source (µm)
+     - 1.7505
+     - 2.4705
+   * - Source junction AS (µm²) and PS (µm)
+     - 0.92705 and 6.6205
+     - 0.96980 and 6.9205
+   * - Magic's W (µm)
+     - 1.265
+     - 1.550
+   * - Perimeter method's W (µm)
+     - 1.4001 (less the strip)
+     - 1.5501
+
+With the ring closed the perimeter method takes the whole centre line of the ring, because the source faces every
+gate edge, and the strip's gate over the source is left out as the naive rule would. The magic and perimeter methods
+now differ by 0.01 % in W, so the study cannot tell them apart on this drawing.
+
+The table below gives the settled capacitance, the Miller part and the output fall delay at the reference point
+(0.122474 ns, 9.52 fF for elt_inv_x1 and 9.13 fF for elt_nand2) of each method against split, before and after the
+change. Capacitances are in fF and the delay in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Pin
+     - Method
+     - Rise, before
+     - Rise, after
+     - Miller rise and fall, after
+     - cell_fall, after
+   * - elt_inv_x1 A
+     - split
+     - 3.3721
+     - 3.6870
+     - 0.5084, 0.4540
+     - 48.28
+   * -
+     - eq1
+     - −2.9 %
+     - −11.2 %
+     - +19.5 %, +21.9 %
+     - +1.4 %
+   * -
+     - eq1fit
+     - −2.7 %
+     - −11.0 %
+     - +19.8 %, +22.2 %
+     - +1.1 %
+   * -
+     - magic
+     - −11.5 %
+     - −7.2 %
+     - +26.5 %, +27.2 %
+     - −2.9 %
+   * -
+     - perimeter
+     - −5.3 %
+     - −7.2 %
+     - +26.5 %, +27.2 %
+     - −2.9 %
+   * - elt_nand2 A
+     - split
+     - 3.3721
+     - 3.6869
+     - 0.8274, 0.4541
+     - 60.67
+   * -
+     - eq1
+     - −2.9 %
+     - −11.2 %
+     - −0.5 %, +21.9 %
+     - +0.8 %
+   * -
+     - eq1fit
+     - −2.7 %
+     - −11.0 %
+     - −0.2 %, +22.2 %
+     - +0.6 %
+   * -
+     - magic
+     - −11.5 %
+     - −7.2 %
+     - +5.6 %, +27.1 %
+     - −3.3 %
+   * -
+     - perimeter
+     - −5.3 %
+     - −7.2 %
+     - +5.6 %, +27.2 %
+     - −3.3 %
+   * - elt_nand2 B
+     - split
+     - 3.3011
+     - 3.6359
+     - 0.2266, 0.3658
+     - 65.65
+   * -
+     - eq1
+     - −3.0 %
+     - −11.9 %
+     - +7.2 %, +18.2 %
+     - −1.0 %
+   * -
+     - eq1fit
+     - −2.8 %
+     - −11.7 %
+     - +7.5 %, +18.5 %
+     - −1.2 %
+   * -
+     - magic
+     - −11.4 %
+     - −8.0 %
+     - +12.2 %, +22.7 %
+     - −4.6 %
+   * -
+     - perimeter
+     - −5.4 %
+     - −8.0 %
+     - +12.2 %, +22.7 %
+     - −4.6 %
+
+Before the change eq1fit lay nearest split in capacitance (−2.7 %). After it magic and perimeter lie nearest
+(−7.2 % to −8.0 %) and eq1 furthest (−11.2 % to −11.9 %), as the architecture's reviewer foresaw (3.687 fF and
+3.420 fF on elt_inv_x1 A). Every method's Miller part now lies above split's, because split's drain carries 0.41 µm
+less overlap edge than W. The fall delays of eq1 and eq1fit lie within 1.4 % of split, whose drive is eq1fit's, and
+magic and perimeter, 6.3 % stronger, are 2.9 to 4.6 % faster.
+
+Two choices that the architecture leaves open were made here, and one weakness was found and left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Measured or read
+     - Status
+   * - The overlap per length of the corrections
+     - The card of the ELT's bin (nshort_model.32) gives CGDO = CGSO = 0.2449 fF/µm with CGDL = CGSL = 0. The gate
+       charge per µm of the eq1fit device with the gate at 0 V and one terminal rising is 0.2464 fF/µm, which
+       holds the fringe as well. Devices of W 1.0497, 1.4587, 2.4705 and 10 µm give 0.2464, 0.2464, 0.2464 and
+       0.2463 fF/µm.
+     - The measured figure is used. The correction is exact at the bench's bias, and the card has no bias-dependent
+       overlap (CGDL = 0), so it holds at other biases as far as the model goes.
+   * - The source bench and the rest capacitor
+     - The rest capacitor runs from the gate to the source, so it takes C × VDD in the source bench, where a plain
+       device of the source edge holds overlap alone.
+     - The bench takes the rest capacitor's charge (0.644 fC) off split's source charge before it compares.
+   * - Junction sidewall on the gate edge
+     - The kit's card has PERMOD = 1, so the model takes W of PD and PS as gate-edge sidewall (CJSWGS 0.238 fF/µm)
+       and the rest as isolation sidewall (CJSWS 0.037 fF/µm). Every method gives the drain W of gate edge where
+       the ring has 1.0497 µm, and PD (1.0497 µm) lies below W, so no isolation sidewall is left. Read from the
+       card, not simulated.
+     - Left. It moves the drain junction of every method alike (about 0.1 fF at 0 V for split), and the cell
+       layouts will bring their own extracted junctions.

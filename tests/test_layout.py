@@ -49,33 +49,39 @@ def drawn(tmp_path_factory):
 # drawn figures against the geometry table
 # ---------------------------------------------------------------------------
 
-# Worked by hand from each table. The outer octagon has side d + 2 Lm and cut leg c +
-# outer_cut_step; the strip of width A crosses the source extent E, so the source edge is the
-# octagon's perimeter less A plus 2E, and the gate area the ring plus A x E.
 SQRT2 = math.sqrt(2)
-BY_HAND = {
-    # d 0.28, c 0.03, Lm 0.15, outer cut leg 0.115, A 0.15, E 0.285
-    "unit": {"drain_area": 0.28**2 - 2 * 0.03**2,
-             "drain_edge": 4 * 0.22 + 4 * SQRT2 * 0.03,
-             "source_edge": 4 * 0.35 + 4 * SQRT2 * 0.115 - 0.15 + 2 * 0.285,
-             "gate_area": (0.58**2 - 2 * 0.115**2) - (0.28**2 - 2 * 0.03**2) + 0.15 * 0.285,
-             "source_area": 1.15**2 - (0.58**2 - 2 * 0.115**2) - 0.15 * 0.285,
-             "source_perimeter": 4 * 1.15 - 0.15 + (4 * 0.35 + 4 * SQRT2 * 0.115 - 0.15 + 2 * 0.285)},
-    # d 0.36, c 0.045, Lm 0.20, outer cut leg 0.15, A 0.17, E 0.31
-    "differ": {"drain_area": 0.36**2 - 2 * 0.045**2,
-               "drain_edge": 4 * 0.27 + 4 * SQRT2 * 0.045,
-               "source_edge": 4 * 0.46 + 4 * SQRT2 * 0.15 - 0.17 + 2 * 0.31,
-               "gate_area": (0.76**2 - 2 * 0.15**2) - (0.36**2 - 2 * 0.045**2) + 0.17 * 0.31,
-               "source_area": 1.38**2 - (0.76**2 - 2 * 0.15**2) - 0.17 * 0.31,
-               "source_perimeter": 4 * 1.38 - 0.17 + (4 * 0.46 + 4 * SQRT2 * 0.15 - 0.17 + 2 * 0.31)},
-}
+
+
+def by_hand(d: float, c: float, lm: float, outer_cut: float, strip: float, extent: float) -> dict[str, float]:
+    """Figures worked from a table's dimensions.
+
+    The outer octagon has side d + 2 Lm; the strip of width A crosses the source extent E, so the
+    source edge is the octagon's perimeter less A plus 2E, and the gate area the ring plus A x E.
+    """
+    outer = d + 2 * lm
+    octagon_area = outer**2 - 2 * outer_cut**2
+    drain_area = d**2 - 2 * c**2
+    source_edge = 4 * (outer - 2 * outer_cut) + 4 * SQRT2 * outer_cut - strip + 2 * extent
+    side = outer + 2 * extent
+    return {"drain_area": drain_area,
+            "drain_edge": 4 * (d - 2 * c) + 4 * SQRT2 * c,
+            "source_edge": source_edge,
+            "gate_area": octagon_area - drain_area + strip * extent,
+            "source_area": side**2 - octagon_area - strip * extent,
+            "source_perimeter": 4 * side - strip + source_edge}
+
+
+BY_HAND = {"unit": by_hand(d=0.28, c=0.03, lm=0.15, outer_cut=0.115, strip=0.15, extent=0.285),
+           "differ": by_hand(d=0.36, c=0.045, lm=0.20, outer_cut=0.15, strip=0.17, extent=0.31)}
 
 
 def test_hand_figures_of_the_unit_table():
+    # 0.88 + 0.1697; 2.0505 - 0.15 + 0.57; 0.23335 + 0.04275
     hand = BY_HAND["unit"]
     assert hand["drain_edge"] == pytest.approx(1.049706, abs=1e-6)
     assert hand["source_edge"] == pytest.approx(2.470538, abs=1e-6)
     assert hand["gate_area"] == pytest.approx(0.2761, abs=1e-9)
+    assert hand["source_area"] == pytest.approx(0.9698, abs=1e-9)
 
 
 @pytest.mark.parametrize("name, table", [("unit", cells.UNIT_ELT_FILE),
@@ -133,6 +139,7 @@ def test_perimeter_width_of_the_table_whose_values_all_differ():
     unit = geometry.UnitElt.load(cells.ROOT / "tests/cases/unit_elt_all_differ.toml")
     assert unit.perimeter_width == pytest.approx((BY_HAND["differ"]["drain_edge"]
                                                   + 4 * 0.46 + 4 * SQRT2 * 0.15) / 2, abs=1e-12)
+    assert BY_HAND["differ"]["gate_area"] == pytest.approx(0.45975, abs=1e-9)
 
 
 # ---------------------------------------------------------------------------

@@ -113,6 +113,16 @@ def test_split_with_drain_and_source_corrections_exchanged_fails_the_benches(kit
     assert verdicts["drain"]["error"] > 0.5 and verdicts["source"]["error"] < -0.2
 
 
+@pytest.mark.parametrize("bound, status", [(device.BENCH_BOUND, 0), (1e-7, 1)], ids=["one-percent", "past"])
+def test_device_command_fails_on_a_bench_miss(monkeypatch, capsys, bound, status):
+    # the benches meet each drawn edge within about 0.004 %, so a bound of 1e-5 % fails both
+    monkeypatch.setattr(device, "BENCH_BOUND", bound)
+    assert cli.main(["device"]) == status
+    out = capsys.readouterr().out
+    assert "| drain | 1.0497 | -0.10" in out and "| source | 2.4705 | +0.24" in out
+    assert ("device check FAILED" in out) == bool(status)
+
+
 @pytest.mark.parametrize("terminal", ["drain", "source"])
 def test_correction_that_leaves_a_negative_overlap_is_refused(kit, folder, terminal):
     _, elt = cells.unit_elt_lines("split", kit, folder)

@@ -162,16 +162,13 @@ def command_device(args) -> int:
     widths = [devices[method]["w"] for method in cells.METHODS]
 
     # terminal benches and the drive check
-    verdicts = []
-    for terminal in ("drain", "source"):
-        bench = benches[terminal]
-        verdicts.append(bench["passed"])
-        rows_bench = (f"| {terminal} | {bench['edge']:.4f} | {split['corrections'][terminal] * 1e15:+.5f} | "
-                      f"{bench['split'] * 1e15:.5f} | {bench['reference'] * 1e15:.5f} | {bench['error']:+.3%} | "
-                      f"{'pass' if bench['passed'] else 'FAIL'} |")
-        benches[terminal]["row"] = rows_bench
+    bench_rows = []
+    for terminal, bench in benches.items():
+        bench_rows.append(f"| {terminal} | {bench['edge']:.4f} | {split['corrections'][terminal] * 1e15:+.5f} | "
+                          f"{bench['split'] * 1e15:.5f} | {bench['reference'] * 1e15:.5f} | {bench['error']:+.3%} | "
+                          f"{'pass' if bench['passed'] else 'FAIL'} |")
     drive_passed = abs(drive) <= DRIVE_BOUND
-    verdicts.append(drive_passed)
+    verdicts = [bench["passed"] for bench in benches.values()] + [drive_passed]
 
     text = "\n".join([
         "# Unit ELT device table",
@@ -224,8 +221,7 @@ def command_device(args) -> int:
         "",
         "| Terminal | Drawn edge (µm) | Correction (fF) | Split (fC) | Device of the edge (fC) | Error | Verdict |",
         "|---|---|---|---|---|---|---|",
-        benches["drain"]["row"],
-        benches["source"]["row"],
+        *bench_rows,
         "",
         f"The DC drive of split is {drive:+.3%} from that of eq1fit (bound {DRIVE_BOUND:.0%}): "
         f"{'pass' if drive_passed else 'FAIL'}.",

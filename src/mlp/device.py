@@ -295,13 +295,14 @@ def overlap_per_length(kit: kits.Kit, corner_name: str, lines: list[str] | str, 
             "decks": table["decks"]}
 
 
-def bench_verdicts(split: dict, references: dict, rest_charge: float, bound: float = BENCH_BOUND) -> dict:
+def bench_verdicts(split: dict, references: dict, rest_charge: float, bound: float | None = None) -> dict:
     """Split's charge on each terminal against a plain device whose W is that terminal's drawn edge.
 
     `split` and `references` hold the drain_overlap and source_overlap charges (C). The split model's
     area capacitor runs from the gate to the source, so its charge (C x VDD) is taken off the source
     bench first.
     """
+    bound = BENCH_BOUND if bound is None else bound
     verdicts = {}
     for figure, terminal in zip(OVERLAP_FIGURES, ("drain", "source")):
         if figure not in split or figure not in references:
