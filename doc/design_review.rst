@@ -1111,9 +1111,10 @@ from ``mlp cap`` and the committed libraries at commit 4870a92.
        source bench (less the rest capacitor's) against a plain nfet_01v8 whose W is the drawn edge, +0.004 % and
        −0.004 % (bound 1 %), and split's drive against eq1fit, +0.000 %. tests/test_device.py: the bound just
        inside and past 1 % on both benches and both signs, the exchanged charges, the overlap against a separate
-       ngspice run. tests/test_methods.py: the corrections against the drawn edges, a split netlist with its
-       corrections exchanged fails both benches (+135 % and −41 %), and a correction just past a zero overlap is
-       refused.
+       ngspice run. tests/test_methods.py: the corrections against the drawn edges, a correction moved by 0.98 % of
+       its edge's charge passes and one moved by 1.02 % fails, on each terminal and in both senses, a split netlist
+       with its corrections exchanged fails both benches (+135 % and −41 %), and a correction just past a zero
+       overlap is refused.
    * - R3
      - Magic's W moved with the strip's exit, from 1.265 µm with the gap.
      - medium

@@ -113,6 +113,22 @@ def test_split_with_drain_and_source_corrections_exchanged_fails_the_benches(kit
     assert verdicts["drain"]["error"] > 0.5 and verdicts["source"]["error"] < -0.2
 
 
+@pytest.mark.parametrize("terminal", ["drain", "source"])
+@pytest.mark.parametrize("share, passed", [(0.0098, True), (0.0102, False), (-0.0098, True), (-0.0102, False)])
+def test_correction_moved_by_about_one_percent_of_the_edge_charge(kit, folder, terminal, share, passed):
+    # The benches meet the drawn edges within about 0.004 %, so a correction moved by 0.98 % of the
+    # edge's charge passes and one moved by 1.02 % fails.
+    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    _, elt = cells.unit_elt_lines("split", kit, folder)
+    moved = share * elt["edges"][terminal] * elt["overlap"][terminal]
+    changed = dict(elt, corrections=dict(elt["corrections"], **{terminal: elt["corrections"][terminal] + moved}))
+    lines = cells.elt_lines("XM0", "d", "g", "s", "b", changed)
+    verdicts = device.terminal_benches(kit, "tt", lines, elt["rest"], elt["edges"], elt["l"], folder, engine)
+    assert verdicts[terminal]["passed"] == passed
+    other = "source" if terminal == "drain" else "drain"
+    assert verdicts[other]["passed"]
+
+
 @pytest.mark.parametrize("bound, status", [(device.BENCH_BOUND, 0), (1e-7, 1)], ids=["one-percent", "past"])
 def test_device_command_fails_on_a_bench_miss(monkeypatch, capsys, bound, status):
     # the benches meet each drawn edge within about 0.004 %, so a bound of 1e-5 % fails both
