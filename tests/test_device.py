@@ -200,6 +200,20 @@ def test_bench_takes_the_area_capacitor_off_the_source_only():
     assert not verdicts["drain"]["passed"] and not verdicts["source"]["passed"]
 
 
+@pytest.mark.parametrize("split, passed", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_drive_bound_at_one_percent(split, passed):
+    error, verdict = device.drive_verdict(split * 700e-6, 700e-6)
+    assert verdict == passed
+    assert error == pytest.approx(split - 1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("split, eq1fit", [(700e-6, 0.0), (0.0, 700e-6), (700e-6, float("nan"))],
+                         ids=["zero-eq1fit", "zero-split", "nan"])
+def test_drive_without_a_current_fails(split, eq1fit):
+    with pytest.raises(DeviceError, match="must be positive"):
+        device.drive_verdict(split, eq1fit)
+
+
 @pytest.mark.parametrize("split, references, message", [
     ({"drain_overlap": 0.4e-15}, REFERENCES, "no source_overlap charge"),
     ({"drain_overlap": 0.4e-15, "source_overlap": 1.6e-15}, {"drain_overlap": 0.0, "source_overlap": 1e-15},

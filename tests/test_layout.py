@@ -127,6 +127,18 @@ def test_gate_that_is_not_a_closed_ring_is_refused(tmp_path):
         layout.drawn_figures(path)
 
 
+def test_diffusion_outside_the_gate_in_two_pieces_is_refused(drawn, tmp_path):
+    # the drawn unit ELT with a second diffusion island beside it, which is no source of the ring
+    layout_copy = kdb.Layout()
+    layout_copy.read(str(drawn["unit"]))
+    cell = layout_copy.cell(layout.CELL)
+    cell.shapes(layout_copy.layer(*DIFFUSION)).insert(kdb.Box(3000, 3000, 3500, 3500))
+    path = tmp_path / "island.gds"
+    layout_copy.write(str(path))
+    with pytest.raises(layout.LayoutError, match="not one source"):
+        layout.drawn_figures(path)
+
+
 def test_perimeter_width_by_hand():
     unit = geometry.UnitElt.load(cells.UNIT_ELT_FILE)
     inner = 4 * 0.22 + 4 * SQRT2 * 0.03

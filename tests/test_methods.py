@@ -7,7 +7,6 @@ import pytest
 
 from mlp import bins, cells, char, cli, device, geometry, kit as kits, layout, spice
 
-DRIVE_BOUND = 0.01           # split against eq1fit DC drive
 
 
 @pytest.fixture(scope="module")
@@ -80,10 +79,10 @@ def test_split_drive_within_1_percent_of_eq1fit(kit, folder):
     engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
     lines = {method: cells.unit_elt_lines(method, kit, folder)[0] for method in ("eq1fit", "split")}
     table = device.device_table(kit, "tt", lines, folder, engine)
-    ratio = table["split"]["drain_current"] / table["eq1fit"]["drain_current"]
+    error, passed = device.drive_verdict(table["split"]["drain_current"], table["eq1fit"]["drain_current"])
     print(f"split {table['split']['drain_current'] * 1e6:.3f} uA, eq1fit "
-          f"{table['eq1fit']['drain_current'] * 1e6:.3f} uA")
-    assert abs(ratio - 1.0) <= DRIVE_BOUND
+          f"{table['eq1fit']['drain_current'] * 1e6:.3f} uA, {error:+.4%}")
+    assert passed
 
     # with drain, source and body at 0 V every capacitor of split takes its C x VDD
     elt = cells.unit_elt_lines("split", kit, folder)[1]

@@ -511,7 +511,7 @@ def split_device(base: dict, drawn: dict | None) -> dict:
     return base | {"rest": rest, "corrections": corrections,
                    "overlap": {terminal: overlap[terminal] for terminal in ("drain", "source")},
                    "edges": {terminal: figures[f"{terminal}_edge"] for terminal in ("drain", "source")},
-                   "note": note}
+                   "gate_area": figures["gate_area"], "note": note}
 
 
 def drawn_figures(method: str, kit: Kit, build: Path | None, corner_name: str, unit_path: Path) -> dict:

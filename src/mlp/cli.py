@@ -131,9 +131,6 @@ def _commit() -> str:
     return run.stdout.strip() if run.returncode == 0 else "unknown commit"
 
 
-DRIVE_BOUND = 0.01            # split against eq1fit DC drive
-
-
 def command_device(args) -> int:
     kit = kits.Kit.open(args.kit)
     engine = _engine(args)
@@ -145,17 +142,17 @@ def command_device(args) -> int:
     area = device.area_capacitance(kit, args.corner, BUILD, engine)
     reference = figures[REFERENCE_METHOD]
     split = devices[REFERENCE_METHOD]
-    drawn = layout.drawn_figures(BUILD / "gds" / f"{layout.CELL}.gds")
     benches = device.terminal_benches(kit, args.corner, lines[REFERENCE_METHOD], split["rest"], split["edges"],
                                       split["l"], BUILD, engine)
-    drive = figures[REFERENCE_METHOD]["drain_current"] / figures["eq1fit"]["drain_current"] - 1.0
+    drive, drive_passed = device.drive_verdict(figures[REFERENCE_METHOD]["drain_current"],
+                                               figures["eq1fit"]["drain_current"])
 
     # figures per method
     command = f"mlp device --corner {args.corner}"
     rows = []
     for method in cells.METHODS:
         elt, run = devices[method], figures[method]
-        gate = drawn["gate_area"] if method == REFERENCE_METHOD else elt["w"] * elt["l"]
+        gate = split["gate_area"] if method == REFERENCE_METHOD else elt["w"] * elt["l"]
         rows.append(f"| {method} | {elt['w']:.4f} | {elt['l']:.3f} | {gate:.5f} | "
                     f"{run['drain_current'] * 1e6:.2f} | {run['drain_current'] / reference['drain_current'] - 1:+.2%} | "
                     f"{run['gate_charge'] * 1e15:.4f} | {run['gate_charge'] / reference['gate_charge'] - 1:+.2%} |")
@@ -167,7 +164,6 @@ def command_device(args) -> int:
         bench_rows.append(f"| {terminal} | {bench['edge']:.4f} | {split['corrections'][terminal] * 1e15:+.5f} | "
                           f"{bench['split'] * 1e15:.5f} | {bench['reference'] * 1e15:.5f} | {bench['error']:+.3%} | "
                           f"{'pass' if bench['passed'] else 'FAIL'} |")
-    drive_passed = abs(drive) <= DRIVE_BOUND
     verdicts = [bench["passed"] for bench in benches.values()] + [drive_passed]
 
     text = "\n".join([
@@ -192,16 +188,17 @@ def command_device(args) -> int:
         "",
         "## 2 Drawn figures",
         "",
-        "The figures below are read from the drawn GDS. The strip crosses the source diffusion to its contact,",
-        "so the ring is closed and the source faces every gate edge.",
+        "The strip crosses the source diffusion to its contact, so the ring is closed and the source faces every",
+        "gate edge. The table below gives the figures that split reads from the drawn GDS, and two that come from",
+        "the geometry table, which a test holds to the GDS.",
         "",
-        "| Figure | Drawn |",
-        "|---|---|",
-        f"| gate area, ring and strip over the source | {drawn['gate_area']:.5f} µm² |",
-        f"| of it the strip over the source | {unit.strip_area:.5f} µm² |",
-        f"| gate edge facing the drain | {drawn['drain_edge']:.4f} µm |",
-        f"| gate edge facing the source, the strip's sides included | {drawn['source_edge']:.4f} µm |",
-        f"| centre-line perimeter of the ring | {unit.centre_perimeter:.4f} µm |",
+        "| Figure | Value | Source |",
+        "|---|---|---|",
+        f"| gate area, ring and strip over the source | {split['gate_area']:.5f} µm² | GDS |",
+        f"| gate edge facing the drain | {split['edges']['drain']:.4f} µm | GDS |",
+        f"| gate edge facing the source, the strip's sides included | {split['edges']['source']:.4f} µm | GDS |",
+        f"| of the gate area, the strip over the source | {unit.strip_area:.5f} µm² | table |",
+        f"| centre-line perimeter of the ring | {unit.centre_perimeter:.4f} µm | table |",
         "",
         f"The widths spread from {min(widths):.4f} to {max(widths):.4f} µm ({max(widths) / min(widths) - 1:.1%}); eq1 and",
         f"eq1fit differ by {devices['eq1fit']['w'] / devices['eq1']['w'] - 1:.2%}. The split model's gate-to-source area capacitor is",
@@ -223,7 +220,7 @@ def command_device(args) -> int:
         "|---|---|---|---|---|---|---|",
         *bench_rows,
         "",
-        f"The DC drive of split is {drive:+.3%} from that of eq1fit (bound {DRIVE_BOUND:.0%}): "
+        f"The DC drive of split is {drive:+.3%} from that of eq1fit (bound {device.DRIVE_BOUND:.0%}): "
         f"{'pass' if drive_passed else 'FAIL'}.",
         "",
     ])

@@ -277,6 +277,16 @@ def area_capacitance(kit: kits.Kit, corner_name: str, build: Path, engine: spice
 
 OVERLAP_FIGURES = ("drain_overlap", "source_overlap")
 BENCH_BOUND = 0.01            # split's charge on each terminal against a device of the drawn edge
+DRIVE_BOUND = 0.01            # split's drain current against eq1fit's
+
+
+def drive_verdict(split: float, eq1fit: float, bound: float | None = None) -> tuple[float, bool]:
+    """Split's DC drive against eq1fit's: the error and whether it lies within the bound."""
+    bound = DRIVE_BOUND if bound is None else bound
+    if not eq1fit > 0.0 or not split > 0.0:
+        raise DeviceError(f"drain currents {split:.4g} A (split) and {eq1fit:.4g} A (eq1fit) must be positive")
+    error = split / eq1fit - 1.0
+    return error, abs(error) <= bound
 
 
 def overlap_per_length(kit: kits.Kit, corner_name: str, lines: list[str] | str, build: Path,
@@ -291,7 +301,6 @@ def overlap_per_length(kit: kits.Kit, corner_name: str, lines: list[str] | str, 
     table = _run(kit, corner_name, [parsed], OVERLAP_FIGURES, build, engine)["overlap"]
     scale = parsed.geometry["w"] * kits.corner(corner_name).vdd
     return {"drain": table["drain_overlap"] / scale, "source": table["source_overlap"] / scale,
-            "width": parsed.geometry["w"], "bin": model_bin(kit, parsed.geometry["w"], parsed.geometry["l"]),
             "decks": table["decks"]}
 
 
