@@ -20,9 +20,6 @@ $(VENV)/done: pyproject.toml
 
 setup: $(VENV)/done
 
-study: setup extract-twins
-	$(MLP) study --kit sky130A --corner $(CORNER)
-
 test: setup
 	PYTHONPATH=src $(PYTHON) -m pytest -q -rxX
 
@@ -92,14 +89,49 @@ signoff:
 	for method in $(OTHER_METHODS); do signoff run signoff/elt_methods.toml -D method=$$method || exit 1; done
 	signoff run signoff/unit_elt.toml
 
-# every built twin extracted, on its own build folder; the plain ebufn_1 decides its disable arcs
-STUDY_BUILD := build/study
-STUDY_TWINS := $(foreach twin,inv_1 inv_4 nand2_1 nor2_1 mux2_1 ebufn_1,--cell sky130_fd_sc_hd__$(twin))
+# The whole study on its own build folder: every cell in every method (cli.STUDY), the checks of
+# the earlier steps on that build, signoff on every method's library, and the report, written last
+# so that it names this run. Every step runs; any failure fails the target at the end. The last
+# line of each step is recorded in build/study/signoff/study-run.txt, which the report quotes.
+STUDY_BUILD   := build/study
+STUDY_CLI     := env PYTHONPATH=src MLP_BUILD=$(STUDY_BUILD) $(PYTHON) -m mlp.cli
+STUDY_METHODS := $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS)
+STUDY_LIB_METHODS := eq1 $(OTHER_METHODS)
+STUDY_RECORD  := $(STUDY_BUILD)/signoff/study-run.txt
+
+study: setup
+	$(STUDY_CLI) study --kit sky130A --corner $(CORNER) --report reports
+
+signoff-study: SHELL := /bin/bash
 signoff-study: setup
-	MLP_BUILD=$(STUDY_BUILD) $(MLP) extract-twins
-	MLP_BUILD=$(STUDY_BUILD) $(MLP) char --method plain --cell sky130_fd_sc_hd__ebufn_1 --corner $(CORNER)
-	MLP_BUILD=$(STUDY_BUILD) $(MLP) char --method extracted $(STUDY_TWINS) --corner $(CORNER)
-	signoff run signoff/twins_extracted_study.toml
+	mkdir -p $(STUDY_BUILD)/signoff
+	echo "make signoff-study at commit $$(git describe --always --dirty), corner $(CORNER)" > $(STUDY_RECORD).new
+	status=0; \
+	record() { \
+	    local name=$$1; shift; \
+	    "$$@" 2>&1 | tee $(STUDY_BUILD)/signoff/last.out; local code=$${PIPESTATUS[0]}; \
+	    echo "$$name (exit $$code): $$(tail -n 1 $(STUDY_BUILD)/signoff/last.out)" >> $(STUDY_RECORD).new; \
+	    [ $$code = 0 ] || status=1; \
+	}; \
+	record "mlp study" $(STUDY_CLI) study --kit sky130A --corner $(CORNER); \
+	for method in $(STUDY_METHODS); do \
+	    record "mlp rerun --method $$method --all" $(STUDY_CLI) rerun --method $$method --all --corner $(CORNER); \
+	    record "mlp playback --method $$method --all" $(STUDY_CLI) playback --method $$method --all --corner $(CORNER); \
+	    record "mlp sweep --method $$method --all" $(STUDY_CLI) sweep --method $$method --all --corner $(CORNER); \
+	    record "mlp map --method $$method --all" $(STUDY_CLI) map --method $$method --all --corner $(CORNER); \
+	done; \
+	record "mlp disable --all" $(STUDY_CLI) disable --all --corner $(CORNER); \
+	record "mlp device" $(STUDY_CLI) device --corner $(CORNER); \
+	record "signoff run signoff/twins_study.toml" signoff run signoff/twins_study.toml; \
+	record "signoff run signoff/twins_extracted_study.toml" signoff run signoff/twins_extracted_study.toml; \
+	for method in $(STUDY_LIB_METHODS); do \
+	    record "signoff run signoff/elt_study.toml -D method=$$method" \
+	        signoff run signoff/elt_study.toml -D method=$$method; \
+	done; \
+	sha256sum $(STUDY_BUILD)/lib/$(CORNER)/library/*.lib >> $(STUDY_RECORD).new; \
+	mv $(STUDY_RECORD).new $(STUDY_RECORD); \
+	$(STUDY_CLI) study --kit sky130A --corner $(CORNER) --report reports || status=1; \
+	cat $(STUDY_RECORD); exit $$status
 
 clean:
 	rm -rf build

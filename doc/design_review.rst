@@ -1300,3 +1300,149 @@ Two choices that the architecture leaves open were made here, and one weakness w
        card, not simulated.
      - Left. It moves the drain junction of every method alike (about 0.1 fF at 0 V for split), and the cell
        layouts will bring their own extracted junctions.
+
+
+14 Review of the study change
+=============================
+
+The study step added `mlp study` over every cell and method, the verdict against split, the enclosed-gate
+cost, the twins against the kit, `make signoff-study` on the study build and its three configurations. One
+reviewer with no part in it read the specification, the architecture and the change, and read the build of the
+first characterisation run (twins, eq1 and eq1fit complete) with the study's own functions. It reported twelve
+faults. Each was checked, and the table below gives the fix or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - S1
+     - The enclosed-gate cost was taken against the extracted twin only, which carries the layout's wiring that
+       the schematic ELT netlists lack. eq1 elt_inv_x1 A is ×1.59 against the plain inv_1 and ×1.35 against
+       the extracted one, elt_mux2 A1 ×2.44 and ×1.21, and elt_nor2 A cell_rise ×1.092 and ×1.000.
+     - high
+     - The cost is given against both twins, plain (schematic against schematic) and extracted, each labelled,
+       and the report says that the extracted ebufn_1 stands outside its own library.
+     - tests/test_study.py::test_the_report_shows_the_hand_figure_of_the_cost
+   * - S2
+     - Once make signoff-study is CI's sign-off stage, CI would characterise the sample and the study in two
+       build folders whose caches share no point (the deck holds the netlist path): 1,478 s and 2,900 s on 2
+       cores before any check, past 90 minutes with the checks.
+     - high
+     - Not fixed in this step, whose CI still runs the sample alone. The step that brings the whole study into
+       CI builds one folder with one pool over every cell, and moves the faults and [[rebuilt]] to it.
+     - Issue of the whole study in CI
+   * - S3
+     - Each method was compared with split on the points that the two held, so methods were judged on
+       different points. The point set alone moves a delay median by 1 to 1.3 points (nand2_1 plain against
+       extracted: 5.53 % over 143 common points, 6.65 % over the kit's 49), more than eq1 and eq1fit differ.
+     - medium
+     - Every method is judged on the points that split and every other method hold, and the report says that
+       each point counts once, so that cells with larger grids weigh more.
+     - tests/test_study.py::test_every_method_is_judged_on_the_points_that_all_hold
+   * - S4
+     - The worst error was the largest relative one, so a 0.51 ps shift of a cell_fall near zero (−0.53 against
+       −1.04 ps) stood as +25.1 %. The cost's grid ratio took in ratios down to −44.9 and dropped 14 points
+       without a word.
+     - medium
+     - The worst figure is the one furthest past 5 % or the floor, printed with its difference in ps or fF. The
+       cost's ratio uses points where both delays lie 20 ps or more from zero, and the report gives the points
+       used and left out.
+     - tests/test_study.py::test_worst_is_furthest_past_the_bound_in_either_order,
+       ::test_enclosed_gate_cost_against_the_hand_figures
+   * - S5
+     - The cause rule labelled a flat gap of about 0 % as a drive difference, and gave plain mux2_1 rise
+       (−25.2 % to +19.6 %) and plain nor2_1 rise (−10.7 % to +22.6 %) opposite causes for the same shape.
+     - medium
+     - Each edge is split into a drive part (the error at the largest load) and a self-load part (the smallest
+       load's error less it), delay and slew apart. A part of 5 points or less is not named, and an edge with
+       neither says so.
+     - tests/test_study.py::test_cause_names_each_part_just_past_five_points
+   * - S6
+     - The per-edge figure was a signed median over delay and slew together, so opposite errors cancelled.
+       Plain mux2_1 rise printed −3.6 % where cell_rise lies at −12.1 %, rise_transition at +10.8 % and the
+       median absolute error at 18.1 %.
+     - medium
+     - The twins table gives the median absolute error per edge, then delay and slew apart, each absolute with
+       the signed median beside it.
+     - tests/test_study.py::test_kit_map_entries_against_the_hand_figures
+   * - S7
+     - Split's drive is eq1fit's by construction and the tables are taken on fixed loads, so the delay
+       ranking follows the distance of each method's W from eq1fit's and would read as a finding.
+     - medium
+     - The report says so, and a fifth kind of figure, the fanout delay (cell_rise and cell_fall at the
+       reference slew into four times the pin's own capacitance, from each method's own tables), brings each
+       method's input capacitance into a delay.
+     - tests/test_study.py::test_fanout_delay_against_the_hand_figures
+   * - S8
+     - Removing study:sample:other_methods after a manual make signoff-study would leave elt_inv_x4, elt_mux2
+       and elt_ebufn in four methods judged by no CI run, with no row saying so.
+     - medium
+     - The row stays, reworded: make signoff-study signs these cells off and CI does not, until CI runs the whole
+       study.
+     - signoff/pending
+   * - S9
+     - The report quoted the sign-off record of the build whatever its age, so a rebuilt library could be
+       reported as signed off by a run that judged an older one.
+     - low
+     - make signoff-study records the SHA-256 hash of every library that signoff judged. The report quotes the
+       record only when every hash agrees with the libraries of the run, and says why not otherwise.
+     - tests/test_study.py::test_the_signoff_record_is_quoted_only_for_the_libraries_it_judged
+   * - S10
+     - The timing record was rewritten by any run that simulated a point, so one changed cell would replace
+       the whole study's figure.
+     - low
+     - The record is written only by a run that starts from an empty cache, and a later run quotes it with its
+       commit.
+     - tests/test_study.py::test_timing_is_recorded_from_an_empty_cache_only
+   * - S11
+     - elt_ebufn Z, the three-state output, was counted in the input-pin cost, and its written scalar comes
+       from different states in different methods (eq1 at A = 0, both twins at A = 1).
+     - low
+     - The cost takes input pins only. Z stays in the capacitance verdict because the Liberty publishes it,
+       and the report says that each method writes the largest of its states.
+     - tests/test_study.py::test_enclosed_gate_cost_against_the_hand_figures
+   * - S12
+     - A tie of 0.01 % named one nearest method on a gap (eq1 against eq1fit, 0.09 % in delay) that the
+       project's own 0.5 % rerun bound cannot resolve, and a pin that picked one half of an overall tie was
+       listed as a change of order.
+     - low
+     - Methods within 0.5 points tie. A pin is a change of order only when its pick shares no method with the
+       overall one.
+     - tests/test_study.py::test_nearest_lists_every_method_of_a_tie_and_none_just_past_it,
+       ::test_an_order_change_needs_a_pick_outside_the_overall_one
+
+
+15 Findings of the study step
+=============================
+
+The first run of the whole study at tt did not end. elt_ebufn in split stalled in its first round at the
+fastest slew (10 ps) and the two largest loads, 12 of its 338 points. ngspice accepted steps of about 1e-24 s at
+1.5245 ns and never reached the stop time, about 1,400 time points a second, so the run held its workers for
+ten minutes until it was stopped. The other cells in split, and elt_ebufn in the other methods, had run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Measured or read
+     - Status
+   * - Trapezoidal ringing on split's negative drain corrections
+     - Removing the negative correction between X1's gate and the stack's middle node alone lets the point run
+       (the others, on X0, X2 and X7, do not). Gear integration and a damped trapezoidal rule (xmu 0.49 and
+       0.45) run it in under a second. At the A fall Miller run of elt_ebufn split, the undamped rule gives a
+       settled charge of 3.396 fF against 3.309 fF from gear, xmu 0.49 and xmu 0.45 (+2.6 %), so the ringing
+       also corrupted a point that ended. On elt_nand2 and elt_nor2 in split and elt_inv_x1 in eq1, xmu 0.49
+       moves every figure by 0.01 % or less.
+     - Fixed: every deck carries xmu = 0.49, and all 338 points of elt_ebufn split run. The CI sample and its
+       committed libraries were rebuilt with it. A nudge of the stop time or a halved step does not help.
+   * - No count limit inside a transient
+     - MAX_POINTS is checked when ngspice returns, so a run that creeps at a collapsed step never returns. The
+       stalled run reached 19,500 time points in 15 s, past no limit that the engine could see.
+     - Left. A hang is no pass (CI's own time limit fails it), but it is not a listed failure. A background run
+       polled for its point count would turn it into one.

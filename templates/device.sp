@@ -7,7 +7,7 @@
 {section}
 
 .temp {temp}
-.option reltol={reltol} abstol={abstol} vntol={vntol} seed={seed}
+.option reltol={reltol} abstol={abstol} vntol={vntol} seed={seed} xmu={xmu}
 
 * device under test
 {device}

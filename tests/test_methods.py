@@ -188,15 +188,18 @@ def test_study_lists_every_bin_miss_and_goes_on(kit, monkeypatch, capsys, build)
     def outside(kit, text, cell, method):
         return [bins.Miss(cell, method, "XMN0", cells.NFET, bins.size_um("0.41"), bins.size_um("0.15"))]
 
-    monkeypatch.setattr(cli, "SAMPLE", {"eq1": ["elt_inv_x1"], "eq1fit": ["elt_inv_x1"]})
+    monkeypatch.delenv("MLP_BUILD", raising=False)
+    monkeypatch.setattr(cli, "STUDY", {"eq1": ["elt_inv_x1"], "eq1fit": ["elt_inv_x1"]})
     monkeypatch.setattr(cells.bins, "check_netlist", outside)
-    stale = char.measurement_path(build, "tt", "eq1", "elt_inv_x1")
+    stale = char.measurement_path(build / "study", "tt", "eq1", "elt_inv_x1")
     stale.parent.mkdir(parents=True)
     stale.write_text("{}")
 
     assert cli.main(["study", "--kit", "sky130A"]) == 1
     out = capsys.readouterr().out
-    assert "left out, devices outside every model bin (2):" in out
-    assert "elt_inv_x1 eq1 XMN0" in out and "elt_inv_x1 eq1fit XMN0" in out
+    for method in ("eq1", "eq1fit"):
+        assert f"FAILED elt_inv_x1 {method}: devices outside every model bin: elt_inv_x1 {method} XMN0" in out
+        assert f"FAILED {method} library: no measurements" in out
     assert not stale.exists()
-    assert not (build / "lib").exists()
+    assert not (build / "study" / "lib").exists()
+    assert (build / "study" / "reports" / "study.md").is_file()

@@ -76,3 +76,41 @@ def test_a_configuration_that_differs_from_the_sample_is_found(tmp_path):
     changed.write_text((ROOT / "signoff" / "twins_extracted.toml").read_text()
                        .replace('"sky130_fd_sc_hd__nor2_1",', ""))
     assert configured_cells(changed) != cli.SAMPLE["extracted"]
+
+
+# each configuration of make signoff-study signs off exactly the cells that cli.STUDY builds
+STUDY_CONFIGURATIONS = {"twins_study.toml": ("plain",), "twins_extracted_study.toml": ("extracted",),
+                        "elt_study.toml": ("eq1", "eq1fit", "magic", "perimeter", "split")}
+
+
+def test_study_configurations_name_every_study_cell():
+    from mlp import cli
+    for name, methods in STUDY_CONFIGURATIONS.items():
+        cells = configured_cells(ROOT / "signoff" / name)
+        for method in methods:
+            assert cells == cli.STUDY[method], (name, method)
+
+
+def test_study_configurations_read_the_study_build():
+    for name in STUDY_CONFIGURATIONS:
+        table = tomllib.loads((ROOT / "signoff" / name).read_text())
+        assert all(lib.startswith("build/study/lib/") for corner in table["corner"] for lib in corner["lib"]), name
+        assert "rebuilt" not in table and "fault" not in table, name
+
+
+def test_make_signoff_study_runs_every_study_configuration_and_method():
+    text = (ROOT / "Makefile").read_text()
+    for name in STUDY_CONFIGURATIONS:
+        assert f"signoff run signoff/{name}" in text, name
+    assert "STUDY_LIB_METHODS := eq1 $(OTHER_METHODS)" in text
+    assert "OTHER_METHODS := eq1fit magic perimeter split" in text
+
+
+# reports hold short text and small figures only; bulk results stay in build/
+REPORT_LIMIT = 200_000      # bytes a file
+
+
+def test_every_report_file_is_small():
+    files = [path for path in (ROOT / "reports").rglob("*") if path.is_file()]
+    assert files
+    assert [path.name for path in files if path.stat().st_size > REPORT_LIMIT] == []

@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from mlp import (bins, cells, char, checks, device, disable, extract, extracted, geometry, kit as kits, layout, liberty,
-                 mapping, playback, spice, sweep)
+                 mapping, playback, spice, study, sweep)
 from mlp.measure import CREEP, WINDOW
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
@@ -28,6 +28,8 @@ EXTRACTED_IN_CI = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130
 # ABC maps with three cell classes or more, so every other method holds an inverter, a NAND and a NOR
 SAMPLE = ({"plain": TWINS, "extracted": EXTRACTED_IN_CI, "eq1": ELT_CELLS}
           | {method: ["elt_inv_x1", "elt_nand2", "elt_nor2"] for method in cells.METHODS if method != "eq1"})
+# every cell in every method, as mlp study builds them
+STUDY = {"plain": TWINS, "extracted": TWINS} | {method: ELT_CELLS for method in cells.METHODS}
 
 
 def _print(text: str = "") -> None:
@@ -239,6 +241,15 @@ def command_device(args) -> int:
 # netlists, characterisation and Liberty
 # ---------------------------------------------------------------------------
 
+def _names(args, method: str | None = None) -> list[str] | None:
+    """The cells named on the command line, every cell of the study with --all, else None (the sample)."""
+    if args.cell:
+        return args.cell
+    if getattr(args, "all", False):
+        return STUDY[method or args.method]
+    return None
+
+
 def _cells_of(method: str, kit: kits.Kit, names: list[str] | None) -> list[cells.Cell]:
     cells.check_method_name(method)
     chosen = [cells.load(name, kit) for name in (names or SAMPLE.get(method, []))]
@@ -249,7 +260,7 @@ def _cells_of(method: str, kit: kits.Kit, names: list[str] | None) -> list[cells
 
 def command_netlist(args) -> int:
     kit = kits.Kit.open(args.kit)
-    for cell in _cells_of(args.method, kit, args.cell):
+    for cell in _cells_of(args.method, kit, _names(args)):
         path = cells.write_netlist(cell, args.method, kit, BUILD, args.corner)
         _print(f"wrote {path}")
     return 0
@@ -304,20 +315,23 @@ def command_lib(args) -> int:
     return 0
 
 
-def _characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, engine: spice.Engine) -> dict:
+def _characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, engine: spice.Engine,
+                  totals: dict | None = None) -> dict:
     started = time.perf_counter()
     data = sweep.characterise(kit, cell, method, corner_name, BUILD, engine,
                               progress=lambda line: _print(f"  {cell.name} {method}: {line}"))
     path = char.save(data, BUILD)
     _print(f"measured {cell.name} {method} {corner_name} in {time.perf_counter() - started:.1f} s: {path}")
     _print(f"  engine: {engine.summary()}")
+    if totals is not None:
+        _study_engine_totals(engine, totals)
     engine.stats.clear()
     return data
 
 
 def command_char(args) -> int:
     kit = kits.Kit.open(args.kit)
-    chosen = _cells_of(args.method, kit, args.cell)
+    chosen = _cells_of(args.method, kit, _names(args))
     engine = _engine(args)
     for cell in chosen:
         _characterise(kit, cell, args.method, args.corner, engine)
@@ -326,34 +340,83 @@ def command_char(args) -> int:
     return 0
 
 
+def _study_engine_totals(engine: spice.Engine, totals: dict) -> None:
+    """Points and busy seconds of the runs so far, added to the study's totals."""
+    for report in engine.stats:
+        totals["points"] += len(report["stats"])
+        totals["busy"] += report.get("load_seconds", 0.0) + sum(stat["seconds"] for stat in report["stats"].values())
+
+
 def command_study(args) -> int:
+    global BUILD
+    # build/study beside the sample's build, unless the build folder is named
+    BUILD = Path(args.build) if args.build else BUILD if "MLP_BUILD" in os.environ else BUILD / "study"
     kit = kits.Kit.open(args.kit)
+    cache = BUILD / "cache"
+    cold = not cache.is_dir() or not any(cache.iterdir())
     engine = _engine(args)
-    misses = []
-    for method, names in SAMPLE.items():
-        measured = 0
+    started = time.perf_counter()
+    failures: dict[tuple[str, str], str] = {}
+    totals = {"points": 0, "busy": 0.0}
+
+    # the extracted twins' netlists, those that signoff simulates
+    try:
+        if STUDY.get("extracted"):
+            extracted.run_extract(extracted.CONFIG, STUDY["extracted"], args.jobs or 2, build=BUILD)
+    except extracted.ExtractedError as error:
+        for name in STUDY["extracted"]:
+            failures[("extracted", name)] = f"signoff extract failed: {error}"
+
+    # every cell in every method, one after another
+    total, done = sum(len(names) for names in STUDY.values()), 0
+    for method, names in STUDY.items():
         for cell in _cells_of(method, kit, names):
+            done += 1
+            _print(f"study {done}/{total}: {cell.name} {method}, {time.perf_counter() - started:.0f} s elapsed, "
+                   f"{len(failures)} failed so far")
+            if (method, cell.name) in failures:
+                continue
             try:
-                _characterise(kit, cell, method, args.corner, engine)
-                measured += 1
+                _characterise(kit, cell, method, args.corner, engine, totals)
             except cells.BinMiss as miss:
-                # left out of the library, with no stale measurement behind it
-                char.measurement_path(BUILD, args.corner, method, cell.name).unlink(missing_ok=True)
-                misses += miss.misses
-        if measured:
+                failures[(method, cell.name)] = "devices outside every model bin: " + "; ".join(
+                    item.line() for item in miss.misses)
+            except (char.CharError, spice.SpiceError, sweep.SweepError, extracted.ExtractedError,
+                    device.DeviceError, extract.ExtractError, disable.DisableError, cells.CellError) as error:
+                failures[(method, cell.name)] = f"characterisation failed: {error}"
+            else:
+                continue
+            # left out, with no stale measurement behind it
+            char.measurement_path(BUILD, args.corner, method, cell.name).unlink(missing_ok=True)
+            _print(f"FAILED {cell.name} {method}: {failures[(method, cell.name)]}")
+        try:
             for path in _write_liberty(kit, method, args.corner):
                 _print(f"wrote {path}")
-    if misses:
-        _print(f"\nleft out, devices outside every model bin ({len(misses)}):")
-        for miss in misses:
-            _print(f"  {miss.line()}")
+        except (char.CharError, disable.DisableError, sweep.SweepError) as error:
+            failures[(method, "library")] = f"no library written: {error}"
+            _print(f"FAILED {method} library: {error}")
+    wall = time.perf_counter() - started
+    cores = engine.jobs
+    _print(f"study characterised in {wall:.1f} s on {cores} workers: {totals['points']} points simulated, "
+           f"{totals['busy']:.1f} busy seconds; wall time against busy seconds over the workers "
+           + (f"{wall / (totals['busy'] / cores):.2f}" if totals["busy"] else "not defined (every point from the cache)"))
+
+    # verdict, histograms, maps and report
+    outcome = study.run(kit, BUILD, args.corner, STUDY, failures, Path(args.report) if args.report else BUILD / "reports",
+                        command=f"mlp study --kit {args.kit} --corner {args.corner}", commit=_commit(),
+                        timing={"wall": wall, "points": totals["points"], "busy": totals["busy"], "workers": cores,
+                                "cold": cold})
+    for line in outcome.lines():
+        _print(line)
     pending = Path("signoff/pending")
     if pending.is_file():
         rows = [line for line in pending.read_text().splitlines() if line.strip() and not line.startswith("#")]
         _print(f"\nnot built yet ({len(rows)} rows of signoff/pending):")
         for line in rows:
             _print(f"  {line}")
-    return 1 if misses else 0
+    _print(f"mlp study {args.corner}: {'FAILED' if outcome.failed else 'done'}, {len(outcome.problems)} misses "
+           f"fail the study, {len(outcome.standing)} stand on signoff/pending; report {outcome.report}")
+    return 1 if outcome.failed else 0
 
 
 # ---------------------------------------------------------------------------
@@ -403,7 +466,7 @@ def command_cap(args) -> int:
 def command_rerun(args) -> int:
     kit = kits.Kit.open(args.kit)
     missed, total = [], 0
-    for cell in _cells_of(args.method, kit, args.cell):
+    for cell in _cells_of(args.method, kit, _names(args)):
         library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
         comparisons = checks.capacitance_rerun(kit, cell, args.method, args.corner, BUILD, library, args.jobs)
         for comparison in comparisons:
@@ -428,7 +491,7 @@ def command_playback(args) -> int:
     kit = kits.Kit.open(args.kit)
     engine = _engine(args)
     found = []
-    for cell in _cells_of(args.method, kit, args.cell):
+    for cell in _cells_of(args.method, kit, _names(args)):
         library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
         compared = playback.playback(kit, cell, args.method, args.corner, BUILD, library, engine)
         _report(f"capacitance playback {cell.name} {args.method}", compared,
@@ -463,7 +526,7 @@ def command_sweep(args) -> int:
     engine = _engine(args)
     header = kits.read_header(kit.liberty(args.corner))
     found = []
-    for cell in _cells_of(args.method, kit, args.cell):
+    for cell in _cells_of(args.method, kit, _names(args)):
         library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
         netlist = cells.netlist_path(BUILD, args.method, cell.name).resolve()
         if not library.is_file() or not netlist.is_file():
@@ -496,7 +559,7 @@ def command_sweep(args) -> int:
 
 def command_map(args) -> int:
     kit = kits.Kit.open(args.kit)
-    chosen = _cells_of(args.method, kit, args.cell)
+    chosen = _cells_of(args.method, kit, _names(args))
     folder = BUILD / "mapping" / args.corner / args.method
     library = BUILD / "lib" / args.corner / "library" / f"{liberty.library_name(args.method, args.corner)}.lib"
     try:
@@ -521,7 +584,7 @@ def command_map(args) -> int:
 
 def command_disable(args) -> int:
     kit = kits.Kit.open(args.kit)
-    twins = [cell for cell in _cells_of(disable.TWIN_METHOD, kit, args.cell)
+    twins = [cell for cell in _cells_of(disable.TWIN_METHOD, kit, _names(args, disable.TWIN_METHOD))
              if any(arc.kind == cells.DISABLE for arc in cell.arcs)]
     if not twins:
         raise disable.DisableError("no twin with a three_state_disable arc to check")
@@ -576,6 +639,9 @@ def parser() -> argparse.ArgumentParser:
             sub.add_argument("--cell", required=True, action="append" if many else "store")
         elif many:
             sub.add_argument("--cell", action="append")
+        if many:
+            sub.add_argument("--all", action="store_true",
+                             help="every cell of the whole study (cli.STUDY) instead of the CI sample (cli.SAMPLE)")
         if pin:
             sub.add_argument("--pin", required=True)
 
@@ -622,8 +688,10 @@ def parser() -> argparse.ArgumentParser:
     sub = commands.add_parser("map", help="Yosys mapping with the method's library, and each per-cell file read")
     common(sub, many=True)
     sub.set_defaults(run=command_map)
-    sub = commands.add_parser("study", help="characterise every built cell and method")
+    sub = commands.add_parser("study", help="every cell, pin and method, the verdict against split and the report")
     common(sub, method=False)
+    sub.add_argument("--build", default=None, help="build folder (default $MLP_BUILD, else build/study)")
+    sub.add_argument("--report", default=None, help="folder of study.md and its figures (default BUILD/reports)")
     sub.set_defaults(run=command_study)
     return top
 

@@ -21,7 +21,9 @@ LIBNGSPICE = Path(os.environ.get("NGSPICE_LIBRARY_PATH", "/usr/local/lib/libngsp
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 
 # fixed options and limits
-OPTIONS = {"reltol": "1e-4", "abstol": "1e-14", "vntol": "1e-7", "seed": "1"}
+# xmu below 0.5 damps the trapezoidal rule: undamped, elt_ebufn in split rings at its fast edges (the
+# negative drain corrections) and either stalls or moves a settled charge by 2.6 %, where gear agrees with xmu 0.49
+OPTIONS = {"reltol": "1e-4", "abstol": "1e-14", "vntol": "1e-7", "seed": "1", "xmu": "0.49"}
 MAX_POINTS = 50000          # time points of one transient; inv_4 at 10 ps and its largest load takes 28 000
 MAX_EXTENSIONS = 3          # doublings of the stop time before a run fails
 MAX_REFINEMENTS = 2         # reruns with a finer step asked for by the measurement

@@ -17,7 +17,8 @@ make test
 ```
 
 Both create a virtual environment in `.venv` on the system Python 3.13 and install the package with InSpice 1.7,
-NumPy and KLayout's Python module from PyPI. Python 3.13 is used because InSpice 1.6, which is what pip gives on Python 3.11, fails to
+NumPy, Matplotlib and KLayout's Python module from PyPI. `make study` characterises the whole study at tt into
+build/study and writes reports/study.md with its figures (section 6). Python 3.13 is used because InSpice 1.6, which is what pip gives on Python 3.11, fails to
 import, while InSpice 1.7 on Python 3.13 works.
 
 The project needs these tools on PATH, as installed on the machine: ngspice 45 with libngspice
@@ -47,8 +48,9 @@ on a failed simulation, for which nothing is written.
 | `mlp disable [--cell TWIN ...]` | the plain twin's disable tables against the kit's (25 % median), one point per table against a second simulation (0.5 %), and the disable arcs that every written library leaves out |
 | `mlp map --method METHOD [--cell CELL ...]` | Yosys maps tests/cases/map_design.v with the method's library, checks the cells used and proves the netlist equal to the design, then reads each per-cell file under a one-instance design |
 | `mlp netlist --method METHOD` | writes the cell netlists of one method only |
+| `--all` (rerun, playback, sweep, map, disable) | every cell of the whole study in place of the method's CI sample |
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
-| `mlp study --kit sky130A` | characterises every built cell and method and prints the pending list |
+| `mlp study --kit sky130A [--build DIR] [--report DIR]` | characterises every cell in every method (the six ELT cells in five methods, the six twins plain and extracted) into build/study, writes the per-cell files and libraries, the verdict against split, the enclosed-gate cost, the twins against the kit, the histograms and maps and study.md, prints the misses and exits 1 on any that is not on the pending list |
 
 The methods are eq1 (Eq. 1 with alpha 0.05), eq1fit (alpha 0.056), magic (Magic's W and L of the drawn unit ELT),
 perimeter (the centre-line perimeter of the gate ring) and split (the eq1fit device, the rest of the drawn gate area
@@ -102,8 +104,12 @@ passes 25 % leaves the disable arcs of the twin and of every ELT cell built on i
 and each stands in signoff/pending with both tables' errors. `make disable` in CI fails when a written library
 keeps arcs that the check leaves out, when a row is missing, or when a point misses its second simulation.
 
-`make signoff-study` extracts and characterises every twin in its own build folder (build/study) and signs it off
-with signoff/twins_extracted_study.toml, for the study report.
+`make signoff-study` runs the whole study in its own build folder (build/study), then the capacitance rerun,
+the playback, the midpoint sweep, the Yosys mapping (each with `--all`), the disable check and the device table
+on that build, and `signoff run` on signoff/twins_study.toml, signoff/twins_extracted_study.toml and
+signoff/elt_study.toml for each ELT method. It records the last line of each step with the SHA-256 hashes of the
+libraries that signoff judged, and writes reports/study.md last, so that the report quotes that record. Every
+step runs, and the target fails at the end if any did.
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
 prints that list. The capacitance playback at unseen points and the midpoint sweep run in CI and fail it on any
@@ -151,6 +157,8 @@ SAT in Yosys.
 | signoff/elt.toml | the six ELT cells in eq1, with the planted faults | transistor runs only, no kit table |
 | signoff/elt_methods.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | elt_inv_x1, elt_nand2, elt_nor2 | transistor runs only, no kit table |
 | signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
+| signoff/twins_study.toml, signoff/twins_extracted_study.toml | the six twins of the study build, plain and extracted (`make signoff-study` only) | kit median error at most 25 % and 10 % |
+| signoff/elt_study.toml (`-D method=` each of the five) | the six ELT cells of the study build (`make signoff-study` only) | transistor runs only, no kit table |
 
 The four planted faults of the specification sit in signoff/elt.toml and are patches in tests/faults. The
 enable-swap fault is caught by the capacitance playback, whose command the entry runs.
