@@ -1446,3 +1446,60 @@ ten minutes until it was stopped. The other cells in split, and elt_ebufn in the
        stalled run reached 19,500 time points in 15 s, past no limit that the engine could see.
      - Left. A hang is no pass (CI's own time limit fails it), but it is not a listed failure. A background run
        polled for its point count would turn it into one.
+   * - The capacitance rerun of elt_ebufn in split
+     - make signoff-study at commit 1b0da19 ran every check on the study build. The rerun of elt_ebufn in split
+       failed: its separate ngspice run of A rising with TE_B high at 10 ps and the reference load, with a step
+       of 0.083 ps, timed out. The same deck ends with xmu 0.45, 0.4 or gear, and stalls with 0.49. The other
+       five cells in split passed the rerun (136 figures), and the playback and the sweep passed on all six.
+     - Open. xmu 0.45 would move every deck again and needs the study rebuilt. Until it is repaired, make
+       signoff-study ends with this failure and the report quotes it.
+
+The study at tt (make signoff-study at commit 1b0da19, reports/study.md) gives the verdict below, each figure the
+median absolute error against split over every figure of its kind on the grid points that every method holds.
+Every capacitance error is negative, because no method but split carries the drawn gate area outside W × L.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figures
+     - eq1
+     - eq1fit
+     - magic
+     - perimeter
+     - Nearest
+   * - Settled pin capacitance (24)
+     - 11.25 %
+     - 11.03 %
+     - 7.25 %
+     - 7.24 %
+     - magic, perimeter
+   * - Receiver tables (9,170)
+     - 15.11 %
+     - 14.93 %
+     - 11.01 %
+     - 11.00 %
+     - magic, perimeter
+   * - Delay (4,702)
+     - 1.63 %
+     - 1.59 %
+     - 2.42 %
+     - 2.43 %
+     - eq1, eq1fit
+   * - Slew (4,702)
+     - 0.78 %
+     - 0.72 %
+     - 1.58 %
+     - 1.58 %
+     - eq1, eq1fit
+   * - Delay into four times its own pin (24)
+     - 6.49 %
+     - 6.38 %
+     - 4.67 %
+     - 4.67 %
+     - magic, perimeter
+
+The enclosed gate costs 1.79 to 2.83 times the plain twin's input capacitance in split, and 1.36 to 1.70 times
+the extracted twin's. Signoff's kit median over the study's twins is 9.54 % plain (PASS) and 7.39 % extracted
+over the five twins in its library. The project's own per-edge figures and their drive and self-load parts are
+in reports/study.md, section 3.

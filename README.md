@@ -167,3 +167,41 @@ The unit ELT's configuration ends SIGNOFF OPEN, not PASS. The poly strip crosses
 contact, so the gate ring is closed, and the kit's rules poly.11 and x.2 refuse a closed gate ring with 45 degree
 corners. These items and the LVS size stand in signoff/pending with their measured reasons (doc/design_review.rst,
 sections 3 and 13). The device figures per method and split's terminal benches are in reports/unit_elt.md.
+
+## 6 The study
+
+`mlp study --kit sky130A` (or `make study`) characterises the six ELT cells in eq1, eq1fit, magic, perimeter
+and split and the six twins plain and extracted at tt, 42 cell and method pairs, into build/study. It prints a
+progress line per pair and the wall time of each, then writes reports/study.md with its figures in
+reports/study/. Split is the reference (the eq1fit device with the drawn gate area and edges). Every figure is
+read back from the per-cell Liberty files, and each method is compared with split at the grid points that every
+method holds. A pair that fails is left out and listed, and the rest go on. The command exits 1 when any pair,
+library or figure misses, unless the miss already stands in signoff/pending. `make signoff-study` runs the study,
+the project's checks and signoff on the same build and writes the report last, so that it quotes the sign-off.
+
+The verdict below comes from the run that reports/study.md names (`mlp study` within `make signoff-study` at
+commit 1b0da19, corner tt). Each figure is the median absolute error against split over every figure of its
+kind. Every capacitance and fanout-delay error is negative.
+
+| Figures | eq1 | eq1fit | magic | perimeter | Nearest |
+|---|---|---|---|---|---|
+| settled pin capacitance (24) | 11.25 % | 11.03 % | 7.25 % | 7.24 % | magic = perimeter |
+| receiver tables (9,170 entries) | 15.11 % | 14.93 % | 11.01 % | 11.00 % | magic = perimeter |
+| delay (4,702 entries) | 1.63 % | 1.59 % | 2.42 % | 2.43 % | eq1 = eq1fit |
+| slew (4,702 entries) | 0.78 % | 0.72 % | 1.58 % | 1.58 % | eq1 = eq1fit |
+| delay into four times its own pin (24) | 6.49 % | 6.38 % | 4.67 % | 4.67 % | magic = perimeter |
+
+Every method understates the pin capacitance of the drawn gate, because none of them carries the gate area
+outside W × L. Magic's W and the centre-line perimeter are the same to 0.01 %, and lie nearest. Split's drive is
+eq1fit's by construction, so eq1 and eq1fit lie nearest in delay and slew at fixed loads. Once the cell drives
+four copies of its own pin, the capacitance deficit dominates and magic and perimeter lie nearest again. The
+order changes only on elt_mux2's delay, where magic and perimeter lie nearest. The enclosed gate costs 1.79 to
+2.83 times the input capacitance of the plain twin in split (1.36 to 1.70 times the extracted twin's). Its wider
+NMOS makes the inverters, nand2 and nor2 fall 34 to 43 % faster than the plain twin at the reference point,
+while elt_mux2's output falls 1.75 to 1.78 times slower, and the rises stay within 20 %.
+
+`make signoff-study` at commit 1b0da19 signed off the plain twins and every ELT method (SIGNOFF PASS; kit median
+9.54 % plain), and left the extracted twins OPEN on the extracted ebufn_1 alone (kit median 7.39 % over the
+rest), which stands in signoff/pending. Every check passed but one: the capacitance rerun of elt_ebufn in split,
+whose separate ngspice run at the 10 ps slew and a step of 0.083 ps still stalls with the damped trapezoidal rule
+(doc/design_review.rst, section 15). The target therefore ends with a failure until that run is repaired.
