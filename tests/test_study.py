@@ -285,3 +285,26 @@ def test_timing_is_recorded_from_an_empty_cache_only(build):
     (build / study.TIMING_RECORD).write_text("{garbled")
     with pytest.raises(study.StudyError, match="cannot be read"):
         study._timing(build, warm, "def")
+
+
+def test_kit_pin_capacitance_against_the_hand_figures(build, cases):
+    twin = figures(build, cases, "extracted", TWIN, "study_twin_inv_1")
+    # rise 2.0 and fall 2.1 fF against the kit's 2.0 fF alone, as the kit gives a three-state output
+    found = study.kit_pin_capacitance(twin, cases / "study_kit_capacitance_only.lib", 5e-5)
+    assert found[("A", "rise_capacitance")][2] == pytest.approx(0.0)
+    assert found[("A", "fall_capacitance")][2] == pytest.approx(0.05)
+    with pytest.raises(study.StudyError, match="has no rise_capacitance and no capacitance"):
+        study.kit_pin_capacitance(twin, cases / "study_kit_no_capacitance.lib", 5e-5)
+
+
+def test_cost_ratio_takes_a_delay_at_ten_floors_and_not_just_under(build, cases):
+    elt = figures(build, cases, "split", ELT, "study_elt_inv_x1")
+    twin = figures(build, cases, "extracted", TWIN, "study_twin_inv_1")
+    key = ARC + ("cell_fall",)
+    # the twin's first cell_fall entry at exactly 10 floors of 2 ps, then just under
+    twin.tables[key][(0.01, 0.0005)] = 0.020
+    *_, used, left = study.cost(elt, twin, 0.002)[0].delay[key[1:]]
+    assert (used, left) == (4, 0)
+    twin.tables[key][(0.01, 0.0005)] = 0.0199
+    *_, used, left = study.cost(elt, twin, 0.002)[0].delay[key[1:]]
+    assert (used, left) == (3, 1)

@@ -18,6 +18,7 @@ delay near zero is not taken for a large error.
 """
 from __future__ import annotations
 
+import bisect
 import hashlib
 import json
 import math
@@ -26,7 +27,7 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mlp import cells, char, disable, kit as kits, playback
+from mlp import cells, char, disable, kit as kits, mapping, playback
 
 REFERENCE = "split"
 ELT_METHODS = cells.METHODS
@@ -288,14 +289,7 @@ def histogram(values: list[float], edges: list[float]) -> tuple[list[int], int, 
         elif value >= edges[-1]:
             over += 1
         else:
-            low, high = 0, len(edges) - 1
-            while high - low > 1:
-                middle = (low + high) // 2
-                if edges[middle] <= value:
-                    low = middle
-                else:
-                    high = middle
-            counts[low] += 1
+            counts[bisect.bisect_right(edges, value) - 1] += 1
     return counts, under, over
 
 
@@ -593,11 +587,6 @@ class Outcome:
         return lines
 
 
-def library_cells(path: Path) -> set[str]:
-    text = kits.read_file(path)
-    return set(re.findall(r"^\s*cell\s*\(\s*\"?([\w.]+)\"?\s*\)", text, re.M))
-
-
 SIGNOFF_RECORD = "signoff/study-run.txt"      # in the build: what make signoff-study recorded
 TIMING_RECORD = "study-timing.json"           # in the build: the last run from an empty cache
 
@@ -626,8 +615,8 @@ def run(kit: kits.Kit, build: Path, corner_name: str, study: dict, failures: dic
         if (method, "library") in failures:
             continue
         try:
-            held = library_cells(library)
-        except kits.KitError as error:
+            held = set(mapping.library_cells(library))
+        except (kits.KitError, mapping.MappingError) as error:
             problems.append((f"{method} library", str(error)))
             continue
         known = cells.left_out(method, corner_name)
@@ -761,6 +750,7 @@ def _short(name: str) -> str:
 def report_text(result: Verdict | None, costs: dict, maps: dict, kit_caps: dict, figures: dict, elt_methods: list,
                 common: list, problems: list, standing: list, header: kits.Header, command: str, commit: str,
                 corner_name: str, timing: dict, record, build: Path) -> str:
+    floor = floors(header)
     ff = header.cap_scale / 1e-15
     ps = header.time_scale / 1e-12
     unit = {"capacitance": (ff, "fF"), "receiver": (ff, "fF"), "delay": (ps, "ps"), "slew": (ps, "ps"),
@@ -840,8 +830,8 @@ def report_text(result: Verdict | None, costs: dict, maps: dict, kit_caps: dict,
                 errors = []
                 for method in others:
                     theirs = figures[method][cell].scalars[pin]
-                    errors.append(f"{relative(theirs['rise_capacitance'], rise, 0):+.1%} / "
-                                  f"{relative(theirs['fall_capacitance'], fall, 0):+.1%}")
+                    errors.append(f"{relative(theirs['rise_capacitance'], rise, floor['capacitance']):+.1%} / "
+                                  f"{relative(theirs['fall_capacitance'], fall, floor['capacitance']):+.1%}")
                 out.append(f"| {cell} | {pin} | {rise * ff:.3f} | {fall * ff:.3f} | {miller[0]} | {miller[1]} | "
                            + " | ".join(errors) + " |")
         out += ["", "### 1.3 Delay at the reference point", "",
@@ -855,7 +845,7 @@ def report_text(result: Verdict | None, costs: dict, maps: dict, kit_caps: dict,
                 values = {edge: at_reference(split, arc + (f"cell_{edge}",))
                           for edge in ("rise", "fall") if arc + (f"cell_{edge}",) in split.tables}
                 errors = [" / ".join(
-                    f"{relative(at_reference(figures[method][cell], arc + (f'cell_{edge}',)), value, 0):+.1%}"
+                    f"{relative(at_reference(figures[method][cell], arc + (f'cell_{edge}',)), value, floor['delay']):+.1%}"
                     for edge, value in values.items()) for method in others]
                 shown = [f"{values[edge] * ps:.1f}" if edge in values else "none" for edge in ("rise", "fall")]
                 out.append(f"| {cell} | {arc[0]} | {arc[1]} {arc[2]} | {shown[0]} | {shown[1]} | "

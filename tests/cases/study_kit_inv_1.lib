@@ -1,4 +1,4 @@
-/* Written for the study's tests: a two by two sky130_fd_sc_hd__inv_1 whose every entry differs.
+/* Written for the study's tests: the kit side of a kit map, a two by two sky130_fd_sc_hd__inv_1 against study_twin_inv_1.lib.
    The hand figures of tests/test_study.py are taken from the numbers below. */
 library ("study_kit_case") {
     time_unit : "1ns";
