@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile : set-up, study, tests and the CI sample
+# Makefile : set-up, study, tests and signoff
 # ---------------------------------------------------------------------------
 # Commands run the package from src/ with PYTHONPATH, so that a patched copy
 # of the project runs its own source and not the one installed in the venv.
@@ -10,7 +10,7 @@ MLP     := PYTHONPATH=src $(PYTHON) -m mlp.cli
 METHOD  ?= eq1
 CORNER  ?= tt
 
-.PHONY: setup study test layout device extract-twins sample rerun playback sweep disable map netlist lib signoff signoff-study clean
+.PHONY: setup study test layout device extract-twins rerun playback sweep disable map netlist lib signoff signoff-study clean
 
 $(VENV)/done: pyproject.toml
 	/usr/bin/python3.13 -m venv $(VENV)
@@ -23,10 +23,10 @@ setup: $(VENV)/done
 test: setup
 	PYTHONPATH=src $(PYTHON) -m pytest -q -rxX
 
-# CI sample: the cells of each method are cli.SAMPLE's
+# the whole study: every cell of cells/study.toml in every method
 TWIN_METHODS  := plain extracted
-ELT_METHODS   := eq1 eq1fit
-DRAWN_METHODS := magic perimeter split
+ELT_METHODS   := eq1 eq1fit magic perimeter split
+METHODS       := $(TWIN_METHODS) $(ELT_METHODS)
 OTHER_METHODS := eq1fit magic perimeter split
 
 layout: setup
@@ -40,18 +40,18 @@ device: setup
 extract-twins: setup
 	$(MLP) extract-twins
 
-sample: layout extract-twins
-	for method in $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS); do \
-	    $(MLP) char --method $$method --corner $(CORNER) || exit 1; \
-	done
+# every cell in every method on one pool of workers, the libraries and the verdict
+REPORT ?=
+study: setup
+	$(MLP) study --kit sky130A --corner $(CORNER) $(if $(REPORT),--report $(REPORT))
 
 rerun: setup
-	for method in $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS); do \
-	    $(MLP) rerun --method $$method --corner $(CORNER) || exit 1; \
-	done
+	status=0; for method in $(METHODS); do \
+	    $(MLP) rerun --method $$method --corner $(CORNER) || status=1; \
+	done; exit $$status
 
 # written capacitance against direct runs off the grid; every method is run, then any miss fails
-PLAYBACK_METHODS ?= $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS)
+PLAYBACK_METHODS ?= $(METHODS)
 PLAYBACK_CELLS   ?=
 playback:
 	status=0; for method in $(PLAYBACK_METHODS); do \
@@ -61,7 +61,7 @@ playback:
 
 # written delay and slew tables against direct runs at every interval midpoint; any miss fails
 sweep:
-	status=0; for method in $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS); do \
+	status=0; for method in $(METHODS); do \
 	    $(MLP) sweep --method $$method --corner $(CORNER) || status=1; \
 	done; exit $$status
 
@@ -72,7 +72,7 @@ disable: setup
 
 # Yosys maps the small design with each method's library and reads each per-cell file
 map:
-	status=0; for method in $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS); do \
+	status=0; for method in $(METHODS); do \
 	    $(MLP) map --method $$method --corner $(CORNER) || status=1; \
 	done; exit $$status
 
@@ -83,55 +83,52 @@ lib:
 	$(MLP) lib --method $(METHOD) --corner $(CORNER)
 
 signoff:
-	signoff run signoff/twins.toml
-	signoff run signoff/twins_extracted.toml
-	signoff run signoff/elt.toml
-	for method in $(OTHER_METHODS); do signoff run signoff/elt_methods.toml -D method=$$method || exit 1; done
-	signoff run signoff/unit_elt.toml
+	status=0; \
+	signoff run signoff/twins.toml || status=1; \
+	signoff run signoff/twins_extracted.toml || status=1; \
+	signoff run signoff/elt.toml || status=1; \
+	for method in $(OTHER_METHODS); do signoff run signoff/elt_methods.toml -D method=$$method || status=1; done; \
+	signoff run signoff/unit_elt.toml || status=1; \
+	exit $$status
 
-# The whole study on its own build folder: every cell in every method (cli.STUDY), the checks of
-# the earlier steps on that build, signoff on every method's library, and the report, written last
-# so that it names this run. Every step runs; any failure fails the target at the end. The last
-# line of each step is recorded in build/study/signoff/study-run.txt, which the report quotes.
-STUDY_BUILD   := build/study
-STUDY_CLI     := env PYTHONPATH=src MLP_BUILD=$(STUDY_BUILD) $(PYTHON) -m mlp.cli
-STUDY_METHODS := $(TWIN_METHODS) $(ELT_METHODS) $(DRAWN_METHODS)
-STUDY_LIB_METHODS := eq1 $(OTHER_METHODS)
-STUDY_RECORD  := $(STUDY_BUILD)/signoff/study-run.txt
-
-study: setup
-	$(STUDY_CLI) study --kit sky130A --corner $(CORNER) --report reports
+# The study, the checks on its build and signoff on every library, as CI runs them. Every step runs
+# and any failure fails the target at the end. Each step's time and last line go to
+# build/signoff/study-run.txt, which the report, written last, quotes.
+RECORD := build/signoff/study-run.txt
+RUN    := env PYTHONPATH=src $(PYTHON) -m mlp.cli
 
 signoff-study: SHELL := /bin/bash
 signoff-study: setup
-	mkdir -p $(STUDY_BUILD)/signoff
-	echo "make signoff-study at commit $$(git describe --always --dirty), corner $(CORNER)" > $(STUDY_RECORD).new
+	mkdir -p build/signoff
+	echo "make signoff-study at commit $$(git describe --always --dirty), corner $(CORNER)" > $(RECORD).new
 	status=0; \
 	record() { \
-	    local name=$$1; shift; \
-	    "$$@" 2>&1 | tee $(STUDY_BUILD)/signoff/last.out; local code=$${PIPESTATUS[0]}; \
-	    echo "$$name (exit $$code): $$(tail -n 1 $(STUDY_BUILD)/signoff/last.out)" >> $(STUDY_RECORD).new; \
+	    local name=$$1; shift; local start=$$SECONDS; \
+	    "$$@" 2>&1 | tee build/signoff/last.out; local code=$${PIPESTATUS[0]}; \
+	    echo "$$name (exit $$code, $$((SECONDS - start)) s): $$(tail -n 1 build/signoff/last.out)" >> $(RECORD).new; \
 	    [ $$code = 0 ] || status=1; \
 	}; \
-	record "mlp study" $(STUDY_CLI) study --kit sky130A --corner $(CORNER); \
-	for method in $(STUDY_METHODS); do \
-	    record "mlp rerun --method $$method --all" $(STUDY_CLI) rerun --method $$method --all --corner $(CORNER); \
-	    record "mlp playback --method $$method --all" $(STUDY_CLI) playback --method $$method --all --corner $(CORNER); \
-	    record "mlp sweep --method $$method --all" $(STUDY_CLI) sweep --method $$method --all --corner $(CORNER); \
-	    record "mlp map --method $$method --all" $(STUDY_CLI) map --method $$method --all --corner $(CORNER); \
+	record "mlp study" $(RUN) study --kit sky130A --corner $(CORNER); \
+	for method in $(METHODS); do \
+	    record "mlp rerun --method $$method" $(RUN) rerun --method $$method --corner $(CORNER); \
+	    record "mlp playback --method $$method" $(RUN) playback --method $$method --corner $(CORNER); \
+	    record "mlp sweep --method $$method" $(RUN) sweep --method $$method --corner $(CORNER); \
+	    record "mlp map --method $$method" $(RUN) map --method $$method --corner $(CORNER); \
 	done; \
-	record "mlp disable --all" $(STUDY_CLI) disable --all --corner $(CORNER); \
-	record "mlp device" $(STUDY_CLI) device --corner $(CORNER); \
-	record "signoff run signoff/twins_study.toml" signoff run signoff/twins_study.toml; \
-	record "signoff run signoff/twins_extracted_study.toml" signoff run signoff/twins_extracted_study.toml; \
-	for method in $(STUDY_LIB_METHODS); do \
-	    record "signoff run signoff/elt_study.toml -D method=$$method" \
-	        signoff run signoff/elt_study.toml -D method=$$method; \
+	record "mlp disable" $(RUN) disable --corner $(CORNER); \
+	record "mlp device" $(RUN) device --corner $(CORNER); \
+	record "signoff run signoff/twins.toml" signoff run signoff/twins.toml; \
+	record "signoff run signoff/twins_extracted.toml" signoff run signoff/twins_extracted.toml; \
+	record "signoff run signoff/elt.toml" signoff run signoff/elt.toml; \
+	for method in $(OTHER_METHODS); do \
+	    record "signoff run signoff/elt_methods.toml -D method=$$method" \
+	        signoff run signoff/elt_methods.toml -D method=$$method; \
 	done; \
-	sha256sum $(STUDY_BUILD)/lib/$(CORNER)/library/*.lib >> $(STUDY_RECORD).new; \
-	mv $(STUDY_RECORD).new $(STUDY_RECORD); \
-	$(STUDY_CLI) study --kit sky130A --corner $(CORNER) --report reports || status=1; \
-	cat $(STUDY_RECORD); exit $$status
+	record "signoff run signoff/unit_elt.toml" signoff run signoff/unit_elt.toml; \
+	sha256sum build/lib/$(CORNER)/library/*.lib >> $(RECORD).new; \
+	mv $(RECORD).new $(RECORD); \
+	$(RUN) study --kit sky130A --corner $(CORNER) --report reports || status=1; \
+	cat $(RECORD); exit $$status
 
 clean:
 	rm -rf build

@@ -1333,9 +1333,9 @@ faults. Each was checked, and the table below gives the fix or the reason for no
        build folders whose caches share no point (the deck holds the netlist path): 1,478 s and 2,900 s on 2
        cores before any check, past 90 minutes with the checks.
      - high
-     - Not fixed in this step, whose CI still runs the sample alone. The step that brings the whole study into
-       CI builds one folder with one pool over every cell, and moves the faults and [[rebuilt]] to it.
-     - Issue of the whole study in CI
+     - Fixed in the step of the whole study in CI (section 16). CI builds one folder (build/) with one pool
+       over every cell, make signoff-study is its main stage, and the faults and [[rebuilt]] judge that build.
+     - .ci/run on a clean clone (section 16)
    * - S3
      - Each method was compared with split on the points that the two held, so methods were judged on
        different points. The point set alone moves a delay median by 1 to 1.3 points (nand2_1 plain against

@@ -16,6 +16,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 def source_copy(folder: Path) -> Path:
     shutil.copytree(ROOT / "src", folder / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    shutil.copytree(ROOT / "cells", folder / "cells")
     return folder
 
 

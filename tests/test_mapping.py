@@ -158,7 +158,8 @@ def test_a_refusal_names_the_cells_left_out_of_the_library(build, capsys):
     subset(EQ1.read_text(), ["elt_inv_x1", "elt_nand2"], library)
     assert cli.main(["map", "--method", "eq1fit"]) == 1
     error = capsys.readouterr().err
-    assert "2 cell classes" in error and "left out of the library: elt_nor2" in error
+    assert "2 cell classes" in error
+    assert "left out of the library: elt_ebufn, elt_inv_x4, elt_mux2, elt_nor2" in error
 
 
 def test_a_relative_build_folder_maps(monkeypatch, tmp_path):

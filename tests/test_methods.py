@@ -191,7 +191,7 @@ def test_study_lists_every_bin_miss_and_goes_on(kit, monkeypatch, capsys, build)
     monkeypatch.delenv("MLP_BUILD", raising=False)
     monkeypatch.setattr(cli, "STUDY", {"eq1": ["elt_inv_x1"], "eq1fit": ["elt_inv_x1"]})
     monkeypatch.setattr(cells.bins, "check_netlist", outside)
-    stale = char.measurement_path(build / "study", "tt", "eq1", "elt_inv_x1")
+    stale = char.measurement_path(build, "tt", "eq1", "elt_inv_x1")
     stale.parent.mkdir(parents=True)
     stale.write_text("{}")
 
@@ -201,5 +201,5 @@ def test_study_lists_every_bin_miss_and_goes_on(kit, monkeypatch, capsys, build)
         assert f"FAILED elt_inv_x1 {method}: devices outside every model bin: elt_inv_x1 {method} XMN0" in out
         assert f"FAILED {method} library: no measurements" in out
     assert not stale.exists()
-    assert not (build / "study" / "lib").exists()
-    assert (build / "study" / "reports" / "study.md").is_file()
+    assert not (build / "lib").exists()
+    assert (build / "reports" / "study.md").is_file()

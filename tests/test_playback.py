@@ -8,6 +8,7 @@ import pytest
 
 from mlp import cells, char, playback
 from mlp.playback import Playback, PlaybackError
+from mlp.tables import TableError
 
 TWIN = "sky130_fd_sc_hd__inv_1"
 FLOOR = playback.FLOOR / 1e-12          # pF, the Liberty unit
@@ -38,7 +39,7 @@ def test_bilinear_on_the_grid_and_past_it():
     assert playback.bilinear(INDEX_1, INDEX_2, VALUES, 2.0, 20.0) == 7.0
     assert playback.bilinear(INDEX_1, INDEX_2, VALUES, 4.0, 40.0) == 13.0
     for x, y in ((4.001, 20.0), (2.0, 40.01), (0.999, 20.0)):
-        with pytest.raises(PlaybackError, match="outside"):
+        with pytest.raises(TableError, match="outside"):
             playback.bilinear(INDEX_1, INDEX_2, VALUES, x, y)
 
 
@@ -119,23 +120,23 @@ def test_read_table_takes_the_template_index(cases):
     ("B", "receiver_capacitance1_rise", "negative_unate", "combinational")],
     ids=["sense", "timing_type", "table", "related_pin"])
 def test_read_table_without_the_group_fails(cases, pin, group, sense, kind):
-    with pytest.raises(PlaybackError, match="0 tables"):
+    with pytest.raises(TableError, match="0 tables"):
         playback.read_table(cases / "playback_tables.lib", "two_in", pin, group, sense, kind)
 
 
 def test_garbled_table_value_fails(cases):
-    with pytest.raises(PlaybackError, match="values"):
+    with pytest.raises(TableError, match="values"):
         playback.read_table(cases / "playback_garbled.lib", "garbled", "A", "receiver_capacitance1_rise",
                             "negative_unate", "combinational")
 
 
 def test_scalar_that_is_not_finite_fails(cases):
-    with pytest.raises(playback.PlaybackError, match="not a finite number"):
+    with pytest.raises(TableError, match="not a finite number"):
         playback.read_scalars(cases / "playback_garbled.lib", "not_finite")
 
 
 def test_cell_missing_from_the_liberty_fails(cases):
-    with pytest.raises(playback.PlaybackError, match="not found"):
+    with pytest.raises(TableError, match="not found"):
         playback.read_scalars(cases / "playback_garbled.lib", "absent_cell")
 
 
@@ -143,7 +144,7 @@ def test_read_scalars(cases):
     assert playback.read_scalars(cases / "playback_tables.lib", "two_in") == {
         "A": {"capacitance": 0.0021, "rise_capacitance": 0.0021, "fall_capacitance": 0.0019},
         "B": {"capacitance": 0.0032, "rise_capacitance": 0.0030, "fall_capacitance": 0.0032}, "Y": {}}
-    with pytest.raises(PlaybackError, match="pin A rise_capacitance"):
+    with pytest.raises(TableError, match="pin A rise_capacitance"):
         playback.read_scalars(cases / "playback_garbled.lib", "garbled")
 
 

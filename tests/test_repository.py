@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_repository.py : committed Liberty against the [[rebuilt]] rows, CI's configurations against the sample
+# test_repository.py : committed Liberty and configurations against the study
 # ---------------------------------------------------------------------------
 import tomllib
 from pathlib import Path
@@ -39,9 +39,9 @@ def test_every_rebuilt_committed_file_is_present():
     assert missing == set()
 
 
-# each CI configuration signs off exactly the cells that cli.SAMPLE builds for its method
-CI_SAMPLE = {"twins.toml": ("plain",), "twins_extracted.toml": ("extracted",), "elt.toml": ("eq1",),
-             "elt_methods.toml": CI_METHODS["elt_methods.toml"]}
+# each configuration signs off exactly the cells of cells/study.toml that CI builds for its method
+CONFIGURED = {"twins.toml": ("plain",), "twins_extracted.toml": ("extracted",), "elt.toml": ("eq1",),
+              "elt_methods.toml": CI_METHODS["elt_methods.toml"]}
 
 
 def configured_cells(path: Path) -> list[str]:
@@ -51,12 +51,19 @@ def configured_cells(path: Path) -> list[str]:
     return cells
 
 
-def test_ci_configurations_name_the_sample_cells():
-    from mlp import cli
-    for name, methods in CI_SAMPLE.items():
-        cells = configured_cells(ROOT / "signoff" / name)
+def test_configurations_name_every_study_cell():
+    from mlp import cells
+    study = cells.study()
+    for name, methods in CONFIGURED.items():
+        named = configured_cells(ROOT / "signoff" / name)
         for method in methods:
-            assert cells == cli.SAMPLE[method], (name, method)
+            assert named == study[method], (name, method)
+
+
+def test_every_method_is_signed_off_by_one_configuration():
+    from mlp import cells
+    signed = {method for methods in CONFIGURED.values() for method in methods}
+    assert signed == set(cells.study())
 
 
 def test_a_configuration_without_cells_or_garbled_fails(tmp_path):
@@ -70,47 +77,34 @@ def test_a_configuration_without_cells_or_garbled_fails(tmp_path):
         configured_cells(garbled)
 
 
-def test_a_configuration_that_differs_from_the_sample_is_found(tmp_path):
-    from mlp import cli
+def test_a_configuration_that_differs_from_the_study_is_found(tmp_path):
+    from mlp import cells
     changed = tmp_path / "twins_extracted.toml"
     changed.write_text((ROOT / "signoff" / "twins_extracted.toml").read_text()
                        .replace('"sky130_fd_sc_hd__nor2_1",', ""))
-    assert configured_cells(changed) != cli.SAMPLE["extracted"]
+    assert configured_cells(changed) != cells.study()["extracted"]
 
 
-# each configuration of make signoff-study signs off exactly the cells that cli.STUDY builds
-STUDY_CONFIGURATIONS = {"twins_study.toml": ("plain",), "twins_extracted_study.toml": ("extracted",),
-                        "elt_study.toml": ("eq1", "eq1fit", "magic", "perimeter", "split")}
+def test_a_missing_garbled_or_repeated_study_list_fails(tmp_path):
+    from mlp import cells
+    with pytest.raises(cells.CellError, match="study cells"):
+        cells.study(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('twins = ["a", 3]\nelt = ["b"]\n')
+    with pytest.raises(cells.CellError, match="not a list of cell names"):
+        cells.study(garbled)
+    repeated = tmp_path / "repeated.toml"
+    repeated.write_text('twins = ["a"]\nelt = ["b", "b"]\n')
+    with pytest.raises(cells.CellError, match="twice"):
+        cells.study(repeated)
+    missing = tmp_path / "missing.toml"
+    missing.write_text('twins = ["a"]\n')
+    with pytest.raises(cells.CellError, match="'elt'"):
+        cells.study(missing)
 
 
-def test_study_configurations_name_every_study_cell():
-    from mlp import cli
-    for name, methods in STUDY_CONFIGURATIONS.items():
-        cells = configured_cells(ROOT / "signoff" / name)
-        for method in methods:
-            assert cells == cli.STUDY[method], (name, method)
-
-
-def test_study_configurations_read_the_study_build():
-    for name in STUDY_CONFIGURATIONS:
-        table = tomllib.loads((ROOT / "signoff" / name).read_text())
-        assert all(lib.startswith("build/study/lib/") for corner in table["corner"] for lib in corner["lib"]), name
-        assert "rebuilt" not in table and "fault" not in table, name
-
-
-def test_make_signoff_study_runs_every_study_configuration_and_method():
-    text = (ROOT / "Makefile").read_text()
-    for name in STUDY_CONFIGURATIONS:
-        assert f"signoff run signoff/{name}" in text, name
-    assert "STUDY_LIB_METHODS := eq1 $(OTHER_METHODS)" in text
-    assert "OTHER_METHODS := eq1fit magic perimeter split" in text
-
-
-# reports hold short text and small figures only; bulk results stay in build/
-REPORT_LIMIT = 200_000      # bytes a file
-
-
-def test_every_report_file_is_small():
-    files = [path for path in (ROOT / "reports").rglob("*") if path.is_file()]
-    assert files
-    assert [path.name for path in files if path.stat().st_size > REPORT_LIMIT] == []
+def test_configurations_read_the_one_build():
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        table = tomllib.loads(path.read_text())
+        for corner in table.get("corner", []):
+            assert all(lib.startswith("build/lib/") for lib in corner["lib"]), path.name

@@ -221,13 +221,12 @@ def test_the_floors_in_the_kits_units(kit):
 
 # the cells a check runs on ------------------------------------------------------------
 
-def test_all_names_every_study_cell_and_a_named_cell_wins():
+def test_every_study_cell_by_default_and_a_named_cell_wins():
     from mlp import cli
     parse = cli.parser().parse_args
-    assert cli._names(parse(["sweep", "--method", "magic", "--all"])) == cli.STUDY["magic"]
-    assert cli._names(parse(["sweep", "--method", "magic"])) is None
-    assert cli._names(parse(["sweep", "--method", "magic", "--all", "--cell", ELT])) == [ELT]
-    assert cli._names(parse(["disable", "--all"]), "plain") == cli.STUDY["plain"]
+    assert cli._names(parse(["sweep", "--method", "magic"])) == cli.STUDY["magic"]
+    assert cli._names(parse(["sweep", "--method", "magic", "--cell", ELT])) == [ELT]
+    assert cli._names(parse(["disable"]), "plain") == cli.STUDY["plain"]
 
 
 def test_worst_is_furthest_past_the_bound_in_either_order():

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CELLS_FILE = ROOT / "cells" / "cells.toml"
 UNIT_ELT_FILE = ROOT / "cells" / "unit_elt.toml"
 LEFT_OUT_FILE = ROOT / "cells" / "left_out.toml"
+STUDY_FILE = ROOT / "cells" / "study.toml"
 
 # width rules of the annular device; twins are "plain" (kit SPICE) or "extracted" (kit layout)
 METHODS = ("eq1", "eq1fit", "magic", "perimeter", "split")
@@ -375,6 +376,24 @@ def load(name: str, kit: Kit, path: Path = CELLS_FILE) -> Cell:
     return Cell(name, twin, ports, inputs, output, function, arcs, three_state)
 
 
+def study(path: Path = STUDY_FILE) -> dict[str, list[str]]:
+    """The cells of the study by method: every twin plain and extracted, every ELT cell in every method."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(f"study cells {path}: {error}") from error
+    found = {}
+    for kind in ("twins", "elt"):
+        names = table.get(kind)
+        if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+            raise CellError(f"study cells {path}: {kind!r} is not a list of cell names")
+        if len(set(names)) != len(names):
+            raise CellError(f"study cells {path}: {kind!r} names a cell twice")
+        found[kind] = list(names)
+    return ({method: found["twins"] for method in TWIN_METHODS}
+            | {method: found["elt"] for method in METHODS})
+
+
 def left_out(method: str, corner_name: str, path: Path = LEFT_OUT_FILE) -> dict[str, str]:
     """Cells kept out of the method's library at a corner, each with its measured miss."""
     try:
@@ -523,11 +542,12 @@ def drawn_figures(method: str, kit: Kit, build: Path | None, corner_name: str, u
     if method == "magic":
         return {"magic": extract.unit_elt(kit, unit_path, build)}
     gds = layout.write_gds(unit_path, Path(build) / "gds" / f"{layout.CELL}.gds")
-    engine = spice.Engine(Path(build) / "run", spice.Cache(Path(build) / "cache"))
     base = elt_device(geometry.UnitElt.load(unit_path), "eq1fit", kit.nfet_lint(corner_name))
-    overlap = device.overlap_per_length(kit, corner_name, elt_lines("X0", "d", "g", "s", "b", base), build, engine)
-    return {"layout": layout.drawn_figures(gds), "overlap": overlap,
-            "area_capacitance": device.area_capacitance(kit, corner_name, build, engine)["capacitance"]}
+    with spice.Engine(Path(build) / "run", spice.Cache(Path(build) / "cache")) as engine:
+        overlap = device.overlap_per_length(kit, corner_name, elt_lines("X0", "d", "g", "s", "b", base), build,
+                                            engine)
+        area = device.area_capacitance(kit, corner_name, build, engine)["capacitance"]
+    return {"layout": layout.drawn_figures(gds), "overlap": overlap, "area_capacitance": area}
 
 
 def unit_elt_lines(method: str, kit: Kit, build: Path, corner_name: str = "tt",

@@ -19,6 +19,8 @@ STEPS_PER_RAMP = 20          # largest step is the ramp over this, or the stop o
 REFERENCE_STEPS_PER_RAMP = 100   # the scalars' and Miller parts' runs; the capacitance rerun takes 200
 STEPS_PER_RUN = 200
 HOLD_CURRENT = "vhold#branch"
+CIRCUIT_RAMP = 100e-12       # ramp and load of the circuit that a job loads, before each point's alter
+CIRCUIT_LOAD = 1e-15
 
 
 class CharError(RuntimeError):
@@ -137,10 +139,14 @@ class Bench:
         if load_farad is not None:
             alters.append(f"alter cload = {load_farad:.6g}")
         deck = self.deck(pin, sides, input_rises, ramp, load_farad, hold, initial=initial)
+        # every point sets its ramp and load by alter, so one circuit serves every point of an edge
+        circuit = self.deck(pin, sides, input_rises, CIRCUIT_RAMP, None if load_farad is None else CIRCUIT_LOAD,
+                            hold, initial=initial)
         settle = self.settle(pin, input_rises, output_rises, ramp) | {"window": window}
         if disable:
             settle |= {"disable": True, "hold_current": HOLD_CURRENT}
-        return spice.Point(label=label, alters=alters, stop=stop, tmax=tmax, settle=settle, deck=deck)
+        return spice.Point(label=label, alters=alters, stop=stop, tmax=tmax, settle=settle, deck=deck,
+                           circuit=circuit)
 
     def arc_termination(self, arc: cells.Arc, state: cells.SideState, edge: str) -> dict:
         """Initial level of one arc's loaded run: an enabled output starts at the other rail. A disabled
@@ -242,7 +248,7 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
         roles[role] = keyed(point).key
         if point.key not in known:
             known.add(point.key)
-            jobs.append(spice.Job(name, point.deck, [point], "arc", probes))
+            jobs.append(spice.Job(name, point.circuit, [point], "arc", probes))
 
     for arc in cell.arcs:
         if pins is not None and arc.pin not in pins:
@@ -268,7 +274,7 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
                             points.append(point)
                     if points:
                         known.update(point.key for point in points)
-                        jobs.append(spice.Job(f"{name}/{part}", points[0].deck, points, "arc", probes))
+                        jobs.append(spice.Job(f"{name}/{part}", points[0].circuit, points, "arc", probes))
 
                 # a disable's delay, free of load: one run per slew
                 if arc.kind == cells.DISABLE:
@@ -282,7 +288,7 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
                             points.append(point)
                         if points:
                             known.update(point.key for point in points)
-                            jobs.append(spice.Job(f"{name}/disable/{part}", points[0].deck, points, "arc",
+                            jobs.append(spice.Job(f"{name}/disable/{part}", points[0].circuit, points, "arc",
                                                   [arc.pin.lower(), "vin#branch", HOLD_CURRENT]))
 
                 # free and held output at the reference point, with the scalar's window (Miller part).
@@ -322,20 +328,29 @@ def prepare(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Pat
     return bench, cell_grid(kit, cell, corner_name), spice.engine_digest(MEASURE_SOURCES, header.key())
 
 
-def _run(engine: spice.Engine, jobs: list[spice.Job], what: str, progress=None) -> dict:
-    results, failed = engine.run(jobs, progress)
+def request(jobs: list[spice.Job], what: str):
+    """Steps of one request: the jobs go to the engine, and any failed run fails the request."""
+    results, failed = yield jobs
     if failed:
         names = "\n  ".join(sorted(failed.values())[:20])
         raise CharError(f"{what}: {len(failed)} failed runs, nothing written:\n  {names}")
     return results
 
 
-def measure(bench: Bench, grid: Grid, engine_key: str, engine: spice.Engine, split: int = 4,
-            progress=None) -> dict:
-    """Measured tables of a prepared testbench on one grid."""
+def _run(engine: spice.Engine, jobs: list[spice.Job], what: str) -> dict:
+    return spice.drive(engine, request(jobs, what))
+
+
+def measure_steps(bench: Bench, grid: Grid, engine_key: str, split: int = 4):
+    """Steps of the measured tables of a prepared testbench on one grid."""
     jobs, roles = build_jobs(bench, grid, engine_key, split)
-    results = _run(engine, jobs, f"{bench.cell.name} {bench.method} {bench.corner.name}", progress)
+    results = yield from request(jobs, f"{bench.cell.name} {bench.method} {bench.corner.name}")
     return tables(bench.cell, bench.method, bench.corner.name, grid, bench.header, roles, results)
+
+
+def measure(bench: Bench, grid: Grid, engine_key: str, engine: spice.Engine, split: int = 4) -> dict:
+    """Measured tables of a prepared testbench on one grid."""
+    return spice.drive(engine, measure_steps(bench, grid, engine_key, split))
 
 
 def pin_capacitance(kit: kits.Kit, cell: Cell, pin: str, method: str, corner_name: str, build: Path,

@@ -11,25 +11,13 @@ import time
 from pathlib import Path
 
 from mlp import (bins, cells, char, checks, device, disable, extract, extracted, geometry, kit as kits, layout, liberty,
-                 mapping, playback, spice, study, sweep)
+                 mapping, playback, spice, study, sweep, tables)
 from mlp.measure import CREEP, WINDOW
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
 
-# the sample that CI characterises and signs off, by method
-TWINS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1",
-         "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__ebufn_1"]
-ELT_CELLS = ["elt_inv_x1", "elt_inv_x4", "elt_nand2", "elt_nor2", "elt_mux2", "elt_ebufn"]
-# CI on 2 cores passed 40 minutes with every twin extracted, so CI keeps inv_1, nand2_1 and ebufn_1 of
-# design review C2 and nor2_1 for ABC's three cell classes (ebufn_1 is left out of the library); inv_4 and
-# mux2_1 extracted are signed off by make signoff-study
-EXTRACTED_IN_CI = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1",
-                   "sky130_fd_sc_hd__ebufn_1"]
-# ABC maps with three cell classes or more, so every other method holds an inverter, a NAND and a NOR
-SAMPLE = ({"plain": TWINS, "extracted": EXTRACTED_IN_CI, "eq1": ELT_CELLS}
-          | {method: ["elt_inv_x1", "elt_nand2", "elt_nor2"] for method in cells.METHODS if method != "eq1"})
-# every cell in every method, as mlp study builds them
-STUDY = {"plain": TWINS, "extracted": TWINS} | {method: ELT_CELLS for method in cells.METHODS}
+# every cell in every method (cells/study.toml)
+STUDY = cells.study()
 
 
 def _print(text: str = "") -> None:
@@ -108,7 +96,7 @@ def command_extract(args) -> int:
 
 
 def command_extract_twins(args) -> int:
-    names = args.cell or TWINS
+    names = args.cell or STUDY["extracted"]
     started = time.perf_counter()
     paths = extracted.run_extract(extracted.CONFIG, names, args.jobs or 2, build=BUILD)
     _print(f"signoff extract of {len(paths)} twins in {time.perf_counter() - started:.1f} s")
@@ -241,18 +229,16 @@ def command_device(args) -> int:
 # netlists, characterisation and Liberty
 # ---------------------------------------------------------------------------
 
-def _names(args, method: str | None = None) -> list[str] | None:
-    """The cells named on the command line, every cell of the study with --all, else None (the sample)."""
+def _names(args, method: str | None = None) -> list[str]:
+    """The cells named on the command line, else every cell of the study in the method."""
     if args.cell:
         return args.cell
-    if getattr(args, "all", False):
-        return STUDY[method or args.method]
-    return None
+    return STUDY.get(method or args.method, [])
 
 
 def _cells_of(method: str, kit: kits.Kit, names: list[str] | None) -> list[cells.Cell]:
     cells.check_method_name(method)
-    chosen = [cells.load(name, kit) for name in (names or SAMPLE.get(method, []))]
+    chosen = [cells.load(name, kit) for name in (names or STUDY.get(method, []))]
     for cell in chosen:
         cells.check_method(cell, method)
     return chosen
@@ -273,8 +259,14 @@ def _kit_and_cell(args) -> tuple[kits.Kit, cells.Cell]:
     return kit, cell
 
 
+_engines: list[spice.Engine] = []
+
+
 def _engine(args) -> spice.Engine:
-    return spice.Engine(BUILD / "run", spice.Cache(BUILD / "cache"), args.jobs)
+    """The run's pool of workers, closed when the command ends."""
+    engine = spice.Engine(BUILD / "run", spice.Cache(BUILD / "cache"), args.jobs)
+    _engines.append(engine)
+    return engine
 
 
 def _write_liberty(kit: kits.Kit, method: str, corner_name: str) -> list[Path]:
@@ -315,49 +307,65 @@ def command_lib(args) -> int:
     return 0
 
 
-def _characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, engine: spice.Engine,
-                  totals: dict | None = None) -> dict:
-    started = time.perf_counter()
-    data = sweep.characterise(kit, cell, method, corner_name, BUILD, engine,
-                              progress=lambda line: _print(f"  {cell.name} {method}: {line}"))
-    path = char.save(data, BUILD)
-    _print(f"measured {cell.name} {method} {corner_name} in {time.perf_counter() - started:.1f} s: {path}")
-    _print(f"  engine: {engine.summary()}")
-    if totals is not None:
-        _study_engine_totals(engine, totals)
-    engine.stats.clear()
-    return data
+# errors that fail one cell of a run and leave the others
+CELL_ERRORS = (char.CharError, spice.SpiceError, sweep.SweepError, extracted.ExtractedError, device.DeviceError,
+               extract.ExtractError, disable.DisableError, cells.CellError)
+
+
+def _characterise(kit: kits.Kit, pairs: list[tuple[str, cells.Cell]], corner_name: str,
+                  engine: spice.Engine) -> dict[tuple[str, str], str]:
+    """Every (method, cell) on one pool of workers; the measurements of each cell that succeeds are
+    saved, and each cell that fails is returned with its reason and has no measurement left behind."""
+    steps = {}
+    for method, cell in pairs:
+        def progress(line, name=f"{cell.name} {method}"):
+            _print(f"  {name}: {line}")
+        steps[(method, cell.name)] = sweep.characterise_steps(kit, cell, method, corner_name, BUILD, engine.jobs,
+                                                              progress=progress)
+    tasks = engine.drive({f"{cell} {method}": generator for (method, cell), generator in steps.items()},
+                         progress=lambda line: _print(f"pool: {line}"))
+    failures = {}
+    for (method, name), task in zip(steps, tasks.values()):
+        points, busy = engine.busy(task.reports)
+        if task.error is None:
+            path = char.save(task.value, BUILD)
+            _print(f"measured {name} {method} {corner_name}: {points} points simulated in {busy:.1f} busy seconds, "
+                   f"{path}")
+            _print(f"  engine: {engine.summary(task.reports)}")
+            continue
+        if isinstance(task.error, cells.BinMiss):
+            failures[(method, name)] = "devices outside every model bin: " + "; ".join(
+                item.line() for item in task.error.misses)
+        elif isinstance(task.error, CELL_ERRORS):
+            failures[(method, name)] = f"characterisation failed: {task.error}"
+        else:
+            raise task.error
+        char.measurement_path(BUILD, corner_name, method, name).unlink(missing_ok=True)
+        _print(f"FAILED {name} {method}: {failures[(method, name)]}")
+    return failures
 
 
 def command_char(args) -> int:
     kit = kits.Kit.open(args.kit)
     chosen = _cells_of(args.method, kit, _names(args))
-    engine = _engine(args)
-    for cell in chosen:
-        _characterise(kit, cell, args.method, args.corner, engine)
-    for path in _write_liberty(kit, args.method, args.corner):
-        _print(f"wrote {path}")
-    return 0
-
-
-def _study_engine_totals(engine: spice.Engine, totals: dict) -> None:
-    """Points and busy seconds of the runs so far, added to the study's totals."""
-    for report in engine.stats:
-        totals["points"] += len(report["stats"])
-        totals["busy"] += report.get("load_seconds", 0.0) + sum(stat["seconds"] for stat in report["stats"].values())
+    with _engine(args) as engine:
+        failures = _characterise(kit, [(args.method, cell) for cell in chosen], args.corner, engine)
+    if len(failures) < len(chosen):
+        for path in _write_liberty(kit, args.method, args.corner):
+            _print(f"wrote {path}")
+    for (method, name), reason in failures.items():
+        _print(f"not written: {name} {method}, {reason}")
+    return 1 if failures else 0
 
 
 def command_study(args) -> int:
     global BUILD
-    # build/study beside the sample's build, unless the build folder is named
-    BUILD = Path(args.build) if args.build else BUILD if "MLP_BUILD" in os.environ else BUILD / "study"
+    BUILD = Path(args.build) if args.build else BUILD
     kit = kits.Kit.open(args.kit)
     cache = BUILD / "cache"
     cold = not cache.is_dir() or not any(cache.iterdir())
-    engine = _engine(args)
     started = time.perf_counter()
     failures: dict[tuple[str, str], str] = {}
-    totals = {"points": 0, "busy": 0.0}
 
     # the extracted twins' netlists, those that signoff simulates
     try:
@@ -366,29 +374,21 @@ def command_study(args) -> int:
     except extracted.ExtractedError as error:
         for name in STUDY["extracted"]:
             failures[("extracted", name)] = f"signoff extract failed: {error}"
+            char.measurement_path(BUILD, args.corner, "extracted", name).unlink(missing_ok=True)
+            _print(f"FAILED {name} extracted: {failures[('extracted', name)]}")
 
-    # every cell in every method, one after another
-    total, done = sum(len(names) for names in STUDY.values()), 0
+    # every cell in every method on one pool
+    pairs = []
     for method, names in STUDY.items():
         for cell in _cells_of(method, kit, names):
-            done += 1
-            _print(f"study {done}/{total}: {cell.name} {method}, {time.perf_counter() - started:.0f} s elapsed, "
-                   f"{len(failures)} failed so far")
-            if (method, cell.name) in failures:
-                continue
-            try:
-                _characterise(kit, cell, method, args.corner, engine, totals)
-            except cells.BinMiss as miss:
-                failures[(method, cell.name)] = "devices outside every model bin: " + "; ".join(
-                    item.line() for item in miss.misses)
-            except (char.CharError, spice.SpiceError, sweep.SweepError, extracted.ExtractedError,
-                    device.DeviceError, extract.ExtractError, disable.DisableError, cells.CellError) as error:
-                failures[(method, cell.name)] = f"characterisation failed: {error}"
-            else:
-                continue
-            # left out, with no stale measurement behind it
-            char.measurement_path(BUILD, args.corner, method, cell.name).unlink(missing_ok=True)
-            _print(f"FAILED {cell.name} {method}: {failures[(method, cell.name)]}")
+            if (method, cell.name) not in failures:
+                pairs.append((method, cell))
+    _print(f"study: {len(pairs)} cell-method pairs on one pool")
+    with _engine(args) as engine:
+        failures |= _characterise(kit, pairs, args.corner, engine)
+        points, busy = engine.busy(engine.stats)
+        cores = engine.jobs
+    for method in STUDY:
         try:
             for path in _write_liberty(kit, method, args.corner):
                 _print(f"wrote {path}")
@@ -396,16 +396,14 @@ def command_study(args) -> int:
             failures[(method, "library")] = f"no library written: {error}"
             _print(f"FAILED {method} library: {error}")
     wall = time.perf_counter() - started
-    cores = engine.jobs
-    _print(f"study characterised in {wall:.1f} s on {cores} workers: {totals['points']} points simulated, "
-           f"{totals['busy']:.1f} busy seconds; wall time against busy seconds over the workers "
-           + (f"{wall / (totals['busy'] / cores):.2f}" if totals["busy"] else "not defined (every point from the cache)"))
+    _print(f"study characterised in {wall:.1f} s on {cores} workers: {points} points simulated, "
+           f"{busy:.1f} busy seconds; wall time against busy seconds over the workers "
+           + (f"{wall / (busy / cores):.2f}" if busy else "not defined (every point from the cache)"))
 
     # verdict, histograms, maps and report
     outcome = study.run(kit, BUILD, args.corner, STUDY, failures, Path(args.report) if args.report else BUILD / "reports",
                         command=f"mlp study --kit {args.kit} --corner {args.corner}", commit=_commit(),
-                        timing={"wall": wall, "points": totals["points"], "busy": totals["busy"], "workers": cores,
-                                "cold": cold})
+                        timing={"wall": wall, "points": points, "busy": busy, "workers": cores, "cold": cold})
     for line in outcome.lines():
         _print(line)
     pending = Path("signoff/pending")
@@ -639,9 +637,6 @@ def parser() -> argparse.ArgumentParser:
             sub.add_argument("--cell", required=True, action="append" if many else "store")
         elif many:
             sub.add_argument("--cell", action="append")
-        if many:
-            sub.add_argument("--all", action="store_true",
-                             help="every cell of the whole study (cli.STUDY) instead of the CI sample (cli.SAMPLE)")
         if pin:
             sub.add_argument("--pin", required=True)
 
@@ -690,7 +685,7 @@ def parser() -> argparse.ArgumentParser:
     sub.set_defaults(run=command_map)
     sub = commands.add_parser("study", help="every cell, pin and method, the verdict against split and the report")
     common(sub, method=False)
-    sub.add_argument("--build", default=None, help="build folder (default $MLP_BUILD, else build/study)")
+    sub.add_argument("--build", default=None, help="build folder (default $MLP_BUILD, else build)")
     sub.add_argument("--report", default=None, help="folder of study.md and its figures (default BUILD/reports)")
     sub.set_defaults(run=command_study)
     return top
@@ -704,10 +699,13 @@ def main(argv: list[str] | None = None) -> int:
         print(f"mlp: refused: {error}", file=sys.stderr)
         return 2
     except (char.CharError, spice.SpiceError, checks.CheckError, extract.ExtractError,
-            extracted.ExtractedError, device.DeviceError, bins.BinError, playback.PlaybackError,
+            extracted.ExtractedError, device.DeviceError, bins.BinError, tables.TableError,
             sweep.SweepError, mapping.MappingError, disable.DisableError) as error:
         print(f"mlp: failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        while _engines:
+            _engines.pop().close()
 
 
 if __name__ == "__main__":

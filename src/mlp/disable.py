@@ -9,7 +9,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from mlp import cells, char, kit as kits, playback, spice
+from mlp import cells, char, kit as kits, spice, tables
 from mlp.measure import DISABLE_SHARE
 
 BOUND = 0.25                 # median error of one table against the kit's
@@ -121,8 +121,8 @@ def check_tables(data: dict, kit_liberty: Path, floor: float) -> list[TableCheck
             if group not in timing["tables"]:
                 raise DisableError(f"the {data['method']} measurements of {twin} have no {group} on {pin}")
             try:
-                kit_table = playback.read_table(kit_liberty, twin, pin, group, timing["sense"], cells.DISABLE)
-            except playback.PlaybackError as error:
+                kit_table = tables.read_table(kit_liberty, twin, pin, group, timing["sense"], cells.DISABLE)
+            except tables.TableError as error:
                 raise DisableError(f"no kit table to compare: {error}") from error
             ours = (data["index_1"], data["index_2"], timing["tables"][group])
             found.append(compare_table(twin, pin, group, kit_table, ours, floor))
@@ -281,7 +281,7 @@ def rerun_reference(kit: kits.Kit, cell: cells.Cell, build: Path, corner_name: s
 # ---------------------------------------------------------------------------
 
 def has_disable(path: Path, cell: str) -> bool:
-    _, block = playback._cell(path, cell)
+    _, block = tables.cell_group(path, cell)
     return re.search(r"timing_type\s*:\s*\"?three_state_disable\"?\s*;", block) is not None
 
 

@@ -13,13 +13,14 @@ from typing import ClassVar
 from pathlib import Path
 
 from mlp import cells, char, disable, kit as kits, spice
+from mlp.tables import TableError, bilinear, read_scalars, read_table
 
 BOUND = 0.05                 # share of the direct run's figure
 FLOOR = 0.05e-15             # farads; the larger of the two bounds applies
 PLAYBACK_STEPS_PER_RAMP = char.REFERENCE_STEPS_PER_RAMP
 
 
-class PlaybackError(RuntimeError):
+class PlaybackError(TableError):
     """A playback that cannot run; never a pass."""
 
 
@@ -46,119 +47,6 @@ def unseen_points(index_1: list[float], index_2: list[float]) -> list[tuple[floa
         points.append((float(f"{(index_1[i] + index_1[i + 1]) / 2.0:.7g}"),
                        float(f"{(index_2[j] + index_2[j + 1]) / 2.0:.7g}")))
     return points
-
-
-def _interval(index: list[float], value: float, name: str) -> int:
-    if not index[0] <= value <= index[-1]:
-        raise PlaybackError(f"{name} {value:g} lies outside the table's index {index[0]:g} to {index[-1]:g}")
-    for position in range(len(index) - 1):
-        if value <= index[position + 1]:
-            return position
-    return len(index) - 2
-
-
-def bilinear(index_1: list[float], index_2: list[float], values: list[list[float]], x: float, y: float) -> float:
-    """The table's value at (x, y), bilinear inside the interval that holds the point, as OpenSTA reads it."""
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise PlaybackError(f"table of {len(values)} rows does not match its index of "
-                            f"{len(index_1)} x {len(index_2)}")
-    i, j = _interval(index_1, x, "index_1"), _interval(index_2, y, "index_2")
-    x0, x1, y0, y1 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
-    u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
-
-
-# ---------------------------------------------------------------------------
-# reading the written Liberty
-# ---------------------------------------------------------------------------
-
-def _number(text: str, what: str) -> float:
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise PlaybackError(f"{what}: {error}") from error
-    if not math.isfinite(value):
-        raise PlaybackError(f"{what}: {text.strip()} is not a finite number")
-    return value
-
-
-def _numbers(text: str, what: str) -> list[float]:
-    return [_number(item, what) for item in re.split(r"[,\s]+", text.strip()) if item]
-
-
-def _cell(path: Path, cell: str) -> tuple[str, str]:
-    """The Liberty's text and the cell's group; an unread file or a missing cell fails the check."""
-    try:
-        text = kits.read_file(path)
-        return text, kits._cell_block(text, cell)
-    except kits.KitError as error:
-        raise PlaybackError(f"{path}: {error}") from error
-
-
-def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str,
-               kind: str) -> tuple[list[float], list[float], list[list[float]]]:
-    """index_1, index_2 and values of one table of the timing group (related_pin, timing_sense,
-    timing_type); the index is the table's own or its template's."""
-    text, block = _cell(path, cell)
-    found = []
-    for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", block):
-        body = kits.braced(block, timing.start())
-        related = re.search(r"related_pin\s*:\s*\"([^\"]+)\"\s*;", body)
-        found_sense = re.search(r"timing_sense\s*:\s*\"?(\w+)\"?\s*;", body)
-        found_kind = re.search(r"timing_type\s*:\s*\"?(\w+)\"?\s*;", body)
-        if not related or related.group(1) != related_pin:
-            continue
-        if not found_sense or found_sense.group(1) != sense:
-            continue
-        if (found_kind.group(1) if found_kind else cells.COMBINATIONAL) != kind:
-            continue
-        table = re.search(rf"\b{group}\s*\(\s*\"?([\w.]*)\"?\s*\)\s*\{{", body)
-        if table:
-            found.append((table.group(1), kits.braced(body, table.start())))
-    where = f"{path}: {cell} {group} related to {related_pin}, {sense}, {kind}"
-    if len(found) != 1:
-        raise PlaybackError(f"{where}: {len(found)} tables, not one")
-    template, table = found[0]
-    axes = {}
-    for axis in ("index_1", "index_2"):
-        own = re.search(rf"\b{axis}\s*\(\s*\"([^\"]*)\"\s*\)", table)
-        if own:
-            axes[axis] = _numbers(own.group(1), f"{where} {axis}")
-    if len(axes) < 2:
-        start = re.search(rf"lu_table_template\s*\(\s*\"?{re.escape(template)}\"?\s*\)\s*\{{", text)
-        if not start:
-            raise PlaybackError(f"{where}: no lu_table_template {template!r}")
-        body = kits.braced(text, start.start())
-        for axis in ("index_1", "index_2"):
-            if axis not in axes:
-                index = re.search(rf"\b{axis}\s*\(\s*\"([^\"]*)\"\s*\)", body)
-                if not index:
-                    raise PlaybackError(f"{where}: template {template} has no {axis}")
-                axes[axis] = _numbers(index.group(1), f"{where} template {axis}")
-    values = re.search(r"values\s*\((.*?)\)\s*;", table, re.S)
-    if not values:
-        raise PlaybackError(f"{where}: no values")
-    rows = [_numbers(row, f"{where} values") for row in re.findall(r"\"([^\"]*)\"", values.group(1))]
-    return axes["index_1"], axes["index_2"], rows
-
-
-def read_scalars(path: Path, cell: str) -> dict[str, dict[str, float]]:
-    """capacitance, rise_capacitance and fall_capacitance of every pin that has them."""
-    _, block = _cell(path, cell)
-    pins: dict[str, dict[str, float]] = {}
-    for match in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
-        body = kits.braced(block, match.start())
-        # the pin's own attributes, its timing and power groups taken out
-        while (group := re.search(r"\b(?:timing|internal_power)\s*\(\s*\)\s*\{", body)):
-            body = body[:group.start()] + body[group.start() + len(kits.braced(body, group.start())):]
-        figures = {}
-        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            found = re.search(rf"^\s*{key}\s*:\s*([^;]*);", body, re.M)
-            if found:
-                figures[key] = _number(found.group(1), f"{path}: {cell} pin {match.group(1)} {key}")
-        pins[match.group(1)] = figures
-    return pins
 
 
 # ---------------------------------------------------------------------------

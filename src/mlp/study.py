@@ -27,7 +27,8 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mlp import cells, char, disable, kit as kits, mapping, playback
+from mlp import cells, char, disable, kit as kits, mapping
+from mlp.tables import TableError, bilinear, read_scalars, read_table
 
 REFERENCE = "split"
 ELT_METHODS = cells.METHODS
@@ -112,7 +113,7 @@ def read_cell(build: Path, corner_name: str, method: str, cell: str, kit: kits.K
     except (char.CharError, disable.DisableError, kits.KitError, KeyError) as error:
         raise StudyError(f"{cell} {method}: measurements not read: {error}") from error
     try:
-        written = playback.read_scalars(path, cell)
+        written = read_scalars(path, cell)
         scalars = {}
         for pin in data["pins"]:
             figures = written.get(pin, {})
@@ -125,7 +126,7 @@ def read_cell(build: Path, corner_name: str, method: str, cell: str, kit: kits.K
             for timing in timings:
                 for group in timing["tables"]:
                     key = (pin, timing["sense"], timing["kind"], group)
-                    index_1, index_2, rows = playback.read_table(path, cell, pin, group, timing["sense"],
+                    index_1, index_2, rows = read_table(path, cell, pin, group, timing["sense"],
                                                                  timing["kind"])
                     if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
                         raise StudyError(f"{path}: {cell} {pin} {group} has {len(rows)} rows for "
@@ -133,7 +134,7 @@ def read_cell(build: Path, corner_name: str, method: str, cell: str, kit: kits.K
                     axes[key] = (index_1, index_2, rows)
                     tables[key] = {(point(slew), point(load)): rows[i][j]
                                    for i, slew in enumerate(index_1) for j, load in enumerate(index_2)}
-    except playback.PlaybackError as error:
+    except TableError as error:
         raise StudyError(str(error)) from error
     miller = {(pin, edge): figures[edge]["miller_settled"]
               for pin, figures in data["pins"].items() for edge in ("rise", "fall") if "miller_settled" in figures[edge]}
@@ -155,9 +156,9 @@ def fanout_delays(figures: CellFigures) -> dict:
         edge = group_edge(group)
         load = FANOUT * figures.scalars[pin][f"{edge}_capacitance"]
         try:
-            found[(pin, sense, kind, f"fanout_{edge}")] = {(slew, point(load)): playback.bilinear(
+            found[(pin, sense, kind, f"fanout_{edge}")] = {(slew, point(load)): bilinear(
                 index_1, index_2, rows, slew, load)}
-        except playback.PlaybackError as error:
+        except TableError as error:
             raise StudyError(f"{figures.path}: {group} of pin {pin} at {FANOUT} x its own {edge} capacitance: "
                              f"{error}") from error
     return found
@@ -423,8 +424,8 @@ def kit_maps(twin: CellFigures, kit_liberty: Path, floor: float) -> list[KitMap]
         if group not in KIT_GROUPS:
             continue
         try:
-            slews, loads, rows = playback.read_table(kit_liberty, twin.cell, pin, group, sense, kind)
-        except playback.PlaybackError as error:
+            slews, loads, rows = read_table(kit_liberty, twin.cell, pin, group, sense, kind)
+        except TableError as error:
             raise StudyError(f"kit table of {twin.cell}: {error}") from error
         ours = twin.tables[key]
         errors = []
@@ -470,8 +471,8 @@ def kit_pin_capacitance(twin: CellFigures, kit_liberty: Path, floor: float) -> d
     """The twin's rise and fall capacitance against the kit's, per pin; where the kit gives a pin its
     capacitance alone (a three-state output), both edges are held to that."""
     try:
-        kit = playback.read_scalars(kit_liberty, twin.cell)
-    except playback.PlaybackError as error:
+        kit = read_scalars(kit_liberty, twin.cell)
+    except TableError as error:
         raise StudyError(f"kit pin capacitance of {twin.cell}: {error}") from error
     found = {}
     for pin, figures in sorted(twin.scalars.items()):

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, ClassVar
 
-from mlp import cells, char, disable, kit as kits, playback, spice
+from mlp import cells, char, disable, kit as kits, playback, spice, tables
 
 BOUND = 0.05                 # share of the direct run's figure
 FLOOR = 2e-12                # seconds; the larger of the two bounds applies
@@ -96,8 +96,8 @@ def liberty_reader(path: Path, cell: str) -> Reader:
     """Tables as written, with the index of each table or of its template."""
     def read(pin: str, group: str, timing: dict):
         try:
-            return playback.read_table(path, cell, pin, group, timing["sense"], timing["kind"])
-        except playback.PlaybackError as error:
+            return tables.read_table(path, cell, pin, group, timing["sense"], timing["kind"])
+        except tables.TableError as error:
             raise SweepError(str(error)) from error
     return read
 
@@ -110,7 +110,12 @@ def arc_of(cell: cells.Cell, pin: str, kind: str) -> cells.Arc:
 
 
 def sweep(bench: char.Bench, data: dict, engine: spice.Engine, reader: Reader, where=centres) -> list[Midpoint]:
-    """Every delay, transition and receiver table against direct runs at the points `where` gives for its
+    """sweep_steps run on an engine."""
+    return spice.drive(engine, sweep_steps(bench, data, reader, where, getattr(engine, "jobs", 1)))
+
+
+def sweep_steps(bench: char.Bench, data: dict, reader: Reader, where=centres, workers: int = 1):
+    """Steps of a sweep: every delay, transition and receiver table against direct runs at the points `where` gives for its
     index, by default the middle of every interval. A delay or transition takes the slowest side state run
     there, a receiver table the state of the largest ramp charge, as the characterisation takes them point
     by point."""
@@ -156,7 +161,7 @@ def sweep(bench: char.Bench, data: dict, engine: spice.Engine, reader: Reader, w
                 wanted.append((pin, f"{timing['sense']}/{timing['kind']}/{group}", group,
                                (index_1, index_2, values), points))
 
-    results, failed = engine.run(split_jobs(list(requests.jobs.values()), getattr(engine, "jobs", 1)))
+    results, failed = yield split_jobs(list(requests.jobs.values()), workers)
     if failed:
         names = "\n  ".join(sorted(failed.values())[:20])
         raise SweepError(f"{cell.name} {bench.method}: {len(failed)} direct runs failed:\n  {names}")
@@ -177,7 +182,7 @@ def sweep(bench: char.Bench, data: dict, engine: spice.Engine, reader: Reader, w
             corners = [values[row][column], values[row + 1][column], values[row][column + 1],
                        values[row + 1][column + 1]]
             found.append(kind(cell.name, pin, table, slew, load, name,
-                              playback.bilinear(index_1, index_2, values, slew, load), direct, floor,
+                              tables.bilinear(index_1, index_2, values, slew, load), direct, floor,
                               row=row, column=column, smallest=min(abs(value) for value in corners + [direct])))
     return found
 
@@ -189,7 +194,7 @@ def split_jobs(jobs: list[spice.Job], workers: int, least: int = 24) -> list[spi
         count = max(1, min(workers, len(job.points) // least))
         for part in range(count):
             points = job.points[part::count]
-            parts.append(spice.Job(f"{job.name}/{part}", points[0].deck, points, job.measure, job.probes))
+            parts.append(spice.Job(f"{job.name}/{part}", job.circuit, points, job.measure, job.probes))
     return parts
 
 
@@ -251,21 +256,22 @@ def left_out(datasets: list[dict]) -> dict[str, str]:
     return found
 
 
-def characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
-                 engine: spice.Engine, budget: int = BUDGET, progress=None) -> dict:
-    """Characterise on the kit index, then add the middle of every interval whose midpoint misses the bound
-    at the cell's smallest value, until every midpoint meets it or the budget is spent. Arcs left out of the
-    written libraries are measured on the same grid and do not size it."""
+def characterise_steps(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
+                       workers: int = 1, budget: int = BUDGET, progress=None):
+    """Steps of a cell's characterisation. It starts on the kit index, then adds the middle of every
+    interval whose midpoint misses the bound at the cell's smallest value, until every midpoint meets it
+    or the budget is spent. Arcs left out of the written libraries are measured on the same grid and do
+    not size it."""
     bench, grid, engine_key = char.prepare(kit, cell, method, corner_name, build)
     sizing = Sizing()
     left = None
     while True:
-        data = char.measure(bench, grid, engine_key, engine, progress=progress)
+        data = yield from char.measure_steps(bench, grid, engine_key)
         # arcs that the written libraries leave out do not size the grid; the kit's index decides
         if left is None:
             left = disable.left_kinds(kit, build, corner_name, data)
         swept = disable.without(data, left)
-        found = sweep(bench, swept, engine, measured_reader(swept))
+        found = yield from sweep_steps(bench, swept, measured_reader(swept), workers=workers)
         sizing.record(grid, found)
         last = sizing.rounds[-1]
         if progress:
@@ -279,3 +285,10 @@ def characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str,
         grid = larger
     data["sizing"] = {"rounds": sizing.rounds}
     return data
+
+
+def characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
+                 engine: spice.Engine, budget: int = BUDGET, progress=None) -> dict:
+    """One cell's characterisation on an engine (characterise_steps)."""
+    return spice.drive(engine, characterise_steps(kit, cell, method, corner_name, build,
+                                                  getattr(engine, "jobs", 1), budget, progress))

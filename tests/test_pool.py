@@ -1,0 +1,150 @@
+# ---------------------------------------------------------------------------
+# test_pool.py : one pool of workers over several cells
+# ---------------------------------------------------------------------------
+import json
+import os
+
+import pytest
+
+from mlp import cells, char, cli, kit as kits, liberty, spice, sweep
+
+PAIRS = (("plain", "sky130_fd_sc_hd__inv_1"), ("eq1", "elt_inv_x1"))
+ONE_ROUND = 7                # a budget of the kit's own 7 x 7 index: one sizing round
+
+
+def _steps(kit, folder, pairs, workers):
+    return {f"{name} {method}": sweep.characterise_steps(kit, cells.load(name, kit), method, "tt", folder, workers,
+                                                         budget=ONE_ROUND)
+            for method, name in pairs}
+
+
+def _library(kit, datasets):
+    header = kits.read_header(kit.liberty("tt"))
+    areas = {data["cell"]: liberty.twin_area(kit, "tt", data["twin"]) for data in datasets}
+    return liberty.library_text("pool", datasets, header, kits.corner("tt"), areas)
+
+
+@pytest.fixture(scope="module")
+def runs(kit, tmp_path_factory):
+    """The two pairs cell by cell, on one pool of 1 worker, and on one pool of 3 in the other order,
+    each on its own cache."""
+    found = {}
+    folder = tmp_path_factory.mktemp("alone") / "build"
+    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 3) as engine:
+        found["alone"] = [spice.drive(engine, steps) for steps in _steps(kit, folder, PAIRS, 3).values()]
+    for label, workers, pairs in (("one", 1, PAIRS), ("three", 3, PAIRS[::-1])):
+        folder = tmp_path_factory.mktemp(label) / "build"
+        with spice.Engine(folder / "run", spice.Cache(folder / "cache"), workers) as engine:
+            tasks = engine.drive(_steps(kit, folder, pairs, workers))
+        assert all(task.error is None for task in tasks.values()), label
+        values = [task.value for task in tasks.values()]
+        found[label] = values if pairs == PAIRS else values[::-1]
+    return found
+
+
+def test_the_pool_writes_what_a_cell_by_cell_run_writes(kit, runs):
+    expected = _library(kit, runs["alone"])
+    for label in ("one", "three"):
+        assert _library(kit, runs[label]) == expected, label
+        for alone, pooled in zip(runs["alone"], runs[label]):
+            assert json.dumps(alone, sort_keys=True) == json.dumps(pooled, sort_keys=True), label
+
+
+# ---------------------------------------------------------------------------
+# failures
+# ---------------------------------------------------------------------------
+
+def _inv1_points(kit, folder, count):
+    cell = cells.load("sky130_fd_sc_hd__inv_1", kit)
+    bench, grid, key = char.prepare(kit, cell, "plain", "tt", folder)
+    jobs, _ = char.build_jobs(bench, grid, key, 1)
+    job = jobs[0]
+    return spice.Job(job.name, job.circuit, job.points[:count], job.measure, job.probes)
+
+
+def test_a_failed_point_fails_its_own_task_alone(kit, tmp_path):
+    folder = tmp_path / "build"
+    good = _inv1_points(kit, folder, 1)
+    broken = spice.Job("broken", good.circuit.replace(".include", ".include /nonexistent/", 1),
+                       [spice.Point("rise:0:0", [], 1e-9, 1e-11, {}, key="broken-point")], "arc", good.probes)
+
+    def steps(job, what):
+        results = yield from char.request([job], what)
+        return len(results)
+
+    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2) as engine:
+        tasks = engine.drive({"good": steps(good, "good"), "broken": steps(broken, "broken")})
+    assert tasks["good"].error is None and tasks["good"].value == 1
+    assert isinstance(tasks["broken"].error, char.CharError)
+    assert "broken rise:0:0" in str(tasks["broken"].error)
+
+
+def test_a_worker_that_dies_fails_its_points_and_the_run_goes_on(kit, tmp_path, monkeypatch):
+    folder = tmp_path / "build"
+    good = _inv1_points(kit, folder, 2)
+    dying = spice.Job("dying", good.circuit, [spice.Point("rise:0:0", [], 1e-9, 1e-11, {}, key="dying-point")],
+                      "arc", good.probes)
+    real = spice.run_job
+
+    # workers are forked from this process, so they run the patched function
+    def run_job(job):
+        if job.name == "dying":
+            os._exit(3)
+        return real(job)
+
+    monkeypatch.setattr(spice, "run_job", run_job)
+    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 1) as engine:
+        tasks = engine.drive({"dying": _once([dying]), "good": _once([good])})
+        again = engine.run([good])
+    results, failed = tasks["dying"].value
+    assert results == {} and "exit code 3" in failed["dying-point"]
+    assert tasks["good"].value[1] == {} and len(tasks["good"].value[0]) == len(good.points)
+    assert again[1] == {} and len(again[0]) == len(good.points)
+
+
+def _once(jobs):
+    found = yield jobs
+    return found
+
+
+def test_char_lists_the_failed_cell_writes_the_other_and_exits_1(kit, build, monkeypatch, capsys):
+    real = sweep.characterise_steps
+
+    def steps(kit, cell, method, corner_name, folder, workers=1, budget=sweep.BUDGET, progress=None):
+        if cell.name == "elt_nand2":
+            job = spice.Job("elt_nand2/eq1/broken", "* no circuit\n.include /nonexistent.sp\n.end\n",
+                            [spice.Point("rise:0:0", [], 1e-9, 1e-11, {}, key="nand2-broken")], "arc", [])
+            yield from char.request([job], "elt_nand2 eq1 tt")
+        return (yield from real(kit, cell, method, corner_name, folder, workers, ONE_ROUND, progress))
+
+    monkeypatch.setattr(sweep, "characterise_steps", steps)
+    code = cli.main(["char", "--method", "eq1", "--cell", "elt_inv_x1", "--cell", "elt_nand2", "--jobs", "2"])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert "FAILED elt_nand2 eq1: characterisation failed: elt_nand2 eq1 tt: 1 failed runs" in out
+    assert "elt_nand2/eq1/broken rise:0:0" in out
+    assert char.measurement_path(build, "tt", "eq1", "elt_inv_x1").is_file()
+    assert not char.measurement_path(build, "tt", "eq1", "elt_nand2").exists()
+    # one sizing round leaves elt_inv_x1 out of the method's library, so its own file is the one written
+    assert (build / "lib" / "tt" / "cells" / "eq1" / "elt_inv_x1.lib").is_file()
+    assert not (build / "lib" / "tt" / "cells" / "eq1" / "elt_nand2.lib").exists()
+
+
+# ---------------------------------------------------------------------------
+# a loaded circuit serves the next job
+# ---------------------------------------------------------------------------
+
+def test_points_on_a_reused_circuit_equal_fresh_loads_in_either_order(kit, tmp_path):
+    folder = tmp_path / "build"
+    job = _inv1_points(kit, folder, 6)
+    fresh = [spice.Job(f"fresh/{index}", point.deck, [point], job.measure, job.probes)
+             for index, point in enumerate(job.points)]
+    reused = [spice.Job("forward", job.circuit, job.points, job.measure, job.probes),
+              spice.Job("backward", job.circuit, job.points[::-1], job.measure, job.probes)]
+    found = []
+    for label, jobs in (("fresh", fresh), ("forward", reused[:1]), ("backward", reused[1:])):
+        with spice.Engine(folder / f"run-{label}", spice.Cache(folder / f"cache-{label}"), 1) as engine:
+            results, failed = engine.run(jobs)
+        assert failed == {} and len(results) == 6, label
+        found.append(json.dumps(results, sort_keys=True))
+    assert found[0] == found[1] == found[2]

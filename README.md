@@ -12,13 +12,14 @@ Two commands do everything on a fresh clone. The first sets up and runs the main
 the tests.
 
 ```
-make study
+make signoff-study
 make test
 ```
 
 Both create a virtual environment in `.venv` on the system Python 3.13 and install the package with InSpice 1.7,
-NumPy, Matplotlib and KLayout's Python module from PyPI. `make study` characterises the whole study at tt into
-build/study and writes reports/study.md with its figures (section 6). Python 3.13 is used because InSpice 1.6, which is what pip gives on Python 3.11, fails to
+NumPy, Matplotlib and KLayout's Python module from PyPI. `make signoff-study` characterises the whole study at tt
+into build/, runs every check of section 5 and signoff on it, and writes reports/study.md with its figures
+(section 6). Python 3.13 is used because InSpice 1.6, which is what pip gives on Python 3.11, fails to
 import, while InSpice 1.7 on Python 3.13 works.
 
 The project needs these tools on PATH, as installed on the machine: ngspice 45 with libngspice
@@ -40,7 +41,7 @@ on a failed simulation, for which nothing is written.
 | `mlp layout` | draws the unit ELT from cells/unit_elt.toml into build/gds, with its schematic, and prints drawn against table figures |
 | `mlp extract` | Magic 8.3 extraction of the drawn unit ELT (W, L, AD, AS, PD, PS and coupling capacitance) |
 | `mlp device [--report FILE]` | drain current at VGS = VDS = VDD and full-swing gate charge of the unit ELT in every method, against split; split's drain and source benches against devices of the drawn edges (1 %) and its drive against eq1fit (1 %), failing on a miss |
-| `mlp char --method METHOD [--cell CELL ...]` | characterises the cells (default: the method's CI sample) on grids sized by the midpoint sweep and rewrites that method's Liberty |
+| `mlp char --method METHOD [--cell CELL ...]` | characterises the cells (default: every cell of the method in cells/study.toml) on one pool of workers, on grids sized by the midpoint sweep, and rewrites that method's Liberty; a cell that fails is listed with its failed points, the others are written, and the command exits 1 |
 | `mlp cap --cell CELL --pin PIN --method METHOD` | settled and ramp-window capacitance of a pin (an input, or a three-state output) per edge and state, its creep, each Miller part, the state used and the spread |
 | `mlp rerun --method METHOD [--cell CELL ...]` | the written capacitance, Miller parts and side states against separate ngspice runs (0.5 % and 2 %) |
 | `mlp playback --method METHOD [--cell CELL ...]` | every written receiver table and scalar capacitance against direct runs at slews and loads off the grid (5 % or 0.05 fF); prints the worst point per cell and pin |
@@ -48,9 +49,9 @@ on a failed simulation, for which nothing is written.
 | `mlp disable [--cell TWIN ...]` | the plain twin's disable tables against the kit's (25 % median), one point per table against a second simulation (0.5 %), and the disable arcs that every written library leaves out |
 | `mlp map --method METHOD [--cell CELL ...]` | Yosys maps tests/cases/map_design.v with the method's library, checks the cells used and proves the netlist equal to the design, then reads each per-cell file under a one-instance design |
 | `mlp netlist --method METHOD` | writes the cell netlists of one method only |
-| `--all` (rerun, playback, sweep, map, disable) | every cell of the whole study in place of the method's CI sample |
+| `--cell CELL` (rerun, playback, sweep, map, disable, netlist) | the named cells in place of every cell of the method in cells/study.toml |
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
-| `mlp study --kit sky130A [--build DIR] [--report DIR]` | characterises every cell in every method (the six ELT cells in five methods, the six twins plain and extracted) into build/study, writes the per-cell files and libraries, the verdict against split, the enclosed-gate cost, the twins against the kit, the histograms and maps and study.md, prints the misses and exits 1 on any that is not on the pending list |
+| `mlp study --kit sky130A [--build DIR] [--report DIR]` | characterises every cell in every method (the six ELT cells in five methods, the six twins plain and extracted) into build/ on one pool of workers, writes the per-cell files and libraries, the verdict against split, the enclosed-gate cost, the twins against the kit, the histograms and maps and study.md, prints the misses and exits 1 on any that is not on the pending list |
 
 The methods are eq1 (Eq. 1 with alpha 0.05), eq1fit (alpha 0.056), magic (Magic's W and L of the drawn unit ELT),
 perimeter (the centre-line perimeter of the gate ring) and split (the eq1fit device, the rest of the drawn gate area
@@ -74,24 +75,21 @@ Every netlist is checked against the model bins and refused when a device lies o
 
 ## 3 What is built
 
-The table below lists the cells of the CI sample at tt. The Liberty of each is committed in `libs/` as the sample
-that signoff's rebuilt check compares with a fresh build.
+The study's cells are listed once, in cells/study.toml, and the signoff configurations name the same cells
+(a repository test holds them to it). CI builds all of them at tt, and the library of each method is committed in
+`libs/`, which signoff's rebuilt check compares with a fresh build.
 
 | Cells | Method | Library |
 |---|---|---|
 | sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1, ebufn_1 | plain | libs/mlp_plain_tt.lib |
-| sky130_fd_sc_hd__inv_1, nand2_1, nor2_1 (ebufn_1 characterised, left out) | extracted | libs/mlp_extracted_tt.lib |
-| elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1 | libs/mlp_eq1_tt.lib |
-| elt_inv_x1, elt_nand2, elt_nor2 | eq1fit | libs/mlp_eq1fit_tt.lib |
-| elt_inv_x1, elt_nand2, elt_nor2 | magic | libs/mlp_magic_tt.lib |
-| elt_inv_x1, elt_nand2, elt_nor2 | perimeter | libs/mlp_perimeter_tt.lib |
-| elt_inv_x1, elt_nand2, elt_nor2 | split | libs/mlp_split_tt.lib |
+| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1 (ebufn_1 characterised, left out) | extracted | libs/mlp_extracted_tt.lib |
+| elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1, eq1fit, magic, perimeter, split | libs/mlp_METHOD_tt.lib |
 
-Every method other than eq1 holds three cells in CI, because ABC maps only with a library of three cell
-classes or more ("Library with only 2 cell classes cannot be used"). CI builds four twins extracted: inv_1,
-nand2_1 and ebufn_1, which design review C2 keeps once CI passes 40 minutes on 2 cores, and nor2_1 for ABC's third
-class. With all six, the clean-clone CI run of commit df2569f took 2732 s on 2 cores. inv_4 and mux2_1 extracted
-are built and signed off by `make signoff-study` alone, and stand in signoff/pending.
+All 42 cell and method pairs are characterised on one pool of workers. Each pair's sizing rounds run as soon as
+its own runs of the last round are back, while the other pairs keep the workers busy, and the pairs with the most
+points of a first round start first. A worker keeps its loaded testbench, and takes a queued job on the same
+testbench before any other, because every point sets its own ramp and load by `alter` (a test holds the results
+of reused and freshly loaded testbenches equal).
 
 A cell whose model misses its bar is characterised and played back as usual and left out of its method's
 library, with its measured error in cells/left_out.toml and a row in signoff/pending. The extracted ebufn_1 is
@@ -104,12 +102,11 @@ passes 25 % leaves the disable arcs of the twin and of every ELT cell built on i
 and each stands in signoff/pending with both tables' errors. `make disable` in CI fails when a written library
 keeps arcs that the check leaves out, when a row is missing, or when a point misses its second simulation.
 
-`make signoff-study` runs the whole study in its own build folder (build/study), then the capacitance rerun,
-the playback, the midpoint sweep, the Yosys mapping (each with `--all`), the disable check and the device table
-on that build, and `signoff run` on signoff/twins_study.toml, signoff/twins_extracted_study.toml and
-signoff/elt_study.toml for each ELT method. It records the last line of each step with the SHA-256 hashes of the
-libraries that signoff judged, and writes reports/study.md last, so that the report quotes that record. Every
-step runs, and the target fails at the end if any did.
+`make signoff-study` is CI's main stage. It runs the whole study, then the capacitance rerun, the playback, the
+midpoint sweep and the Yosys mapping of every method, the disable check and the device table on that build, and
+`signoff run` on every configuration. It records each step's time and last line with the SHA-256 hashes of the
+libraries that signoff judged in build/signoff/study-run.txt, and writes reports/study.md last, so that the report
+quotes that record. Every step runs, and the target fails at the end if any did.
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
 prints that list. The capacitance playback at unseen points and the midpoint sweep run in CI and fail it on any
@@ -138,11 +135,8 @@ that half judges the written file, and the 36 points are simulated afresh.
 
 ## 5 Checks
 
-CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the unit ELT and builds the sample
-(`make sample`), runs the capacitance rerun (`make rerun`), the capacitance playback (`make playback`), the
-midpoint sweep of the written tables (`make sweep`), the disable check (`make disable`), Yosys mapping with each method's library (`make map`) and
-the device table with split's terminal benches (`make device`, which fails on a miss), and runs `signoff run` on each configuration (`make signoff`), then prints
-signoff/pending and the wall time of each stage.
+CI (`.ci/run`) installs what it uses, runs `make test` and `make signoff-study` (section 3), then prints the
+record of each step, signoff/pending and the wall time of each stage.
 
 Yosys maps with ABC's classic mapper (`abc -liberty LIB -script +strash;dch,-f;map;topo`). ABC's default
 script runs the `&nf` mapper, which ends on signal 11 ("ABC failed with status B") when the library holds no
@@ -153,12 +147,10 @@ SAT in Yosys.
 | Configuration | Cells | Reference |
 |---|---|---|
 | signoff/twins.toml | the six twins from the kit's SPICE | kit median error at most 25 % |
-| signoff/twins_extracted.toml | the four twins that CI builds extracted from the kit's layout (ebufn_1 left out of the library) | kit median error at most 10 % |
+| signoff/twins_extracted.toml | the six twins extracted from the kit's layout (ebufn_1 left out of the library) | kit median error at most 10 % |
 | signoff/elt.toml | the six ELT cells in eq1, with the planted faults | transistor runs only, no kit table |
-| signoff/elt_methods.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | elt_inv_x1, elt_nand2, elt_nor2 | transistor runs only, no kit table |
+| signoff/elt_methods.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | the six ELT cells in that method | transistor runs only, no kit table |
 | signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
-| signoff/twins_study.toml, signoff/twins_extracted_study.toml | the six twins of the study build, plain and extracted (`make signoff-study` only) | kit median error at most 25 % and 10 % |
-| signoff/elt_study.toml (`-D method=` each of the five) | the six ELT cells of the study build (`make signoff-study` only) | transistor runs only, no kit table |
 
 The four planted faults of the specification sit in signoff/elt.toml and are patches in tests/faults. The
 enable-swap fault is caught by the capacitance playback, whose command the entry runs.
@@ -171,8 +163,8 @@ sections 3 and 13). The device figures per method and split's terminal benches a
 ## 6 The study
 
 `mlp study --kit sky130A` (or `make study`) characterises the six ELT cells in eq1, eq1fit, magic, perimeter
-and split and the six twins plain and extracted at tt, 42 cell and method pairs, into build/study. It prints a
-progress line per pair and the wall time of each, then writes reports/study.md with its figures in
+and split and the six twins plain and extracted at tt, 42 cell and method pairs, into build/. It prints a
+progress line per sizing round, the simulated points and busy seconds of each pair, then writes reports/study.md with its figures in
 reports/study/. Split is the reference (the eq1fit device with the drawn gate area and edges). Every figure is
 read back from the per-cell Liberty files, and each method is compared with split at the grid points that every
 method holds. A pair that fails is left out and listed, and the rest go on. The command exits 1 when any pair,
