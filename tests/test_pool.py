@@ -148,3 +148,19 @@ def test_points_on_a_reused_circuit_equal_fresh_loads_in_either_order(kit, tmp_p
         assert failed == {} and len(results) == 6, label
         found.append(json.dumps(results, sort_keys=True))
     assert found[0] == found[1] == found[2]
+
+
+def test_a_worker_is_replaced_after_its_loads_and_results_stay(kit, tmp_path, monkeypatch):
+    folder = tmp_path / "build"
+    job = _inv1_points(kit, folder, 3)
+    monkeypatch.setattr(spice, "LOADS_PER_WORKER", 2)
+    # each job on a circuit of its own, so every job loads
+    jobs = [spice.Job(f"fresh/{index}", point.deck, [point], job.measure, job.probes)
+            for index, point in enumerate(job.points)]
+    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 1) as engine:
+        results, failed = engine.run(jobs)
+        replaced = len(engine._retired)
+    with spice.Engine(folder / "run-one", spice.Cache(folder / "cache-one"), 1) as engine:
+        expected, _ = engine.run([job])
+    assert failed == {} and replaced == 1
+    assert json.dumps(results, sort_keys=True) == json.dumps(expected, sort_keys=True)

@@ -31,6 +31,9 @@ MAX_POINTS = 50000          # time points of one transient; inv_4 at 10 ps and i
 MAX_EXTENSIONS = 3          # doublings of the stop time before a run fails
 MAX_REFINEMENTS = 2         # reruns with a finer step asked for by the measurement
 MAX_NUDGES = 1              # reruns 0.1 % longer after ngspice fails on its last step
+LOADS_PER_WORKER = 10       # circuit loads before a worker is replaced; in one libngspice process each
+                            # load takes longer than the last (elt_nand2: 0.36 s first, 1.3 s at the 20th,
+                            # 3.5 s at the 40th)
 
 
 class SpiceError(RuntimeError):
@@ -424,6 +427,7 @@ class _Worker:
     connection: object
     circuit: str | None = None        # the circuit its ngspice holds, as far as this side knows
     job: tuple | None = None          # (task, job) it runs
+    loads: int = 0
 
 
 def drive(engine, steps):
@@ -454,6 +458,7 @@ class Engine:
         self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
         self.stats: list[dict] = []
         self._workers: list[_Worker] = []
+        self._retired: list[_Worker] = []
         self._context = multiprocessing.get_context("fork")
 
     # -----------------------------------------------------------------------
@@ -472,6 +477,10 @@ class Engine:
             self._workers.append(self._start(len(self._workers) + 1))
 
     def close(self) -> None:
+        for worker in self._retired:
+            worker.process.join()
+            worker.connection.close()
+        self._retired = []
         for worker in self._workers:
             try:
                 worker.connection.send(None)
@@ -642,6 +651,10 @@ class Engine:
                         continue
                     report = self._lost(worker, job)
                 worker.job = None
+                if report.get("load_seconds"):
+                    worker.loads += 1
+                    if worker.loads >= LOADS_PER_WORKER:
+                        self._replace(worker)
                 self._deliver(task, job, report)
                 counts["done"] += len(job.points)
                 counts["reports"] += 1
@@ -657,6 +670,17 @@ class Engine:
                              f"{sum(item.done for item in tasks.values())}/{len(tasks)} done"
                              + (f"; in flight: {', '.join(flight)}" if flight else ""))
         return tasks
+
+    def _replace(self, worker: _Worker) -> None:
+        """A fresh worker in place of one that has loaded LOADS_PER_WORKER circuits."""
+        worker.connection.send(None)
+        for old in list(self._retired):
+            old.process.join(timeout=0)
+            if old.process.exitcode is not None:
+                old.connection.close()
+                self._retired.remove(old)
+        self._retired.append(worker)
+        self._workers[self._workers.index(worker)] = self._start(worker.number)
 
     def _lost(self, worker: _Worker, job: Job) -> dict:
         """A report that fails every point of a worker that died, and a new worker in its place."""
