@@ -1503,3 +1503,39 @@ The enclosed gate costs 1.79 to 2.83 times the plain twin's input capacitance in
 the extracted twin's. Signoff's kit median over the study's twins is 9.54 % plain (PASS) and 7.39 % extracted
 over the five twins in its library. The project's own per-edge figures and their drive and self-load parts are
 in reports/study.md, section 3.
+
+16 Findings of the step of the whole study in CI
+================================================
+
+The step brings every cell of every method into CI. The cells are listed once in cells/study.toml, CI runs
+make signoff-study on one build folder (build/), and the 42 cell and method pairs run on one pool of workers.
+The findings below were measured while the step was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Measured or read
+     - Status
+   * - Circuit loads slow down in a long-lived worker
+     - The pool keeps its workers for the whole run, so one libngspice process loads hundreds of testbenches.
+       Loading elt_nand2's two arc benches in turn in one process took 0.36 s at the first load, 1.32 s at
+       the 20th and 3.47 s at the 40th, while the transient itself stayed at 80 to 190 ms. The first pooled
+       study ran at about 6 points a second after 20 minutes, against 44 in the study of commit 1ebb87c, whose
+       workers lived for one request each. This is design review B1 again, for testbenches that carry the
+       section's includes rather than a .lib.
+     - Fixed: a worker is replaced after ten loads (spice.LOADS_PER_WORKER), with a test that the results of
+       a replaced worker equal those of one that was not.
+   * - A loaded testbench serves every point of its edge
+     - Every point sets its ramp and load by alter, so the circuit that a job loads is rendered at a fixed ramp
+       (100 ps) and load (1 fF). On 15 points each of elt_ebufn in split and mux2_1 plain, runs on a reused
+       circuit, in either order, gave results equal to the last digit with runs on freshly loaded decks.
+     - Kept, with tests/test_pool.py::test_points_on_a_reused_circuit_equal_fresh_loads_in_either_order.
+   * - The capacitance rerun of elt_ebufn in split (section 15)
+     - Every deck now carries xmu 0.45, at which the stalled rerun deck ends. On 13 points of elt_nand2 in eq1,
+       xmu 0.45 and 0.49 took 87 and 93 ms a point.
+     - Fixed in the decks; the whole study and its checks on xmu 0.45 are in the closing note of the step.
+   * - disable.py and playback.py imported each other
+     - The Liberty table reading that both use is in tables.py, which imports neither.
+     - Fixed.

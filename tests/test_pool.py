@@ -164,3 +164,26 @@ def test_a_worker_is_replaced_after_its_loads_and_results_stay(kit, tmp_path, mo
         expected, _ = engine.run([job])
     assert failed == {} and replaced == 1
     assert json.dumps(results, sort_keys=True) == json.dumps(expected, sort_keys=True)
+
+
+def test_a_task_after_another_starts_once_that_one_has_ended(kit, tmp_path):
+    folder = tmp_path / "build"
+    good = _inv1_points(kit, folder, 2)
+    ended = []
+
+    def twin():
+        found = yield [good]
+        return len(found[0])
+
+    def elt():
+        # started only once the twin's task has ended, as a three-state cell's disable check needs
+        assert ended == ["twin"]
+        return "started after"
+        yield
+
+    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2) as engine:
+        tasks = engine.drive({"elt": elt(), "twin": twin()}, after={"elt": ["twin"]},
+                             finished=lambda name, task: ended.append(name))
+    assert tasks["twin"].value == 2
+    assert tasks["elt"].error is None and tasks["elt"].value == "started after"
+    assert ended == ["twin", "elt"]

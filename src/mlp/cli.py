@@ -322,13 +322,22 @@ def _characterise(kit: kits.Kit, pairs: list[tuple[str, cells.Cell]], corner_nam
             _print(f"  {name}: {line}")
         steps[(method, cell.name)] = sweep.characterise_steps(kit, cell, method, corner_name, BUILD, engine.jobs,
                                                               progress=progress)
-    tasks = engine.drive({f"{cell} {method}": generator for (method, cell), generator in steps.items()},
-                         progress=lambda line: _print(f"pool: {line}"))
+    # a three-state cell's disable check reads its twin's plain measurements, so it starts after them
+    names = {(method, cell.name): f"{cell.name} {method}" for method, cell in pairs}
+    after = {names[(method, cell.name)]: [names[("plain", cell.twin)]] for method, cell in pairs
+             if cell.three_state and method != "plain" and ("plain", cell.twin) in names}
+
+    def finished(name, task):
+        if task.error is None:
+            char.save(task.value, BUILD)
+
+    tasks = engine.drive({names[key]: generator for key, generator in steps.items()},
+                         progress=lambda line: _print(f"pool: {line}"), after=after, finished=finished)
     failures = {}
     for (method, name), task in zip(steps, tasks.values()):
         points, busy = engine.busy(task.reports)
         if task.error is None:
-            path = char.save(task.value, BUILD)
+            path = char.measurement_path(BUILD, corner_name, method, name)
             _print(f"measured {name} {method} {corner_name}: {points} points simulated in {busy:.1f} busy seconds, "
                    f"{path}")
             _print(f"  engine: {engine.summary(task.reports)}")

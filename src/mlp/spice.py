@@ -555,12 +555,14 @@ class Engine:
             raise task.error
         return task.value
 
-    def drive(self, steps: dict, progress=None) -> dict[str, Task]:
+    def drive(self, steps: dict, progress=None, after: dict | None = None, finished=None) -> dict[str, Task]:
         """Every task's requests on one set of workers, each task advanced as soon as its own request
         is back. A task that raises ends alone, with its error kept; the others go on. Tasks are
         ranked by the points of their first request, largest first, so that the longest run starts
-        first."""
+        first. A task named in `after` starts once the tasks it lists have ended, ahead of the others;
+        `finished(name, task)` is called as each task ends."""
         tasks = {name: Task(name, generator) for name, generator in steps.items()}
+        held = {name: list(names) for name, names in (after or {}).items() if name in tasks and names}
         queue: list[tuple[int, int]] = []
         by_circuit: dict[str, list[tuple[int, int]]] = {}
         queued: dict[int, tuple[Task, Job]] = {}
@@ -576,7 +578,16 @@ class Engine:
                 task.done, task.value = True, stop.value
             except Exception as error:  # the caller decides which errors fail a task and which a run
                 task.done, task.error = True, error
+            ended(task)
             return None
+
+        def ended(task: Task) -> None:
+            if finished:
+                finished(task.name, task)
+            for name in [name for name, names in held.items() if all(tasks[other].done for other in names)]:
+                del held[name]
+                tasks[name].rank = -1
+                submit(tasks[name], advance(tasks[name], None))
 
         def submit(task: Task, jobs: list[Job] | None) -> None:
             """Queue a request's uncached points; a request served whole from the cache is answered
@@ -616,8 +627,10 @@ class Engine:
         # first requests, then the ranks
         first = {}
         for task in tasks.values():
-            first[task.name] = advance(task, None)
-        order = sorted(tasks.values(), key=lambda task: -sum(len(job.points) for job in first[task.name] or []))
+            if task.name not in held:
+                first[task.name] = advance(task, None)
+        order = sorted((task for task in tasks.values() if task.name in first),
+                       key=lambda task: -sum(len(job.points) for job in first[task.name] or []))
         for rank, task in enumerate(order):
             task.rank = rank
         for task in order:
