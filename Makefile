@@ -108,6 +108,8 @@ signoff-study: setup
 	    echo "$$name (exit $$code, $$((SECONDS - start)) s): $$(tail -n 1 build/signoff/last.out)" >> $(RECORD).new; \
 	    [ $$code = 0 ] || status=1; \
 	}; \
+	record "mlp layout" $(RUN) layout --corner $(CORNER); \
+	record "mlp extract" $(RUN) extract --corner $(CORNER); \
 	record "mlp study" $(RUN) study --kit sky130A --corner $(CORNER); \
 	for method in $(METHODS); do \
 	    record "mlp rerun --method $$method" $(RUN) rerun --method $$method --corner $(CORNER); \
