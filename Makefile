@@ -10,7 +10,7 @@ MLP     := PYTHONPATH=src $(PYTHON) -m mlp.cli
 METHOD  ?= eq1
 CORNER  ?= tt
 
-.PHONY: setup study test layout device extract-twins rerun playback sweep disable map netlist lib signoff signoff-study clean
+.PHONY: setup study test layout device extract-twins rerun playback sweep disable map path netlist lib signoff signoff-study clean
 
 $(VENV)/done: pyproject.toml
 	/usr/bin/python3.13 -m venv $(VENV)
@@ -76,6 +76,10 @@ map:
 	    $(MLP) map --method $$method --corner $(CORNER) || status=1; \
 	done; exit $$status
 
+# timed paths: OpenSTA with SPEF and SDF against ngspice, every ELT method and the plain twins
+path:
+	$(MLP) path --corner $(CORNER)
+
 netlist:
 	$(MLP) netlist --method $(METHOD) --corner $(CORNER)
 
@@ -117,6 +121,7 @@ signoff-study: setup
 	    record "mlp sweep --method $$method" $(RUN) sweep --method $$method --corner $(CORNER); \
 	    record "mlp map --method $$method" $(RUN) map --method $$method --corner $(CORNER); \
 	done; \
+	record "mlp path" $(RUN) path --corner $(CORNER) --report reports; \
 	record "mlp disable" $(RUN) disable --corner $(CORNER); \
 	record "mlp device" $(RUN) device --corner $(CORNER); \
 	record "signoff run signoff/twins.toml" signoff run signoff/twins.toml; \

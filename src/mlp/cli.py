@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from mlp import (bins, cells, char, checks, device, disable, extract, extracted, geometry, kit as kits, layout, liberty,
-                 mapping, playback, spice, study, sweep, tables)
+                 mapping, paths, playback, spice, sta, study, sweep, tables, wires)
 from mlp.measure import CREEP, WINDOW
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
@@ -586,6 +586,59 @@ def command_map(args) -> int:
 
 
 # ---------------------------------------------------------------------------
+# mlp path
+# ---------------------------------------------------------------------------
+
+PATH_METHODS = cells.METHODS + paths.TWIN_METHODS
+
+
+def command_path(args) -> int:
+    kit = kits.Kit.open(args.kit)
+    methods = [args.method] if args.method else list(PATH_METHODS)
+    for method in methods:
+        if method not in PATH_METHODS:
+            raise cells.CellError(f"no timed path in method {method!r}; methods: {', '.join(PATH_METHODS)}")
+    found = paths.designs()
+    names = args.design or list(found)
+    for name in names:
+        if name not in found:
+            raise paths.PathError(f"no design {name!r} in {paths.PATHS_FILE}; designs: {', '.join(found)}")
+    pending = paths.pending_rows()
+    engine = _engine(args)
+    started = time.perf_counter()
+    results, failures = [], []
+    for name in names:
+        for method in methods:
+            try:
+                result = paths.time_design(kit, found[name], method, args.corner, BUILD, engine)
+            except (paths.PathError, sta.StaError, wires.WireError, mapping.MappingError, tables.TableError,
+                    cells.CellError, spice.SpiceError) as error:
+                failures.append(f"{name} {method}: {error}")
+                _print(f"FAILED path {name} {method}: {error}")
+                continue
+            results.append(result)
+            lines, missed = paths.verdicts(result, pending)
+            failures += missed
+            for line in lines:
+                _print(line)
+    _print(f"timed {len(results)} design-method pairs in {time.perf_counter() - started:.1f} s; "
+           f"{engine.summary()}")
+    if args.report and results:
+        folder = Path(args.report)
+        folder.mkdir(parents=True, exist_ok=True)
+        run = f"mlp path --corner {args.corner} at commit {_commit()}"
+        (folder / "paths.md").write_text(paths.report_text(results, run))
+        _print(f"wrote {folder / 'paths.md'}")
+    if failures:
+        _print(f"{len(failures)} path checks failed:")
+        for failure in failures:
+            _print(f"  {failure}")
+        return 1
+    _print(f"every path within {paths.BOUND:.0%} of ngspice and every stage alone within its tables")
+    return 0
+
+
+# ---------------------------------------------------------------------------
 # mlp disable
 # ---------------------------------------------------------------------------
 
@@ -692,6 +745,12 @@ def parser() -> argparse.ArgumentParser:
     sub = commands.add_parser("map", help="Yosys mapping with the method's library, and each per-cell file read")
     common(sub, many=True)
     sub.set_defaults(run=command_map)
+    sub = commands.add_parser("path", help="timed paths: OpenSTA with SPEF and SDF against ngspice")
+    common(sub, method=False)
+    sub.add_argument("--method", default=None, help="one method (default every ELT method and plain)")
+    sub.add_argument("--design", action="append", help="a design of cells/paths.toml (default every one)")
+    sub.add_argument("--report", default=None, help="folder of paths.md")
+    sub.set_defaults(run=command_path)
     sub = commands.add_parser("study", help="every cell, pin and method, the verdict against split and the report")
     common(sub, method=False)
     sub.add_argument("--build", default=None, help="build folder (default $MLP_BUILD, else build)")
@@ -709,7 +768,8 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     except (char.CharError, spice.SpiceError, checks.CheckError, extract.ExtractError,
             extracted.ExtractedError, device.DeviceError, bins.BinError, tables.TableError,
-            sweep.SweepError, mapping.MappingError, disable.DisableError) as error:
+            sweep.SweepError, mapping.MappingError, disable.DisableError, paths.PathError, sta.StaError,
+            wires.WireError) as error:
         print(f"mlp: failed: {error}", file=sys.stderr)
         return 1
     finally:

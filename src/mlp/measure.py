@@ -218,3 +218,52 @@ def device(waves: dict, settle: dict) -> dict | None:
     if not abs(final - earlier) < DEVICE_SETTLED * final:
         return None
     return {figure: float(final)}
+
+
+# ---------------------------------------------------------------------------
+# path measurement
+# ---------------------------------------------------------------------------
+
+def path(waves: dict, settle: dict) -> dict | None:
+    """Arrival and transition at every pin of a timed path, and the charge into each sensed pin.
+
+    settle holds vdd, the header's thresholds as fractions, slew_derate, `pins` (probe name and
+    whether it rises, in path order) and `senses` (probe of the pin's voltage, probe of its
+    current, and the probe of the driving pin whose threshold crossing ends the charge).
+    None asks for a longer run: a pin that has not yet reached its far slew threshold. A pin that
+    has not switched by `longest` fails.
+    """
+    time = waves["time"]
+    vdd = settle["vdd"]
+    arrivals, transitions, steps = {}, {}, {}
+    for probe, rises in settle["pins"]:
+        edge = "rise" if rises else "fall"
+        wave = waves[probe]
+        near = settle["slew_lower"][edge] if rises else settle["slew_upper"][edge]
+        far = settle["slew_upper"][edge] if rises else settle["slew_lower"][edge]
+        t_near = crossing(time, wave, near * vdd, rises)
+        t_far = crossing(time, wave, far * vdd, rises, after=t_near or 0.0)
+        t_mid = crossing(time, wave, settle["output_threshold"][edge] * vdd, rises)
+        if None in (t_near, t_far, t_mid):
+            if time[-1] < settle["longest"]:
+                return None
+            raise MeasureError(f"{probe} never crosses its thresholds for a {edge} by {time[-1]:.4g} s "
+                               f"(from {wave[0]:.3f} V to {wave[-1]:.3f} V)")
+        arrivals[probe] = t_mid
+        transitions[probe] = (t_far - t_near) / settle["slew_derate"]
+        steps[probe] = int(np.count_nonzero((time > t_near) & (time < t_far))) + 1
+
+    # charge into each sensed input up to its driving pin's threshold crossing, over the pin's own swing
+    charges = {}
+    for voltage, current, driver in settle["senses"]:
+        end = arrivals[driver]
+        swing = float(np.interp(end, time, waves[voltage]) - waves[voltage][0])
+        if abs(swing) < 1e-3 * vdd:
+            raise MeasureError(f"{voltage} has not moved by {end:.4g} s")
+        charges[voltage] = charge_between(time, waves[current], float(time[0]), end) / swing
+
+    result = {"arrivals": arrivals, "transitions": transitions, "charges": charges}
+    fastest = min(steps, key=steps.get)
+    if steps[fastest] < EDGE_STEPS:
+        result["finer_tmax"] = transitions[fastest] * settle["slew_derate"] / (1.5 * EDGE_STEPS)
+    return result

@@ -1,0 +1,36 @@
+module sta_chain (a, y);
+  input a;
+  output y;
+  wire [28:0] n;
+
+  sky130_fd_sc_hd__inv_1 u0 (.A(a), .Y(n[0]));
+  sky130_fd_sc_hd__inv_1 u1 (.A(n[0]), .Y(n[1]));
+  sky130_fd_sc_hd__inv_1 u2 (.A(n[1]), .Y(n[2]));
+  sky130_fd_sc_hd__inv_1 u3 (.A(n[2]), .Y(n[3]));
+  sky130_fd_sc_hd__inv_1 u4 (.A(n[3]), .Y(n[4]));
+  sky130_fd_sc_hd__inv_1 u5 (.A(n[4]), .Y(n[5]));
+  sky130_fd_sc_hd__inv_1 u6 (.A(n[5]), .Y(n[6]));
+  sky130_fd_sc_hd__inv_1 u7 (.A(n[6]), .Y(n[7]));
+  sky130_fd_sc_hd__inv_1 u8 (.A(n[7]), .Y(n[8]));
+  sky130_fd_sc_hd__inv_1 u9 (.A(n[8]), .Y(n[9]));
+  sky130_fd_sc_hd__inv_1 u10 (.A(n[9]), .Y(n[10]));
+  sky130_fd_sc_hd__inv_1 u11 (.A(n[10]), .Y(n[11]));
+  sky130_fd_sc_hd__inv_1 u12 (.A(n[11]), .Y(n[12]));
+  sky130_fd_sc_hd__inv_1 u13 (.A(n[12]), .Y(n[13]));
+  sky130_fd_sc_hd__inv_1 u14 (.A(n[13]), .Y(n[14]));
+  sky130_fd_sc_hd__inv_1 u15 (.A(n[14]), .Y(n[15]));
+  sky130_fd_sc_hd__inv_1 u16 (.A(n[15]), .Y(n[16]));
+  sky130_fd_sc_hd__inv_1 u17 (.A(n[16]), .Y(n[17]));
+  sky130_fd_sc_hd__inv_1 u18 (.A(n[17]), .Y(n[18]));
+  sky130_fd_sc_hd__inv_1 u19 (.A(n[18]), .Y(n[19]));
+  sky130_fd_sc_hd__inv_1 u20 (.A(n[19]), .Y(n[20]));
+  sky130_fd_sc_hd__inv_1 u21 (.A(n[20]), .Y(n[21]));
+  sky130_fd_sc_hd__inv_1 u22 (.A(n[21]), .Y(n[22]));
+  sky130_fd_sc_hd__inv_1 u23 (.A(n[22]), .Y(n[23]));
+  sky130_fd_sc_hd__inv_1 u24 (.A(n[23]), .Y(n[24]));
+  sky130_fd_sc_hd__inv_1 u25 (.A(n[24]), .Y(n[25]));
+  sky130_fd_sc_hd__inv_1 u26 (.A(n[25]), .Y(n[26]));
+  sky130_fd_sc_hd__inv_1 u27 (.A(n[26]), .Y(n[27]));
+  sky130_fd_sc_hd__inv_1 u28 (.A(n[27]), .Y(n[28]));
+  sky130_fd_sc_hd__inv_1 u29 (.A(n[28]), .Y(y));
+endmodule

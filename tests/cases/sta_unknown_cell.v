@@ -1,0 +1,8 @@
+module sta_unknown_cell (a, y);
+  input a;
+  output y;
+  wire n1;
+
+  sky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n1));
+  mlp_absent_cell u2 (.A(n1), .Y(y));
+endmodule

@@ -1,0 +1,13 @@
+UNITS
+  CAPACITANCE PICOFARADS 1 ;
+  RESISTANCE OHMS 1 ;
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+LAYER met1
+  TYPE ROUTING ;
+  WIDTH 0.14 ;
+  EDGECAPACITANCE 40.567E-6.1 ;
+  CAPACITANCE CPERSQDIST 25.7784E-6 ;
+  RESISTANCE RPERSQ 0.125 ;
+END met1

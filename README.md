@@ -48,6 +48,7 @@ on a failed simulation, for which nothing is written.
 | `mlp sweep --method METHOD [--cell CELL ...]` | every written delay and transition table against direct runs at the middle of every interval (5 % or 2 ps); prints the worst midpoint per table |
 | `mlp disable [--cell TWIN ...]` | the plain twin's disable tables against the kit's (25 % median), one point per table against a second simulation (0.5 %), and the disable arcs that every written library leaves out |
 | `mlp map --method METHOD [--cell CELL ...]` | Yosys maps tests/cases/map_design.v with the method's library, checks the cells used and proves the netlist equal to the design, then reads each per-cell file under a one-instance design |
+| `mlp path [--method METHOD] [--design NAME] [--report DIR]` | times the designs of cells/paths.toml (the ten-stage chain and the mapped design) with each method's library in OpenSTA, with the project's SPEF and SDF, against ngspice on the same path (10 % per path and launch), each stage alone against its own tables (5 % or 2 ps), the SDF read back (1 ps), two capacitance variants and, on the twins, the kit's own Liberty; exits 1 on a miss |
 | `mlp netlist --method METHOD` | writes the cell netlists of one method only |
 | `--cell CELL` (rerun, playback, sweep, map, disable, netlist) | the named cells in place of every cell of the method in cells/study.toml |
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
@@ -102,16 +103,17 @@ passes 25 % leaves the disable arcs of the twin and of every ELT cell built on i
 and each stands in signoff/pending with both tables' errors. `make disable` in CI fails when a written library
 keeps arcs that the check leaves out, when a row is missing, or when a point misses its second simulation.
 
-`make signoff-study` is CI's main stage. It runs the whole study, then the capacitance rerun, the playback, the
-midpoint sweep and the Yosys mapping of every method, the disable check and the device table on that build, and
+`make signoff-study` is CI's main stage. It draws and extracts the unit ELT, runs the whole study, then the
+capacitance rerun, the playback, the midpoint sweep and the Yosys mapping of every method, the timed paths, the
+disable check and the device table on that build, and
 `signoff run` on every configuration. It records each step's time and last line with the SHA-256 hashes of the
 libraries that signoff judged in build/signoff/study-run.txt, and writes reports/study.md last, so that the report
 quotes that record. Every step runs, and the target fails at the end if any did.
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
 prints that list. The capacitance playback at unseen points and the midpoint sweep run in CI and fail it on any
-miss. The accuracy gate of a later step (the timed path) is not built yet. No accuracy gate stands on that list,
-because each fails CI when missed from the step that builds it. The design is in doc/, with the review table in doc/design_review.rst.
+miss, and so do the timed paths (section 7). No accuracy gate stands on that list, because each fails CI when
+missed. The design is in doc/, with the review table in doc/design_review.rst.
 
 ## 4 Grids
 
