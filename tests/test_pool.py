@@ -187,3 +187,28 @@ def test_a_task_after_another_starts_once_that_one_has_ended(kit, tmp_path):
     assert tasks["twin"].value == 2
     assert tasks["elt"].error is None and tasks["elt"].value == "started after"
     assert ended == ["twin", "elt"]
+
+
+def test_several_tasks_after_one_that_end_at_once_each_run_once(kit, tmp_path):
+    """Waiting tasks served whole from the cache end inside their own start; each runs once, none is lost."""
+    folder = tmp_path / "build"
+    good = _inv1_points(kit, folder, 2)
+    started = []
+
+    def twin():
+        found = yield [good]
+        return len(found[0])
+
+    def elt(name):
+        started.append(name)
+        return name
+        yield
+
+    names = [f"elt_{number}" for number in range(4)]
+    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2) as engine:
+        for _ in range(2):      # the second drive finds the twin's points in the cache
+            started.clear()
+            tasks = engine.drive({"twin": twin()} | {name: elt(name) for name in names},
+                                 after={name: ["twin"] for name in names})
+            assert all(tasks[name].error is None and tasks[name].value == name for name in names)
+            assert sorted(started) == names

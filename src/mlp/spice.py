@@ -585,7 +585,10 @@ class Engine:
             if finished:
                 finished(task.name, task)
             for name in [name for name, names in held.items() if all(tasks[other].done for other in names)]:
-                del held[name]
+                # a task served whole from the cache ends inside submit, which releases its own waiters
+                # first, so a name of this list may already be gone
+                if held.pop(name, None) is None:
+                    continue
                 tasks[name].rank = -1
                 submit(tasks[name], advance(tasks[name], None))
 
