@@ -1539,3 +1539,65 @@ The findings below were measured while the step was built.
    * - disable.py and playback.py imported each other
      - The Liberty table reading that both use is in tables.py, which imports neither.
      - Fixed.
+   * - A clean-clone CI of the whole study
+     - make signoff-study at commit 1aa3c8f on this machine (8 workers): the study took 1,309 s, with 78,070
+       points in 8,003 busy seconds (wall time against busy seconds over the workers 1.31), and every library's
+       SHA-256 hash equalled the one that the project's CI printed for commit 0117e77. That CI run failed on
+       [[rebuilt]] (libs/ still held the sample) and on the unit ELT's pex item, because make signoff-study drew
+       no unit ELT.
+     - Fixed: libs/ holds the whole study's libraries, and make signoff-study runs mlp layout and mlp extract
+       first. .ci/run prints the step record and the pending list when the study stage fails.
+
+
+17 Findings of the timed-path step
+==================================
+
+The step times the ten-stage chain and the mapped design with every ELT method's library and the plain twins'
+in OpenSTA, with the project's SPEF, and simulates the same paths in ngspice. The table below gives what the
+review of 2026-12-24 asked of this step (E1, E2, E4 and E5 of that review) and what was found while it was
+built, with figures from ``mlp path --corner tt`` on the build of make signoff-study at commit 1aa3c8f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Measured or read
+     - Status
+   * - E1: side inputs at the recorded states
+     - elt_mux2 S and mux2_1 S have two timing groups, positive and negative unate, each with its own slowest
+       state (A0=0 A1=1 and A0=1 A1=0). Keyed by pin alone, the second group's state was applied to a
+       positive-unate path and u4's output rose where OpenSTA's fell, so ngspice never crossed. The states are
+       now keyed by pin and by the pair of input and output edges.
+     - Built. tests/test_paths.py::test_the_mux2_states_are_those_of_its_liberty_comments and the chain in
+       every method.
+   * - E2: an enabled three-state driver's own Z capacitance
+     - ``set_load -subtract_pin_load`` on a net makes its value the net's whole load, lumped, in place of its
+       SPEF, and OpenSTA refuses -rise and -fall on a net (Warning 466). Each launch therefore gets its own SDC,
+       whose value is the sinks' written capacitance for that launch's edge and the net's wire. The eq1 chain is
+       +2.46 % and +2.50 % with it, +6.36 % and +5.71 % without it; elt_ebufn's stage is +3.5 %.
+     - Built, and stated in the README. tests/test_paths.py::test_the_three_state_net_load_leaves_out_the_drivers_own_capacitance
+       holds the value against a hand sum.
+   * - E4: the load part and the capacitance a timer should use
+     - Every stage alone on OpenSTA's load of its net lies within 1.05 % of its own tables, and up to 17.0 ps
+       slower than in the chain (eq1 u3, elt_nor2 into elt_mux2 S). With the ramp-window charge as each pin's
+       scalar the ELT chains lie within +0.7 to +1.3 %, with the chain charge to the driver's 50 % crossing
+       within −0.2 to −2.2 %, and with the written scalar within +2.0 to +2.6 %.
+     - Reported in reports/paths.md and the README, not gated beyond the 10 % path bound.
+   * - E5: SDF with four digits, read back
+     - The rise launches and the mapped design read back within 0.3 ps. The chain's fall launch misses by 7.4
+       to 27.2 ps: OpenSTA 3.1 writes the two S to X arcs of each mux2 as two ``IOPATH S X`` entries without
+       COND, and read_sdf puts one of them on both arcs. The kit's mux2_1 has the same two groups.
+     - Open: study:format:sdf stands in signoff/pending until arcs with ``when`` and ``sdf_cond`` are written.
+       tests/test_sta.py holds the read-back of a 30-stage inverter chain (0.1 ps at four digits, 1.9 ps at
+       three); tests/test_paths.py lists the chain's fall launch as a miss.
+   * - The kit's written capacitance read by kit.cell_pin_capacitance
+     - The function reads a pin group only up to its first closing brace, so it misses a figure written after
+       a nested group (nand2_1 A has no rise_capacitance by it). The timed paths read the kit's scalars with
+       tables.read_scalars. checks.py still reads the project's own libraries with it, where the three figures
+       precede every nested group.
+     - Left; named in the closing note of the step.
+   * - The unit ELT's contacts on the grid (the fault draw of 2026-12-24)
+     - A rule value whose half lies off the 5 nm grid (licon 0.175 µm, guard_width 0.295 µm) was drawn with 142
+       and 89 coordinates off the grid, without an error.
+     - Fixed: the generator refuses such a table. tests/test_tap_contacts.py and tests/test_fault_draw.py.

@@ -199,3 +199,62 @@ while elt_mux2's output falls 1.75 to 1.78 times slower, and the rises stay with
 rest), which stands in signoff/pending. Every check passed but one: the capacitance rerun of elt_ebufn in split,
 whose separate ngspice run at the 10 ps slew and a step of 0.083 ps still stalls with the damped trapezoidal rule
 (doc/design_review.rst, section 15). The target therefore ends with a failure until that run is repaired.
+
+## 7 Timed paths
+
+`mlp path` (in `make signoff-study`) times two designs in every ELT method and on the plain twins. The chain
+(cells/chain.v) runs through ten stages, one of each ELT cell kind and elt_mux2 through S and through A0, with
+off-path loads that give a fanout of two or three at five stages. The twins' chain is the same netlist with the
+twin cells. The mapped design is tests/cases/map_design.v mapped by Yosys with the method's library, and its path
+is the worst that OpenSTA reports. cells/paths.toml gives each design's wire rule with its reason and the SDC's
+input transition (0.1 ns) and output load (5 fF).
+
+Every net is wired as a star of met1 branches, 20 µm from the driver to each sink, one π section each. R and C per
+µm are read from the kit's nominal tech LEF at met1's minimum width of 0.14 µm (0.893 Ω/µm and 0.0847 fF/µm). The
+project writes these wires as SPEF for OpenSTA and as the same R and C in the ngspice deck. OpenSTA reads the
+library, the Verilog, the SPEF and the SDC, reports both launch edges, and writes SDF with four digits, which a
+fresh run reads back. Any OpenSTA warning or error fails the command.
+
+ngspice simulates the same path on transistors: every instance on and off the path as its method's netlist, the
+launch as a ramp by the library's thresholds at the SDC's transition. Each side input of a stage sits, from a DC
+source, at the state that the library's comment records as the slowest for that arc and pair of edges, because a
+table without `when` holds that state only. An off-path load's other inputs sit at the state of its written
+capacitance. Each stage's arrival and transition are read at the library's thresholds.
+
+An enabled three-state output carries its driver-off capacitance as the `capacitance` of Z, and OpenSTA adds it
+to the load of Z's own net, while the driven tables were measured with that capacitance inside the cell. Time
+these cells with `set_load -subtract_pin_load C [get_nets NET]` on every net that an enabled three-state output
+drives, where C is the net's real load in the library's unit (the sinks' written capacitance and the wire). OpenSTA
+then takes C as the net's whole load, lumped, in place of its SPEF, so that net loses its wire resistance (18 Ω a
+branch here). The report gives each path both ways.
+
+The table below gives the chain's error against ngspice from `mlp path --corner tt` at the commit that
+reports/paths.md names. The bound is 10 % per path and launch edge, and it fails CI when missed.
+
+| Method | Rise launch | Fall launch | Z capacitance kept | Mapped design |
+|---|---|---|---|---|
+| eq1 | +2.46 % | +2.50 % | +6.36 %, +5.71 % | +3.19 %, +2.09 % |
+| eq1fit | +2.47 % | +2.51 % | +6.36 %, +5.72 % | +3.19 %, +2.09 % |
+| magic | +2.55 % | +2.62 % | +6.50 %, +5.88 % | +3.46 %, +2.26 % |
+| perimeter | +2.55 % | +2.62 % | +6.50 %, +5.88 % | +3.46 %, +2.26 % |
+| split | +2.06 % | +2.01 % | +5.93 %, +5.21 % | +2.84 %, +1.81 % |
+| plain twins | +0.93 % | +0.44 % | +3.80 %, +2.81 % | +1.12 %, +0.27 % |
+
+Each stage is also run alone on a capacitor equal to OpenSTA's load of its output net, at the transition that
+ngspice gave its input in the chain, and held to its own tables (5 % or 2 ps). All 20 chain stages and all mapped
+stages pass, within 1.05 %. A stage alone on its written load is up to 17 ps slower than the same stage in the
+chain (elt_nor2 driving elt_mux2 S and two off-path loads), which is the load part of the path error. Timed again
+with each pin's scalar replaced by its ramp-window charge from the receiver tables, the ELT chains lie within
++0.7 to +1.3 % of ngspice and the mapped design within ±0.7 %. With the charge each input drew in the chain up to
+its driver's 50 % crossing they lie within −0.2 to −2.2 %. For an enclosed gate the ramp-window charge is
+therefore the nearest capacitance for a timer in these runs, while on the plain twins the written settled
+capacitance is nearest (+0.3 to +1.1 %, against −1.3 to −3.0 % for the two variants). The kit's own Liberty on the
+same twins' chain is +23.6 % and +17.8 % off the project's ngspice run (not gated), the gap between the kit's
+tables and the device models on this machine.
+
+The SDF read back agrees within 0.3 ps on every rise launch and on the mapped design, but the chain's fall launch
+misses by 7.4 to 27.2 ps. elt_mux2 S and mux2_1 S have a positive and a negative timing group without `when`, as
+the kit's mux2_1 has, and OpenSTA 3.1 writes two `IOPATH S X` entries without a condition, so read_sdf puts one of
+them on both arcs. This stands in signoff/pending as study:format:sdf until per-state arcs with `when` and
+`sdf_cond` are written.
+
