@@ -121,6 +121,10 @@ def shapes(unit: geometry.UnitElt, rules: Rules) -> tuple[dict[str, kdb.Region],
     guard_space = nm(rules.guard_space, "guard_space")
     guard_width = nm(rules.guard_width, "guard_width")
     margin = nm(rules.implant_margin, "implant_margin")
+    # contacts and the ring are placed about their centre lines, so their halves must lie on the grid too
+    for name, value in (("licon", licon), ("guard_width", guard_width)):
+        if value % (2 * GRID):
+            raise LayoutError(f"{name} = {value / 1000:g} um: half of it is off the {GRID} nm grid")
 
     inner = d // 2
     outer = inner + lm
