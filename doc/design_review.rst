@@ -1592,11 +1592,11 @@ built, with figures from ``mlp path --corner tt`` on the build of make signoff-s
        tests/test_sta.py holds the read-back of a 30-stage inverter chain (0.1 ps at four digits, 1.9 ps at
        three); tests/test_paths.py lists the chain's fall launch as a miss.
    * - The kit's written capacitance read by kit.cell_pin_capacitance
-     - The function reads a pin group only up to its first closing brace, so it misses a figure written after
-       a nested group (nand2_1 A has no rise_capacitance by it). The timed paths read the kit's scalars with
-       tables.read_scalars. checks.py still reads the project's own libraries with it, where the three figures
-       precede every nested group.
-     - Left; named in the closing note of the step.
+     - The function read a pin group only up to its first closing brace, so it missed a figure written after
+       a nested group (nand2_1 A had no rise_capacitance by it). checks.py reads the project's own libraries
+       with it, where the three figures precede every nested group, so no check had read a wrong figure.
+     - Fixed: the pin's own attributes are read with its nested groups taken out.
+       tests/test_liberty_read.py::test_pin_capacitance_written_after_a_nested_group_is_read.
    * - The unit ELT's contacts on the grid (the fault draw of 2026-12-24)
      - A rule value whose half lies off the 5 nm grid (licon 0.175 µm, guard_width 0.295 µm) was drawn with 142
        and 89 coordinates off the grid, without an error.

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from mlp import char, liberty
+from mlp import char, kit as kits, liberty
 from mlp.kit import KitError
 
 
@@ -74,3 +74,14 @@ def test_two_senses_without_a_sense_fail(library):
 def test_unknown_sense_fails(library):
     with pytest.raises(KitError, match="0 receiver_capacitance1_rise tables related to S, sense non_unate"):
         liberty.read_table(library, "two_senses", "S", "receiver_capacitance1_rise", "non_unate")
+
+
+def test_pin_capacitance_written_after_a_nested_group_is_read(kit):
+    """The kit's nand2_1 A writes rise_capacitance after its internal_power group; it is read, not dropped."""
+    path = kit.liberty("tt")
+    text = kits.read_file(path)
+    block = kits._cell_block(text, "sky130_fd_sc_hd__nand2_1")
+    pin = kits.braced(block, re.search(r'\bpin\s*\(\s*"A"\s*\)', block).start())
+    assert pin.index("internal_power") < pin.index("rise_capacitance")
+    figures = kits.cell_pin_capacitance(path, "sky130_fd_sc_hd__nand2_1")["A"]
+    assert figures == {"capacitance": 0.002315, "rise_capacitance": 0.002375, "fall_capacitance": 0.002254}

@@ -275,9 +275,12 @@ def cell_index(path: Path, cell: str) -> tuple[list[float], list[float]]:
 def cell_pin_capacitance(path: Path, cell: str) -> dict[str, dict[str, float]]:
     block = _cell_block(read_file(path), cell)
     pins: dict[str, dict[str, float]] = {}
-    for match in re.finditer(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
-        rest = block[match.end():]
-        body = rest[:rest.find("}")]
+    for match in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
+        body = braced(block, match.start())
+        body = body[body.index("{") + 1:]
+        # the pin's own attributes: nested groups (timing, internal_power) may come before a figure
+        while (group := re.search(r"\b\w+\s*\([^()]*\)\s*\{", body)):
+            body = body[:group.start()] + body[group.start() + len(braced(body, group.start())):]
         figures = {}
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             found = re.search(rf"^\s*{key}\s*:\s*([0-9.Ee+-]+)\s*;", body, re.M)

@@ -3,7 +3,7 @@
 
 .lib {library} tt
 .temp 25
-.option reltol=1e-4 abstol=1e-14 vntol=1e-7 xmu=0.49
+.option reltol=1e-4 abstol=1e-14 vntol=1e-7 xmu=0.45
 
 xm1 nd ng ns 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 as=0.169 pd=1.82 ps=1.82
 vgate ng 0 dc 0
