@@ -212,3 +212,28 @@ def test_several_tasks_after_one_that_end_at_once_each_run_once(kit, tmp_path):
                                  after={name: ["twin"] for name in names})
             assert all(tasks[name].error is None and tasks[name].value == name for name in names)
             assert sorted(started) == names
+
+
+def test_a_task_after_one_that_failed_does_not_start_and_names_it(kit, tmp_path):
+    """A waiting task whose task failed ends unstarted, with an error that names the failed task."""
+    folder = tmp_path / "build"
+    started = []
+
+    def twin():
+        raise RuntimeError("no points")
+        yield
+
+    def elt():
+        started.append("elt")
+        return "ran"
+        yield
+
+    def other():
+        return "ran"
+        yield
+
+    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 1) as engine:
+        tasks = engine.drive({"twin": twin(), "elt": elt(), "other": other()}, after={"elt": ["twin"]})
+    assert started == []
+    assert "not started, because twin failed: no points" in str(tasks["elt"].error)
+    assert tasks["other"].error is None and tasks["other"].value == "ran"

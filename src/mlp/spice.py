@@ -589,6 +589,14 @@ class Engine:
                 # first, so a name of this list may already be gone
                 if held.pop(name, None) is None:
                     continue
+                failed = [other for other in (after or {})[name] if tasks[other].error is not None]
+                if failed:
+                    waiting = tasks[name]
+                    waiting.done = True
+                    waiting.error = RuntimeError(f"{name}: not started, because {failed[0]} failed: "
+                                                 f"{tasks[failed[0]].error}")
+                    ended(waiting)
+                    continue
                 tasks[name].rank = -1
                 submit(tasks[name], advance(tasks[name], None))
 
@@ -629,9 +637,8 @@ class Engine:
 
         # first requests, then the ranks
         first = {}
-        for task in tasks.values():
-            if task.name not in held:
-                first[task.name] = advance(task, None)
+        for task in [task for task in tasks.values() if task.name not in held]:
+            first[task.name] = advance(task, None)
         order = sorted((task for task in tasks.values() if task.name in first),
                        key=lambda task: -sum(len(job.points) for job in first[task.name] or []))
         for rank, task in enumerate(order):
