@@ -1601,3 +1601,9 @@ built, with figures from ``mlp path --corner tt`` on the build of make signoff-s
      - A rule value whose half lies off the 5 nm grid (licon 0.175 µm, guard_width 0.295 µm) was drawn with 142
        and 89 coordinates off the grid, without an error.
      - Fixed: the generator refuses such a table. tests/test_tap_contacts.py and tests/test_fault_draw.py.
+   * - The load-time test of design review B1 on a loaded machine
+     - On the clean-clone CI of commit ec59750 (8 cores, with other tests running beside it) the third load of
+       tests/test_engine.py took 0.534 s against 0.334 s for the first in wall time, past the test's 1.5 times.
+       In CPU seconds of the worker the three loads took 0.377, 0.377 and 0.373 s, and 0.435 to 0.493 s with
+       eight busy loops beside them.
+     - Fixed: spice.load_times gives CPU seconds, so the test judges ngspice's own work.

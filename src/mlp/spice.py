@@ -391,10 +391,13 @@ def _serve(connection, run_root: str, number: int) -> None:
 
 
 def load_times(circuits: list[str]) -> list[float]:
-    """Load several circuits in turn in this process's ngspice (the B1 test)."""
+    """CPU seconds of this process for each of several circuits loaded in turn in its ngspice (the B1
+    test). CPU time, not wall time, so that other processes on the machine do not move the figures."""
     times = []
     for circuit in circuits:
-        times.append(_load(circuit))
+        start = time.process_time()
+        _load(circuit)
+        times.append(time.process_time() - start)
         _ngspice.remove_circuit()
     return times
 
