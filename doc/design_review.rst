@@ -1555,7 +1555,7 @@ The findings below were measured while the step was built.
 The step times the ten-stage chain and the mapped design with every ELT method's library and the plain twins'
 in OpenSTA, with the project's SPEF, and simulates the same paths in ngspice. The table below gives what the
 review of 2026-12-24 asked of this step (E1, E2, E4 and E5 of that review) and what was found while it was
-built, with figures from ``mlp path --corner tt`` on the build of make signoff-study at commit 1aa3c8f.
+built, with figures from ``mlp path --corner tt`` on the build of make signoff-study at commit 1aa3c8f, equal to those of the clean-clone CI at commit 3612a51 (reports/paths.md).
 
 .. list-table::
    :header-rows: 1

@@ -174,16 +174,16 @@ library or figure misses, unless the miss already stands in signoff/pending. `ma
 the project's checks and signoff on the same build and writes the report last, so that it quotes the sign-off.
 
 The verdict below comes from the run that reports/study.md names (`mlp study` within `make signoff-study` at
-commit 1b0da19, corner tt). Each figure is the median absolute error against split over every figure of its
+commit 3612a51, corner tt). Each figure is the median absolute error against split over every figure of its
 kind. Every capacitance and fanout-delay error is negative.
 
 | Figures | eq1 | eq1fit | magic | perimeter | Nearest |
 |---|---|---|---|---|---|
-| settled pin capacitance (24) | 11.25 % | 11.03 % | 7.25 % | 7.24 % | magic = perimeter |
-| receiver tables (9,170 entries) | 15.11 % | 14.93 % | 11.01 % | 11.00 % | magic = perimeter |
-| delay (4,702 entries) | 1.63 % | 1.59 % | 2.42 % | 2.43 % | eq1 = eq1fit |
+| settled pin capacitance (24) | 11.25 % | 11.03 % | 7.24 % | 7.24 % | magic = perimeter |
+| receiver tables (9,170 entries) | 15.11 % | 14.92 % | 11.01 % | 11.00 % | magic = perimeter |
+| delay (4,702 entries) | 1.63 % | 1.58 % | 2.42 % | 2.42 % | eq1 = eq1fit |
 | slew (4,702 entries) | 0.78 % | 0.72 % | 1.58 % | 1.58 % | eq1 = eq1fit |
-| delay into four times its own pin (24) | 6.49 % | 6.38 % | 4.67 % | 4.67 % | magic = perimeter |
+| delay into four times its own pin (24) | 6.49 % | 6.38 % | 4.66 % | 4.66 % | magic = perimeter |
 
 Every method understates the pin capacitance of the drawn gate, because none of them carries the gate area
 outside W × L. Magic's W and the centre-line perimeter are the same to 0.01 %, and lie nearest. Split's drive is
@@ -194,11 +194,10 @@ order changes only on elt_mux2's delay, where magic and perimeter lie nearest. T
 NMOS makes the inverters, nand2 and nor2 fall 34 to 43 % faster than the plain twin at the reference point,
 while elt_mux2's output falls 1.75 to 1.78 times slower, and the rises stay within 20 %.
 
-`make signoff-study` at commit 1b0da19 signed off the plain twins and every ELT method (SIGNOFF PASS; kit median
-9.54 % plain), and left the extracted twins OPEN on the extracted ebufn_1 alone (kit median 7.39 % over the
-rest), which stands in signoff/pending. Every check passed but one: the capacitance rerun of elt_ebufn in split,
-whose separate ngspice run at the 10 ps slew and a step of 0.083 ps still stalls with the damped trapezoidal rule
-(doc/design_review.rst, section 15). The target therefore ends with a failure until that run is repaired.
+`make signoff-study` within `.ci/run` on a clean clone at commit 3612a51 signed off the plain twins and every
+ELT method (SIGNOFF PASS; kit median 9.52 % plain over the six twins), and left the extracted twins OPEN on the
+extracted ebufn_1 alone (kit median 7.42 % over the other five), which stands in signoff/pending. Every check of
+the project passed, the capacitance rerun of elt_ebufn in split among them (32 of 32 within bound on xmu 0.45).
 
 ## 7 Timed paths
 
