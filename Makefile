@@ -134,7 +134,7 @@ signoff-study: setup
 	record "signoff run signoff/unit_elt.toml" signoff run signoff/unit_elt.toml; \
 	sha256sum build/lib/$(CORNER)/library/*.lib >> $(RECORD).new; \
 	mv $(RECORD).new $(RECORD); \
-	$(RUN) study --kit sky130A --corner $(CORNER) --report reports || status=1; \
+	$(RUN) study --kit sky130A --corner $(CORNER) --report reports --report-only || status=1; \
 	cat $(RECORD); exit $$status
 
 clean:

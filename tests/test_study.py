@@ -307,3 +307,32 @@ def test_cost_ratio_takes_a_delay_at_ten_floors_and_not_just_under(build, cases)
     twin.tables[key][(0.01, 0.0005)] = 0.0199
     *_, used, left = study.cost(elt, twin, 0.002)[0].delay[key[1:]]
     assert (used, left) == (3, 1)
+
+
+def test_report_only_characterises_nothing_and_quotes_no_timing_of_its_own(monkeypatch, tmp_path):
+    """mlp study --report-only goes straight to the report, with no extraction, run or Liberty write."""
+    from mlp import cli
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a report-only study must not characterise or write Liberty")
+
+    seen = {}
+
+    class Outcome:
+        failed, problems, standing, report = False, [], [], tmp_path / "study.md"
+
+        def lines(self):
+            return []
+
+    def fake_run(kit, build, corner, cells_by_method, failures, report_dir, command, commit, timing):
+        seen.update(failures=failures, timing=timing, report_dir=report_dir)
+        return Outcome()
+
+    monkeypatch.setattr(cli, "BUILD", cli.BUILD)      # restored after the test; the command sets it
+    monkeypatch.setattr(cli.extracted, "run_extract", refuse)
+    monkeypatch.setattr(cli, "_characterise", refuse)
+    monkeypatch.setattr(cli, "_write_liberty", refuse)
+    monkeypatch.setattr(cli.study, "run", fake_run)
+    assert cli.main(["study", "--build", str(tmp_path / "build"), "--report", str(tmp_path), "--report-only"]) == 0
+    assert seen["failures"] == {} and seen["timing"]["cold"] is False and seen["timing"]["points"] == 0
+    assert seen["report_dir"] == tmp_path

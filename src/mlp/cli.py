@@ -375,6 +375,10 @@ def command_study(args) -> int:
     cold = not cache.is_dir() or not any(cache.iterdir())
     started = time.perf_counter()
     failures: dict[tuple[str, str], str] = {}
+    if args.report_only:
+        # the report of a build whose study has run: nothing is characterised or written but the report
+        timing = {"wall": 0.0, "points": 0, "busy": 0.0, "workers": 0, "cold": False}
+        return _study_report(args, kit, failures, timing)
 
     # the extracted twins' netlists, those that signoff simulates
     try:
@@ -409,10 +413,15 @@ def command_study(args) -> int:
            f"{busy:.1f} busy seconds; wall time against busy seconds over the workers "
            + (f"{wall / (busy / cores):.2f}" if busy else "not defined (every point from the cache)"))
 
-    # verdict, histograms, maps and report
+    return _study_report(args, kit, failures, {"wall": wall, "points": points, "busy": busy, "workers": cores,
+                                               "cold": cold})
+
+
+def _study_report(args, kit: kits.Kit, failures: dict, timing: dict) -> int:
+    """Verdict, histograms, maps and report of the study build."""
     outcome = study.run(kit, BUILD, args.corner, STUDY, failures, Path(args.report) if args.report else BUILD / "reports",
                         command=f"mlp study --kit {args.kit} --corner {args.corner}", commit=_commit(),
-                        timing={"wall": wall, "points": points, "busy": busy, "workers": cores, "cold": cold})
+                        timing=timing)
     for line in outcome.lines():
         _print(line)
     pending = Path("signoff/pending")
@@ -755,6 +764,8 @@ def parser() -> argparse.ArgumentParser:
     common(sub, method=False)
     sub.add_argument("--build", default=None, help="build folder (default $MLP_BUILD, else build)")
     sub.add_argument("--report", default=None, help="folder of study.md and its figures (default BUILD/reports)")
+    sub.add_argument("--report-only", action="store_true",
+                     help="write the report of a build whose study has run, characterising nothing")
     sub.set_defaults(run=command_study)
     return top
 

@@ -52,7 +52,7 @@ on a failed simulation, for which nothing is written.
 | `mlp netlist --method METHOD` | writes the cell netlists of one method only |
 | `--cell CELL` (rerun, playback, sweep, map, disable, netlist) | the named cells in place of every cell of the method in cells/study.toml |
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
-| `mlp study --kit sky130A [--build DIR] [--report DIR]` | characterises every cell in every method (the six ELT cells in five methods, the six twins plain and extracted) into build/ on one pool of workers, writes the per-cell files and libraries, the verdict against split, the enclosed-gate cost, the twins against the kit, the histograms and maps and study.md, prints the misses and exits 1 on any that is not on the pending list |
+| `mlp study --kit sky130A [--build DIR] [--report DIR] [--report-only]` | characterises every cell in every method (the six ELT cells in five methods, the six twins plain and extracted) into build/ on one pool of workers, writes the per-cell files and libraries, the verdict against split, the enclosed-gate cost, the twins against the kit, the histograms and maps and study.md, prints the misses and exits 1 on any that is not on the pending list |
 
 The methods are eq1 (Eq. 1 with alpha 0.05), eq1fit (alpha 0.056), magic (Magic's W and L of the drawn unit ELT),
 perimeter (the centre-line perimeter of the gate ring) and split (the eq1fit device, the rest of the drawn gate area
@@ -105,10 +105,10 @@ keeps arcs that the check leaves out, when a row is missing, or when a point mis
 
 `make signoff-study` is CI's main stage. It draws and extracts the unit ELT, runs the whole study, then the
 capacitance rerun, the playback, the midpoint sweep and the Yosys mapping of every method, the timed paths, the
-disable check and the device table on that build, and
-`signoff run` on every configuration. It records each step's time and last line with the SHA-256 hashes of the
-libraries that signoff judged in build/signoff/study-run.txt, and writes reports/study.md last, so that the report
-quotes that record. Every step runs, and the target fails at the end if any did.
+disable check and the device table on that build, and `signoff run` on every configuration. It records each
+step's time and last line with the SHA-256 hashes of the libraries that signoff judged in
+build/signoff/study-run.txt, and writes reports/study.md last with `mlp study --report-only`, which characterises
+nothing, so that the report quotes that record. Every step runs, and the target fails at the end if any did.
 
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
 prints that list. The capacitance playback at unseen points and the midpoint sweep run in CI and fail it on any
