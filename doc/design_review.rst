@@ -1607,3 +1607,12 @@ built, with figures from ``mlp path --corner tt`` on the build of make signoff-s
        In CPU seconds of the worker the three loads took 0.377, 0.377 and 0.373 s, and 0.435 to 0.493 s with
        eight busy loops beside them.
      - Fixed: spice.load_times gives CPU seconds, so the test judges ngspice's own work.
+   * - CI's budget on 2 cores (E3 of the review of 2026-12-24)
+     - Clean-clone .ci/run with taskset -c 0,1 at commit d15fbae: green in 6,206 s, past the 90 minutes. Tests
+       451 s; the study 3,544 s (73,824 points, 6,100 busy seconds, wall against busy over 2 workers 1.14); the
+       rerun, playback and sweep of seven methods 1,557 s; mlp path 304 s; signoff 275 s; the report 54 s. On 8
+       cores at commit 3612a51 the same run took 3,569 s (study 1,288 s). The inv_1 plain set took 1,647
+       transients for 1,014 points: about 40 % of transients rerun a point at the finer step that its first
+       run's step did not resolve.
+     - Open: nothing is taken out of CI. A first step from the twin's transition table, so that a point runs
+       once, is the next saving to build.
