@@ -315,7 +315,8 @@ def stages(timed: sta.TimedPath, netlist: Netlist, states: dict[str, Recorded]) 
 # ---------------------------------------------------------------------------
 
 def three_state_loads(netlist: Netlist, timed: sta.TimedPath, states: dict[str, Recorded],
-                      metal: wires.Metal, length: float, header: kits.Header) -> dict[str, float]:
+                      metal: wires.Metal, length: float, header: kits.Header,
+                      three_state: set[str]) -> dict[str, float]:
     """Load of each path net that a three-state output drives, its own Z capacitance left out: the sinks'
     written capacitance for the net's edge and the net's wire, in farads. The driven tables were
     measured with Z's own capacitance inside the cell, so OpenSTA must not add it again."""
@@ -325,7 +326,7 @@ def three_state_loads(netlist: Netlist, timed: sta.TimedPath, states: dict[str, 
         driver = netlist.driver_instance(net)
         if driver is None or wiring.driver not in edges:
             continue
-        if not cells.definitions()["twin"].get(_twin_of(driver.cell), {}).get("three_state"):
+        if driver.cell not in three_state:
             continue
         edge = edges[wiring.driver]
         pins = 0.0
@@ -336,11 +337,6 @@ def three_state_loads(netlist: Netlist, timed: sta.TimedPath, states: dict[str, 
             pins += states[netlist.instances[name].cell].capacitance[pin][edge] * header.cap_scale
         loads[net] = pins + wires.net_capacitance(wiring, metal, length)
     return loads
-
-
-def _twin_of(cell: str) -> str:
-    entry = cells.definitions()["cell"].get(cell)
-    return entry["twin"] if entry else cell
 
 
 def sdc_text(design: Design, netlist: Netlist, header: kits.Header, subtract: dict[str, float]) -> str:
@@ -661,9 +657,10 @@ class Timer:
     drivers' own capacitance taken off per launch, SDF written and read back."""
 
     def __init__(self, folder: Path, design: Design, netlist: Netlist, verilog: Path, spef: Path,
-                 metal: wires.Metal, header: kits.Header):
+                 metal: wires.Metal, header: kits.Header, three_state: set[str]):
         self.folder, self.design, self.netlist = Path(folder), design, netlist
         self.verilog, self.spef, self.metal, self.header = verilog, spef, metal, header
+        self.three_state = three_state
 
     def kept(self, name: str, library: Path, start: str, end: str) -> dict[str, sta.TimedPath]:
         """Both launches as the library is written, the drivers' own capacitance kept."""
@@ -677,7 +674,8 @@ class Timer:
         timed, differences = {}, {}
         for launch in LAUNCHES:
             path = kept[launch]
-            subtract = three_state_loads(self.netlist, path, states, self.metal, self.design.wire, self.header)
+            subtract = three_state_loads(self.netlist, path, states, self.metal, self.design.wire, self.header,
+                                         self.three_state)
             sdc = self.folder / f"{name}_{launch}.sdc"
             sdc.write_text(sdc_text(self.design, self.netlist, self.header, subtract))
             sdf = self.folder / f"{name}_{launch}.sdf" if read_back else None
@@ -728,16 +726,17 @@ def time_design(kit: kits.Kit, design: Design, method: str, corner_name: str, bu
     spef.write_text(wires.spef_text(design.top, list(netlist.nets.values()), metal, design.wire, directions))
     used = sorted({instance.cell for instance in netlist.instances.values()})
     states = {cell: recorded(library, cell) for cell in used}
+    definitions = {cell: cells.load(cell, kit) for cell in used}
 
     # OpenSTA
-    timer = Timer(folder, design, netlist, verilog, spef, metal, header)
+    timer = Timer(folder, design, netlist, verilog, spef, metal, header,
+                  {cell for cell, definition in definitions.items() if definition.three_state})
     kept = timer.kept("kept", library, design.start, design.end)
     timed, read_backs = timer.subtracted("timed", library, kept, states, read_back=True)
 
     # ngspice, one run per launch
     bench = Bench(kit, method, corner, header, {})
-    for cell in used:
-        definition = cells.load(cell, kit)
+    for cell, definition in definitions.items():
         bench.netlists[cell] = cells.write_netlist(definition, method, kit, build, corner_name).resolve()
     engine_key = spice.engine_digest(char.MEASURE_SOURCES, header.key())
     loads = open_loads(netlist, states, metal, design, header)
@@ -770,7 +769,7 @@ def time_design(kit: kits.Kit, design: Design, method: str, corner_name: str, bu
         }
 
     # each stage alone on its chain load, and the capacitance variants
-    result["alone"] = stages_alone(kit, method, corner_name, build, engine, library, header, compared,
+    result["alone"] = stages_alone(bench, definitions, engine_key, engine, library, compared,
                                    path_stages)
     result["variants"] = variants(timer, library, netlist, timed, figures, compared, states, header, loads)
     if method in TWIN_METHODS:
@@ -784,14 +783,18 @@ def time_design(kit: kits.Kit, design: Design, method: str, corner_name: str, bu
     return result
 
 
-def stages_alone(kit, method, corner_name, build, engine, library, header, compared, path_stages) -> list[dict]:
+def stages_alone(bench_of: Bench, definitions: dict[str, cells.Cell], engine_key: str, engine: spice.Engine,
+                 library: Path, compared: dict, path_stages: dict) -> list[dict]:
     """Each stage of each launch alone on a capacitor equal to OpenSTA's load of its output net, at the
     input transition that ngspice gave it in the chain, against its tables and against the chain."""
     jobs, rows = [], []
+    header = bench_of.header
     for launch in LAUNCHES:
         for stage, row in zip(path_stages[launch], compared[launch].stages):
-            cell = cells.load(stage.cell, kit)
-            bench, _, engine_key = char.prepare(kit, cell, method, corner_name, build)
+            # the netlists that the path run wrote serve the stage alone
+            cell = definitions[stage.cell]
+            bench = char.Bench(bench_of.kit, cell, bench_of.method, bench_of.corner, header,
+                               bench_of.netlists[stage.cell])
             arc = cell.arc(stage.pin)
             state = next((item for item in arc.states if item.levels == stage.sides), None)
             if state is None:
@@ -801,7 +804,7 @@ def stages_alone(kit, method, corner_name, build, engine, library, header, compa
             load = row["cap"] / header.cap_scale
             point = bench.arc_point(f"{launch}:{stage.instance}", arc, state, stage.in_edge, slew, load)
             point.key = spice.point_key(point.deck, Path(bench.netlist).parent, engine_key, point.identity)
-            jobs.append(spice.Job(f"alone/{method}/{stage.instance}/{launch}", point.circuit, [point], "arc",
+            jobs.append(spice.Job(f"alone/{bench_of.method}/{stage.instance}/{launch}", point.circuit, [point], "arc",
                                   [arc.pin.lower(), cell.output.lower(), "vin#branch"]))
             sense = sense_of(stage.in_edge, stage.out_edge)
             found = _timing_tables(library, stage.cell, stage.pin, (f"cell_{stage.out_edge}",))
