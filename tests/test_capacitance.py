@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from mlp import cells, char, checks
+from mlp import cells, char, checks, liberty
 
 TWIN = "sky130_fd_sc_hd__inv_1"
 
@@ -30,7 +30,7 @@ def measured(inv1_build):
 
 @pytest.fixture(scope="module")
 def reruns(inv1_build, kit):
-    library = inv1_build / "lib" / "tt" / "cells" / "plain" / f"{TWIN}.lib"
+    library = liberty.cell_file(inv1_build / "libs", "tt", "plain", TWIN)
     comparisons = checks.capacitance_rerun(kit, cells.load(TWIN, kit), "plain", "tt", inv1_build, library)
     for comparison in comparisons:
         print(comparison.line())

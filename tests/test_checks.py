@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from mlp import checks, liberty
+from mlp import cells, char, checks, kit as kits, liberty
 from mlp.checks import CheckError, Comparison
 
 RERUN = 1.9e-3          # pF
+EBUFN = "sky130_fd_sc_hd__ebufn_1"
 
 
 # ---------------------------------------------------------------------------
@@ -89,3 +90,28 @@ def test_capacitance_is_rise_when_rise_is_larger():
 def test_capacitance_is_fall_when_fall_is_larger():
     assert liberty.pin_scalars(pins(1.7e-3, 2.0e-3), "A") == \
         {"capacitance": 2.0e-3, "rise_capacitance": 1.7e-3, "fall_capacitance": 2.0e-3}
+
+
+# ---------------------------------------------------------------------------
+# the rerun's settle target
+# ---------------------------------------------------------------------------
+
+def test_rerun_deck_settles_a_driven_output_at_its_rail_and_a_disabled_one_nowhere(kit, tmp_path):
+    cell = cells.load(EBUFN, kit)
+    netlist = cells.write_netlist(cell, "plain", kit, tmp_path)
+    bench = char.Bench(kit, cell, "plain", kits.corner("tt"), kits.read_header(kit.liberty("tt")), netlist)
+
+    # data arc, output driven
+    driven = cell.arc("A")
+    for edge, rail in (("rise", 1.8), ("fall", 0.0)):
+        run = checks.arc_run(bench, driven, driven.states[0], edge, 0.1, 0.01)
+        assert run.target == rail
+        deck = checks.rerun_deck(bench, run)
+        assert f"let deviation = abs(v(z) - {rail:g})" in deck and "meas tran t_settled" in deck
+
+    # disable arc, driver let go in either state
+    disabled = next(arc for arc in cell.arcs_of("TE_B") if arc.kind == cells.DISABLE)
+    for state in disabled.states:
+        run = checks.arc_run(bench, disabled, state, "rise", 0.1, 0.01)
+        assert run.target is None
+        assert "t_settled" not in checks.rerun_deck(bench, run)

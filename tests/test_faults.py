@@ -44,7 +44,7 @@ def test_patch_applies_cleanly_to_a_copy_of_src(path, tmp_path):
 
 def test_every_patch_has_a_fault_entry():
     named = set()
-    for configuration in sorted((ROOT / "signoff").glob("*.toml")):
+    for configuration in sorted((ROOT / "signoff").rglob("*.toml")):
         named |= {row["patch"] for row in tomllib.loads(configuration.read_text()).get("fault", [])}
     assert named == {path.relative_to(ROOT).as_posix() for path in PATCHES}
 

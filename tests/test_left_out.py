@@ -26,9 +26,8 @@ def test_other_methods_and_corners_keep_every_cell():
 
 
 @pytest.mark.parametrize("method", ["plain", "extracted", "eq1", "eq1fit", "magic", "perimeter", "split"])
-def test_left_out_cells_are_absent_from_the_committed_library_and_pending(method):
+def test_left_out_cells_have_no_committed_file_and_a_pending_row(method):
     pending = (ROOT / "signoff" / "pending").read_text()
-    library = (ROOT / "libs" / f"mlp_{method}_tt.lib").read_text()
     for name in cells.left_out(method, "tt"):
-        assert f'cell ("{name}")' not in library
+        assert not (ROOT / "libs" / "tt" / method / f"{name}.lib").exists()
         assert f":liberty:{name}/tt/present" in pending

@@ -51,7 +51,7 @@ def test_missing_file_fails(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_design_rules_are_the_grid_ends(inv1_build):
-    text = (inv1_build / "lib" / "tt" / "cells" / "plain" / "sky130_fd_sc_hd__inv_1.lib").read_text()
+    text = (liberty.cell_file(inv1_build / "libs", "tt", "plain", "sky130_fd_sc_hd__inv_1")).read_text()
     data = char.read(inv1_build, "tt", "plain", "sky130_fd_sc_hd__inv_1")
     assert re.findall(r"max_capacitance : ([0-9.e-]+);", text) == [f"{data['index_2'][-1]:.7g}"]
     assert re.findall(r"max_transition : ([0-9.e-]+);", text) == [f"{data['index_1'][-1]:.7g}"] * 2

@@ -3,15 +3,15 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
 
 import pytest
 
-from mlp import cells, cli, kit as kits, mapping
+from mlp import cells, cli, kit as kits, liberty, mapping
 from mlp.mapping import MappingError
 
 ROOT = mapping.cells.ROOT
-EQ1 = ROOT / "libs" / "mlp_eq1_tt.lib"
 TWIN = "sky130_fd_sc_hd__inv_1"
 
 
@@ -26,19 +26,25 @@ def subset(source: str, names: list[str], path):
 # a method's library
 # ---------------------------------------------------------------------------
 
+@pytest.fixture(scope="session")
+def eq1(tmp_path_factory):
+    """The eq1 library assembled from the committed per-cell files."""
+    return liberty.assembled(ROOT / "libs", "tt", "eq1", tmp_path_factory.mktemp("eq1_library"))
+
+
 @pytest.fixture(scope="module")
-def mapped(tmp_path_factory):
-    return mapping.map_library(EQ1, tmp_path_factory.mktemp("eq1"))
+def mapped(eq1, tmp_path_factory):
+    return mapping.map_library(eq1, tmp_path_factory.mktemp("eq1"))
 
 
-def test_eq1_library_maps_with_its_own_cells_and_equals_the_design(mapped):
+def test_eq1_library_maps_with_its_own_cells_and_equals_the_design(eq1, mapped):
     assert mapped.proved
-    assert set(mapped.cells) <= set(mapping.library_cells(EQ1))
+    assert set(mapped.cells) <= set(mapping.library_cells(eq1))
     assert sum(mapped.cells.values()) > 10
     assert "elt_inv_x1" in mapped.cells and "elt_nand2" in mapped.cells
 
 
-def test_a_netlist_that_differs_from_the_design_fails_the_proof(mapped, tmp_path):
+def test_a_netlist_that_differs_from_the_design_fails_the_proof(eq1, mapped, tmp_path):
     text = mapped.netlist.read_text()
     first = re.search(r"\.A\((\w+(?:\[\d\])?)\)", text)
     swapped = text[:first.start()] + ".A(1'b0)" + text[first.end():]
@@ -46,42 +52,42 @@ def test_a_netlist_that_differs_from_the_design_fails_the_proof(mapped, tmp_path
     wrong.write_text(swapped)
     with pytest.raises(MappingError, match="yosys_equiv.tcl failed"):
         mapping.yosys("yosys_equiv.tcl", tmp_path, "equiv", {
-            "liberty": EQ1, "design": mapping.DESIGN, "top": mapping.TOP, "mapped": wrong, "counts": ""})
+            "liberty": eq1, "design": mapping.DESIGN, "top": mapping.TOP, "mapped": wrong, "counts": ""})
 
 
 @pytest.mark.parametrize("names, classes", [(["elt_inv_x1"], 1), (["elt_inv_x1", "elt_nand2"], 2)],
                          ids=["one cell", "two cells"])
-def test_a_library_of_fewer_than_three_classes_fails_with_its_reason(names, classes, tmp_path):
-    library = subset(EQ1.read_text(), names, tmp_path / "small.lib")
+def test_a_library_of_fewer_than_three_classes_fails_with_its_reason(eq1, names, classes, tmp_path):
+    library = subset(eq1.read_text(), names, tmp_path / "small.lib")
     with pytest.raises(MappingError, match=f"ABC refuses .* {classes} cell classes"):
         mapping.map_library(library, tmp_path / "map")
 
 
-def test_an_inverter_nand_and_nor_are_enough(tmp_path):
-    library = subset(EQ1.read_text(), ["elt_inv_x1", "elt_nand2", "elt_nor2"], tmp_path / "three.lib")
+def test_an_inverter_nand_and_nor_are_enough(eq1, tmp_path):
+    library = subset(eq1.read_text(), ["elt_inv_x1", "elt_nand2", "elt_nor2"], tmp_path / "three.lib")
     assert set(mapping.map_library(library, tmp_path / "map").cells) <= {"elt_inv_x1", "elt_nand2", "elt_nor2"}
 
 
-def test_a_cell_that_the_library_lacks_fails(monkeypatch, tmp_path):
+def test_a_cell_that_the_library_lacks_fails(eq1, monkeypatch, tmp_path):
     monkeypatch.setattr(mapping, "library_cells", lambda path: ["elt_nor2"])
     with pytest.raises(MappingError, match="lacks: elt_inv_x1"):
-        mapping.map_library(EQ1, tmp_path)
+        mapping.map_library(eq1, tmp_path)
 
 
-def test_missing_and_garbled_inputs_fail(cases, monkeypatch, tmp_path):
+def test_missing_and_garbled_inputs_fail(eq1, cases, monkeypatch, tmp_path):
     with pytest.raises(MappingError, match="no Liberty"):
         mapping.map_library(tmp_path / "absent.lib", tmp_path)
     with pytest.raises(MappingError, match="no design"):
-        mapping.map_library(EQ1, tmp_path, design=tmp_path / "absent.v")
+        mapping.map_library(eq1, tmp_path, design=tmp_path / "absent.v")
     garbled = tmp_path / "garbled.lib"
-    garbled.write_text(EQ1.read_text().replace("library (", "library ((", 1))
+    garbled.write_text(eq1.read_text().replace("library (", "library ((", 1))
     with pytest.raises(MappingError):
         mapping.map_library(garbled, tmp_path / "garbled")
     with pytest.raises(MappingError, match="no cell group"):
         mapping.library_cells(cases / "header_complete.lib")
     monkeypatch.setattr(mapping, "YOSYS", "yosys-not-installed")
     with pytest.raises(MappingError, match="not on PATH"):
-        mapping.map_library(EQ1, tmp_path)
+        mapping.map_library(eq1, tmp_path)
 
 
 def test_unreadable_cell_counts_fail(tmp_path):
@@ -128,20 +134,20 @@ def test_the_default_abc_script_fails_with_status_b_without_a_buffer(kit, buffer
 
 def test_a_per_cell_file_reads_under_one_instance(inv1_build, kit, tmp_path):
     cell = cells.load(TWIN, kit)
-    library = inv1_build / "lib" / "tt" / "cells" / "plain" / f"{TWIN}.lib"
+    library = liberty.cell_file(inv1_build / "libs", "tt", "plain", TWIN)
     assert mapping.read_cell(library, cell, tmp_path).cells == {TWIN: 1}
     with pytest.raises(MappingError, match="ABC refuses .* 1 cell classes"):
         mapping.map_library(library, tmp_path / "map")
 
 
-def test_a_per_cell_file_without_its_cell_fails(kit, tmp_path):
+def test_a_per_cell_file_without_its_cell_fails(eq1, kit, tmp_path):
     with pytest.raises(MappingError, match=f"no cell {TWIN}"):
-        mapping.read_cell(EQ1, cells.load(TWIN, kit), tmp_path)
+        mapping.read_cell(eq1, cells.load(TWIN, kit), tmp_path)
 
 
 def test_a_cell_whose_pins_differ_from_the_liberty_fails(inv1_build, kit, tmp_path):
     cell = cells.load(TWIN, kit)
-    library = inv1_build / "lib" / "tt" / "cells" / "plain" / f"{TWIN}.lib"
+    library = liberty.cell_file(inv1_build / "libs", "tt", "plain", TWIN)
     renamed = tmp_path / "renamed.lib"
     renamed.write_text(library.read_text().replace('pin ("A")', 'pin ("B")'))
     with pytest.raises(MappingError):
@@ -152,20 +158,22 @@ def test_map_command_refuses_an_unknown_kit():
     assert cli.main(["map", "--method", "eq1", "--kit", "nokit"]) == 2
 
 
-def test_a_refusal_names_the_cells_left_out_of_the_library(build, capsys):
-    library = build / "lib" / "tt" / "library" / "mlp_eq1fit_tt.lib"
-    library.parent.mkdir(parents=True)
-    subset(EQ1.read_text(), ["elt_inv_x1", "elt_nand2"], library)
-    assert cli.main(["map", "--method", "eq1fit"]) == 1
+def test_a_refusal_names_the_cells_left_out_of_the_library(build, capsys, tmp_path):
+    root = tmp_path / "libs"
+    for name in ("elt_inv_x1", "elt_nand2"):
+        target = liberty.cell_file(root, "tt", "eq1fit", name)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(liberty.cell_file(ROOT / "libs", "tt", "eq1fit", name), target)
+    assert cli.main(["map", "--method", "eq1fit", "--libs", str(root)]) == 1
     error = capsys.readouterr().err
     assert "2 cell classes" in error
     assert "left out of the library: elt_ebufn, elt_inv_x4, elt_mux2, elt_nor2" in error
 
 
-def test_a_relative_build_folder_maps(monkeypatch, tmp_path):
+def test_a_relative_build_folder_maps(eq1, monkeypatch, tmp_path):
     # CI runs from the clone's root with build/ relative, and Yosys runs inside the mapping folder
     monkeypatch.chdir(tmp_path)
     (tmp_path / "libs").mkdir()
-    (tmp_path / "libs" / EQ1.name).write_text(EQ1.read_text())
-    mapped = mapping.map_library(mapping.Path("libs") / EQ1.name, mapping.Path("build") / "map")
+    (tmp_path / "libs" / eq1.name).write_text(eq1.read_text())
+    mapped = mapping.map_library(mapping.Path("libs") / eq1.name, mapping.Path("build") / "map")
     assert mapped.proved and (tmp_path / "build" / "map" / "map.log").is_file()

@@ -2,21 +2,18 @@
 # test_paths.py : timed paths, OpenSTA against ngspice on the chain
 # ---------------------------------------------------------------------------
 import re
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from mlp import cli, kit as kits, measure, paths, spice
+from mlp import cli, kit as kits, liberty, measure, paths, spice
 from mlp.measure import MeasureError
 from mlp.paths import PathError
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBS = ROOT / "libs"
-LIBRARIES = ("mlp_eq1_tt.lib", "mlp_plain_tt.lib")
-EQ1 = LIBS / "mlp_eq1_tt.lib"
 PICO = 1e-12
 
 # met1 of the kit's nominal tech LEF, CPERSQDIST * WIDTH + 2 * EDGECAPACITANCE
@@ -59,10 +56,6 @@ class Chain:
 @pytest.fixture(scope="module")
 def chain(kit, tmp_path_factory):
     build = tmp_path_factory.mktemp("paths") / "build"
-    folder = build / "lib" / "tt" / "library"
-    folder.mkdir(parents=True)
-    for name in LIBRARIES:
-        shutil.copy(LIBS / name, folder / name)
 
     # keep what time_design compares; its first call per launch is the subtracted run
     runs, compare = {}, paths.compare
@@ -74,8 +67,15 @@ def chain(kit, tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(paths, "compare", kept_compare)
         with spice.Engine(build / "run", spice.Cache(build / "cache"), 2) as engine:
-            result = paths.time_design(kit, paths.designs()["chain"], "eq1", "tt", build, engine)
-    return Chain(build / "path" / "tt" / "eq1" / "chain", folder / "mlp_eq1_tt.lib", result, runs)
+            result = paths.time_design(kit, paths.designs()["chain"], "eq1", "tt", build, engine, LIBS)
+    folder = build / "path" / "tt" / "eq1" / "chain"
+    return Chain(folder, folder / "mlp_eq1_tt.lib", result, runs)
+
+
+@pytest.fixture(scope="session")
+def eq1(tmp_path_factory):
+    """The eq1 library assembled from the committed per-cell files."""
+    return liberty.assembled(LIBS, "tt", "eq1", tmp_path_factory.mktemp("eq1"))
 
 
 # ---------------------------------------------------------------------------
@@ -236,14 +236,14 @@ def test_the_sdf_of_the_fall_launch_reads_back_within_a_picosecond(chain):
 # recorded states
 # ---------------------------------------------------------------------------
 
-def test_the_mux2_states_are_those_of_its_liberty_comments():
+def test_the_mux2_states_are_those_of_its_liberty_comments(eq1):
     """recorded reads the A0 and S arcs and scalars of elt_mux2 as the comments state them."""
-    record = paths.recorded(EQ1, "elt_mux2")
+    record = paths.recorded(eq1, "elt_mux2")
     assert record.output == "X"
     for pin in ("A0", "S"):
         assert record.arcs[pin] == MUX2_ARCS[pin]
         assert record.scalars[pin] == MUX2_SCALARS[pin]
-    assert record.capacitance["S"]["rise"] == written(EQ1, "elt_mux2", "S", "rise_capacitance")
+    assert record.capacitance["S"]["rise"] == written(eq1, "elt_mux2", "S", "rise_capacitance")
 
 
 @pytest.mark.parametrize("old, new, reason", [
@@ -253,9 +253,9 @@ def test_the_mux2_states_are_those_of_its_liberty_comments():
      "no slowest state"),
     ("state rise A1=0 S=0, fall A1=0 S=0", "state rise A1=0 S=0 fall A1=0 S=0", "no capacitance state"),
 ], ids=["level", "edge", "no slowest", "no scalar state"])
-def test_a_garbled_state_comment_fails(tmp_path, old, new, reason):
+def test_a_garbled_state_comment_fails(eq1, tmp_path, old, new, reason):
     """A state comment that cannot be read raises, never an empty state."""
-    text = EQ1.read_text()
+    text = eq1.read_text()
     assert text.count(old) == 1
     garbled = tmp_path / "mlp_eq1_tt.lib"
     garbled.write_text(text.replace(old, new))
@@ -263,12 +263,12 @@ def test_a_garbled_state_comment_fails(tmp_path, old, new, reason):
         paths.recorded(garbled, "elt_mux2")
 
 
-def test_a_missing_library_or_cell_fails(tmp_path):
+def test_a_missing_library_or_cell_fails(eq1, tmp_path):
     """recorded on an absent file or an absent cell raises."""
     with pytest.raises(PathError, match="absent.lib"):
         paths.recorded(tmp_path / "absent.lib", "elt_mux2")
     with pytest.raises(PathError):
-        paths.recorded(EQ1, "elt_absent")
+        paths.recorded(eq1, "elt_absent")
 
 
 # ---------------------------------------------------------------------------
@@ -293,25 +293,25 @@ def test_a_wire_length_that_is_not_a_number_fails(cases):
         paths.designs(cases / "paths_nan_wire.toml")
 
 
-def test_two_nets_that_clean_up_to_one_name_fail(tmp_path):
+def test_two_nets_that_clean_up_to_one_name_fail(eq1, tmp_path):
     """read_netlist names the clash when two escaped nets become the same plain name."""
     design = tmp_path / "clash.v"
     design.write_text("module clash (a, y);\n    input a;\n    output y;\n    wire \\1a , \\1b ;\n"
                       "    elt_inv_x1 u1 (.A(a), .Y(\\1a ));\n    elt_inv_x1 u2 (.A(\\1a ), .Y(\\1b ));\n"
                       "    elt_inv_x1 u3 (.A(\\1b ), .Y(y));\nendmodule\n")
     with pytest.raises(PathError, match="two nets are named"):
-        paths.read_netlist(design, ROOT / "libs" / "mlp_eq1_tt.lib", "clash", tmp_path)
+        paths.read_netlist(design, eq1, "clash", tmp_path)
 
 
-def test_an_undriven_net_fails(cases, tmp_path):
+def test_an_undriven_net_fails(eq1, cases, tmp_path):
     """read_netlist refuses a design whose net has no driver."""
     with pytest.raises(PathError, match="paths_undriven"):
-        paths.read_netlist(cases / "paths_undriven.v", EQ1, "paths_undriven", tmp_path)
+        paths.read_netlist(cases / "paths_undriven.v", eq1, "paths_undriven", tmp_path)
 
 
-def test_escaped_names_become_plain(cases, tmp_path):
+def test_escaped_names_become_plain(eq1, cases, tmp_path):
     """Instances named from a digit or a dollar and a net named from a digit get plain names."""
-    netlist = paths.read_netlist(cases / "paths_escaped_names.v", EQ1, "paths_escaped_names", tmp_path)
+    netlist = paths.read_netlist(cases / "paths_escaped_names.v", eq1, "paths_escaped_names", tmp_path)
     assert len(netlist.instances) == 2 and len(netlist.nets) == 3
     names = list(netlist.instances) + list(netlist.nets)
     names += [net for instance in netlist.instances.values() for net in instance.pins.values()]
@@ -360,3 +360,16 @@ def test_a_stage_alone_off_its_tables_fails():
     """A stage alone 10 ps off a 50 ps table fails the design."""
     _, failures = paths.verdicts(verdict_result(alone_table=60 * PICO), {paths.SDF_ROW})
     assert len(failures) == 1 and "u1 alone" in failures[0], failures
+
+
+# ---------------------------------------------------------------------------
+# designs a method's library cannot link
+# ---------------------------------------------------------------------------
+
+def test_a_design_that_needs_a_left_out_cell_is_not_linked():
+    """The chain needs ebufn_1, which the extracted library leaves out; the mapped design uses what it holds."""
+    found = paths.designs()
+    assert paths.unlinked(found["chain"], "extracted", "tt") == ["sky130_fd_sc_hd__ebufn_1"]
+    for method in ("plain", "eq1"):
+        assert paths.unlinked(found["chain"], method, "tt") == []
+    assert paths.unlinked(found["mapped"], "extracted", "tt") == []

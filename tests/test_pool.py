@@ -110,7 +110,7 @@ def _once(jobs):
 def test_char_lists_the_failed_cell_writes_the_other_and_exits_1(kit, build, monkeypatch, capsys):
     real = sweep.characterise_steps
 
-    def steps(kit, cell, method, corner_name, folder, workers=1, budget=sweep.BUDGET, progress=None):
+    def steps(kit, cell, method, corner_name, folder, workers=1, budget=sweep.BUDGET, progress=None, index=None):
         if cell.name == "elt_nand2":
             job = spice.Job("elt_nand2/eq1/broken", "* no circuit\n.include /nonexistent.sp\n.end\n",
                             [spice.Point("rise:0:0", [], 1e-9, 1e-11, {}, key="nand2-broken")], "arc", [])
@@ -126,8 +126,8 @@ def test_char_lists_the_failed_cell_writes_the_other_and_exits_1(kit, build, mon
     assert char.measurement_path(build, "tt", "eq1", "elt_inv_x1").is_file()
     assert not char.measurement_path(build, "tt", "eq1", "elt_nand2").exists()
     # one sizing round leaves elt_inv_x1 out of the method's library, so its own file is the one written
-    assert (build / "lib" / "tt" / "cells" / "eq1" / "elt_inv_x1.lib").is_file()
-    assert not (build / "lib" / "tt" / "cells" / "eq1" / "elt_nand2.lib").exists()
+    assert (liberty.cell_file(build / "libs", "tt", "eq1", "elt_inv_x1")).is_file()
+    assert not (liberty.cell_file(build / "libs", "tt", "eq1", "elt_nand2")).exists()
 
 
 # ---------------------------------------------------------------------------

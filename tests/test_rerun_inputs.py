@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from mlp import cells, checks
+from mlp import cells, checks, liberty
 from mlp.checks import CheckError
 from mlp.kit import KitError
 
@@ -33,12 +33,12 @@ def copied_build(inv1_build, tmp_path):
     folder = tmp_path / "copy"
     shutil.copytree(inv1_build / "meas", folder / "meas")
     shutil.copytree(inv1_build / "netlist", folder / "netlist")
-    shutil.copytree(inv1_build / "lib", folder / "lib")
+    shutil.copytree(inv1_build / "libs", folder / "libs")
     return folder
 
 
 def library_of(build):
-    return build / "lib" / "tt" / "cells" / "plain" / f"{TWIN}.lib"
+    return liberty.cell_file(build / "libs", "tt", "plain", TWIN)
 
 
 def test_rerun_without_the_netlist_fails(copied_build, kit):

@@ -4,9 +4,10 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from mlp import cells, char, checks, kit as kits, spice
+from mlp import cells, char, checks, kit as kits, measure, spice
 from mlp.measure import CREEP, WINDOW
 
 RERUN_BOUND = 0.005
@@ -171,3 +172,16 @@ def test_mux2_s_settled_miller_part_at_the_creep_window(kit, folder, engine):
     print(f"S fall settled Miller part: {figures['miller_settled'] * 1e3:.4f} fF at 5 ns past the switching, "
           f"{miller * 1e3:.4f} fF at 50 ns")
     assert abs(miller - figures["miller_settled"]) <= checks.MILLER_FLOOR
+
+
+# ---------------------------------------------------------------------------
+# settle time between two samples
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rail", [1.8, 0.0])
+def test_settle_time_interpolates_towards_the_next_sample(rail):
+    # 60 mV off the rail at 0.2 ns and 10 mV at 0.3 ns; the 18 mV band is met 42/50 of the way across
+    time = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
+    deviation = np.array([1.8, 0.6, 0.06, 0.01, 0.0])
+    wave = rail - deviation if rail else deviation
+    assert measure.settled_at(time, wave, rail, measure.SETTLED * 1.8) == pytest.approx(0.284)

@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from mlp import kit as kits, study
+from mlp import kit as kits, liberty, study
 
 ELT = "elt_inv_x1"
 TWIN = "sky130_fd_sc_hd__inv_1"
@@ -14,18 +15,18 @@ ARC = ("A", "negative_unate", "combinational")
 FLOOR = {"capacitance": 5e-5, "receiver": 5e-5, "delay": 0.002, "slew": 0.002, "fanout": 0.002}
 
 
-def place(build: Path, cases: Path, method: str, cell: str, stem: str, liberty: str | None = None) -> None:
+def place(build: Path, cases: Path, method: str, cell: str, stem: str, written: str | None = None) -> None:
     """A case's measurement file and per-cell Liberty where the study build keeps them."""
     meas = build / "meas" / "tt" / method / f"{cell}.json"
-    lib = build / "lib" / "tt" / "cells" / method / f"{cell}.lib"
+    lib = liberty.cell_file(build / "libs", "tt", method, cell)
     meas.parent.mkdir(parents=True, exist_ok=True)
     lib.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(cases / f"{stem}.json", meas)
-    shutil.copy(cases / f"{liberty or stem}.lib", lib)
+    shutil.copy(cases / f"{written or stem}.lib", lib)
 
 
-def figures(build, cases, method, cell, stem, liberty=None):
-    place(build, cases, method, cell, stem, liberty)
+def figures(build, cases, method, cell, stem, written=None):
+    place(build, cases, method, cell, stem, written)
     return study.read_cell(build, "tt", method, cell, kit=None)
 
 
@@ -255,6 +256,26 @@ def test_an_order_change_needs_a_pick_outside_the_overall_one():
     found = study.Verdict({}, {}, {"delay": ["eq1", "eq1fit"]},
                           {(ELT, "A"): {"delay": ["eq1fit"]}, ("elt_nand2", "B"): {"delay": ["magic"]}})
     assert found.changes() == [("elt_nand2", "B", "delay", ["magic"])]
+
+
+def test_per_pin_pick_against_hand_made_errors(monkeypatch):
+    # delay |error| by method and pin, every other class at 2 % in both methods. The medians over the cell are
+    # 5.5 % for eq1 and 4.5 % for magic, so magic is nearest overall, eq1 on pin A and magic on pin B.
+    delay = {"eq1": {"A": 0.01, "B": 0.10}, "magic": {"A": 0.04, "B": 0.05}}
+
+    def made_errors(ours, reference, floor, points):
+        return [study.Error(ELT, pin, "x", kind, "rise", 0.0, 0.0, value if kind == "delay" else 0.02)
+                for pin, value in delay[ours.method].items() for kind in study.CLASSES]
+
+    monkeypatch.setattr(study, "compare", made_errors)
+    monkeypatch.setattr(study, "shared_points", lambda figures: {})
+    methods = ("eq1", "magic", "split")
+    figures = {method: {ELT: SimpleNamespace(method=method, scalars={"A": {}, "B": {}})} for method in methods}
+    found = study.verdict(figures, FLOOR, methods)
+    assert found.nearest["delay"] == ["magic"]
+    assert found.per_pin[(ELT, "A")].get("delay") == ["eq1"]
+    assert found.per_pin[(ELT, "B")].get("delay") == ["magic"]
+    assert found.changes() == [(ELT, "A", "delay", ["eq1"])]
 
 
 def test_the_signoff_record_is_quoted_only_for_the_libraries_it_judged(build):

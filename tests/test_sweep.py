@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from mlp import cells, char, cli, kit as kits, sweep
+from mlp import cells, char, cli, kit as kits, liberty, sweep
 from mlp.sweep import Midpoint, SweepError
 
 TWIN = "sky130_fd_sc_hd__inv_1"
@@ -172,7 +172,7 @@ def test_no_midpoint_compared_fails():
 def test_a_missing_or_garbled_table_fails(bench, inv1_build, tmp_path):
     testbench, _ = bench
     data = char.read(inv1_build, "tt", "plain", TWIN)
-    written = inv1_build / "lib" / "tt" / "cells" / "plain" / f"{TWIN}.lib"
+    written = liberty.cell_file(inv1_build / "libs", "tt", "plain", TWIN)
     text = written.read_text()
     missing, garbled = tmp_path / "missing.lib", tmp_path / "garbled.lib"
     missing.write_text(text.replace("cell_fall (", "cell_fell ("))

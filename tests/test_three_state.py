@@ -139,7 +139,7 @@ def test_liberty_of_the_reference_point_run(kit, elt, folder, engine):
     "listed miss: at 0.01 ns and 0.00842426 pF TE_B receiver_capacitance1 is 3.2258 fF rising (disable, A=1, "
     "Z floating on the load) and 3.0853 fF falling (enable, A=0), 0.1405 fF apart, inside the playback bound of "
     "0.1543 fF (5 % of the fall) and 0.1613 fF (5 % of the rise), so an edge swap does not show at this slew. "
-    "The playback catches the swap at slower slews (signoff/elt.toml's fault)"))
+    "The playback catches the swap at slower slews (the enable-swap fault of signoff/sample/eq1.toml)"))
 def test_te_b_ramp_window_rise_and_fall_differ_past_the_playback_bound(kit, elt, folder, engine):
     bench, grid, _ = char.prepare(kit, elt, METHOD, "tt", folder)
     slew, load = grid.slews[0], grid.loads[grid.reference[1]]

@@ -17,6 +17,7 @@ CELLS_FILE = ROOT / "cells" / "cells.toml"
 UNIT_ELT_FILE = ROOT / "cells" / "unit_elt.toml"
 LEFT_OUT_FILE = ROOT / "cells" / "left_out.toml"
 STUDY_FILE = ROOT / "cells" / "study.toml"
+SAMPLE_FILE = ROOT / "cells" / "ci_sample.toml"
 
 # width rules of the annular device; twins are "plain" (kit SPICE) or "extracted" (kit layout)
 METHODS = ("eq1", "eq1fit", "magic", "perimeter", "split")
@@ -392,6 +393,30 @@ def study(path: Path = STUDY_FILE) -> dict[str, list[str]]:
         found[kind] = list(names)
     return ({method: found["twins"] for method in TWIN_METHODS}
             | {method: found["elt"] for method in METHODS})
+
+
+def sample(corner_name: str, path: Path = SAMPLE_FILE, study_path: Path = STUDY_FILE) -> dict[str, list[str]]:
+    """The cells that CI characterises afresh at a corner, by method; each is a cell of the study."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(f"CI sample {path}: {error}") from error
+    if corner_name not in table:
+        raise CellError(f"CI sample {path}: no cells at corner {corner_name!r}")
+    everything = study(study_path)
+    found = {}
+    for method, names in table[corner_name].items():
+        check_method_name(method)
+        if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+            raise CellError(f"CI sample {path}: {corner_name}.{method} is not a list of cell names")
+        if len(set(names)) != len(names):
+            raise CellError(f"CI sample {path}: {corner_name}.{method} names a cell twice")
+        strangers = [name for name in names if name not in everything.get(method, [])]
+        if strangers:
+            raise CellError(f"CI sample {path}: {corner_name}.{method} names {', '.join(strangers)}, "
+                            f"not a cell of the study in {method}")
+        found[method] = list(names)
+    return found
 
 
 def left_out(method: str, corner_name: str, path: Path = LEFT_OUT_FILE) -> dict[str, str]:

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -15,6 +16,7 @@ from mlp import (bins, cells, char, checks, device, disable, extract, extracted,
 from mlp.measure import CREEP, WINDOW
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
+COMMITTED = cells.ROOT / "libs"
 
 # every cell in every method (cells/study.toml)
 STUDY = cells.study()
@@ -230,10 +232,30 @@ def command_device(args) -> int:
 # ---------------------------------------------------------------------------
 
 def _names(args, method: str | None = None) -> list[str]:
-    """The cells named on the command line, else every cell of the study in the method."""
+    """The cells named on the command line, else those of the CI sample (--sample), else every cell of the
+    study in the method."""
+    method = method or args.method
     if args.cell:
         return args.cell
-    return STUDY.get(method or args.method, [])
+    if getattr(args, "sample", False):
+        return cells.sample(args.corner).get(method, [])
+    return STUDY.get(method, [])
+
+
+def _committed_names(args, method: str | None = None) -> list[str]:
+    """Cells whose per-cell files a check reads: those named, else every cell of the study in the method
+    less the cells of cells/left_out.toml, which have no committed file."""
+    method = method or args.method
+    names = _names(args, method)
+    if args.cell or getattr(args, "sample", False):
+        return names
+    left = cells.left_out(method, args.corner)
+    return [name for name in names if name not in left]
+
+
+def _root(args) -> Path:
+    """The folder of the per-cell files a check reads, laid out as libs/ is."""
+    return Path(args.libs) if getattr(args, "libs", None) else COMMITTED
 
 
 def _cells_of(method: str, kit: kits.Kit, names: list[str] | None) -> list[cells.Cell]:
@@ -286,7 +308,7 @@ def _write_liberty(kit: kits.Kit, method: str, corner_name: str) -> list[Path]:
     written = []
     for data in datasets:
         text = liberty.library_text(f"{data['cell']}_{method}_{corner_name}", [data], header, corner, areas)
-        written.append(liberty.write(BUILD / "lib" / corner_name / "cells" / method / f"{data['cell']}.lib", text))
+        written.append(liberty.write(liberty.cell_file(BUILD / "libs", corner_name, method, data['cell']), text))
     name = liberty.library_name(method, corner_name)
     missing = cells.left_out(method, corner_name) | sweep.left_out(datasets)
     kept = [data for data in datasets if data["cell"] not in missing]
@@ -301,10 +323,62 @@ def _write_liberty(kit: kits.Kit, method: str, corner_name: str) -> list[Path]:
 
 
 def command_lib(args) -> int:
+    if args.assemble:
+        return _assemble(args)
+    if args.refresh:
+        return _refresh(args)
+    if not args.method:
+        raise cells.CellError("mlp lib needs --method, --assemble or --refresh")
     kit = kits.Kit.open(args.kit)
     for path in _write_liberty(kit, args.method, args.corner):
         _print(f"wrote {path}")
     return 0
+
+
+def _assemble(args) -> int:
+    """Each method's library from the per-cell files under the root, into build/lib/CORNER/assembled."""
+    root = _root(args)
+    methods = [args.method] if args.method else [method for method in STUDY
+                                                 if liberty.method_files(root, args.corner, method)]
+    if not methods:
+        raise liberty.AssemblyError(f"no per-cell files at {args.corner} under {root}")
+    for method in methods:
+        path = liberty.assembled(root, args.corner, method, BUILD / "lib" / args.corner / "assembled")
+        _print(f"wrote {path} from {len(liberty.method_files(root, args.corner, method))} per-cell files "
+               f"under {root / args.corner / method}")
+    return 0
+
+
+def _refresh(args) -> int:
+    """libs/ from a whole study build: every cell that its method's built library holds, and no other file."""
+    problems = []
+    for method, names in STUDY.items():
+        library = BUILD / "lib" / args.corner / "library" / f"{liberty.library_name(method, args.corner)}.lib"
+        if not library.is_file():
+            problems.append(f"{method}: no built library {library}")
+            continue
+        kept = set(mapping.library_cells(library))
+        left = cells.left_out(method, args.corner)
+        target = COMMITTED / args.corner / method
+        target.mkdir(parents=True, exist_ok=True)
+        for name in names:
+            built = liberty.cell_file(BUILD / "libs", args.corner, method, name)
+            if name in left:
+                _print(f"left out: {name} {method} ({left[name]})")
+                continue
+            if name not in kept or not built.is_file():
+                problems.append(f"{name} {method}: not in {library} or no per-cell file {built}")
+                continue
+            shutil.copyfile(built, target / built.name)
+        wanted = {f"{name}.lib" for name in names if name in kept and name not in left}
+        for stale in sorted(target.glob("*.lib")):
+            if stale.name not in wanted:
+                stale.unlink()
+                _print(f"removed {stale}")
+        _print(f"libs/{args.corner}/{method}: {len(wanted)} per-cell files from {BUILD / 'libs' / args.corner / method}")
+    for problem in problems:
+        _print(f"FAILED {problem}")
+    return 1 if problems else 0
 
 
 # errors that fail one cell of a run and leave the others
@@ -313,15 +387,17 @@ CELL_ERRORS = (char.CharError, spice.SpiceError, sweep.SweepError, extracted.Ext
 
 
 def _characterise(kit: kits.Kit, pairs: list[tuple[str, cells.Cell]], corner_name: str,
-                  engine: spice.Engine) -> dict[tuple[str, str], str]:
+                  engine: spice.Engine, indexes: dict | None = None) -> dict[tuple[str, str], str]:
     """Every (method, cell) on one pool of workers; the measurements of each cell that succeeds are
-    saved, and each cell that fails is returned with its reason and has no measurement left behind."""
+    saved, and each cell that fails is returned with its reason and has no measurement left behind.
+    A pair with an index in indexes is measured on it without sizing rounds."""
     steps = {}
     for method, cell in pairs:
         def progress(line, name=f"{cell.name} {method}"):
             _print(f"  {name}: {line}")
         steps[(method, cell.name)] = sweep.characterise_steps(kit, cell, method, corner_name, BUILD, engine.jobs,
-                                                              progress=progress)
+                                                              progress=progress,
+                                                              index=(indexes or {}).get((method, cell.name)))
     # a three-state cell's disable check reads its twin's plain measurements, so it starts after them
     names = {(method, cell.name): f"{cell.name} {method}" for method, cell in pairs}
     after = {names[(method, cell.name)]: [names[("plain", cell.twin)]] for method, cell in pairs
@@ -364,6 +440,40 @@ def command_char(args) -> int:
             _print(f"wrote {path}")
     for (method, name), reason in failures.items():
         _print(f"not written: {name} {method}, {reason}")
+    return 1 if failures else 0
+
+
+def command_sample(args) -> int:
+    """The CI sample, characterised afresh on the index of each cell's committed file, and its Liberty."""
+    kit = kits.Kit.open(args.kit)
+    chosen = cells.sample(args.corner)
+    root = _root(args)
+    started = time.perf_counter()
+    failures: dict[tuple[str, str], str] = {}
+    if chosen.get("extracted"):
+        extracted.run_extract(extracted.CONFIG, chosen["extracted"], args.jobs or 2, build=BUILD)
+    pairs, indexes = [], {}
+    for method, names in chosen.items():
+        for cell in _cells_of(method, kit, names):
+            committed = liberty.cell_file(root, args.corner, method, cell.name)
+            if not committed.is_file():
+                raise sweep.SweepError(f"{cell.name} {method}: no committed file {committed} to take the index from")
+            indexes[(method, cell.name)] = sweep.committed_index(committed, cell.name)
+            pairs.append((method, cell))
+    _print(f"sample at {args.corner}: {len(pairs)} cell-method pairs on one pool, each on its committed index")
+    with _engine(args) as engine:
+        failures |= _characterise(kit, pairs, args.corner, engine, indexes)
+        points, busy = engine.busy(engine.stats)
+    for method in chosen:
+        try:
+            for path in _write_liberty(kit, method, args.corner):
+                _print(f"wrote {path}")
+        except (char.CharError, disable.DisableError, sweep.SweepError) as error:
+            failures[(method, "library")] = f"no library written: {error}"
+    for (method, name), reason in failures.items():
+        _print(f"FAILED {name} {method}: {reason}")
+    _print(f"sample characterised in {time.perf_counter() - started:.1f} s: {points} points simulated, "
+           f"{busy:.1f} busy seconds, {len(failures)} failures")
     return 1 if failures else 0
 
 
@@ -483,7 +593,7 @@ def command_rerun(args) -> int:
     kit = kits.Kit.open(args.kit)
     missed, total = [], 0
     for cell in _cells_of(args.method, kit, _names(args)):
-        library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
+        library = liberty.cell_file(BUILD / "libs", args.corner, args.method, cell.name)
         comparisons = checks.capacitance_rerun(kit, cell, args.method, args.corner, BUILD, library, args.jobs)
         for comparison in comparisons:
             _print(comparison.line())
@@ -507,8 +617,9 @@ def command_playback(args) -> int:
     kit = kits.Kit.open(args.kit)
     engine = _engine(args)
     found = []
-    for cell in _cells_of(args.method, kit, _names(args)):
-        library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
+    root = _root(args)
+    for cell in _cells_of(args.method, kit, _committed_names(args)):
+        library = liberty.cell_file(root, args.corner, args.method, cell.name)
         compared = playback.playback(kit, cell, args.method, args.corner, BUILD, library, engine)
         _report(f"capacitance playback {cell.name} {args.method}", compared,
                 f"{playback.BOUND:.0%} or {playback.FLOOR * 1e15:g} fF", "pin", playback.worst(compared))
@@ -543,7 +654,7 @@ def command_sweep(args) -> int:
     header = kits.read_header(kit.liberty(args.corner))
     found = []
     for cell in _cells_of(args.method, kit, _names(args)):
-        library = BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib"
+        library = liberty.cell_file(BUILD / "libs", args.corner, args.method, cell.name)
         netlist = cells.netlist_path(BUILD, args.method, cell.name).resolve()
         if not library.is_file() or not netlist.is_file():
             raise sweep.SweepError(f"{cell.name} {args.method}: no Liberty {library} or netlist {netlist}")
@@ -575,9 +686,10 @@ def command_sweep(args) -> int:
 
 def command_map(args) -> int:
     kit = kits.Kit.open(args.kit)
-    chosen = _cells_of(args.method, kit, _names(args))
+    root = _root(args)
+    chosen = _cells_of(args.method, kit, _committed_names(args))
     folder = BUILD / "mapping" / args.corner / args.method
-    library = BUILD / "lib" / args.corner / "library" / f"{liberty.library_name(args.method, args.corner)}.lib"
+    library = liberty.assembled(root, args.corner, args.method, folder)
     try:
         mapped = mapping.map_library(library, folder)
     except mapping.MappingError as error:
@@ -588,7 +700,7 @@ def command_map(args) -> int:
         raise
     _print(f"mapped {mapping.DESIGN.name} with {mapped.line()}")
     for cell in chosen:
-        read = mapping.read_cell(BUILD / "lib" / args.corner / "cells" / args.method / f"{cell.name}.lib", cell,
+        read = mapping.read_cell(liberty.cell_file(root, args.corner, args.method, cell.name), cell,
                                  folder / "cells")
         _print(f"read {read.line()} under a one-instance design")
     return 0
@@ -618,8 +730,14 @@ def command_path(args) -> int:
     results, failures = [], []
     for name in names:
         for method in methods:
+            absent = paths.unlinked(found[name], method, args.corner)
+            if absent:
+                # the cell stands in signoff/pending by name with its measured miss
+                _print(f"not timed: {name} {method}, which needs {', '.join(absent)}, left out of the "
+                       f"{method} library by cells/left_out.toml")
+                continue
             try:
-                result = paths.time_design(kit, found[name], method, args.corner, BUILD, engine)
+                result = paths.time_design(kit, found[name], method, args.corner, BUILD, engine, _root(args))
             except (paths.PathError, sta.StaError, wires.WireError, mapping.MappingError, tables.TableError,
                     cells.CellError, spice.SpiceError) as error:
                 failures.append(f"{name} {method}: {error}")
@@ -657,9 +775,10 @@ def command_disable(args) -> int:
              if any(arc.kind == cells.DISABLE for arc in cell.arcs)]
     if not twins:
         raise disable.DisableError("no twin with a three_state_disable arc to check")
-    libraries = sorted((BUILD / "lib" / args.corner).rglob("*.lib"))
+    folders = (COMMITTED / args.corner, BUILD / "libs" / args.corner, BUILD / "lib" / args.corner)
+    libraries = sorted(path for folder in folders for path in folder.rglob("*.lib"))
     if not libraries:
-        raise disable.DisableError(f"no written Liberty under {BUILD / 'lib' / args.corner}")
+        raise disable.DisableError(f"no written Liberty under {', '.join(str(folder) for folder in folders)}")
     faults = []
     for twin in twins:
         tables = disable.twin_check(kit, BUILD, args.corner, twin.name)
@@ -730,9 +849,19 @@ def parser() -> argparse.ArgumentParser:
     sub = commands.add_parser("netlist", help="write the cell netlists of one method")
     common(sub, many=True)
     sub.set_defaults(run=command_netlist)
-    sub = commands.add_parser("lib", help="rewrite Liberty from saved measurements")
-    common(sub)
+    sub = commands.add_parser("lib", help="rewrite Liberty from saved measurements, assemble or refresh libs/")
+    common(sub, method=False)
+    sub.add_argument("--method", default=None)
+    sub.add_argument("--assemble", action="store_true",
+                     help="each method's library from the per-cell files under --libs, into build/lib/CORNER/assembled")
+    sub.add_argument("--refresh", action="store_true",
+                     help="libs/ from a whole study build: every cell that its method's built library holds")
+    sub.add_argument("--libs", default=None, help="root of the per-cell files (default libs/)")
     sub.set_defaults(run=command_lib)
+    sub = commands.add_parser("sample", help="the CI sample characterised on the index of its committed files")
+    common(sub, method=False)
+    sub.add_argument("--libs", default=None, help="root of the committed per-cell files (default libs/)")
+    sub.set_defaults(run=command_sample)
     sub = commands.add_parser("char", help="characterise cells of one method and write their Liberty")
     common(sub, many=True)
     sub.set_defaults(run=command_char)
@@ -741,24 +870,31 @@ def parser() -> argparse.ArgumentParser:
     sub.set_defaults(run=command_cap)
     sub = commands.add_parser("rerun", help="capacitance and Miller part against separate ngspice runs")
     common(sub, many=True)
+    sub.add_argument("--sample", action="store_true", help="the cells of cells/ci_sample.toml in the method")
     sub.set_defaults(run=command_rerun)
     sub = commands.add_parser("playback", help="written capacitance against direct runs at points off the grid")
     common(sub, many=True)
+    sub.add_argument("--sample", action="store_true", help="the cells of cells/ci_sample.toml in the method")
+    sub.add_argument("--libs", default=None, help="root of the per-cell files (default libs/)")
     sub.set_defaults(run=command_playback)
     sub = commands.add_parser("sweep", help="written delay and slew tables against direct runs at every midpoint")
     common(sub, many=True)
+    sub.add_argument("--sample", action="store_true", help="the cells of cells/ci_sample.toml in the method")
     sub.set_defaults(run=command_sweep)
     sub = commands.add_parser("disable", help="the twin's disable arcs against the kit's, and the arcs left out")
     common(sub, method=False, many=True)
     sub.set_defaults(run=command_disable)
     sub = commands.add_parser("map", help="Yosys mapping with the method's library, and each per-cell file read")
     common(sub, many=True)
+    sub.add_argument("--sample", action="store_true", help="the cells of cells/ci_sample.toml in the method")
+    sub.add_argument("--libs", default=None, help="root of the per-cell files (default libs/)")
     sub.set_defaults(run=command_map)
     sub = commands.add_parser("path", help="timed paths: OpenSTA with SPEF and SDF against ngspice")
     common(sub, method=False)
     sub.add_argument("--method", default=None, help="one method (default every ELT method and plain)")
     sub.add_argument("--design", action="append", help="a design of cells/paths.toml (default every one)")
     sub.add_argument("--report", default=None, help="folder of paths.md")
+    sub.add_argument("--libs", default=None, help="root of the per-cell files (default libs/)")
     sub.set_defaults(run=command_path)
     sub = commands.add_parser("study", help="every cell, pin and method, the verdict against split and the report")
     common(sub, method=False)
@@ -780,7 +916,7 @@ def main(argv: list[str] | None = None) -> int:
     except (char.CharError, spice.SpiceError, checks.CheckError, extract.ExtractError,
             extracted.ExtractedError, device.DeviceError, bins.BinError, tables.TableError,
             sweep.SweepError, mapping.MappingError, disable.DisableError, paths.PathError, sta.StaError,
-            wires.WireError) as error:
+            wires.WireError, liberty.AssemblyError) as error:
         print(f"mlp: failed: {error}", file=sys.stderr)
         return 1
     finally:

@@ -50,8 +50,10 @@ def cell_group(data: dict, area: float) -> list[str]:
     template = template_name(data)
     rounds = ", ".join(f"{round_['size'][0]} x {round_['size'][1]} ({round_['misses']} and {round_['refine']} of "
                        f"{round_['midpoints']})" for round_ in data["sizing"]["rounds"])
+    source = data["sizing"].get("index")
+    origin = f"index read from {source}, not sized" if source else "index sized from the kit's own"
     lines = [f"    cell (\"{data['cell']}\") {{",
-             f"        /* index sized from the kit's own; midpoints of each round outside 5 % or 2 ps (0.05 fF on "
+             f"        /* {origin}; midpoints of each round outside 5 % or 2 ps (0.05 fF on "
              f"receiver tables), and outside {sweep.SIZING_MARGIN * 100:g} % of it at their cell's smallest value: {rounds} */",
              f"        area : {area:.7g};",
              "        driver_waveform_fall : \"ramp\";",
@@ -214,6 +216,11 @@ def library_name(method: str, corner_name: str) -> str:
     return f"mlp_{method}_{corner_name}"
 
 
+def cell_file(root: Path, corner_name: str, method: str, cell: str) -> Path:
+    """A per-cell Liberty file, laid out as libs/ is: ROOT/CORNER/METHOD/CELL.lib."""
+    return Path(root) / corner_name / method / f"{cell}.lib"
+
+
 def twin_area(kit: kits.Kit, corner_name: str, twin: str) -> float:
     block = kits._cell_block(kit.liberty(corner_name).read_text(), twin)
     match = re.search(r"^\s*area\s*:\s*([0-9.Ee+-]+)\s*;", block, re.M)
@@ -265,3 +272,94 @@ def write(path: Path, text: str) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+# ---------------------------------------------------------------------------
+# libraries assembled from per-cell files
+# ---------------------------------------------------------------------------
+
+class AssemblyError(RuntimeError):
+    """Per-cell files that cannot make one library; nothing is written."""
+
+
+def _parts(path: Path) -> tuple[str, str, dict[str, str], dict[str, str]]:
+    """Library name, header attributes, templates and cell groups of one per-cell file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise AssemblyError(f"{path}: {error}") from error
+    opening = re.search(r'^library\s*\(\s*"(\w+)"\s*\)\s*\{\n', text, re.M)
+    if not opening:
+        raise AssemblyError(f"{path}: no library group")
+    try:
+        body = kits.braced(text, opening.start())
+    except kits.KitError as error:
+        raise AssemblyError(f"{path}: {error}") from error
+    if text[opening.start() + len(body):].strip():
+        raise AssemblyError(f"{path}: text after the library group")
+    inner = body[body.index("{") + 1:body.rindex("}")]
+    groups = {"lu_table_template": {}, "cell": {}}
+    header = []
+    position = 0
+    for match in re.finditer(r'^    (lu_table_template|cell)\s*\(\s*"(\w+)"\s*\)\s*\{', inner, re.M):
+        if match.start() < position:
+            continue
+        header.append(inner[position:match.start()])
+        group = kits.braced(inner, match.start())
+        kind, name = match.group(1), match.group(2)
+        if name in groups[kind]:
+            raise AssemblyError(f"{path}: {kind} {name} twice")
+        groups[kind][name] = group
+        position = match.start() + len(group)
+        position = inner.index("\n", position) + 1 if "\n" in inner[position:] else len(inner)
+    tail = inner[position:].strip()
+    if tail:
+        raise AssemblyError(f"{path}: unread text after the last group: {tail[:60]!r}")
+    if not groups["cell"]:
+        raise AssemblyError(f"{path}: no cell group")
+    return opening.group(1), "".join(header), groups["lu_table_template"], groups["cell"]
+
+
+def assemble(files: list[Path], name: str) -> str:
+    """One library from per-cell files: their common header under the library's own name, every template once
+    and the cells in name order, as library_text writes a library of the same cells."""
+    if not files:
+        raise AssemblyError(f"{name}: no per-cell files to assemble")
+    header = None
+    templates: dict[str, str] = {}
+    groups: dict[str, str] = {}
+    for path in sorted(files):
+        _, attributes, found_templates, cells = _parts(path)
+        if header is None:
+            header = attributes
+        elif attributes != header:
+            raise AssemblyError(f"{path}: its header differs from that of {sorted(files)[0]}")
+        for template, text in found_templates.items():
+            if templates.setdefault(template, text) != text:
+                raise AssemblyError(f"{path}: template {template} differs from the one of the same name")
+        for cell, text in cells.items():
+            if cell in groups:
+                raise AssemblyError(f"{path}: cell {cell} is in two per-cell files")
+            groups[cell] = text
+    lines = [f"/* {name}: written by {GENERATOR} from the project's own ngspice runs.",
+             "   Units, thresholds, derate and operating conditions are read from the header",
+             "   of the kit's sky130_fd_sc_hd Liberty of the same corner. */",
+             f"library (\"{name}\") {{"]
+    text = "\n".join(lines) + header
+    text += "".join(templates[template] + "\n" for template in sorted(templates))
+    text += "".join(groups[cell] + "\n" for cell in sorted(groups))
+    return text + "}\n"
+
+
+def method_files(root: Path, corner_name: str, method: str) -> list[Path]:
+    """The per-cell files of one method and corner under a root laid out as libs/ is."""
+    return sorted((Path(root) / corner_name / method).glob("*.lib"))
+
+
+def assembled(root: Path, corner_name: str, method: str, folder: Path) -> Path:
+    """The method's library assembled from the per-cell files under root, written into folder."""
+    files = method_files(root, corner_name, method)
+    if not files:
+        raise AssemblyError(f"no per-cell files of {method} at {corner_name} under {root}")
+    name = library_name(method, corner_name)
+    return write(Path(folder) / f"{name}.lib", assemble(files, name))

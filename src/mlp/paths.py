@@ -202,16 +202,10 @@ def twin_verilog(text: str) -> str:
 # ---------------------------------------------------------------------------
 
 def _levels(text: str) -> dict[str, int]:
-    text = text.strip()
-    if text == "none":
-        return {}
-    levels = {}
-    for item in text.split():
-        match = re.fullmatch(r"(\w+)=([01])", item)
-        if not match:
-            raise PathError(f"state {text!r}: {item!r} is not PIN=0 or PIN=1")
-        levels[match.group(1)] = int(match.group(2))
-    return levels
+    try:
+        return tables.levels(text)
+    except tables.TableError as error:
+        raise PathError(str(error)) from error
 
 
 @dataclass
@@ -226,7 +220,8 @@ def recorded(library: Path, cell: str) -> Recorded:
     """Side levels of each combinational arc and of each pin's written capacitance, from the comments
     that the library writes beside them."""
     try:
-        _, block = tables.cell_group(library, cell)
+        pins = tables.pins(library, cell)
+        groups = tables.timing_groups(library, cell)
         scalars_found = tables.read_scalars(library, cell)
     except tables.TableError as error:
         raise PathError(str(error)) from error
@@ -234,37 +229,33 @@ def recorded(library: Path, cell: str) -> Recorded:
     scalars: dict = {}
     capacitance: dict = {}
     output = None
-    for match in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
-        pin = match.group(1)
-        body = kits.braced(block, match.start())
-        state = re.search(r"\bstate rise (.+?), fall (.+?) \(", body)
-        if re.search(r'\bdirection\s*:\s*"?input"?\s*;', body):
+    for pin, group in pins.items():
+        if group.direction == "input":
+            state = tables.pin_state(group)
             if not state:
                 raise PathError(f"{library}: {cell} pin {pin} records no capacitance state")
-            scalars[pin] = {"rise": _levels(state.group(1)), "fall": _levels(state.group(2))}
+            scalars[pin] = {"rise": _levels(state.rise), "fall": _levels(state.fall)}
             figures = scalars_found.get(pin, {})
             if "rise_capacitance" not in figures or "fall_capacitance" not in figures:
                 raise PathError(f"{library}: {cell} pin {pin} has no rise_capacitance and fall_capacitance")
             capacitance[pin] = {"rise": figures["rise_capacitance"], "fall": figures["fall_capacitance"]}
             continue
         output = pin
-        for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", body):
-            group = kits.braced(body, timing.start())
-            related = re.search(r'related_pin\s*:\s*"(\w+)"\s*;', group)
-            kind = re.search(r'timing_type\s*:\s*"?(\w+)"?\s*;', group)
-            if not related or (kind and kind.group(1) != cells.COMBINATIONAL):
+        for timing in groups:
+            if timing.pin != pin or not timing.related_pin or timing.kind != cells.COMBINATIONAL:
                 continue
-            slowest = re.search(r"slowest at the reference point: (.*?); largest", group)
+            related = timing.related_pin
+            slowest = re.search(r"slowest at the reference point: (.*?); largest", " ".join(timing.comments))
             if not slowest:
-                raise PathError(f"{library}: {cell} arc {related.group(1)} records no slowest state")
-            edges = arcs.setdefault(related.group(1), {})
+                raise PathError(f"{library}: {cell} arc {related} records no slowest state")
+            edges = arcs.setdefault(related, {})
             for item in slowest.group(1).split(", "):
                 words = item.split()
                 if len(words) < 3 or words[0] not in ("cell_rise", "cell_fall") or words[-1] not in LAUNCHES:
-                    raise PathError(f"{library}: {cell} arc {related.group(1)}: unread state {item!r}")
+                    raise PathError(f"{library}: {cell} arc {related}: unread state {item!r}")
                 key = (words[-1], words[0].removeprefix("cell_"))
                 if key in edges:
-                    raise PathError(f"{library}: {cell} arc {related.group(1)}: two timing groups record the "
+                    raise PathError(f"{library}: {cell} arc {related}: two timing groups record the "
                                     f"{key[0]} to {key[1]} state")
                 edges[key] = _levels(" ".join(words[1:-1]))
     if output is None:
@@ -631,11 +622,18 @@ def _timing_tables(library: Path, cell: str, pin: str, groups: tuple[str, ...]) 
 # one design in one method
 # ---------------------------------------------------------------------------
 
-TWIN_METHODS = ("plain",)
+TWIN_METHODS = ("plain", "extracted")
 
 
-def library_path(build: Path, method: str, corner_name: str) -> Path:
-    return Path(build) / "lib" / corner_name / "library" / f"{liberty.library_name(method, corner_name)}.lib"
+def unlinked(design: Design, method: str, corner_name: str) -> list[str]:
+    """Cells of a design that is not mapped which its method's library leaves out (cells/left_out.toml), so
+    that OpenSTA cannot link it; a mapped design uses only what the library holds."""
+    if design.mapped:
+        return []
+    text = Path(design.verilog).read_text()
+    if method in TWIN_METHODS:
+        text = twin_verilog(text)
+    return sorted(name for name in cells.left_out(method, corner_name) if re.search(rf"\b{re.escape(name)}\b", text))
 
 
 def kit_states(path: Path, names: list[str]) -> dict[str, Recorded]:
@@ -704,16 +702,18 @@ def _design_source(design: Design, method: str, library: Path, folder: Path) -> 
 
 
 def time_design(kit: kits.Kit, design: Design, method: str, corner_name: str, build: Path,
-                engine: spice.Engine) -> dict:
+                engine: spice.Engine, libs: Path) -> dict:
     """OpenSTA against ngspice on one design in one method, both launches, with the stage-alone runs,
-    the capacitance variants and, for the twins, the kit's own library."""
+    the capacitance variants and, for the twins, the kit's own library. The method's library is assembled
+    from the per-cell files under libs (laid out as libs/ is)."""
     corner = kits.corner(corner_name)
     header = kits.read_header(kit.liberty(corner_name))
-    library = library_path(build, method, corner_name)
-    if not library.is_file():
-        raise PathError(f"no library {library}; run mlp study or mlp char first")
     folder = Path(build).resolve() / "path" / corner_name / method / design.name
     folder.mkdir(parents=True, exist_ok=True)
+    try:
+        library = liberty.assembled(libs, corner_name, method, folder)
+    except liberty.AssemblyError as error:
+        raise PathError(str(error)) from error
 
     # the design, its wires and the recorded states
     source = _design_source(design, method, library, folder)

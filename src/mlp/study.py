@@ -27,7 +27,7 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mlp import cells, char, disable, kit as kits, mapping
+from mlp import cells, char, disable, kit as kits, liberty, mapping
 from mlp.tables import TableError, bilinear, read_scalars, read_table
 
 REFERENCE = "split"
@@ -103,7 +103,7 @@ class CellFigures:
 def read_cell(build: Path, corner_name: str, method: str, cell: str, kit: kits.Kit,
               verdicts: dict | None = None) -> CellFigures:
     """Every written figure of one cell and method; a missing or garbled file fails."""
-    path = Path(build) / "lib" / corner_name / "cells" / method / f"{cell}.lib"
+    path = liberty.cell_file(Path(build) / "libs", corner_name, method, cell)
     if not path.is_file():
         raise StudyError(f"{cell} {method}: no per-cell Liberty at {path}")
     try:

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import random
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, ClassVar
@@ -256,13 +257,59 @@ def left_out(datasets: list[dict]) -> dict[str, str]:
     return found
 
 
+@dataclass(frozen=True)
+class Index:
+    """A committed file's index, on which a sample cell is characterised without sizing rounds."""
+    slews: list[float]
+    loads: list[float]
+    source: str
+
+    def grid(self, kit_grid: char.Grid) -> char.Grid:
+        """The committed index with the kit's reference point, which every sized index keeps."""
+        for name, values in (("slew", self.slews), ("load", self.loads)):
+            if len(values) < 2 or any(high <= low for low, high in zip(values, values[1:])):
+                raise SweepError(f"{self.source}: the {name} index does not rise over two or more values: {values}")
+        slew, load = kit_grid.middle
+        if slew not in self.slews or load not in self.loads:
+            raise SweepError(f"{self.source}: the index lacks the kit's reference point ({slew:g}, {load:g})")
+        return char.Grid(list(self.slews), list(self.loads), kit_grid.middle)
+
+
+def committed_index(path: Path, cell: str) -> Index:
+    """The index of the cell's tables in a written per-cell file: one template for every table."""
+    try:
+        text, block = tables.cell_group(path, cell)
+        groups = "|".join(DELAY_TABLES + RECEIVER_TABLES)
+        used = set(re.findall(rf'\b(?:{groups})\s*\(\s*"(\w+)"\s*\)', block))
+        if len(used) != 1:
+            raise SweepError(f"{path}: {cell}'s tables use {len(used)} templates ({', '.join(sorted(used))}), not one")
+        template = used.pop()
+        start = re.search(rf'lu_table_template\s*\(\s*"{re.escape(template)}"\s*\)\s*\{{', text)
+        if not start:
+            raise SweepError(f"{path}: no lu_table_template {template}")
+        body = kits.braced(text, start.start())
+        axes = []
+        for axis in ("index_1", "index_2"):
+            found = re.search(rf'\b{axis}\s*\(\s*"([^"]*)"\s*\)', body)
+            if not found:
+                raise SweepError(f"{path}: template {template} has no {axis}")
+            axes.append([tables._number(item, f"{path} {template} {axis}")
+                         for item in re.split(r"[,\s]+", found.group(1).strip()) if item])
+    except (tables.TableError, kits.KitError) as error:
+        raise SweepError(str(error)) from error
+    shown = Path(path).resolve()
+    return Index(axes[0], axes[1], str(shown.relative_to(cells.ROOT) if shown.is_relative_to(cells.ROOT) else path))
+
+
 def characterise_steps(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
-                       workers: int = 1, budget: int = BUDGET, progress=None):
+                       workers: int = 1, budget: int = BUDGET, progress=None, index: Index | None = None):
     """Steps of a cell's characterisation. It starts on the kit index, then adds the middle of every
     interval whose midpoint misses the bound at the cell's smallest value, until every midpoint meets it
     or the budget is spent. Arcs left out of the written libraries are measured on the same grid and do
-    not size it."""
+    not size it. Given an index, the cell is measured and swept on that index alone, with no sizing round."""
     bench, grid, engine_key = char.prepare(kit, cell, method, corner_name, build)
+    if index is not None:
+        grid = index.grid(grid)
     sizing = Sizing()
     left = None
     while True:
@@ -277,18 +324,20 @@ def characterise_steps(kit: kits.Kit, cell: cells.Cell, method: str, corner_name
         if progress:
             progress(f"grid {grid.size}: {last['misses']} of {len(found)} midpoints outside the bound, "
                      f"{last['refine']} outside it at their cell's smallest value; worst {last['worst']}")
-        if not sizing.refine:
+        if not sizing.refine or index is not None:
             break
         larger = refine(grid, sizing.refine, budget)
         if larger is None:
             break
         grid = larger
     data["sizing"] = {"rounds": sizing.rounds}
+    if index is not None:
+        data["sizing"]["index"] = index.source
     return data
 
 
 def characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
-                 engine: spice.Engine, budget: int = BUDGET, progress=None) -> dict:
+                 engine: spice.Engine, budget: int = BUDGET, progress=None, index: Index | None = None) -> dict:
     """One cell's characterisation on an engine (characterise_steps)."""
     return spice.drive(engine, characterise_steps(kit, cell, method, corner_name, build,
-                                                  getattr(engine, "jobs", 1), budget, progress))
+                                                  getattr(engine, "jobs", 1), budget, progress, index))

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from mlp import cells, kit as kits
@@ -115,17 +116,132 @@ def read_table(path: Path, cell: str, related_pin: str, group: str, sense: str,
 
 def read_scalars(path: Path, cell: str) -> dict[str, dict[str, float]]:
     """capacitance, rise_capacitance and fall_capacitance of every pin that has them."""
-    _, block = cell_group(path, cell)
-    pins: dict[str, dict[str, float]] = {}
-    for match in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
-        body = kits.braced(block, match.start())
-        # the pin's own attributes, its timing and power groups taken out
-        while (group := re.search(r"\b(?:timing|internal_power)\s*\(\s*\)\s*\{", body)):
-            body = body[:group.start()] + body[group.start() + len(kits.braced(body, group.start())):]
+    found: dict[str, dict[str, float]] = {}
+    for name, pin in pins(path, cell).items():
         figures = {}
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            found = re.search(rf"^\s*{key}\s*:\s*([^;]*);", body, re.M)
-            if found:
-                figures[key] = _number(found.group(1), f"{path}: {cell} pin {match.group(1)} {key}")
-        pins[match.group(1)] = figures
-    return pins
+            match = re.search(rf"^\s*{key}\s*:\s*([^;]*);", pin.own, re.M)
+            if match:
+                figures[key] = _number(match.group(1), f"{path}: {cell} pin {name} {key}")
+        found[name] = figures
+    return found
+
+
+# ---------------------------------------------------------------------------
+# pins, timing groups and the states their comments record
+# ---------------------------------------------------------------------------
+
+PIN_GROUP = re.compile(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{')
+TIMING_GROUP = re.compile(r"\btiming\s*\(\s*\)\s*\{")
+INNER_GROUP = re.compile(r"\b(?:timing|internal_power)\s*\(\s*\)\s*\{")
+TABLE_GROUP = re.compile(r'\b(\w+)\s*\(\s*"?([\w.]*)"?\s*\)\s*\{')
+COMMENT = re.compile(r"/\*(.*?)\*/", re.S)
+PIN_STATE = re.compile(r"\bstate rise (.+?), fall (.+?) \(([^;)]*)")
+SIDE_STATES = re.compile(r"\bside states (.+?);")
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str | None
+    own: str                   # the pin's own attributes and comments, its timing and power groups taken out
+    body: str
+
+
+@dataclass(frozen=True)
+class PinState:
+    rise: str                  # state of rise_capacitance as written, e.g. "A1=0 S=0" or "none"
+    fall: str
+    condition: str             # the output's termination, e.g. "X free into the reference load"
+
+
+@dataclass
+class Timing:
+    pin: str                   # the pin whose group holds the timing group
+    related_pin: str | None
+    sense: str | None
+    kind: str                  # timing_type, combinational where none is written
+    comments: list[str]
+    tables: list[tuple[str, str]]   # table group and its template, in the file's order
+
+    @property
+    def where(self) -> str:
+        return f"timing group of {self.related_pin} ({self.sense}, {self.kind})"
+
+
+def _braced(text: str, start: int, where: str) -> str:
+    try:
+        return kits.braced(text, start)
+    except kits.KitError as error:
+        raise TableError(f"{where}: {error}") from error
+
+
+def pins(path: Path, cell: str) -> dict[str, Pin]:
+    """Every pin group of the cell, in the file's order."""
+    _, block = cell_group(path, cell)
+    found = {}
+    for match in PIN_GROUP.finditer(block):
+        where = f"{path}: {cell} pin {match.group(1)}"
+        body = _braced(block, match.start(), where)
+        own = body
+        while (group := INNER_GROUP.search(own)):
+            own = own[:group.start()] + own[group.start() + len(_braced(own, group.start(), where)):]
+        direction = re.search(r'^\s*direction\s*:\s*"?(\w+)"?\s*;', own, re.M)
+        found[match.group(1)] = Pin(match.group(1), direction.group(1) if direction else None, own, body)
+    return found
+
+
+def pin_state(pin: Pin) -> PinState | None:
+    """The states of the pin's rise and fall capacitance from the comment beside them; None without one."""
+    found = PIN_STATE.search(" ".join(COMMENT.findall(pin.own)))
+    if not found:
+        return None
+    return PinState(found.group(1).strip(), found.group(2).strip(), found.group(3).strip())
+
+
+def timing_groups(path: Path, cell: str) -> list[Timing]:
+    """Every timing group of the cell with its comments and the tables it holds, in the file's order."""
+    found = []
+    for pin in pins(path, cell).values():
+        for match in TIMING_GROUP.finditer(pin.body):
+            body = _braced(pin.body, match.start(), f"{path}: {cell} pin {pin.name}")
+            inside = body[body.index("{") + 1:]
+            related = re.search(r'related_pin\s*:\s*"([^"]+)"\s*;', inside)
+            sense = re.search(r'timing_sense\s*:\s*"?(\w+)"?\s*;', inside)
+            kind = re.search(r'timing_type\s*:\s*"?(\w+)"?\s*;', inside)
+            found.append(Timing(pin.name, related.group(1) if related else None, sense.group(1) if sense else None,
+                                kind.group(1) if kind else cells.COMBINATIONAL, COMMENT.findall(inside),
+                                [(table.group(1), table.group(2)) for table in TABLE_GROUP.finditer(inside)]))
+    return found
+
+
+def side_states(timing: Timing) -> list[str]:
+    """The side states of a timing group, in the order its comment names them."""
+    for comment in timing.comments:
+        found = SIDE_STATES.search(comment)
+        if found:
+            return [state_label(levels(item)) for item in found.group(1).split(", ")]
+    raise TableError(f"{timing.where} records no side states")
+
+
+def levels(text: str) -> dict[str, int]:
+    """Side levels of a written state: PIN=0 or PIN=1 for each side input, or none."""
+    text = text.strip()
+    if text == "none":
+        return {}
+    found = {}
+    for item in text.split():
+        match = re.fullmatch(r"(\w+)=([01])", item)
+        if not match:
+            raise TableError(f"state {text!r}: {item!r} is not PIN=0 or PIN=1")
+        if match.group(1) in found:
+            raise TableError(f"state {text!r}: {match.group(1)} is named twice")
+        found[match.group(1)] = int(match.group(2))
+    if not found:
+        raise TableError("an empty state, neither PIN=0 or PIN=1 nor none")
+    return found
+
+
+def state_label(found: dict[str, int]) -> str:
+    """The state as the cell definitions name it, side inputs in order of name."""
+    return " ".join(f"{name}={level}" for name, level in sorted(found.items())) or "none"

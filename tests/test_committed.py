@@ -1,0 +1,18 @@
+# ---------------------------------------------------------------------------
+# test_committed.py : checks that read a committed file and nothing else
+# ---------------------------------------------------------------------------
+from mlp import cli
+
+
+def test_playback_and_mapping_read_the_committed_file(build):
+    """On a build folder with netlists only, elt_mux2 eq1 plays back and maps from libs/ alone."""
+    assert cli.main(["netlist", "--method", "eq1", "--cell", "elt_mux2"]) == 0
+    assert cli.main(["playback", "--method", "eq1", "--cell", "elt_mux2", "--jobs", "2"]) == 0
+    assert cli.main(["map", "--method", "eq1", "--cell", "elt_mux2"]) == 0
+    assert not (build / "meas").exists()
+    assert not (build / "libs").exists()
+
+
+def test_playback_of_a_cell_with_no_committed_file_fails(build):
+    """The extracted ebufn_1 is left out, so it has no committed file to play back."""
+    assert cli.main(["playback", "--method", "extracted", "--cell", "sky130_fd_sc_hd__ebufn_1"]) == 1

@@ -18,9 +18,9 @@ make test
 
 Both create a virtual environment in `.venv` on the system Python 3.13 and install the package with InSpice 1.7,
 NumPy, Matplotlib and KLayout's Python module from PyPI. `make signoff-study` characterises the whole study at tt
-into build/, runs every check of section 5 and signoff on it, and writes reports/study.md with its figures
-(section 6). Python 3.13 is used because InSpice 1.6, which is what pip gives on Python 3.11, fails to
-import, while InSpice 1.7 on Python 3.13 works.
+into build/, refreshes the committed per-cell Liberty in libs/ from it, judges every committed file with the checks
+of section 5 and signoff, and writes reports/study.md with its figures (section 6). Python 3.13 is used because
+InSpice 1.6, which is what pip gives on Python 3.11, fails to import, while InSpice 1.7 on Python 3.13 works.
 
 The project needs these tools on PATH, as installed on the machine: ngspice 45 with libngspice
 (/usr/local/lib/libngspice.so), Magic 8.3, OpenSTA (`sta`), Yosys, and `signoff`. The kit is read from `$PDK_ROOT/sky130A`
@@ -44,14 +44,18 @@ on a failed simulation, for which nothing is written.
 | `mlp char --method METHOD [--cell CELL ...]` | characterises the cells (default: every cell of the method in cells/study.toml) on one pool of workers, on grids sized by the midpoint sweep, and rewrites that method's Liberty; a cell that fails is listed with its failed points, the others are written, and the command exits 1 |
 | `mlp cap --cell CELL --pin PIN --method METHOD` | settled and ramp-window capacitance of a pin (an input, or a three-state output) per edge and state, its creep, each Miller part, the state used and the spread |
 | `mlp rerun --method METHOD [--cell CELL ...]` | the written capacitance, Miller parts and side states against separate ngspice runs (0.5 % and 2 %) |
-| `mlp playback --method METHOD [--cell CELL ...]` | every written receiver table and scalar capacitance against direct runs at slews and loads off the grid (5 % or 0.05 fF); prints the worst point per cell and pin |
+| `mlp sample [--libs ROOT]` | characterises the cells of cells/ci_sample.toml on one pool of workers, each on the index of its committed file and with no sizing round, and writes their Liberty into build/ |
+| `mlp playback --method METHOD [--cell CELL ...] [--libs ROOT]` | every receiver table and scalar capacitance of the per-cell files under ROOT (default libs/) against direct runs at slews and loads off the grid (5 % or 0.05 fF); reads the grid, timing groups and side states from the file itself; prints the worst point per cell and pin |
 | `mlp sweep --method METHOD [--cell CELL ...]` | every written delay and transition table against direct runs at the middle of every interval (5 % or 2 ps); prints the worst midpoint per table |
 | `mlp disable [--cell TWIN ...]` | the plain twin's disable tables against the kit's (25 % median), one point per table against a second simulation (0.5 %), and the disable arcs that every written library leaves out |
-| `mlp map --method METHOD [--cell CELL ...]` | Yosys maps tests/cases/map_design.v with the method's library, checks the cells used and proves the netlist equal to the design, then reads each per-cell file under a one-instance design |
-| `mlp path [--method METHOD] [--design NAME] [--report DIR]` | times the designs of cells/paths.toml (the ten-stage chain and the mapped design) with each method's library in OpenSTA, with the project's SPEF and SDF, against ngspice on the same path (10 % per path and launch), each stage alone against its own tables (5 % or 2 ps), the SDF read back (1 ps), two capacitance variants and, on the twins, the kit's own Liberty; exits 1 on a miss |
+| `mlp map --method METHOD [--cell CELL ...] [--libs ROOT]` | Yosys maps tests/cases/map_design.v with the method's library assembled from the per-cell files under ROOT, checks the cells used and proves the netlist equal to the design, then reads each per-cell file under a one-instance design |
+| `mlp path [--method METHOD] [--design NAME] [--report DIR] [--libs ROOT]` | times the designs of cells/paths.toml (the ten-stage chain and the mapped design) with each method's library in OpenSTA, with the project's SPEF and SDF, against ngspice on the same path (10 % per path and launch), each stage alone against its own tables (5 % or 2 ps), the SDF read back (1 ps), two capacitance variants and, on the twins, the kit's own Liberty; exits 1 on a miss |
 | `mlp netlist --method METHOD` | writes the cell netlists of one method only |
 | `--cell CELL` (rerun, playback, sweep, map, disable, netlist) | the named cells in place of every cell of the method in cells/study.toml |
+| `--sample` (rerun, playback, sweep, map) | the cells of cells/ci_sample.toml in the method |
 | `mlp lib --method METHOD` | rewrites Liberty from saved measurements only |
+| `mlp lib --refresh` | copies into libs/ every per-cell file of the study build that its method's library holds, and removes any other file there |
+| `mlp lib --assemble [--libs ROOT]` | one library per method from the per-cell files under ROOT (default libs/), into build/lib/CORNER/assembled |
 | `mlp study --kit sky130A [--build DIR] [--report DIR] [--report-only]` | characterises every cell in every method (the six ELT cells in five methods, the six twins plain and extracted) into build/ on one pool of workers, writes the per-cell files and libraries, the verdict against split, the enclosed-gate cost, the twins against the kit, the histograms and maps and study.md, prints the misses and exits 1 on any that is not on the pending list |
 
 The methods are eq1 (Eq. 1 with alpha 0.05), eq1fit (alpha 0.056), magic (Magic's W and L of the drawn unit ELT),
@@ -71,20 +75,25 @@ the switching is over (the later of the ramp's end and the output's settling wit
 ramp's end where no output is driven), the same in the characterisation, the rerun, the playback and `mlp cap`.
 The charge from 5 to 50 ns past that point, the creep, is written beside each scalar in the Liberty comment.
 Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
-`build/meas/CORNER/METHOD/`, per-cell Liberty in `build/lib/CORNER/cells/METHOD/`, one library per method in
-`build/lib/CORNER/library/`, and the result cache in `build/cache/`.
+`build/meas/CORNER/METHOD/`, per-cell Liberty in `build/libs/CORNER/METHOD/CELL.lib` (laid out as libs/ is), one
+library per method in `build/lib/CORNER/library/`, and the result cache in `build/cache/`.
 
 ## 3 What is built
 
 The study's cells are listed once, in cells/study.toml, and the signoff configurations name the same cells
-(a repository test holds them to it). CI builds all of them at tt, and the library of each method is committed in
-`libs/`, which signoff's rebuilt check compares with a fresh build.
+(a repository test holds them to it). The Liberty that the study writes is one file per cell, method and corner,
+and the repository commits these files in `libs/CORNER/METHOD/CELL.lib`, 41 at tt. The table below gives them.
 
-| Cells | Method | Library |
+| Cells | Method | Committed files |
 |---|---|---|
-| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1, ebufn_1 | plain | libs/mlp_plain_tt.lib |
-| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1 (ebufn_1 characterised, left out) | extracted | libs/mlp_extracted_tt.lib |
-| elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1, eq1fit, magic, perimeter, split | libs/mlp_METHOD_tt.lib |
+| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1, ebufn_1 | plain | libs/tt/plain/ |
+| sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1 (ebufn_1 characterised, left out) | extracted | libs/tt/extracted/ |
+| elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1, eq1fit, magic, perimeter, split | libs/tt/METHOD/ |
+
+A library per method is not committed. `make assemble` writes one into build/lib/tt/assembled from the committed
+files, for users who want a single file, and the mapping and the timed paths assemble their own the same way.
+Any change that moves a figure must be followed by `make signoff-study`, which rewrites libs/ from the whole
+study (`make libs` does only that step), and the changed files are committed with it.
 
 All 42 cell and method pairs are characterised on one pool of workers. Each pair's sizing rounds run as soon as
 its own runs of the last round are back, while the other pairs keep the workers busy, and the pairs with the most
@@ -92,28 +101,23 @@ points of a first round start first. A worker keeps its loaded testbench, and ta
 testbench before any other, because every point sets its own ramp and load by `alter` (a test holds the results
 of reused and freshly loaded testbenches equal).
 
-A cell whose model misses its bar is characterised and played back as usual and left out of its method's
-library, with its measured error in cells/left_out.toml and a row in signoff/pending. The extracted ebufn_1 is
-such a cell: its kit median is 18.85 % against the 10 % bar of extracted netlists.
+A cell whose model misses its bar is characterised and played back as usual, written to its own per-cell file in
+build/, and left out of its method's library and of libs/, with its measured error in cells/left_out.toml and a row
+in signoff/pending. It stays in its signoff configuration's cell list, so that the configuration stays OPEN on that
+row rather than passing the cell on a median pooled over the others. The extracted ebufn_1 is such a cell: its kit
+median is 18.85 % against the 10 % bar of extracted netlists.
 
 The disable arcs of ebufn_1 and elt_ebufn are left out of every written library in the same way. Signoff neither
 simulates nor compares disable arcs, so `mlp disable` compares the plain ebufn_1's two disable tables with the
 kit's, entry by entry, each error taken over the larger of the kit's magnitude and 20 ps. A table whose median
 passes 25 % leaves the disable arcs of the twin and of every ELT cell built on it out of every written library,
-and each stands in signoff/pending with both tables' errors. `make disable` in CI fails when a written library
+and each stands in signoff/pending with both tables' errors. `make disable` fails when a written or committed file
 keeps arcs that the check leaves out, when a row is missing, or when a point misses its second simulation.
 
-`make signoff-study` is CI's main stage. It draws and extracts the unit ELT, runs the whole study, then the
-capacitance rerun, the playback, the midpoint sweep and the Yosys mapping of every method, the timed paths, the
-disable check and the device table on that build, and `signoff run` on every configuration. It records each
-step's time and last line with the SHA-256 hashes of the libraries that signoff judged in
-build/signoff/study-run.txt, and writes reports/study.md last with `mlp study --report-only`, which characterises
-nothing, so that the report quotes that record. Every step runs, and the target fails at the end if any did.
-
 Everything else that the specification asks for stands in `signoff/pending`, one row each with its reason, and CI
-prints that list. The capacitance playback at unseen points and the midpoint sweep run in CI and fail it on any
-miss, and so do the timed paths (section 7). No accuracy gate stands on that list, because each fails CI when
-missed. The design is in doc/, with the review table in doc/design_review.rst.
+prints that list. No accuracy gate stands on that list, because each fails CI when missed, and a repository test
+fails on a row whose key names one. The design review is kept as a table in doc/design_review.rst, and the figures
+of each step of the work in reports/step_figures.md.
 
 ## 4 Grids
 
@@ -130,6 +134,10 @@ The budget is 19 values per axis, spent on the worst misses first. A cell that s
 budget is left out of its method's library with its error, and `mlp sweep` names it without judging it. Each
 cell's Liberty comment gives the size and misses of every round.
 
+CI characterises its sample on the index of each committed file and runs no sizing round, because a hard
+refinement line lets a change far below 1 % add or drop an index value. Grids are sized only in
+`make signoff-study`.
+
 `mlp sweep` is the CI gate on the written tables. It reads each per-cell Liberty and compares every table with
 direct runs at every interval midpoint and at 36 points that the sizing never ran, each inside a table cell drawn
 from a fixed seed, against 5 % or 2 ps (0.05 fF). The midpoints come from the result cache of the sizing runs, so
@@ -137,30 +145,42 @@ that half judges the written file, and the 36 points are simulated afresh.
 
 ## 5 Checks
 
-CI (`.ci/run`) installs what it uses, runs `make test` and `make signoff-study` (section 3), then prints the
-record of each step, signoff/pending and the wall time of each stage.
+CI (`.ci/run`) installs what it uses and runs `make test`, `make sample` and `make judge`, then prints the record
+of each, the kit medians from signoff's report.json, signoff/pending and the wall time of each stage. Every step of
+a make target runs, and CI fails at the end if any step failed. The two targets do the following.
 
-Yosys maps with ABC's classic mapper (`abc -liberty LIB -script +strash;dch,-f;map;topo`). ABC's default
-script runs the `&nf` mapper, which ends on signal 11 ("ABC failed with status B") when the library holds no
-buffer cell. The kit's own inv_1, nand2_1 and nor2_1 fail the same way and map once buf_1 is added
-(tests/test_mapping.py). The mapped netlist must hold library cells only and is proved equal to the design by
-SAT in Yosys.
+| Target | Steps |
+|---|---|
+| `make sample` | draws and extracts the unit ELT; `mlp sample` characterises the cells of cells/ci_sample.toml from an empty cache on their committed index (elt_inv_x1 in every ELT method, elt_nand2, elt_mux2 and elt_ebufn in eq1, inv_1 plain and extracted, ebufn_1 plain); the midpoint sweep, the capacitance rerun and the playback of the rebuilt files; the disable check; `signoff run signoff/sample.toml -D method=M` for each ELT method |
+| `make judge` | writes every netlist; plays back and maps every committed file of every method; times the paths with every committed library; the unit ELT device table; `signoff run` on twins.toml, twins_extracted.toml, elt_methods.toml (`-D method=M` for each ELT method) and unit_elt.toml |
 
-| Configuration | Cells | Reference |
+The playback runs eight unseen points on every receiver table and scalar of each committed file, reading the grid,
+the timing groups and their side states from the file, so it needs no measurement. Yosys maps with ABC's classic
+mapper (`abc -liberty LIB -script +strash;dch,-f;map;topo`). ABC's default script runs the `&nf` mapper, which
+ends on signal 11 ("ABC failed with status B") when the library holds no buffer cell. The kit's own inv_1,
+nand2_1 and nor2_1 fail the same way and map once buf_1 is added (tests/test_mapping.py). The mapped netlist must
+hold library cells only and is proved equal to the design by SAT in Yosys.
+
+The signoff configurations are listed below. Signoff refuses a corner that holds one cell twice, so the sample is
+judged in one variant per method, and it runs its kit comparison on every kit cell, so the sample's twins are
+compared with their rebuilt files in twins.toml and twins_extracted.toml, where the kit median pools every twin.
+
+| Configuration | Reads | Reference |
 |---|---|---|
-| signoff/twins.toml | the six twins from the kit's SPICE | kit median error at most 25 % |
-| signoff/twins_extracted.toml | the six twins extracted from the kit's layout (ebufn_1 left out of the library) | kit median error at most 10 % |
-| signoff/elt.toml | the six ELT cells in eq1, with the planted faults | transistor runs only, no kit table |
-| signoff/elt_methods.toml (`-D method=eq1fit`, `magic`, `perimeter`, `split`) | the six ELT cells in that method | transistor runs only, no kit table |
+| signoff/twins.toml | libs/tt/plain/, and [[rebuilt]] rows for the sample's inv_1 and ebufn_1 | kit median error at most 25 % |
+| signoff/twins_extracted.toml | libs/tt/extracted/ (ebufn_1 left out), and a [[rebuilt]] row for the sample's inv_1 | kit median error at most 10 % |
+| signoff/elt_methods.toml (`-D method=eq1`, `eq1fit`, `magic`, `perimeter`, `split`) | libs/tt/METHOD/ | transistor runs only, no kit table |
+| signoff/sample.toml (`-D method=...`, with signoff/sample/METHOD.toml) | the rebuilt sample files of that method, one [[rebuilt]] row each; the eq1 variant carries the planted faults | transistor runs only, no kit table |
 | signoff/unit_elt.toml (kind analog) | the drawn unit ELT | the kit's DRC, LVS against the eq1fit schematic |
 
-The four planted faults of the specification sit in signoff/elt.toml and are patches in tests/faults. The
-enable-swap fault is caught by the capacitance playback, whose command the entry runs.
+The four planted faults of the specification and a fifth that exchanges the side states of elt_mux2's positive and
+negative S groups sit in signoff/sample/eq1.toml and are patches in tests/faults. The enable-swap fault is caught by
+the capacitance playback of the rebuilt files, whose command the entry runs.
 
 The unit ELT's configuration ends SIGNOFF OPEN, not PASS. The poly strip crosses the source diffusion to its
 contact, so the gate ring is closed, and the kit's rules poly.11 and x.2 refuse a closed gate ring with 45 degree
-corners. These items and the LVS size stand in signoff/pending with their measured reasons (doc/design_review.rst,
-sections 3 and 13). The device figures per method and split's terminal benches are in reports/unit_elt.md.
+corners. These items and the LVS size stand in signoff/pending with their measured reasons (design review R rows).
+The device figures per method and split's terminal benches are in reports/unit_elt.md.
 
 ## 6 The study
 
@@ -201,7 +221,10 @@ the project passed, the capacitance rerun of elt_ebufn in split among them (32 o
 
 ## 7 Timed paths
 
-`mlp path` (in `make signoff-study`) times two designs in every ELT method and on the plain twins. The chain
+`mlp path` (in `make judge` and `make signoff-study`) times two designs with the committed libraries of every ELT
+method and of the plain twins, and the mapped design with the extracted twins' library. That library leaves out
+ebufn_1 (section 3), so it cannot link the chain, and `mlp path` names the left-out cell and does not time the
+extracted chain. The chain
 (cells/chain.v) runs through ten stages, one of each ELT cell kind and elt_mux2 through S and through A0, with
 off-path loads that give a fanout of two or three at five stages. The twins' chain is the same netlist with the
 twin cells. The mapped design is tests/cases/map_design.v mapped by Yosys with the method's library, and its path
