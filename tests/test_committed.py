@@ -16,3 +16,8 @@ def test_playback_and_mapping_read_the_committed_file(build):
 def test_playback_of_a_cell_with_no_committed_file_fails(build):
     """The extracted ebufn_1 is left out, so it has no committed file to play back."""
     assert cli.main(["playback", "--method", "extracted", "--cell", "sky130_fd_sc_hd__ebufn_1"]) == 1
+
+
+def test_a_check_that_compared_nothing_fails(capsys):
+    assert cli._verdict("capacitance playback eq1", []) == 1
+    assert "no point compared" in capsys.readouterr().out

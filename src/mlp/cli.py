@@ -443,6 +443,18 @@ def command_char(args) -> int:
     return 1 if failures else 0
 
 
+def _write_libraries(kit: kits.Kit, methods: list[str], corner_name: str, failures: dict) -> dict[str, str]:
+    """Each method's per-cell files and library; a method that cannot be written is added to failures."""
+    failed = {}
+    for method in methods:
+        try:
+            for path in _write_liberty(kit, method, corner_name):
+                _print(f"wrote {path}")
+        except (char.CharError, disable.DisableError, sweep.SweepError) as error:
+            failed[method] = failures[(method, "library")] = f"no library written: {error}"
+    return failed
+
+
 def command_sample(args) -> int:
     """The CI sample, characterised afresh on the index of each cell's committed file, and its Liberty."""
     kit = kits.Kit.open(args.kit)
@@ -464,12 +476,7 @@ def command_sample(args) -> int:
     with _engine(args) as engine:
         failures |= _characterise(kit, pairs, args.corner, engine, indexes)
         points, busy = engine.busy(engine.stats)
-    for method in chosen:
-        try:
-            for path in _write_liberty(kit, method, args.corner):
-                _print(f"wrote {path}")
-        except (char.CharError, disable.DisableError, sweep.SweepError) as error:
-            failures[(method, "library")] = f"no library written: {error}"
+    _write_libraries(kit, list(chosen), args.corner, failures)
     for (method, name), reason in failures.items():
         _print(f"FAILED {name} {method}: {reason}")
     _print(f"sample characterised in {time.perf_counter() - started:.1f} s: {points} points simulated, "
@@ -511,13 +518,8 @@ def command_study(args) -> int:
         failures |= _characterise(kit, pairs, args.corner, engine)
         points, busy = engine.busy(engine.stats)
         cores = engine.jobs
-    for method in STUDY:
-        try:
-            for path in _write_liberty(kit, method, args.corner):
-                _print(f"wrote {path}")
-        except (char.CharError, disable.DisableError, sweep.SweepError) as error:
-            failures[(method, "library")] = f"no library written: {error}"
-            _print(f"FAILED {method} library: {error}")
+    for method, reason in _write_libraries(kit, list(STUDY), args.corner, failures).items():
+        _print(f"FAILED {method} library: {reason}")
     wall = time.perf_counter() - started
     _print(f"study characterised in {wall:.1f} s on {cores} workers: {points} points simulated, "
            f"{busy:.1f} busy seconds; wall time against busy seconds over the workers "
@@ -638,9 +640,11 @@ def _report(check: str, compared: list[playback.Playback], bound: str, per: str,
 
 
 def _verdict(check: str, found: list[playback.Playback]) -> int:
+    if not found:
+        _print(f"{check}: no point compared")
+        return 1
     missed = [item for item in found if not item.passed]
-    if missed:
-        _print(f"{check}: {len(missed)} of {len(found)} points outside the bound")
+    _print(f"{check}: {len(missed)} of {len(found)} points outside the bound")
     return 1 if missed else 0
 
 
