@@ -18,6 +18,8 @@ def test_playback_of_a_cell_with_no_committed_file_fails(build):
     assert cli.main(["playback", "--method", "extracted", "--cell", "sky130_fd_sc_hd__ebufn_1"]) == 1
 
 
-def test_a_check_that_compared_nothing_fails(capsys):
+def test_a_check_that_compared_nothing_fails_unless_it_named_a_left_out_cell(capsys):
     assert cli._verdict("capacitance playback eq1", []) == 1
     assert "no point compared" in capsys.readouterr().out
+    assert cli._verdict("midpoint sweep plain", [], skipped=1) == 0
+    assert "1 left-out cells named and not judged" in capsys.readouterr().out

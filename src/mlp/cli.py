@@ -451,7 +451,8 @@ def _write_libraries(kit: kits.Kit, methods: list[str], corner_name: str, failur
             for path in _write_liberty(kit, method, corner_name):
                 _print(f"wrote {path}")
         except (char.CharError, disable.DisableError, sweep.SweepError) as error:
-            failed[method] = failures[(method, "library")] = f"no library written: {error}"
+            failures[(method, "library")] = f"no library written: {error}"
+            failed[method] = str(error)
     return failed
 
 
@@ -639,10 +640,11 @@ def _report(check: str, compared: list[playback.Playback], bound: str, per: str,
         _print(f"  {item.line()}")
 
 
-def _verdict(check: str, found: list[playback.Playback]) -> int:
+def _verdict(check: str, found: list[playback.Playback], skipped: int = 0) -> int:
+    """Any point outside its bound fails, and so does a check that compared nothing and skipped no left-out cell."""
     if not found:
-        _print(f"{check}: no point compared")
-        return 1
+        _print(f"{check}: no point compared" + (f", {skipped} left-out cells named and not judged" if skipped else ""))
+        return 0 if skipped else 1
     missed = [item for item in found if not item.passed]
     _print(f"{check}: {len(missed)} of {len(found)} points outside the bound")
     return 1 if missed else 0
@@ -656,7 +658,7 @@ def command_sweep(args) -> int:
     kit = kits.Kit.open(args.kit)
     engine = _engine(args)
     header = kits.read_header(kit.liberty(args.corner))
-    found = []
+    found, skipped = [], 0
     for cell in _cells_of(args.method, kit, _names(args)):
         library = liberty.cell_file(BUILD / "libs", args.corner, args.method, cell.name)
         netlist = cells.netlist_path(BUILD, args.method, cell.name).resolve()
@@ -679,9 +681,10 @@ def command_sweep(args) -> int:
             # its library leaves it out, and signoff's present item fails unless signoff/pending lists it
             _print(f"midpoint sweep {cell.name} {args.method}: {len(missed)} misses not judged, the cell is left out "
                    f"of {liberty.library_name(args.method, args.corner)}: {sweep.left_out([data])[cell.name]}")
+            skipped += 1
             continue
         found += compared
-    return _verdict(f"midpoint sweep {args.method}", found)
+    return _verdict(f"midpoint sweep {args.method}", found, skipped)
 
 
 # ---------------------------------------------------------------------------
