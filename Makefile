@@ -109,7 +109,7 @@ RUN := env PYTHONPATH=src $(PYTHON) -m mlp.cli
 define RECORDED
 mkdir -p build/signoff; \
 record_file=build/signoff/$(1).txt; \
-echo "make $(1) at commit $$(git describe --always --dirty), corner $(CORNER)" > $$record_file.new; \
+echo "make $@ at commit $$(git describe --always --dirty), corner $(CORNER)" > $$record_file.new; \
 status=0; \
 record() { \
     local name=$$1; shift; local start=$$SECONDS; \

@@ -154,6 +154,10 @@ a make target runs, and CI fails at the end if any step failed. The two targets 
 | `make sample` | draws and extracts the unit ELT; `mlp sample` characterises the cells of cells/ci_sample.toml from an empty cache on their committed index (elt_inv_x1 in every ELT method, elt_nand2, elt_mux2 and elt_ebufn in eq1, inv_1 plain and extracted, ebufn_1 plain); the midpoint sweep, the capacitance rerun and the playback of the rebuilt files; the disable check; `signoff run signoff/sample.toml -D method=M` for each ELT method |
 | `make judge` | writes every netlist; plays back and maps every committed file of every method; times the paths with every committed library; the unit ELT device table; `signoff run` on twins.toml, twins_extracted.toml, elt_methods.toml (`-D method=M` for each ELT method) and unit_elt.toml |
 
+A clean-clone `.ci/run` with an empty HOME took 822 s on 8 cores (commit 1055643) and 1,186 s on 2 cores
+(`taskset -c 0,1`, commit e4e9743): tests 297 s, `make sample` 531 s and `make judge` 358 s on 2 cores. The stages
+are in the report "Figures of the steps", section 10.
+
 The playback runs eight unseen points on every receiver table and scalar of each committed file, reading the grid,
 the timing groups and their side states from the file, so it needs no measurement. Yosys maps with ABC's classic
 mapper (`abc -liberty LIB -script +strash;dch,-f;map;topo`). ABC's default script runs the `&nf` mapper, which
@@ -194,7 +198,7 @@ library or figure misses, unless the miss already stands in signoff/pending. `ma
 the project's checks and signoff on the same build and writes the report last, so that it quotes the sign-off.
 
 The verdict below comes from the run that reports/study.md names (`mlp study` within `make signoff-study` at
-commit 3612a51, corner tt). Each figure is the median absolute error against split over every figure of its
+commit 877980f, corner tt, whose libraries have the same SHA-256 hashes as those of commit 3612a51). Each figure is the median absolute error against split over every figure of its
 kind. Every capacitance and fanout-delay error is negative.
 
 | Figures | eq1 | eq1fit | magic | perimeter | Nearest |
@@ -214,10 +218,11 @@ order changes only on elt_mux2's delay, where magic and perimeter lie nearest. T
 NMOS makes the inverters, nand2 and nor2 fall 34 to 43 % faster than the plain twin at the reference point,
 while elt_mux2's output falls 1.75 to 1.78 times slower, and the rises stay within 20 %.
 
-`make signoff-study` within `.ci/run` on a clean clone at commit 3612a51 signed off the plain twins and every
-ELT method (SIGNOFF PASS; kit median 9.52 % plain over the six twins), and left the extracted twins OPEN on the
-extracted ebufn_1 alone (kit median 7.42 % over the other five), which stands in signoff/pending. Every check of
-the project passed, the capacitance rerun of elt_ebufn in split among them (32 of 32 within bound on xmu 0.45).
+`make signoff-study` at commit 877980f signed off the plain twins and every ELT method (SIGNOFF PASS; kit median
+9.52 % plain over the six twins), and left the extracted twins OPEN on the extracted ebufn_1 alone (kit median
+7.42 % over the other five), which stands in signoff/pending. Every check of the project passed, the capacitance
+rerun of elt_ebufn in split among them (32 of 32 within bound on xmu 0.45), and libs/ was left unchanged by its
+refresh.
 
 ## 7 Timed paths
 
@@ -251,7 +256,7 @@ then takes C as the net's whole load, lumped, in place of its SPEF, so that net 
 branch here). The report gives each path both ways.
 
 The table below gives the chain's error against ngspice from `mlp path --corner tt` at the commit that
-reports/paths.md names. The bound is 10 % per path and launch edge, and it fails CI when missed.
+reports/paths.md names (877980f; every figure but the extracted row equals the run of commit 3612a51). The bound is 10 % per path and launch edge, and it fails CI when missed.
 
 | Method | Rise launch | Fall launch | Z capacitance kept | Mapped design |
 |---|---|---|---|---|
@@ -261,6 +266,7 @@ reports/paths.md names. The bound is 10 % per path and launch edge, and it fails
 | perimeter | +2.55 % | +2.62 % | +6.50 %, +5.88 % | +3.46 %, +2.26 % |
 | split | +2.06 % | +2.01 % | +5.93 %, +5.21 % | +2.84 %, +1.81 % |
 | plain twins | +0.93 % | +0.44 % | +3.80 %, +2.81 % | +1.12 %, +0.27 % |
+| extracted twins | not timed | not timed | not timed | +1.17 %, −0.15 % |
 
 Each stage is also run alone on a capacitor equal to OpenSTA's load of its output net, at the transition that
 ngspice gave its input in the chain, and held to its own tables (5 % or 2 ps). All 20 chain stages and all mapped

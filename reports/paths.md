@@ -1,6 +1,6 @@
 # Timed paths
 
-Made by `mlp path --corner tt at commit 3612a51`. OpenSTA 3.1 times each design with the method's library, the project's SPEF and an SDC, and ngspice simulates the same path on transistors, every stage and its loads, side inputs at the states the library records. The bound is 10 % per path and launch edge.
+Made by `mlp path --corner tt at commit 877980f`. OpenSTA 3.1 times each design with the method's library, the project's SPEF and an SDC, and ngspice simulates the same path on transistors, every stage and its loads, side inputs at the states the library records. The bound is 10 % per path and launch edge.
 
 ## 1 Paths
 
@@ -32,6 +32,8 @@ The table below gives the arrival at the end of each path (ps) and its error aga
 | mapped | split | fall | 503.5 | 494.5 | +1.81% | +1.81% | x55 elt_inv_x1 A +5.0% | +0.26% | -1.73% |
 | mapped | plain | rise | 404.5 | 400.0 | +1.12% | +1.12% | x41 sky130_fd_sc_hd__inv_1 A +5.6% | -1.73% | -2.81% |
 | mapped | plain | fall | 503.6 | 502.3 | +0.27% | +0.27% | x73 sky130_fd_sc_hd__nor2_1 A -2.7% | -2.30% | -2.98% |
+| mapped | extracted | rise | 483.0 | 477.4 | +1.17% | +1.17% | x41 sky130_fd_sc_hd__inv_1 A +5.5% | -1.70% | -2.84% |
+| mapped | extracted | fall | 593.0 | 593.9 | -0.15% | -0.15% | x41 sky130_fd_sc_hd__inv_1 A +3.3% | -2.68% | -3.57% |
 
 ## 2 Stages alone and the load part
 
@@ -51,6 +53,7 @@ Each stage runs alone on a capacitor equal to OpenSTA's load of its output net, 
 | mapped | perimeter | 11 of 11 | x65 rise -1.03% | x51 fall +7.8 ps |
 | mapped | split | 11 of 11 | x65 rise -1.05% | x51 fall +5.9 ps |
 | mapped | plain | 10 of 10 | x42 fall -0.76% | x73 rise -4.6 ps |
+| mapped | extracted | 10 of 10 | x42 fall -0.92% | x73 rise -5.0 ps |
 
 ## 3 SDF and the kit's own Liberty
 
@@ -70,3 +73,4 @@ The SDF is written with four digits and read back into a fresh run. The table be
 | mapped | perimeter | 0.2 ps | 0.1 ps | none | none |
 | mapped | split | 0.0 ps | 0.1 ps | none | none |
 | mapped | plain | 0.2 ps | 0.1 ps | +4.64% | -1.72% |
+| mapped | extracted | 0.1 ps | 0.2 ps | -12.32% | -16.89% |

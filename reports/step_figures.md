@@ -288,3 +288,26 @@ The table below gives the clean-clone CI runs of the step and the load times tha
 
 About 40 % of the transients of inv_1 plain rerun a point at the finer step that its first run's step did not resolve. A first
 step taken from the twin's transition table, so that a point runs once, is the next saving to build.
+
+## 10 Step of CI within the specification's 60 minutes
+
+CI rebuilds the fixed sample of cells/ci_sample.toml on the index of its committed files and judges every committed
+file (`make sample`, `make judge`). The whole study that wrote libs/ ran at commit d0b74f4 on 7 workers (73,824 points,
+943 s of characterisation), and every assembled library had the SHA-256 hash of the library that commit held. The table below gives
+the clean-clone `.ci/run` with an empty HOME at commits 1055643 (8 cores) and e4e9743 (2 cores, `taskset -c 0,1`).
+
+| Stage | 8 cores | 2 cores |
+|---|---|---|
+| tests (`make test`) | 274 s | 297 s |
+| `make sample` | 285 s | 531 s |
+| of which `mlp sample` (13,830 points) | 110 s | 283 s |
+| of which `signoff run signoff/sample.toml -D method=eq1` (five faults) | 46 s | 53 s |
+| `make judge` | 262 s | 358 s |
+| of which the playback of the 41 committed files | 105 s | 203 s |
+| of which `mlp path` | 108 s | 108 s |
+| total | 822 s | 1,186 s |
+
+Both runs passed 718 tests (717 at the first commit) with 8 listed misses, and signoff gave a kit median of 9.52 %
+over the six plain twins and 7.42 % over the five committed extracted twins. The playback runs eight points per
+table and compared 4,470 points over the 41 committed files in `make signoff-study` at commit 877980f, none outside
+5 % or 0.05 fF.
