@@ -96,12 +96,22 @@ def test_an_index_without_the_reference_point_or_not_rising_is_refused(kit):
 def test_a_missing_or_garbled_committed_file_fails(tmp_path):
     with pytest.raises(sweep.SweepError):
         sweep.committed_index(tmp_path / "absent.lib", "elt_inv_x1")
-    two = tmp_path / "two_templates.lib"
     text = COMMITTED.read_text()
     template = f"del_{len(sweep.committed_index(COMMITTED, 'elt_inv_x1').slews)}x"
     first = text.index('cell_rise ("') + len('cell_rise ("')
-    two.write_text(text[:first] + "other_" + text[first:])
-    with pytest.raises(sweep.SweepError, match="2 templates"):
+    absent = tmp_path / "absent_template.lib"
+    absent.write_text(text[:first] + "other_" + text[first:])
+    with pytest.raises(sweep.SweepError, match="no lu_table_template"):
+        sweep.committed_index(absent, "elt_inv_x1")
+
+    # a second template whose index starts elsewhere, used by cell_rise alone
+    start = text.index("    lu_table_template (")
+    block = text[start:text.index("    }\n", start) + len("    }\n")]
+    name = block.split('"')[1]
+    other = block.replace(f'"{name}"', f'"other_{name}"').replace('index_1 ("0.01, ', 'index_1 ("0.011, ')
+    two = tmp_path / "two_indexes.lib"
+    two.write_text(text[:start] + other + text[start:first] + "other_" + text[first:])
+    with pytest.raises(sweep.SweepError, match="2 indexes"):
         sweep.committed_index(two, "elt_inv_x1")
     garbled = tmp_path / "garbled.lib"
     start = text.index("index_1 (", text.index(template))

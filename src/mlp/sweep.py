@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import random
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, ClassVar
@@ -276,29 +275,23 @@ class Index:
 
 
 def committed_index(path: Path, cell: str) -> Index:
-    """The index of the cell's tables in a written per-cell file: one template for every table."""
+    """The index of the cell's tables in a written per-cell file, which every table must share."""
+    found = set()
     try:
-        text, block = tables.cell_group(path, cell)
-        groups = "|".join(DELAY_TABLES + RECEIVER_TABLES)
-        used = set(re.findall(rf'\b(?:{groups})\s*\(\s*"(\w+)"\s*\)', block))
-        if len(used) != 1:
-            raise SweepError(f"{path}: {cell}'s tables use {len(used)} templates ({', '.join(sorted(used))}), not one")
-        template = used.pop()
-        start = re.search(rf'lu_table_template\s*\(\s*"{re.escape(template)}"\s*\)\s*\{{', text)
-        if not start:
-            raise SweepError(f"{path}: no lu_table_template {template}")
-        body = kits.braced(text, start.start())
-        axes = []
-        for axis in ("index_1", "index_2"):
-            found = re.search(rf'\b{axis}\s*\(\s*"([^"]*)"\s*\)', body)
-            if not found:
-                raise SweepError(f"{path}: template {template} has no {axis}")
-            axes.append([tables._number(item, f"{path} {template} {axis}")
-                         for item in re.split(r"[,\s]+", found.group(1).strip()) if item])
-    except (tables.TableError, kits.KitError) as error:
+        for timing in tables.timing_groups(path, cell):
+            for group, template in timing.tables:
+                if group in DELAY_TABLES + RECEIVER_TABLES and template != "scalar":
+                    index_1, index_2, _ = tables.read_table(path, cell, timing.related_pin, group, timing.sense,
+                                                            timing.kind)
+                    found.add((tuple(index_1), tuple(index_2)))
+    except tables.TableError as error:
         raise SweepError(str(error)) from error
+    if len(found) != 1:
+        raise SweepError(f"{path}: {cell}'s tables have {len(found)} indexes, not one")
+    slews, loads = found.pop()
     shown = Path(path).resolve()
-    return Index(axes[0], axes[1], str(shown.relative_to(cells.ROOT) if shown.is_relative_to(cells.ROOT) else path))
+    return Index(list(slews), list(loads),
+                 str(shown.relative_to(cells.ROOT) if shown.is_relative_to(cells.ROOT) else path))
 
 
 def characterise_steps(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
