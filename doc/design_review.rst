@@ -7,7 +7,8 @@ multilayout-pincap design review
 =======
 
 The plan was reviewed before any design work, and its later changes were reviewed in the same way, except the fix of
-H1, a one-line model fix recorded without a review. The tables below hold each fault that those reviews reported and each fault found while a step of the order of work was built, with the failing
+H1, a one-line model fix recorded without a review, and the timed path of the extracted twins' mapped design, which
+the CI step added without a review. The tables below hold each fault that those reviews reported and each fault found while a step of the order of work was built, with the failing
 case and its main figures, the severity, the fix or the reason for none, and the test or run that covers it. Section numbers in a
 fix cell refer to the architecture.
 
