@@ -44,11 +44,11 @@ reading the plan, and measured with ``make sample`` at tt at commit 64a7a5b. The
      - Repeated ``.lib`` loads slow down in one libngspice process: the inv_1 testbench loaded four times took 6.7, 21.5, 42.6 and
        59.9 s. The pooled study showed it again with section includes (elt_nand2: 0.36 s first, 3.47 s at the 40th load).
      - high
-     - Decks carry the tt section's own ``.param`` and ``.include`` lines (section 5.1), about 0.17 to 0.20 s a load, and a worker
-       is replaced after ten loads (``spice.LOADS_PER_WORKER``). The test counts CPU seconds, since wall time failed it on a
-       loaded CI. I3 finds the test weak.
-     - tests/test_engine.py::test_third_load_within_1_5_times_the_first,
-       tests/test_pool.py::test_a_worker_is_replaced_after_its_loads_and_results_stay
+     - Decks carry the tt section's own ``.param`` and ``.include`` lines (section 5.1), about 0.17 to 0.20 s a load. The growth
+       that stayed came from ngspice's ``.include`` itself (I6), so a worker loads each circuit with its includes written out
+       (``spice.flat``) and serves the whole run; the replacement after ten loads, which stood in until then, is gone. The test
+       counts CPU seconds, since wall time failed it on a loaded CI.
+     - tests/test_engine.py::test_thirtieth_of_thirty_loads_within_1_5_times_the_first, tests/test_flat.py
    * - B2
      - The kit's 7 × 7 index misses 5 % or 2 ps between points: inv_1 fall delay at 11 of 36 midpoints (worst −25.9 %), inv_4 at
        13 of 36, mux2_1 S slew at 5 of 36 (−31.9 %). 13 × 13 still misses 2 of 144.
@@ -97,10 +97,11 @@ reading the plan, and measured with ``make sample`` at tt at commit 64a7a5b. The
      - The cache key missed included model files and the measurement code. sky130.lib.spice is 245 ``.include`` lines, and a fault
        in the measurement code would be served from build/cache.
      - medium
-     - The key is the SHA-256 of the deck, every file it includes, the libngspice binary, measure.py, char.py, spice.py and the
-       kit header values (section 5.3).
+     - The key is the SHA-256 of the deck, every file it includes, the libngspice binary, measure.py, spice.py and the kit header
+       values (section 5.3), and of each point's loaded circuit, alters, stop, step and measurement settings as text (C11). The
+       pool and the cache live outside it (I7).
      - tests/test_cache.py::test_changed_include_in_a_kit_copy_misses, ::test_edited_measurement_module_misses,
-       ::test_changed_header_values_miss
+       ::test_changed_header_values_miss, ::test_a_change_to_the_pool_keeps_every_key_and_one_to_the_measurement_changes_them
    * - L4
      - The bin rule disagrees with ngspice at the edges. ngspice puts W 1.0 µm in the 0.55 to 1.0 µm bin and accepts 0.4191 µm, and
        0.42·1e-6 is below 4.2e-7 in Python.
@@ -827,7 +828,8 @@ apart from the project's. The table below gives the finding.
 ===========================
 
 The review read the four work items of steps 11 to 13 before they were handed over, and tried the doubtful points with ``signoff``
-and the project's commands on a copy. The fixes are being built, and the covers below are those of that work.
+and the project's commands on a copy. The covers below are those of that work. Rows I6 to I8 were found while the study's
+speed step was built.
 
 .. list-table::
    :header-rows: 1
@@ -857,7 +859,7 @@ and the project's commands on a copy. The fixes are being built, and the covers 
        0.334 s), while the 30th load takes 0.78 s against 0.18 s.
      - medium
      - The 30th of 30 loads within 1.5 times the first, by CPU time, or a listed miss with the cause measured (section 5.1).
-     - not built: the study's speed step (tests/test_engine.py holds the third of three loads within 1.5 times the first today)
+     - tests/test_engine.py::test_thirtieth_of_thirty_loads_within_1_5_times_the_first (the cause is I6)
    * - I4
      - With playback on committed files only, the enable-swap fault has nothing to fail: it rebuilds elt_ebufn eq1 from the
        sample's measurements, and a playback of libs/tt/eq1/elt_ebufn.lib passes.
@@ -870,3 +872,28 @@ and the project's commands on a copy. The fixes are being built, and the covers 
      - medium
      - One midpoint moved past the 80 % sizing line, still inside 5 %, must leave the committed index and run no sizing round.
      - tests/test_sample.py::test_the_sample_keeps_the_committed_index_past_the_sizing_line
+   * - I6
+     - Each ``.include`` that one libngspice process reads takes longer than the one before it, across circuits and after
+       ``remcirc``: 200 includes of a one-line file took 0.020 s of CPU at the first load and 0.557 s at the 30th, and 100
+       distinct files 0.006 and 0.111 s, while 3,000 ``.param`` lines, 3,000 ``.model`` lines and 200 subcircuits read
+       without an include stayed flat. A point deck reads 118 kit files and its netlist, 70,707 lines. (Probes of 2026-12-25
+       with decks apart from the project's.)
+     - high
+     - A worker writes each circuit's includes out in place before it loads it (``spice.flat``), which refuses a ``.lib``
+       line, an ``.end`` in an included file, a missing file and nesting past eight files (section 5.1). The written-out
+       deck gave inv_1's waveform sample for sample. The cause inside ngspice was not looked for: its source was not read.
+     - tests/test_engine.py::test_thirtieth_of_thirty_loads_within_1_5_times_the_first, tests/test_flat.py
+   * - I7
+     - The pool lived in spice.py, a source of the cache key, so a change to the scheduling missed every cached point.
+     - medium
+     - The pool is in scheduler.py and the cache and its keys in store.py, neither of them a key source; spice.py keeps the
+       worker's run of a point, which shapes a figure (section 5.3).
+     - tests/test_cache.py::test_a_change_to_the_pool_keeps_every_key_and_one_to_the_measurement_changes_them
+   * - I8
+     - About 40 % of transients reran a point at a finer step (inv_1 plain: 1,014 points in 1,647 transients).
+     - medium
+     - A loaded run with an output edge takes its first largest step from the least of the twin's kit transition tables at its
+       slew and load, over 30 steps (``char.first_step``); the finer rerun stays as the guard. The issue also asked for the
+       measured transition of the neighbouring point; that part is not built, because a point's step, and so its last digits,
+       would then depend on which points a worker ran before it and on what the cache held, which the key cannot hold.
+     - tests/test_first_step.py

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from mlp import cells, char, cli, kit as kits, spice
+from mlp import cells, char, cli, kit as kits, scheduler, spice, store
 
 ROOT = Path(__file__).resolve().parents[1]
 TWIN = "sky130_fd_sc_hd__inv_1"
@@ -32,7 +32,7 @@ def folder(tmp_path_factory, request):
 
 @pytest.fixture(scope="module")
 def engine(folder):
-    return spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    return scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2)
 
 
 @pytest.fixture(scope="session")
@@ -57,7 +57,7 @@ def _point(bench, held: bool) -> spice.Point:
         point = testbench.point("rise:held", "A", {}, True, None, grid.slews[row], None, hold=0.0)
     else:
         point = testbench.point(f"rise:{row}:{column}", "A", {}, True, False, grid.slews[row], grid.loads[column])
-    point.key = spice.point_key(point.deck, testbench.netlist.parent, "tests")
+    point.key = store.point_key(point.deck, testbench.netlist.parent, "tests")
     return point
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mlp import device, kit as kits, measure, spice
+from mlp import device, kit as kits, measure, scheduler, spice, store
 from mlp.device import DeviceError
 from mlp.measure import MeasureError
 
@@ -247,7 +247,7 @@ def test_decks_written_and_cached(kit, folder, engine, table):
 
 def test_point_order_does_not_matter(kit, table, tmp_path):
     # Alters stay on the loaded circuit, so the charge point is run first here on a fresh cache.
-    fresh = spice.Engine(tmp_path / "run", spice.Cache(tmp_path / "cache"), 1)
+    fresh = scheduler.Engine(tmp_path / "run", store.Cache(tmp_path / "cache"), 1)
     parsed = device.parse("rect", [RECT])
     reversed_run = device._run(kit, "tt", [parsed], ("gate_charge", "drain_current"), tmp_path, fresh)["rect"]
     for name in ("drain_current", "gate_charge"):

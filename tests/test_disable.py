@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from mlp import cells, char, disable, spice
+from mlp import cells, char, disable, spice, store
 
 TWIN = "sky130_fd_sc_hd__ebufn_1"
 FLOOR = 0.02                       # ns, the check's 20 ps in the made kit's unit
@@ -163,7 +163,7 @@ def test_disable_point_against_ngspice_meas_in_a_separate_process(kit, folder, e
     points = {}
     for state in arc.states:
         point = bench.disable_point("rise:disable", arc, state, "rise", slew, char.REFERENCE_STEPS_PER_RAMP)
-        point.key = spice.point_key(point.deck, folder, "tests")
+        point.key = store.point_key(point.deck, folder, "tests")
         points[state.label] = point
     jobs = [spice.Job(f"{TWIN}/disable/{label}", point.deck, [point], "arc", ["te_b", "vin#branch", char.HOLD_CURRENT])
             for label, point in points.items()]

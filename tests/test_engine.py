@@ -6,9 +6,13 @@ import multiprocessing
 from mlp import cells, char, kit as kits, spice
 
 BENCHES = (("sky130_fd_sc_hd__inv_1", "plain"), ("elt_inv_x1", "eq1"), ("elt_inv_x1", "eq1fit"))
+LOADS = 30
 
 
-def test_third_load_within_1_5_times_the_first(kit, tmp_path):
+def test_thirtieth_of_thirty_loads_within_1_5_times_the_first(kit, tmp_path):
+    """Each .include costs more than the one before it in one libngspice process, so a worker loads its
+    circuits with their includes written out (spice.flat); with the includes left in, the 30th of these
+    loads took about 0.48 s of CPU against 0.27 s for the first (probe of 2026-12-25)."""
     header = kits.read_header(kit.liberty("tt"))
     decks = []
     for name, method in BENCHES:
@@ -20,8 +24,8 @@ def test_third_load_within_1_5_times_the_first(kit, tmp_path):
     # libngspice is loaded in a forked worker only, never in the pytest process
     context = multiprocessing.get_context("fork")
     with context.Pool(1, initializer=spice._start_worker, initargs=(str(tmp_path / "run"),)) as pool:
-        times = pool.apply(spice.load_times, (decks,))
+        times = pool.apply(spice.load_times, ([decks[number % len(decks)] for number in range(LOADS)],))
 
     print("load times: " + ", ".join(f"{seconds:.3f} s" for seconds in times))
-    assert len(times) == 3
-    assert times[2] <= 1.5 * times[0]
+    assert len(times) == LOADS
+    assert times[-1] <= 1.5 * times[0]

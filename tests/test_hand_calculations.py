@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from mlp import cells, char, kit as kits, spice
+from mlp import cells, char, kit as kits, scheduler, spice, store
 
 TWIN = "sky130_fd_sc_hd__inv_1"
 EPSILON_OXIDE = 3.9 * 8.854e-12      # F/m
@@ -34,7 +34,7 @@ def gate_area(netlist: str) -> float:
 def settled(kit, tmp_path_factory):
     """Settled input capacitance (fF) of inv_1 plain and elt_inv_x1 eq1, with their gate areas."""
     folder = tmp_path_factory.mktemp("hand") / "build"
-    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    engine = scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2)
     figures = {}
     for name, method in ((TWIN, "plain"), ("elt_inv_x1", "eq1")):
         cell = cells.load(name, kit)

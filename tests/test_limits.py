@@ -4,14 +4,14 @@
 import dataclasses
 from pathlib import Path
 
-from mlp import char, spice
+from mlp import char, scheduler, spice, store
 
 # Limits are patched in this process before the engine forks, so its workers inherit them.
 
 
 def run(point: spice.Point, folder: Path, probes: list[str]) -> tuple[dict, str | None]:
     """Stats of the point's run, or None, and the failure, or None."""
-    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), jobs=1)
+    engine = scheduler.Engine(folder / "run", store.Cache(folder / "cache"), jobs=1)
     results, failed = engine.run([spice.Job("limits", point.deck, [point], "arc", probes)])
     stats = engine.stats[0]["stats"].get(point.label) if engine.stats else None
     return stats, failed.get(point.key)
@@ -78,10 +78,12 @@ def test_one_extension_past_a_lowered_limit_fails(held_point, tmp_path, monkeypa
 # ---------------------------------------------------------------------------
 
 def test_refinements_at_and_past_the_limit(loaded_point, tmp_path, monkeypatch):
+    # the first step comes from the expected edge (char.first_step); ten times it falls short of the edge
+    loaded_point = dataclasses.replace(loaded_point, tmax=10 * loaded_point.tmax)
     stats, failure = run(loaded_point, tmp_path / "free", LOADED)
     assert failure is None
     needed = stats["refinements"]
-    assert needed >= 1, "the reference point no longer asks for a finer run"
+    assert needed >= 1, "the reference point at ten times its step no longer asks for a finer run"
 
     monkeypatch.setattr(spice, "MAX_REFINEMENTS", needed)
     stats, failure = run(loaded_point, tmp_path / "at", LOADED)

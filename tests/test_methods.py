@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from mlp import bins, cells, char, cli, device, geometry, kit as kits, layout, spice
+from mlp import bins, cells, char, cli, device, geometry, kit as kits, layout, scheduler, spice, store
 
 
 
@@ -49,7 +49,7 @@ def test_magic_netlist_carries_the_extracted_width(folder, netlists):
 
 def test_split_capacitor_is_the_rest_of_the_drawn_area(kit, folder, netlists):
     drawn = layout.drawn_figures(folder / "gds" / f"{layout.CELL}.gds")
-    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    engine = scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2)
     per_area = device.area_capacitance(kit, "tt", folder, engine)["capacitance"]
     (value,) = re.findall(r"^CX0 A VGND (\S+)$", netlists["split"], re.M)
     rest = drawn["gate_area"] - width_of(netlists["split"]) * 0.15
@@ -63,7 +63,7 @@ def test_split_capacitor_is_the_rest_of_the_drawn_area(kit, folder, netlists):
 def test_split_corrections_follow_the_drawn_edges(kit, folder, netlists):
     # elt_inv_x1's NMOS has its drain on Y and its source on VGND
     drawn = layout.drawn_figures(folder / "gds" / f"{layout.CELL}.gds")
-    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    engine = scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2)
     width = width_of(netlists["split"])
     overlap = device.overlap_per_length(kit, "tt", f"X0 d g s b {cells.NFET} w={width} l=0.15", folder, engine)
     (drain,) = re.findall(r"^CX0_d A Y (\S+)$", netlists["split"], re.M)
@@ -76,7 +76,7 @@ def test_split_corrections_follow_the_drawn_edges(kit, folder, netlists):
 
 
 def test_split_drive_within_1_percent_of_eq1fit(kit, folder):
-    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    engine = scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2)
     lines = {method: cells.unit_elt_lines(method, kit, folder)[0] for method in ("eq1fit", "split")}
     table = device.device_table(kit, "tt", lines, folder, engine)
     error, passed = device.drive_verdict(table["split"]["drain_current"], table["eq1fit"]["drain_current"])
@@ -92,7 +92,7 @@ def test_split_drive_within_1_percent_of_eq1fit(kit, folder):
 
 
 def test_split_terminal_benches_hold_the_drawn_edges(kit, folder):
-    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    engine = scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2)
     lines, elt = cells.unit_elt_lines("split", kit, folder)
     verdicts = device.terminal_benches(kit, "tt", lines, elt["rest"], elt["edges"], elt["l"], folder, engine)
     for terminal, verdict in verdicts.items():
@@ -102,7 +102,7 @@ def test_split_terminal_benches_hold_the_drawn_edges(kit, folder):
 
 
 def test_split_with_drain_and_source_corrections_exchanged_fails_the_benches(kit, folder):
-    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    engine = scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2)
     _, elt = cells.unit_elt_lines("split", kit, folder)
     exchanged = dict(elt, corrections={"drain": elt["corrections"]["source"],
                                        "source": elt["corrections"]["drain"]})
@@ -117,7 +117,7 @@ def test_split_with_drain_and_source_corrections_exchanged_fails_the_benches(kit
 def test_correction_moved_by_about_one_percent_of_the_edge_charge(kit, folder, terminal, share, passed):
     # The benches meet the drawn edges within about 0.004 %, so a correction moved by 0.98 % of the
     # edge's charge passes and one moved by 1.02 % fails.
-    engine = spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2)
+    engine = scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2)
     _, elt = cells.unit_elt_lines("split", kit, folder)
     moved = share * elt["edges"][terminal] * elt["overlap"][terminal]
     changed = dict(elt, corrections=dict(elt["corrections"], **{terminal: elt["corrections"][terminal] + moved}))

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mlp import cli, kit as kits, liberty, measure, paths, spice
+from mlp import cli, kit as kits, liberty, measure, paths, scheduler, spice, store
 from mlp.measure import MeasureError
 from mlp.paths import PathError
 
@@ -66,7 +66,7 @@ def chain(kit, tmp_path_factory):
 
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(paths, "compare", kept_compare)
-        with spice.Engine(build / "run", spice.Cache(build / "cache"), 2) as engine:
+        with scheduler.Engine(build / "run", store.Cache(build / "cache"), 2) as engine:
             result = paths.time_design(kit, paths.designs()["chain"], "eq1", "tt", build, engine, LIBS)
     folder = build / "path" / "tt" / "eq1" / "chain"
     return Chain(folder, folder / "mlp_eq1_tt.lib", result, runs)

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from mlp import cells, char, cli, kit as kits, liberty, spice, sweep
+from mlp import cells, char, cli, kit as kits, liberty, scheduler, spice, store, sweep
 
 PAIRS = (("plain", "sky130_fd_sc_hd__inv_1"), ("eq1", "elt_inv_x1"))
 ONE_ROUND = 7                # a budget of the kit's own 7 x 7 index: one sizing round
@@ -30,11 +30,11 @@ def runs(kit, tmp_path_factory):
     each on its own cache."""
     found = {}
     folder = tmp_path_factory.mktemp("alone") / "build"
-    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 3) as engine:
-        found["alone"] = [spice.drive(engine, steps) for steps in _steps(kit, folder, PAIRS, 3).values()]
+    with scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 3) as engine:
+        found["alone"] = [scheduler.drive(engine, steps) for steps in _steps(kit, folder, PAIRS, 3).values()]
     for label, workers, pairs in (("one", 1, PAIRS), ("three", 3, PAIRS[::-1])):
         folder = tmp_path_factory.mktemp(label) / "build"
-        with spice.Engine(folder / "run", spice.Cache(folder / "cache"), workers) as engine:
+        with scheduler.Engine(folder / "run", store.Cache(folder / "cache"), workers) as engine:
             tasks = engine.drive(_steps(kit, folder, pairs, workers))
         assert all(task.error is None for task in tasks.values()), label
         values = [task.value for task in tasks.values()]
@@ -72,7 +72,7 @@ def test_a_failed_point_fails_its_own_task_alone(kit, tmp_path):
         results = yield from char.request([job], what)
         return len(results)
 
-    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2) as engine:
+    with scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2) as engine:
         tasks = engine.drive({"good": steps(good, "good"), "broken": steps(broken, "broken")})
     assert tasks["good"].error is None and tasks["good"].value == 1
     assert isinstance(tasks["broken"].error, char.CharError)
@@ -93,7 +93,7 @@ def test_a_worker_that_dies_fails_its_points_and_the_run_goes_on(kit, tmp_path, 
         return real(job)
 
     monkeypatch.setattr(spice, "run_job", run_job)
-    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 1) as engine:
+    with scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 1) as engine:
         tasks = engine.drive({"dying": _once([dying]), "good": _once([good])})
         again = engine.run([good])
     results, failed = tasks["dying"].value
@@ -143,27 +143,11 @@ def test_points_on_a_reused_circuit_equal_fresh_loads_in_either_order(kit, tmp_p
               spice.Job("backward", job.circuit, job.points[::-1], job.measure, job.probes)]
     found = []
     for label, jobs in (("fresh", fresh), ("forward", reused[:1]), ("backward", reused[1:])):
-        with spice.Engine(folder / f"run-{label}", spice.Cache(folder / f"cache-{label}"), 1) as engine:
+        with scheduler.Engine(folder / f"run-{label}", store.Cache(folder / f"cache-{label}"), 1) as engine:
             results, failed = engine.run(jobs)
         assert failed == {} and len(results) == 6, label
         found.append(json.dumps(results, sort_keys=True))
     assert found[0] == found[1] == found[2]
-
-
-def test_a_worker_is_replaced_after_its_loads_and_results_stay(kit, tmp_path, monkeypatch):
-    folder = tmp_path / "build"
-    job = _inv1_points(kit, folder, 3)
-    monkeypatch.setattr(spice, "LOADS_PER_WORKER", 2)
-    # each job on a circuit of its own, so every job loads
-    jobs = [spice.Job(f"fresh/{index}", point.deck, [point], job.measure, job.probes)
-            for index, point in enumerate(job.points)]
-    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 1) as engine:
-        results, failed = engine.run(jobs)
-        replaced = len(engine._retired)
-    with spice.Engine(folder / "run-one", spice.Cache(folder / "cache-one"), 1) as engine:
-        expected, _ = engine.run([job])
-    assert failed == {} and replaced == 1
-    assert json.dumps(results, sort_keys=True) == json.dumps(expected, sort_keys=True)
 
 
 def test_a_task_after_another_starts_once_that_one_has_ended(kit, tmp_path):
@@ -181,7 +165,7 @@ def test_a_task_after_another_starts_once_that_one_has_ended(kit, tmp_path):
         return "started after"
         yield
 
-    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2) as engine:
+    with scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2) as engine:
         tasks = engine.drive({"elt": elt(), "twin": twin()}, after={"elt": ["twin"]},
                              finished=lambda name, task: ended.append(name))
     assert tasks["twin"].value == 2
@@ -205,7 +189,7 @@ def test_several_tasks_after_one_that_end_at_once_each_run_once(kit, tmp_path):
         yield
 
     names = [f"elt_{number}" for number in range(4)]
-    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 2) as engine:
+    with scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 2) as engine:
         for _ in range(2):      # the second drive finds the twin's points in the cache
             started.clear()
             tasks = engine.drive({"twin": twin()} | {name: elt(name) for name in names},
@@ -232,7 +216,7 @@ def test_a_task_after_one_that_failed_does_not_start_and_names_it(kit, tmp_path)
         return "ran"
         yield
 
-    with spice.Engine(folder / "run", spice.Cache(folder / "cache"), 1) as engine:
+    with scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 1) as engine:
         tasks = engine.drive({"twin": twin(), "elt": elt(), "other": other()}, after={"elt": ["twin"]})
     assert started == []
     assert "not started, because twin failed: no points" in str(tasks["elt"].error)

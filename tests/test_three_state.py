@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from mlp import cells, char, checks, disable, kit as kits, liberty, playback, spice
+from mlp import cells, char, checks, disable, kit as kits, liberty, playback, spice, store
 
 CELL = "elt_ebufn"
 METHOD = "eq1"
@@ -149,7 +149,7 @@ def test_te_b_ramp_window_rise_and_fall_differ_past_the_playback_bound(kit, elt,
         points = {}
         for state in arc.states:
             point = bench.arc_point(f"{edge}:0:{grid.reference[1]}", arc, state, edge, slew, load)
-            point.key = spice.point_key(point.deck, folder, "tests")
+            point.key = store.point_key(point.deck, folder, "tests")
             points[state.label] = point
         jobs = [spice.Job(f"{CELL}/{arc.kind}/{label}/{edge}", point.deck, [point], "arc",
                           ["te_b", "z", "vin#branch"]) for label, point in points.items()]

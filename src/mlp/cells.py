@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from mlp import bins, device, extract, geometry, layout, spice
+from mlp import bins, device, extract, geometry, layout, scheduler, spice, store
 from mlp.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -568,7 +568,7 @@ def drawn_figures(method: str, kit: Kit, build: Path | None, corner_name: str, u
         return {"magic": extract.unit_elt(kit, unit_path, build)}
     gds = layout.write_gds(unit_path, Path(build) / "gds" / f"{layout.CELL}.gds")
     base = elt_device(geometry.UnitElt.load(unit_path), "eq1fit", kit.nfet_lint(corner_name))
-    with spice.Engine(Path(build) / "run", spice.Cache(Path(build) / "cache")) as engine:
+    with scheduler.Engine(Path(build) / "run", store.Cache(Path(build) / "cache")) as engine:
         overlap = device.overlap_per_length(kit, corner_name, elt_lines("X0", "d", "g", "s", "b", base), build,
                                             engine)
         area = device.area_capacitance(kit, corner_name, build, engine)["capacitance"]

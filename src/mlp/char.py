@@ -7,11 +7,14 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from mlp import cells, kit as kits, spice
+from mlp import cells, kit as kits, scheduler, spice, store
+from mlp import tables as liberty_tables
 from mlp.cells import Cell
-from mlp.measure import CREEP, WINDOW
+from mlp.measure import CREEP, EDGE_STEPS, WINDOW
 
-MEASURE_SOURCES = [Path(__file__).with_name(name) for name in ("measure.py", "char.py", "spice.py")]
+# The sources of the cache key besides the deck: the measurement and the worker's run of a point. This
+# module writes the deck, the loaded circuit, the alters and the step, which the key holds as text.
+MEASURE_SOURCES = [Path(__file__).with_name(name) for name in ("measure.py", "spice.py")]
 RAMP_DELAY = 50e-12          # input ramp starts here, after a settled operating point
 STOP_MARGIN = 0.5e-9         # first stop time past the ramp, before the load term
 STOP_PER_FARAD = 40e3        # load term of the first stop time (ohms)
@@ -73,6 +76,7 @@ class Bench:
     def __post_init__(self):
         self.section = "\n".join(self.kit.section_lines(self.corner.name))
         self._ports: list[str] | None = None
+        self._transitions: dict[tuple[str, str], list[tuple[list[float], list[float], list[list[float]]]]] = {}
 
     @property
     def ports(self) -> list[str]:
@@ -80,6 +84,39 @@ class Bench:
         if self._ports is None:
             self._ports = cells.netlist_ports(self.netlist, self.cell.name)
         return self._ports
+
+    def expected_edge(self, pin: str, output_rises: bool, slew: float, load: float) -> float:
+        """The output edge (s, between the slew thresholds) that the twin's kit tables give at this slew and
+        load: the least over the twin's {rise,fall}_transition tables related to the pin, its disable groups
+        left out. The first step
+        of a loaded run comes from it (first_step)."""
+        edge = "rise" if output_rises else "fall"
+        if (pin, edge) not in self._transitions:
+            path = self.kit.liberty(self.corner.name)
+            found = []
+            try:
+                for timing in liberty_tables.timing_groups(path, self.cell.twin):
+                    # a disable group's tables describe an output let go, not an edge into a load
+                    if (timing.related_pin == pin and timing.kind != cells.DISABLE
+                            and any(group == f"{edge}_transition" for group, _ in timing.tables)):
+                        found.append(liberty_tables.read_table(path, self.cell.twin, pin, f"{edge}_transition",
+                                                       timing.sense, timing.kind))
+            except liberty_tables.TableError as error:
+                raise CharError(f"{self.cell.name} {pin}: the twin's {edge}_transition: {error}") from error
+            if not found:
+                raise CharError(f"{self.cell.name} {pin}: the twin {self.cell.twin} has no {edge}_transition "
+                                f"table related to {pin} in {path}")
+            self._transitions[(pin, edge)] = found
+        try:
+            value = min(liberty_tables.bilinear(index_1, index_2, values, slew, load)
+                        for index_1, index_2, values in self._transitions[(pin, edge)])
+        except liberty_tables.TableError as error:
+            raise CharError(f"{self.cell.name} {pin}: the twin's {edge}_transition at slew {slew:g}, "
+                            f"load {load:g}: {error}") from error
+        if not value > 0.0:
+            raise CharError(f"{self.cell.name} {pin}: the twin's {edge}_transition is {value:g} at slew {slew:g}, "
+                            f"load {load:g}")
+        return value * self.header.time_scale * self.header.values["slew_derate_from_library"]
 
     def settle(self, pin: str, input_rises: bool, output_rises: bool | None, ramp: float) -> dict:
         values = self.header.values
@@ -134,6 +171,8 @@ class Bench:
         load_farad = None if load is None else load * self.header.cap_scale
         stop = first_stop(ramp, load_farad, window)
         tmax = min(ramp / (steps_per_ramp or STEPS_PER_RAMP), stop / STEPS_PER_RUN)
+        if output_rises is not None and load is not None:
+            tmax = first_step(tmax, self.expected_edge(pin, output_rises, slew, load))
         pulse = " ".join(f"{value:.6g}" for value in self.pulse(input_rises, ramp))
         alters = [f"alter @vin[pulse] = [ {pulse} ]"]
         if load_farad is not None:
@@ -205,6 +244,17 @@ def first_stop(ramp: float, load_farad: float | None, window: str | None = None)
     return stop + {None: 0.0, "window": WINDOW, "creep": CREEP}[window]
 
 
+def first_step(tmax: float, expected_edge: float) -> float:
+    """The first run's largest step: the ramp's and the run's bound, or finer where the expected output
+    edge (s) would fall in fewer than EDGE_STEPS steps. The measurement asks for the same step, from the
+    edge it measured, when an edge still falls short (measure.arc), and spice.MAX_REFINEMENTS such reruns
+    are allowed. The edge's step is rounded to four figures, as those reruns' are."""
+    if not (tmax > 0.0 and expected_edge > 0.0):
+        raise CharError(f"a first step from a step of {tmax:g} s and an expected edge of {expected_edge:g} s")
+    finer = float(f"{expected_edge / (1.5 * EDGE_STEPS):.4g}")
+    return finer if finer < tmax else tmax
+
+
 def output_rises(state: cells.SideState, input_rises: bool) -> bool:
     """The output's way: a three-state arc's state fixes it, else the input edge and the sense."""
     if state.rises is not None:
@@ -241,7 +291,7 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
     cell = bench.cell
 
     def keyed(point: spice.Point) -> spice.Point:
-        point.key = spice.point_key(point.deck, base, engine_key, point.identity)
+        point.key = store.point_key(point.deck, base, engine_key, point.identity)
         return point
 
     def single(name: str, role: tuple, point: spice.Point, probes: list[str]) -> None:
@@ -325,7 +375,7 @@ def prepare(kit: kits.Kit, cell: Cell, method: str, corner_name: str, build: Pat
     bench = Bench(kit, cell, method, kits.corner(corner_name), header,
                   cells.netlist_path(build, method, cell.name).resolve())
     cells.write_netlist(cell, method, kit, build, corner_name)
-    return bench, cell_grid(kit, cell, corner_name), spice.engine_digest(MEASURE_SOURCES, header.key())
+    return bench, cell_grid(kit, cell, corner_name), store.engine_digest(MEASURE_SOURCES, header.key())
 
 
 def request(jobs: list[spice.Job], what: str):
@@ -337,8 +387,8 @@ def request(jobs: list[spice.Job], what: str):
     return results
 
 
-def _run(engine: spice.Engine, jobs: list[spice.Job], what: str) -> dict:
-    return spice.drive(engine, request(jobs, what))
+def _run(engine: scheduler.Engine, jobs: list[spice.Job], what: str) -> dict:
+    return scheduler.drive(engine, request(jobs, what))
 
 
 def measure_steps(bench: Bench, grid: Grid, engine_key: str, split: int = 4):
@@ -348,13 +398,13 @@ def measure_steps(bench: Bench, grid: Grid, engine_key: str, split: int = 4):
     return tables(bench.cell, bench.method, bench.corner.name, grid, bench.header, roles, results)
 
 
-def measure(bench: Bench, grid: Grid, engine_key: str, engine: spice.Engine, split: int = 4) -> dict:
+def measure(bench: Bench, grid: Grid, engine_key: str, engine: scheduler.Engine, split: int = 4) -> dict:
     """Measured tables of a prepared testbench on one grid."""
-    return spice.drive(engine, measure_steps(bench, grid, engine_key, split))
+    return scheduler.drive(engine, measure_steps(bench, grid, engine_key, split))
 
 
 def pin_capacitance(kit: kits.Kit, cell: Cell, pin: str, method: str, corner_name: str, build: Path,
-                    engine: spice.Engine) -> dict:
+                    engine: scheduler.Engine) -> dict:
     """Settled and ramp-window capacitance of one pin in every state, at the reference point."""
     if pin not in cell.capacitance_pins:
         raise cells.CellError(f"cell {cell.name} has no input pin {pin!r} (pins with a capacitance: "

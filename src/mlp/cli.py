@@ -11,8 +11,8 @@ import sys
 import time
 from pathlib import Path
 
-from mlp import (bins, cells, char, checks, device, disable, extract, extracted, geometry, kit as kits, layout, liberty,
-                 mapping, paths, playback, spice, sta, study, sweep, tables, wires)
+from mlp import (bins, cells, char, checks, device, disable, extract, extracted, geometry, kit as kits, layout,
+                 liberty, mapping, paths, playback, scheduler, spice, sta, store, study, sweep, tables, wires)
 from mlp.measure import CREEP, WINDOW
 
 BUILD = Path(os.environ.get("MLP_BUILD", "build"))
@@ -281,12 +281,12 @@ def _kit_and_cell(args) -> tuple[kits.Kit, cells.Cell]:
     return kit, cell
 
 
-_engines: list[spice.Engine] = []
+_engines: list[scheduler.Engine] = []
 
 
-def _engine(args) -> spice.Engine:
+def _engine(args) -> scheduler.Engine:
     """The run's pool of workers, closed when the command ends."""
-    engine = spice.Engine(BUILD / "run", spice.Cache(BUILD / "cache"), args.jobs)
+    engine = scheduler.Engine(BUILD / "run", store.Cache(BUILD / "cache"), args.jobs)
     _engines.append(engine)
     return engine
 
@@ -387,7 +387,7 @@ CELL_ERRORS = (char.CharError, spice.SpiceError, sweep.SweepError, extracted.Ext
 
 
 def _characterise(kit: kits.Kit, pairs: list[tuple[str, cells.Cell]], corner_name: str,
-                  engine: spice.Engine, indexes: dict | None = None) -> dict[tuple[str, str], str]:
+                  engine: scheduler.Engine, indexes: dict | None = None) -> dict[tuple[str, str], str]:
     """Every (method, cell) on one pool of workers; the measurements of each cell that succeeds are
     saved, and each cell that fails is returned with its reason and has no measurement left behind.
     A pair with an index in indexes is measured on it without sizing rounds."""
@@ -519,12 +519,14 @@ def command_study(args) -> int:
         failures |= _characterise(kit, pairs, args.corner, engine)
         points, busy = engine.busy(engine.stats)
         cores = engine.jobs
+        summary = engine.summary()
     for method, reason in _write_libraries(kit, list(STUDY), args.corner, failures).items():
         _print(f"FAILED {method} library: {reason}")
     wall = time.perf_counter() - started
     _print(f"study characterised in {wall:.1f} s on {cores} workers: {points} points simulated, "
            f"{busy:.1f} busy seconds; wall time against busy seconds over the workers "
            + (f"{wall / (busy / cores):.2f}" if busy else "not defined (every point from the cache)"))
+    _print(f"  engine: {summary}")
 
     return _study_report(args, kit, failures, {"wall": wall, "points": points, "busy": busy, "workers": cores,
                                                "cold": cold})

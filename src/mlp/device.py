@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from mlp import bins, kit as kits, spice
+from mlp import bins, kit as kits, scheduler, spice, store
 
 MEASURE_SOURCES = [Path(__file__).with_name(name) for name in ("device.py", "measure.py", "spice.py")]
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -193,18 +193,18 @@ def point(corner: kits.Corner, device: Device, figure: str, section: str) -> spi
 
 
 def _run(kit: kits.Kit, corner_name: str, devices: list[Device], figures: tuple[str, ...], build: Path,
-         engine: spice.Engine) -> dict[str, dict]:
+         engine: scheduler.Engine) -> dict[str, dict]:
     """Figures of every device from one job each. A failed point raises."""
     corner = kits.corner(corner_name)
     section = "\n".join(kit.section_lines(corner_name))
-    engine_key = spice.engine_digest(MEASURE_SOURCES, "device")
+    engine_key = store.engine_digest(MEASURE_SOURCES, "device")
     build = Path(build)
     jobs = []
     for device in devices:
         points = []
         for figure in figures:
             entry = point(corner, device, figure, section)
-            entry.key = spice.point_key(entry.deck, build, engine_key, entry.identity)
+            entry.key = store.point_key(entry.deck, build, engine_key, entry.identity)
             points.append(entry)
         jobs.append(spice.Job(f"device/{corner_name}/{device.name}", points[0].deck, points, "device", PROBES))
     results, failed = engine.run(jobs)
@@ -233,18 +233,18 @@ def _run(kit: kits.Kit, corner_name: str, devices: list[Device], figures: tuple[
 # ---------------------------------------------------------------------------
 
 def device_table(kit: kits.Kit, corner_name: str, devices: dict[str, list[str] | str], build: Path,
-                 engine: spice.Engine) -> dict[str, dict]:
+                 engine: scheduler.Engine) -> dict[str, dict]:
     """Drain current at VGS = VDS = VDD and full-swing gate charge of each named device."""
     parsed = [parse(name, lines) for name, lines in devices.items()]
     return _run(kit, corner_name, parsed, ("drain_current", "gate_charge"), build, engine)
 
 
 def device_figures(kit: kits.Kit, corner_name: str, name: str, lines: list[str] | str, build: Path,
-                   engine: spice.Engine) -> dict:
+                   engine: scheduler.Engine) -> dict:
     return device_table(kit, corner_name, {name: lines}, build, engine)[name]
 
 
-def area_capacitance(kit: kits.Kit, corner_name: str, build: Path, engine: spice.Engine) -> dict:
+def area_capacitance(kit: kits.Kit, corner_name: str, build: Path, engine: scheduler.Engine) -> dict:
     """Gate charge per unit area and volt of nfet_01v8 over a full swing, from two lengths at one W.
 
     The per-width overlap and fringe charge is the same on both devices and drops out of the difference.
@@ -290,7 +290,7 @@ def drive_verdict(split: float, eq1fit: float, bound: float | None = None) -> tu
 
 
 def overlap_per_length(kit: kits.Kit, corner_name: str, lines: list[str] | str, build: Path,
-                       engine: spice.Engine) -> dict:
+                       engine: scheduler.Engine) -> dict:
     """Gate charge per um of W and per volt as the drain, then the source, rises with the gate at 0 V.
 
     Taken on the device itself, so that the figure is that of its own bin.
@@ -327,7 +327,7 @@ def bench_verdicts(split: dict, references: dict, rest_charge: float, bound: flo
 
 
 def terminal_benches(kit: kits.Kit, corner_name: str, split_lines: list[str] | str, rest: float,
-                     edges: dict[str, float], length: float, build: Path, engine: spice.Engine) -> dict:
+                     edges: dict[str, float], length: float, build: Path, engine: scheduler.Engine) -> dict:
     """The drain and source benches of the split device against devices of W = each drawn edge."""
     devices = {"split": parse("split", split_lines)}
     for terminal in ("drain", "source"):

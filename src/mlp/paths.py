@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mlp import cells, char, kit as kits, liberty, mapping, spice, sta, tables, wires
+from mlp import cells, char, kit as kits, liberty, mapping, scheduler, spice, sta, store, tables, wires
 
 PATHS_FILE = cells.ROOT / "cells" / "paths.toml"
 BOUND = 0.10                 # path delay, OpenSTA against ngspice, per path and launch edge
@@ -480,7 +480,7 @@ def path_point(bench: Bench, design: Design, netlist: Netlist, timed: sta.TimedP
     }
     point = spice.Point(label=f"{design.name}:{launch}", alters=[], stop=stop,
                         tmax=min(ramp / STEPS_PER_RAMP, TMAX), settle=settle, deck=deck)
-    point.key = spice.point_key(deck, cells.ROOT, engine_key, point.identity)
+    point.key = store.point_key(deck, cells.ROOT, engine_key, point.identity)
     probes = [node(point.pin) for point in timed.points] + [sense[1] for sense in senses]
     probes += [sense[0] for sense in senses]
     return point, list(dict.fromkeys(probes))
@@ -702,7 +702,7 @@ def _design_source(design: Design, method: str, library: Path, folder: Path) -> 
 
 
 def time_design(kit: kits.Kit, design: Design, method: str, corner_name: str, build: Path,
-                engine: spice.Engine, libs: Path) -> dict:
+                engine: scheduler.Engine, libs: Path) -> dict:
     """OpenSTA against ngspice on one design in one method, both launches, with the stage-alone runs,
     the capacitance variants and, for the twins, the kit's own library. The method's library is assembled
     from the per-cell files under libs (laid out as libs/ is)."""
@@ -738,7 +738,7 @@ def time_design(kit: kits.Kit, design: Design, method: str, corner_name: str, bu
     bench = Bench(kit, method, corner, header, {})
     for cell, definition in definitions.items():
         bench.netlists[cell] = cells.write_netlist(definition, method, kit, build, corner_name).resolve()
-    engine_key = spice.engine_digest(char.MEASURE_SOURCES, header.key())
+    engine_key = store.engine_digest(char.MEASURE_SOURCES, header.key())
     loads = open_loads(netlist, states, metal, design, header)
     path_stages = {launch: stages(timed[launch], netlist, states) for launch in LAUNCHES}
     jobs, keys = [], {}
@@ -783,7 +783,7 @@ def time_design(kit: kits.Kit, design: Design, method: str, corner_name: str, bu
     return result
 
 
-def stages_alone(bench_of: Bench, definitions: dict[str, cells.Cell], engine_key: str, engine: spice.Engine,
+def stages_alone(bench_of: Bench, definitions: dict[str, cells.Cell], engine_key: str, engine: scheduler.Engine,
                  library: Path, compared: dict, path_stages: dict) -> list[dict]:
     """Each stage of each launch alone on a capacitor equal to OpenSTA's load of its output net, at the
     input transition that ngspice gave it in the chain, against its tables and against the chain."""
@@ -803,7 +803,7 @@ def stages_alone(bench_of: Bench, definitions: dict[str, cells.Cell], engine_key
             slew = row["slew_in"] / header.time_scale
             load = row["cap"] / header.cap_scale
             point = bench.arc_point(f"{launch}:{stage.instance}", arc, state, stage.in_edge, slew, load)
-            point.key = spice.point_key(point.deck, Path(bench.netlist).parent, engine_key, point.identity)
+            point.key = store.point_key(point.deck, Path(bench.netlist).parent, engine_key, point.identity)
             jobs.append(spice.Job(f"alone/{bench_of.method}/{stage.instance}/{launch}", point.circuit, [point], "arc",
                                   [arc.pin.lower(), cell.output.lower(), "vin#branch"]))
             sense = sense_of(stage.in_edge, stage.out_edge)

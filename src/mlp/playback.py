@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from typing import ClassVar
 from pathlib import Path
 
-from mlp import cells, char, kit as kits, spice, tables
+from mlp import cells, char, kit as kits, scheduler, spice, store, tables
 from mlp.tables import TableError, bilinear, read_scalars, read_table
 
 BOUND = 0.05                 # share of the direct run's figure
@@ -266,7 +266,7 @@ def written(library: Path, cell: cells.Cell) -> Written:
 # ---------------------------------------------------------------------------
 
 def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path, library: Path,
-             engine: spice.Engine) -> list[Playback]:
+             engine: scheduler.Engine) -> list[Playback]:
     """Every receiver table and scalar capacitance of one written cell against direct runs, in the states
     and on the grid that the Liberty records."""
     header = kits.read_header(kit.liberty(corner_name))
@@ -277,7 +277,7 @@ def playback(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, bui
         raise PlaybackError(f"no Liberty {library}")
     bench = char.Bench(kit, cell, method, kits.corner(corner_name), header, netlist)
     data = written(library, cell)
-    requests = spice.Requests(netlist.parent, spice.engine_digest(char.MEASURE_SOURCES, header.key()))
+    requests = store.Requests(netlist.parent, store.engine_digest(char.MEASURE_SOURCES, header.key()))
     floor = FLOOR / header.cap_scale
     points = unseen_points(data.index_1, data.index_2)
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, ClassVar
 
-from mlp import cells, char, disable, kit as kits, playback, spice, tables
+from mlp import cells, char, disable, kit as kits, playback, scheduler, spice, store, tables
 
 BOUND = 0.05                 # share of the direct run's figure
 FLOOR = 2e-12                # seconds; the larger of the two bounds applies
@@ -109,9 +109,9 @@ def arc_of(cell: cells.Cell, pin: str, kind: str) -> cells.Arc:
     raise SweepError(f"{cell.name}: the measurements name a {kind} arc on {pin} that the cell lacks")
 
 
-def sweep(bench: char.Bench, data: dict, engine: spice.Engine, reader: Reader, where=centres) -> list[Midpoint]:
+def sweep(bench: char.Bench, data: dict, engine: scheduler.Engine, reader: Reader, where=centres) -> list[Midpoint]:
     """sweep_steps run on an engine."""
-    return spice.drive(engine, sweep_steps(bench, data, reader, where, getattr(engine, "jobs", 1)))
+    return scheduler.drive(engine, sweep_steps(bench, data, reader, where, getattr(engine, "jobs", 1)))
 
 
 def sweep_steps(bench: char.Bench, data: dict, reader: Reader, where=centres, workers: int = 1):
@@ -121,7 +121,7 @@ def sweep_steps(bench: char.Bench, data: dict, reader: Reader, where=centres, wo
     by point."""
     cell = bench.cell
     header = bench.header
-    requests = spice.Requests(Path(bench.netlist).parent, spice.engine_digest(char.MEASURE_SOURCES, header.key()))
+    requests = store.Requests(Path(bench.netlist).parent, store.engine_digest(char.MEASURE_SOURCES, header.key()))
     time_floor = FLOOR / header.time_scale
     cap_floor = playback.FLOOR / header.cap_scale
 
@@ -330,7 +330,7 @@ def characterise_steps(kit: kits.Kit, cell: cells.Cell, method: str, corner_name
 
 
 def characterise(kit: kits.Kit, cell: cells.Cell, method: str, corner_name: str, build: Path,
-                 engine: spice.Engine, budget: int = BUDGET, progress=None, index: Index | None = None) -> dict:
+                 engine: scheduler.Engine, budget: int = BUDGET, progress=None, index: Index | None = None) -> dict:
     """One cell's characterisation on an engine (characterise_steps)."""
-    return spice.drive(engine, characterise_steps(kit, cell, method, corner_name, build,
+    return scheduler.drive(engine, characterise_steps(kit, cell, method, corner_name, build,
                                                   getattr(engine, "jobs", 1), budget, progress, index))

@@ -1,0 +1,144 @@
+# ---------------------------------------------------------------------------
+# store.py : the result cache and its keys
+# ---------------------------------------------------------------------------
+# Outside the key's own sources: a change here changes how results are kept, never a figure.
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+from pathlib import Path
+
+from mlp.spice import INCLUDE, LIBNGSPICE, Job, Point, SpiceError
+
+# ---------------------------------------------------------------------------
+# keys
+# ---------------------------------------------------------------------------
+
+_file_digests: dict[tuple[str, int, int], str] = {}
+
+
+def _file_digest(path: Path) -> str:
+    stat = path.stat()
+    memo = (str(path), stat.st_mtime_ns, stat.st_size)
+    if memo not in _file_digests:
+        _file_digests[memo] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _file_digests[memo]
+
+
+_file_children: dict[tuple[str, str], list[str]] = {}
+
+
+def _children(path: Path) -> list[str]:
+    memo = (str(path), _file_digest(path))
+    if memo not in _file_children:
+        _file_children[memo] = INCLUDE.findall(path.read_text(errors="replace"))
+    return _file_children[memo]
+
+
+_closures: dict[tuple[str, str], list[Path]] = {}
+_open_files: set[Path] = set()
+
+
+_resolved: dict[tuple[str, str], Path] = {}
+
+
+def _resolve(name: str, base: Path, reader: Path | None) -> Path:
+    memo = (name, str(base))
+    if memo not in _resolved:
+        path = (Path(name) if Path(name).is_absolute() else base / name).resolve()
+        if not path.is_file():
+            where = f"{reader} reads" if reader else "deck reads"
+            raise SpiceError(f"{where} a missing file: {path}")
+        _resolved[memo] = path
+    return _resolved[memo]
+
+
+def _closure(path: Path) -> list[Path]:
+    """The file and every file it reads, in order, each once."""
+    memo = (str(path), _file_digest(path))
+    if memo not in _closures:
+        if path in _open_files:
+            raise SpiceError(f"{path} includes itself")
+        _open_files.add(path)
+        try:
+            found = {path: None}
+            for name in _children(path):
+                found.update(dict.fromkeys(_closure(_resolve(name, path.parent, path))))
+        finally:
+            _open_files.discard(path)
+        _closures[memo] = list(found)
+    return _closures[memo]
+
+
+def included_files(text: str, base: Path) -> list[Path]:
+    """Every file a deck reads, followed through .include and .lib recursively."""
+    found: dict[Path, None] = {}
+    for name in INCLUDE.findall(text):
+        found.update(dict.fromkeys(_closure(_resolve(name, base, None))))
+    return list(found)
+
+
+def engine_digest(measure_sources: list[Path], header_key: str) -> str:
+    digest = hashlib.sha256()
+    if not LIBNGSPICE.is_file():
+        raise SpiceError(f"libngspice not found at {LIBNGSPICE}")
+    digest.update(_file_digest(LIBNGSPICE).encode())
+    for source in measure_sources:
+        digest.update(_file_digest(source).encode())
+    digest.update(header_key.encode())
+    return digest.hexdigest()
+
+
+def point_key(deck: str, base: Path, engine: str, identity: str = "") -> str:
+    """The cache key of one point: its deck, every file the deck reads, the engine and `identity`
+    (a Point's stop, largest step and measurement settings)."""
+    digest = hashlib.sha256(deck.encode())
+    digest.update(identity.encode())
+    for path in included_files(deck, base):
+        digest.update(str(path).encode())
+        digest.update(_file_digest(path).encode())
+    digest.update(engine.encode())
+    return digest.hexdigest()
+
+
+class Cache:
+    def __init__(self, root: Path):
+        self.root = Path(root)
+
+    def _path(self, key: str) -> Path:
+        return self.root / key[:2] / f"{key}.json"
+
+    def get(self, key: str) -> dict | None:
+        path = self._path(key)
+        if not path.is_file():
+            return None
+        return json.loads(path.read_text())
+
+    def put(self, key: str, result: dict) -> None:
+        path = self._path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(f".{os.getpid()}.tmp")
+        partial.write_text(json.dumps(result))
+        partial.replace(path)
+
+
+
+
+class Requests:
+    """Points gathered into jobs by name; a point asked for again under any name runs once."""
+
+    def __init__(self, base: Path, engine: str):
+        self.base = base
+        self.engine = engine
+        self.jobs: dict[str, Job] = {}
+        self.asked: set[str] = set()
+
+    def ask(self, name: str, point: Point, probes: list[str]) -> str:
+        point.key = point_key(point.deck, self.base, self.engine, point.identity)
+        if point.key not in self.asked:
+            self.asked.add(point.key)
+            self.jobs.setdefault(name, Job(name, point.circuit or point.deck, [], "arc", probes)).points.append(point)
+        return point.key
+
+
