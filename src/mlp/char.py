@@ -76,7 +76,7 @@ class Bench:
     def __post_init__(self):
         self.section = "\n".join(self.kit.section_lines(self.corner.name))
         self._ports: list[str] | None = None
-        self._transitions: dict[tuple[str, str], list[tuple[list[float], list[float], list[list[float]]]]] = {}
+        self._circuits: dict[tuple, str] = {}
 
     @property
     def ports(self) -> list[str]:
@@ -88,28 +88,12 @@ class Bench:
     def expected_edge(self, pin: str, output_rises: bool, slew: float, load: float) -> float:
         """The output edge (s, between the slew thresholds) that the twin's kit tables give at this slew and
         load: the least over the twin's {rise,fall}_transition tables related to the pin, its disable groups
-        left out. The first step
-        of a loaded run comes from it (first_step)."""
+        left out. The first step of a loaded run comes from it (first_step)."""
         edge = "rise" if output_rises else "fall"
-        if (pin, edge) not in self._transitions:
-            path = self.kit.liberty(self.corner.name)
-            found = []
-            try:
-                for timing in liberty_tables.timing_groups(path, self.cell.twin):
-                    # a disable group's tables describe an output let go, not an edge into a load
-                    if (timing.related_pin == pin and timing.kind != cells.DISABLE
-                            and any(group == f"{edge}_transition" for group, _ in timing.tables)):
-                        found.append(liberty_tables.read_table(path, self.cell.twin, pin, f"{edge}_transition",
-                                                       timing.sense, timing.kind))
-            except liberty_tables.TableError as error:
-                raise CharError(f"{self.cell.name} {pin}: the twin's {edge}_transition: {error}") from error
-            if not found:
-                raise CharError(f"{self.cell.name} {pin}: the twin {self.cell.twin} has no {edge}_transition "
-                                f"table related to {pin} in {path}")
-            self._transitions[(pin, edge)] = found
+        found = twin_transitions(self.kit.liberty(self.corner.name), self.cell.twin, pin, edge, self.cell.name)
         try:
             value = min(liberty_tables.bilinear(index_1, index_2, values, slew, load)
-                        for index_1, index_2, values in self._transitions[(pin, edge)])
+                        for index_1, index_2, values in found)
         except liberty_tables.TableError as error:
             raise CharError(f"{self.cell.name} {pin}: the twin's {edge}_transition at slew {slew:g}, "
                             f"load {load:g}: {error}") from error
@@ -171,7 +155,9 @@ class Bench:
         load_farad = None if load is None else load * self.header.cap_scale
         stop = first_stop(ramp, load_farad, window)
         tmax = min(ramp / (steps_per_ramp or STEPS_PER_RAMP), stop / STEPS_PER_RUN)
-        if output_rises is not None and load is not None:
+        # the grid's and the sweep's loaded runs; the window runs take a finer step already, and over the
+        # creep's 50 ns a step fit for the edge cost three times the run (probe of 2026-12-25)
+        if output_rises is not None and load is not None and window is None:
             tmax = first_step(tmax, self.expected_edge(pin, output_rises, slew, load))
         pulse = " ".join(f"{value:.6g}" for value in self.pulse(input_rises, ramp))
         alters = [f"alter @vin[pulse] = [ {pulse} ]"]
@@ -179,8 +165,11 @@ class Bench:
             alters.append(f"alter cload = {load_farad:.6g}")
         deck = self.deck(pin, sides, input_rises, ramp, load_farad, hold, initial=initial)
         # every point sets its ramp and load by alter, so one circuit serves every point of an edge
-        circuit = self.deck(pin, sides, input_rises, CIRCUIT_RAMP, None if load_farad is None else CIRCUIT_LOAD,
-                            hold, initial=initial)
+        shape = (pin, tuple(sorted(sides.items())), input_rises, load_farad is None, hold, initial)
+        if shape not in self._circuits:
+            self._circuits[shape] = self.deck(pin, sides, input_rises, CIRCUIT_RAMP,
+                                              None if load_farad is None else CIRCUIT_LOAD, hold, initial=initial)
+        circuit = self._circuits[shape]
         settle = self.settle(pin, input_rises, output_rises, ramp) | {"window": window}
         if disable:
             settle |= {"disable": True, "hold_current": HOLD_CURRENT}
@@ -244,6 +233,35 @@ def first_stop(ramp: float, load_farad: float | None, window: str | None = None)
     return stop + {None: 0.0, "window": WINDOW, "creep": CREEP}[window]
 
 
+_transitions: dict[tuple, list] = {}
+
+
+def twin_transitions(path: Path, twin: str, pin: str, edge: str, cell: str) -> list[tuple]:
+    """index_1, index_2 and values of each of the twin's {edge}_transition tables related to the pin, its
+    disable groups left out; read once while the Liberty file stays the same."""
+    try:
+        stat = Path(path).stat()
+    except OSError as error:
+        raise CharError(f"{cell} {pin}: the twin's kit Liberty {path}: {error}") from error
+    memo = (str(path), stat.st_mtime_ns, stat.st_size, twin, pin, edge)
+    if memo not in _transitions:
+        found = []
+        try:
+            for timing in liberty_tables.timing_groups(path, twin):
+                # a disable group's tables describe an output let go, not an edge into a load
+                if (timing.related_pin == pin and timing.kind != cells.DISABLE
+                        and any(group == f"{edge}_transition" for group, _ in timing.tables)):
+                    found.append(liberty_tables.read_table(path, twin, pin, f"{edge}_transition", timing.sense,
+                                                           timing.kind))
+        except liberty_tables.TableError as error:
+            raise CharError(f"{cell} {pin}: the twin's {edge}_transition: {error}") from error
+        if not found:
+            raise CharError(f"{cell} {pin}: the twin {twin} has no {edge}_transition table related to {pin} "
+                            f"in {path}")
+        _transitions[memo] = found
+    return _transitions[memo]
+
+
 def first_step(tmax: float, expected_edge: float) -> float:
     """The first run's largest step: the ramp's and the run's bound, or finer where the expected output
     edge (s) would fall in fewer than EDGE_STEPS steps. The measurement asks for the same step, from the
@@ -289,9 +307,10 @@ def build_jobs(bench: Bench, grid: Grid, engine_key: str, split: int, pins: list
     base = Path(bench.netlist).parent
     middle_slew, middle_load = grid.reference
     cell = bench.cell
+    batch: dict = {}
 
     def keyed(point: spice.Point) -> spice.Point:
-        point.key = store.point_key(point.deck, base, engine_key, point.identity)
+        point.key = store.point_key(point.deck, base, engine_key, point.identity, batch)
         return point
 
     def single(name: str, role: tuple, point: spice.Point, probes: list[str]) -> None:

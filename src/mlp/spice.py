@@ -36,8 +36,16 @@ class SpiceError(RuntimeError):
     """A simulation that failed or reached a limit."""
 
 
+_templates: dict[tuple[str, int, int], str] = {}
+
+
 def render(template: str, folder: Path = TEMPLATES, **fields: object) -> str:
-    text = (Path(folder) / template).read_text()
+    path = Path(folder) / template
+    stat = path.stat()
+    memo = (str(path), stat.st_mtime_ns, stat.st_size)
+    if memo not in _templates:
+        _templates[memo] = path.read_text()
+    text = _templates[memo]
     missing = set(re.findall(r"\{(\w+)\}", text)) - set(fields)
     if missing:
         raise SpiceError(f"template {template}: no value for {sorted(missing)}")

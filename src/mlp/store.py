@@ -90,14 +90,30 @@ def engine_digest(measure_sources: list[Path], header_key: str) -> str:
     return digest.hexdigest()
 
 
-def point_key(deck: str, base: Path, engine: str, identity: str = "") -> str:
-    """The cache key of one point: its deck, every file the deck reads, the engine and `identity`
-    (a Point's stop, largest step and measurement settings)."""
-    digest = hashlib.sha256(deck.encode())
-    digest.update(identity.encode())
+def files_digest(deck: str, base: Path) -> str:
+    """The digest of every file the deck reads, with each file's path."""
+    digest = hashlib.sha256()
     for path in included_files(deck, base):
         digest.update(str(path).encode())
         digest.update(_file_digest(path).encode())
+    return digest.hexdigest()
+
+
+def point_key(deck: str, base: Path, engine: str, identity: str = "", batch: dict | None = None) -> str:
+    """The cache key of one point: its deck, every file the deck reads, the engine and `identity`
+    (a Point's stop, largest step and measurement settings). `batch` is a dict kept over one batch of
+    points whose files do not change meanwhile: each distinct list of includes is then read and checked
+    once per batch, not once per point."""
+    if batch is None:
+        files = files_digest(deck, base)
+    else:
+        memo = (tuple(INCLUDE.findall(deck)), str(base))
+        if memo not in batch:
+            batch[memo] = files_digest(deck, base)
+        files = batch[memo]
+    digest = hashlib.sha256(deck.encode())
+    digest.update(identity.encode())
+    digest.update(files.encode())
     digest.update(engine.encode())
     return digest.hexdigest()
 
@@ -133,9 +149,10 @@ class Requests:
         self.engine = engine
         self.jobs: dict[str, Job] = {}
         self.asked: set[str] = set()
+        self.batch: dict = {}          # the requests' files, read once (point_key)
 
     def ask(self, name: str, point: Point, probes: list[str]) -> str:
-        point.key = point_key(point.deck, self.base, self.engine, point.identity)
+        point.key = point_key(point.deck, self.base, self.engine, point.identity, self.batch)
         if point.key not in self.asked:
             self.asked.add(point.key)
             self.jobs.setdefault(name, Job(name, point.circuit or point.deck, [], "arc", probes)).points.append(point)
