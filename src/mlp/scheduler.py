@@ -9,7 +9,7 @@ import multiprocessing
 import multiprocessing.connection
 import os
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from mlp import spice
@@ -58,7 +58,7 @@ class _Worker:
     number: int
     process: object
     connection: object
-    circuit: str | None = None        # the circuit its ngspice holds, as far as this side knows
+    held: set[str] = field(default_factory=set)   # digests of the circuits its ngspice holds, from its last report
     job: tuple | None = None          # (task, job) it runs
 
 
@@ -79,8 +79,8 @@ def drive(engine, steps):
 
 class Engine:
     """One set of worker processes for every request of a run. Jobs wait in one queue, ordered by
-    their task's rank; a worker that is free takes a queued job on the circuit it holds before any
-    other, so that the circuit is not loaded again."""
+    their task's rank; a worker that is free takes a queued job on a circuit it holds (spice.MAX_CIRCUITS
+    of them) before any other, the first by rank among those, so that the circuit is not loaded again."""
 
     PROGRESS_JOBS = 200             # a progress line every this many finished jobs
 
@@ -193,7 +193,7 @@ class Engine:
         tasks = {name: Task(name, generator) for name, generator in steps.items()}
         held = {name: list(names) for name, names in (after or {}).items() if name in tasks and names}
         queue: list[tuple[int, int]] = []
-        by_circuit: dict[str, list[tuple[int, int]]] = {}
+        by_circuit: dict[str, list[tuple[int, int]]] = {}     # by the circuit's digest
         queued: dict[int, tuple[Task, Job]] = {}
         sequence = 0
         started = time.perf_counter()
@@ -247,7 +247,7 @@ class Engine:
                         sequence += 1
                         entry = (task.rank, sequence)
                         heapq.heappush(queue, entry)
-                        heapq.heappush(by_circuit.setdefault(job.circuit, []), entry)
+                        heapq.heappush(by_circuit.setdefault(spice.circuit_digest(job.circuit), []), entry)
                         queued[sequence] = (task, Job(job.name, job.circuit, todo, job.measure, job.probes))
                         task.waiting += 1
                         counts["asked"] += len(todo)
@@ -256,8 +256,14 @@ class Engine:
                 jobs = advance(task, (task.results, task.failed))
 
         def take(worker: _Worker) -> tuple[Task, Job] | None:
-            held = by_circuit.get(worker.circuit) if worker.circuit is not None else None
-            for heap in ([held] if held else []) + [queue]:
+            held = []
+            for digest in worker.held:
+                heap = by_circuit.get(digest)
+                while heap and heap[0][1] not in queued:
+                    heapq.heappop(heap)
+                if heap:
+                    held.append(heap)
+            for heap in sorted(held, key=lambda heap: heap[0]) + [queue]:
                 while heap:
                     _, number = heapq.heappop(heap)
                     if number in queued:
@@ -283,7 +289,7 @@ class Engine:
                     if found is None:
                         break
                     worker.job = found
-                    worker.circuit = found[1].circuit
+                    worker.held.add(spice.circuit_digest(found[1].circuit))
                     worker.connection.send(found[1])
             busy = [worker for worker in self._workers if worker.job]
             ready = multiprocessing.connection.wait([worker.connection for worker in busy]
@@ -303,6 +309,7 @@ class Engine:
                         continue
                     report = self._lost(worker, job)
                 worker.job = None
+                worker.held = set(report.get("held", ()))
                 self._deliver(task, job, report)
                 counts["done"] += len(job.points)
                 counts["reports"] += 1

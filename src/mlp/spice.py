@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 from __future__ import annotations
 
+import hashlib
 import json
 import multiprocessing
 import os
@@ -29,6 +30,7 @@ MAX_EXTENSIONS = 3          # doublings of the stop time before a run fails
 MAX_REFINEMENTS = 2         # reruns with a finer step asked for by the measurement
 MAX_NUDGES = 1              # reruns 0.1 % longer after ngspice fails on its last step
 MAX_INCLUDE_DEPTH = 8       # files included within included files, before a deck is refused
+MAX_CIRCUITS = 16           # circuits one worker keeps loaded, about 5 MB each, switched by setcirc
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.I | re.M)
 
 
@@ -164,7 +166,14 @@ class Job:
 
 _ngspice = None
 _worker_folder: Path | None = None
-_loaded: str | None = None          # circuit text now loaded in this worker's ngspice
+_held: list[str] = []               # circuits loaded in this worker's ngspice, newest first, as setcirc numbers them
+_current: str | None = None         # the one that setcirc last made current, or None when unknown
+CIRCUIT_LISTED = re.compile(r"^\s*(?:Current\s+)?\d+\s", re.M)
+
+
+def circuit_digest(circuit: str) -> str:
+    """A short name of a circuit's text, by which the pool knows what a worker holds."""
+    return hashlib.sha1(circuit.encode()).hexdigest()[:16]
 
 
 def _start_worker(run_root: str, number: int | None = None) -> None:
@@ -270,29 +279,61 @@ def _transient(point: Point, probes: list[str], measure) -> tuple[dict, dict]:
     raise SpiceError(f"{point.label}: output not settled after {MAX_EXTENSIONS} doublings of the stop time")
 
 
+def _clear() -> None:
+    """Every circuit removed, after a load that failed left ngspice's list of circuits unknown."""
+    global _current
+    _held.clear()
+    _current = None
+    for _ in range(MAX_CIRCUITS + 2):
+        try:
+            if not CIRCUIT_LISTED.search(_command("setcirc")):
+                return
+            _ngspice.remove_circuit()
+        except Exception:
+            return
+
+
+def _select(circuit: str) -> float:
+    """Make the circuit the current one: switched to where this worker holds it, else loaded, the oldest
+    loaded dropped past MAX_CIRCUITS. The seconds of the load, 0 for a switch. Each circuit keeps its own
+    devices, options and temperature, and each point sets its sources and load by alter."""
+    global _current
+    if circuit == _current:
+        return 0.0
+    if circuit in _held:
+        _command(f"setcirc {_held.index(circuit) + 1}")
+        _current = circuit
+        return 0.0
+    if len(_held) >= MAX_CIRCUITS:
+        _command(f"setcirc {len(_held)}")
+        _ngspice.remove_circuit()
+        _held.pop()
+    _current = None
+    try:
+        seconds = _load(circuit)
+    except SpiceError:
+        _clear()
+        raise
+    _held.insert(0, circuit)
+    _current = circuit
+    return seconds
+
+
 def run_job(job: Job) -> dict:
-    """Run every point of one job on this worker's ngspice; failures are named. A job whose circuit is
-    the one already loaded runs on it, because every point sets its own sources and load by `alter`."""
-    global _loaded
+    """Run every point of one job on this worker's ngspice; failures are named. A job whose circuit the
+    worker holds runs on it, because every point sets its own sources and load by `alter`."""
     from mlp import measure as measures
     from mlp.measure import MeasureError
 
     function = getattr(measures, job.measure)
     report = {"job": job.name, "worker": _worker_folder.name, "results": {}, "failed": {}, "stats": {},
               "load_seconds": 0.0}
-    if job.circuit != _loaded:
-        if _loaded is not None:
-            _loaded = None
-            try:
-                _ngspice.remove_circuit()
-            except Exception:
-                pass
-        try:
-            report["load_seconds"] = _load(job.circuit)
-        except SpiceError as error:
-            report["failed"] = {point.label: str(error) for point in job.points}
-            return report
-        _loaded = job.circuit
+    try:
+        report["load_seconds"] = _select(job.circuit)
+    except SpiceError as error:
+        report["failed"] = {point.label: str(error) for point in job.points}
+        report["held"] = [circuit_digest(circuit) for circuit in _held]
+        return report
     for point in job.points:
         try:
             result, stats = _transient(point, job.probes, function)
@@ -305,6 +346,7 @@ def run_job(job: Job) -> dict:
             except SpiceError:
                 pass
     report["peak_rss_mb"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
+    report["held"] = [circuit_digest(circuit) for circuit in _held]
     return report
 
 

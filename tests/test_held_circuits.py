@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------------------
+# test_held_circuits.py : circuits a worker keeps loaded and switches by setcirc
+# ---------------------------------------------------------------------------
+import dataclasses
+import json
+import multiprocessing
+
+from mlp import cells, char, scheduler, spice, store
+
+BENCHES = (("sky130_fd_sc_hd__inv_1", "plain"), ("elt_inv_x1", "eq1"))
+
+
+def _jobs(kit, folder):
+    """inv_1 plain, elt_inv_x1 eq1 and inv_1 plain at 100 C: three circuits, two points each."""
+    found = []
+    for name, method in BENCHES:
+        cell = cells.load(name, kit)
+        bench, grid, key = char.prepare(kit, cell, method, "tt", folder)
+        job = char.build_jobs(bench, grid, key, 1)[0][0]
+        found.append(dataclasses.replace(job, name=f"{name}/{method}", points=job.points[:2]))
+    hot = found[0].circuit.replace(".temp 25.0\n", ".temp 100\n")
+    assert hot != found[0].circuit
+    found.append(dataclasses.replace(found[0], name="inv_1/hot", circuit=hot))
+    return found
+
+
+def _run_in_order(jobs, limit):
+    """In a worker: the jobs run one after another, with `limit` circuits held."""
+    spice.MAX_CIRCUITS = limit
+    return [spice.run_job(job) for job in jobs]
+
+
+def _worker(tmp_path, jobs, limit):
+    context = multiprocessing.get_context("fork")
+    with context.Pool(1, initializer=spice._start_worker, initargs=(str(tmp_path / f"run{limit}"),)) as pool:
+        return pool.apply(_run_in_order, (jobs, limit))
+
+
+def _results(report):
+    return json.dumps(report["results"], sort_keys=True)
+
+
+def test_held_circuits_give_the_results_of_fresh_loads_and_load_once(kit, tmp_path):
+    jobs = _jobs(kit, tmp_path / "build")
+    order = jobs + jobs                      # each circuit twice, the others in between
+    alone = [_worker(tmp_path / job.name.replace("/", "_"), [job], 1)[0] for job in jobs]
+    # three circuits held: each loaded once, then switched to; just under: each loaded again
+    for limit, loads in ((3, 3), (2, 6)):
+        reports = _worker(tmp_path, order, limit)
+        assert sum(1 for report in reports if report["load_seconds"] > 0) == loads, limit
+        assert len(reports[-1]["held"]) == min(limit, 3)
+        for report, expected in zip(reports, alone + alone):
+            assert report["failed"] == {} and _results(report) == _results(expected), (limit, report["job"])
+    # the hot circuit's temperature is its own: its results differ from inv_1's at 25 C
+    assert _results(alone[2]) != _results(alone[0])
+
+
+def test_a_failed_load_clears_the_held_circuits_and_the_next_job_loads_again(kit, tmp_path):
+    jobs = _jobs(kit, tmp_path / "build")
+    broken = dataclasses.replace(jobs[0], name="broken",
+                                 circuit=jobs[0].circuit.replace("xdut ", "xbroken a 0 sky130_fd_pr__nosuch_model\nxdut ", 1))
+    reports = _worker(tmp_path, [jobs[0], jobs[1], broken, jobs[0]], 16)
+    assert reports[2]["held"] == [] and "nosuch_model" in " ".join(reports[2]["failed"].values()).lower()
+    assert reports[3]["load_seconds"] > 0 and len(reports[3]["held"]) == 1
+    assert _results(reports[3]) == _results(reports[0])
+
+
+def test_a_free_worker_takes_a_job_on_a_circuit_it_holds_first(kit, tmp_path):
+    jobs = _jobs(kit, tmp_path / "build")
+    a1, b1 = jobs[0], jobs[1]
+    a2 = dataclasses.replace(a1, name="a2", points=[dataclasses.replace(point, key=point.key + "-again")
+                                                     for point in a1.points])
+    folder = tmp_path / "pool"
+    with scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 1) as engine:
+        results, failed = engine.run([a1, b1, a2])
+        order = [report["job"] for report in engine.stats]
+        loads = sum(1 for report in engine.stats if report["load_seconds"] > 0)
+    assert failed == {} and order == [a1.name, "a2", b1.name] and loads == 2
