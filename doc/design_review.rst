@@ -897,3 +897,22 @@ speed step was built.
        measured transition of the neighbouring point; that part is not built, because a point's step, and so its last digits,
        would then depend on which points a worker ran before it and on what the cache held, which the key cannot hold.
      - tests/test_first_step.py
+   * - I9
+     - Every key, deck and request is built in the one parent process between the workers' reports, so its time idles them. At
+       commit 66a4e2e the tt study took 667.4 s on 8 workers with the pool 53 to 88 % busy throughout, and the same study on its
+       warm cache took 399.6 s under a profiler, mostly in 33 million ``stat`` calls of the per-point file digests, a template
+       read per deck and the twin's Liberty read per bench.
+     - high
+     - Each batch of points digests its includes once (``store.point_key`` with ``batch``); templates and the twin's transition
+       tables are read once per process while the file stays the same; one circuit text serves each edge and side state. The
+       warm study then took 65.2 s and the cold one 466.0 s.
+     - tests/test_cache.py (the kit-copy and module tests still miss on every changed file outside a batch);
+       ``mlp study`` prints its wall time against busy seconds
+   * - I10
+     - Loads were 22.7 % of the study's busy time on 8 workers (3,454 loads of 4,414 jobs, commit 4ba70a2), because a worker
+       held one circuit and the next job was often on another.
+     - medium
+     - A worker keeps up to 16 circuits loaded and switches by ``setcirc``; the pool gives a free worker a job on a circuit it
+       holds first (section 5.1). A failed load clears every held circuit. 1,475 loads (12.8 % of busy) at commit d33bbaa, at
+       478 MB a worker against 198 MB.
+     - tests/test_held_circuits.py

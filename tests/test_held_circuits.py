@@ -65,14 +65,37 @@ def test_a_failed_load_clears_the_held_circuits_and_the_next_job_loads_again(kit
     assert _results(reports[3]) == _results(reports[0])
 
 
+def _again(job, name):
+    """The job under another name, its points under other keys, so that the cache serves none of them."""
+    return dataclasses.replace(job, name=name, points=[dataclasses.replace(point, key=f"{point.key}-{name}")
+                                                       for point in job.points])
+
+
 def test_a_free_worker_takes_a_job_on_a_circuit_it_holds_first(kit, tmp_path):
     jobs = _jobs(kit, tmp_path / "build")
     a1, b1 = jobs[0], jobs[1]
-    a2 = dataclasses.replace(a1, name="a2", points=[dataclasses.replace(point, key=point.key + "-again")
-                                                     for point in a1.points])
-    folder = tmp_path / "pool"
-    with scheduler.Engine(folder / "run", store.Cache(folder / "cache"), 1) as engine:
-        results, failed = engine.run([a1, b1, a2])
+    with scheduler.Engine(tmp_path / "run", store.Cache(tmp_path / "cache"), 1) as engine:
+        results, failed = engine.run([a1, b1, _again(a1, "a2")])
         order = [report["job"] for report in engine.stats]
         loads = sum(1 for report in engine.stats if report["load_seconds"] > 0)
     assert failed == {} and order == [a1.name, "a2", b1.name] and loads == 2
+
+
+def test_among_held_circuits_the_first_queued_job_goes_first_in_both_orders(kit, tmp_path):
+    """The worker holds a and b; the next request queues c (held by none) ahead of a's and b's jobs."""
+    a1, b1, hot = _jobs(kit, tmp_path / "build")
+    # the hot circuit's points carry inv_1's keys, which the cache would serve
+    c1 = _again(hot, "c1")
+
+    def steps(second):
+        yield [a1, b1]
+        yield second
+
+    for label, names in (("ab", ("a2", "b2")), ("ba", ("b2", "a2"))):
+        second = [c1] + [_again(a1 if name[0] == "a" else b1, f"{name}-{label}") for name in names]
+        with scheduler.Engine(tmp_path / f"run-{label}", store.Cache(tmp_path / f"cache-{label}"), 1) as engine:
+            tasks = engine.drive({"task": steps(second)})
+            order = [report["job"] for report in engine.stats]
+            loads = sum(1 for report in engine.stats if report["load_seconds"] > 0)
+        assert tasks["task"].error is None, label
+        assert order == [a1.name, b1.name] + [f"{name}-{label}" for name in names] + [c1.name] and loads == 3, label

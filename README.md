@@ -97,11 +97,11 @@ study (`make libs` does only that step), and the changed files are committed wit
 
 All 42 cell and method pairs are characterised on one pool of workers. Each pair's sizing rounds run as soon as
 its own runs of the last round are back, while the other pairs keep the workers busy, and the pairs with the most
-points of a first round start first. A worker keeps its loaded testbench, and takes a queued job on the same
-testbench before any other, because every point sets its own ramp and load by `alter` (a test holds the results
-of reused and freshly loaded testbenches equal). A worker writes a testbench's `.include` files out in place before
-it loads it, because in one libngspice process each `.include` read takes longer than the last, and it serves the
-whole run. A loaded run's first largest step is fine enough for 30 steps across the output edge that the twin's
+points of a first round start first. A worker keeps up to 16 testbenches loaded, switches between them with
+ngspice's `setcirc`, and takes a queued job on a testbench it holds before any other, because every point sets its
+own ramp and load by `alter` (tests hold the results of held, switched and freshly loaded testbenches equal). A
+worker writes a testbench's `.include` files out in place before it loads it, because in one libngspice process
+each `.include` read takes longer than the last, and it serves the whole run. A loaded run's first largest step is fine enough for 30 steps across the output edge that the twin's
 kit transition tables give at its slew and load; a point whose edge still falls short of 20 steps reruns at a
 finer step. The pool (src/mlp/scheduler.py) and the cache (src/mlp/store.py) are outside the cache key, so a
 change to either keeps every cached point.
