@@ -99,3 +99,69 @@ def test_among_held_circuits_the_first_queued_job_goes_first_in_both_orders(kit,
             loads = sum(1 for report in engine.stats if report["load_seconds"] > 0)
         assert tasks["task"].error is None, label
         assert order == [a1.name, b1.name] + [f"{name}-{label}" for name in names] + [c1.name] and loads == 3, label
+
+
+def wider(text):
+    """inv_1's NMOS at twice its width."""
+    changed = text.replace("w=650000u", "w=1.3e+06u", 1)
+    assert changed != text
+    return changed
+
+
+def _run_editing(jobs, netlist, edit):
+    """In a worker: the first job, the netlist rewritten by `edit`, then the first job again."""
+    first = spice.run_job(jobs[0])
+    text = netlist.read_text()
+    netlist.write_text(edit(text))
+    return [first, spice.run_job(jobs[0])]
+
+
+def test_a_held_circuit_whose_netlist_changed_is_loaded_again(kit, tmp_path):
+    jobs = _jobs(kit, tmp_path / "build")
+    netlist = tmp_path / "build/netlist/plain/sky130_fd_sc_hd__inv_1.sp"
+    assert netlist.is_file()
+    original = netlist.read_text()
+
+    context = multiprocessing.get_context("fork")
+    with context.Pool(1, initializer=spice._start_worker, initargs=(str(tmp_path / "run-edit"),)) as pool:
+        first, second = pool.apply(_run_editing, (jobs, netlist, wider))
+    assert second["load_seconds"] > 0 and _results(second) != _results(first)
+    # a fresh worker on the rewritten netlist gives the same figures
+    assert netlist.read_text() == wider(original)
+    fresh = _worker(tmp_path / "fresh", [jobs[0]], 16)[0]
+    assert _results(fresh) == _results(second)
+
+
+def _run_behind_the_list(jobs):
+    """In a worker: a and b held, b removed behind the worker's list, then a again."""
+    reports = [spice.run_job(jobs[0]), spice.run_job(jobs[1])]
+    spice._ngspice.remove_circuit()
+    reports.append(spice.run_job(jobs[0]))
+    return reports
+
+
+def test_a_held_list_out_of_step_with_ngspice_loads_afresh(kit, tmp_path):
+    jobs = _jobs(kit, tmp_path / "build")
+    context = multiprocessing.get_context("fork")
+    with context.Pool(1, initializer=spice._start_worker, initargs=(str(tmp_path / "run"),)) as pool:
+        first, _, again = pool.apply(_run_behind_the_list, (jobs,))
+    assert again["failed"] == {} and again["load_seconds"] > 0 and len(again["held"]) == 1
+    assert _results(again) == _results(first)
+
+
+def _held_counts(jobs, clear_loads):
+    spice.CLEAR_LOADS = clear_loads
+    return [len(spice.run_job(job)["held"]) for job in jobs]
+
+
+def test_every_held_circuit_is_removed_after_the_clear_count_of_loads(kit, tmp_path):
+    jobs = _jobs(kit, tmp_path / "build")
+    context = multiprocessing.get_context("fork")
+    # three loads held; a switch to a held circuit is no load, while the fourth load starts from none held
+    with context.Pool(1, initializer=spice._start_worker, initargs=(str(tmp_path / "run"),)) as pool:
+        counts = pool.apply(_held_counts, (jobs + [jobs[0]], 3))
+    assert counts == [1, 2, 3, 3]
+    with context.Pool(1, initializer=spice._start_worker, initargs=(str(tmp_path / "run-past"),)) as pool:
+        fourth = dataclasses.replace(jobs[0], name="fourth", circuit=jobs[0].circuit.replace(".end", "* fourth\n.end"))
+        counts = pool.apply(_held_counts, (jobs + [fourth], 3))
+    assert counts == [1, 2, 3, 1]

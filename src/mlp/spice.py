@@ -30,7 +30,8 @@ MAX_EXTENSIONS = 3          # doublings of the stop time before a run fails
 MAX_REFINEMENTS = 2         # reruns with a finer step asked for by the measurement
 MAX_NUDGES = 1              # reruns 0.1 % longer after ngspice fails on its last step
 MAX_INCLUDE_DEPTH = 8       # files included within included files, before a deck is refused
-MAX_CIRCUITS = 16           # circuits one worker keeps loaded, about 5 MB each, switched by setcirc
+MAX_CIRCUITS = 16           # circuits one worker keeps loaded, about 14 MB each, switched by setcirc
+CLEAR_LOADS = 50            # loads after which a worker removes every circuit it holds
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.I | re.M)
 
 
@@ -65,41 +66,50 @@ def render(template: str, folder: Path = TEMPLATES, **fields: object) -> str:
 
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\b\s*(['\"]?)([^'\"\s]*)\2\s*(.*)$", re.I)
 END_LINE = re.compile(r"^\s*\.end\s*$", re.I)
-_file_lines: dict[tuple[str, int, int], list[str]] = {}
+_file_lines: dict[tuple[str, int, int], tuple[list[str], list[str]]] = {}
 
 
-def _file(path: Path) -> list[str]:
-    """The lines of a file that a deck includes, read once per worker while the file stays the same."""
+def _file(path: Path) -> tuple[list[str], list[str]]:
+    """The lines of a file that a deck includes and its own include lines, read once per worker while the
+    file stays the same."""
     stat = path.stat()
     memo = (str(path), stat.st_mtime_ns, stat.st_size)
     if memo not in _file_lines:
         lines = path.read_text(errors="replace").splitlines()
         if any(END_LINE.match(line) for line in lines):
             raise SpiceError(f"{path}: an included file with an .end line is not written out")
-        _file_lines[memo] = lines
+        _file_lines[memo] = (lines, [line for line in lines if INCLUDE_LINE.match(line)])
     return _file_lines[memo]
 
 
-def _flat_lines(lines: list[str], base: Path, depth: int, reader: Path | None) -> list[str]:
+def _included(line: str, base: Path, depth: int, reader: Path | None) -> Path | None:
+    """The file an include line names, or None for any other line; a line that cannot be written out fails."""
+    match = INCLUDE_LINE.match(line)
+    if match is None:
+        return None
     where = f"{reader}" if reader else "the deck"
+    keyword, name, rest = match.group(1).lower(), match.group(3), match.group(4).strip()
+    if keyword == "lib":
+        raise SpiceError(f"{where}: a .lib line is not written out: {line.strip()}")
+    if not name or (rest and not rest.startswith(("*", ";", "$"))):
+        raise SpiceError(f"{where}: an include line that names no single file: {line.strip()}")
+    if depth > MAX_INCLUDE_DEPTH:
+        raise SpiceError(f"{where}: includes nested deeper than {MAX_INCLUDE_DEPTH} files")
+    path = Path(name) if Path(name).is_absolute() else base / name
+    if not path.is_file():
+        raise SpiceError(f"{where} reads a missing file: {path}")
+    return path
+
+
+def _flat_lines(lines: list[str], base: Path, depth: int, reader: Path | None) -> list[str]:
     found = []
     for line in lines:
-        match = INCLUDE_LINE.match(line)
-        if match is None:
+        path = _included(line, base, depth, reader)
+        if path is None:
             found.append(line)
             continue
-        keyword, name, rest = match.group(1).lower(), match.group(3), match.group(4).strip()
-        if keyword == "lib":
-            raise SpiceError(f"{where}: a .lib line is not written out: {line.strip()}")
-        if not name or (rest and not rest.startswith(("*", ";", "$"))):
-            raise SpiceError(f"{where}: an include line that names no single file: {line.strip()}")
-        if depth > MAX_INCLUDE_DEPTH:
-            raise SpiceError(f"{where}: includes nested deeper than {MAX_INCLUDE_DEPTH} files")
-        path = Path(name) if Path(name).is_absolute() else base / name
-        if not path.is_file():
-            raise SpiceError(f"{where} reads a missing file: {path}")
         found.append(f"* {line.strip()}")
-        found.extend(_flat_lines(_file(path), path.parent, depth + 1, path))
+        found.extend(_flat_lines(_file(path)[0], path.parent, depth + 1, path))
     return found
 
 
@@ -107,6 +117,22 @@ def flat(deck: str, base: Path) -> str:
     """The deck with every .include line replaced by the file's lines, recursively; a relative name is
     read from the folder of the file that names it, and the deck's own from `base`."""
     return "\n".join(_flat_lines(deck.splitlines(), Path(base), 0, None)) + "\n"
+
+
+def _state_of(lines: list[str], base: Path, depth: int, reader: Path | None, found: list) -> None:
+    for line in lines:
+        path = _included(line, base, depth, reader)
+        if path is not None:
+            stat = path.stat()
+            found.append((str(path), stat.st_mtime_ns, stat.st_size))
+            _state_of(_file(path)[1], path.parent, depth + 1, path, found)
+
+
+def files_state(deck: str, base: Path) -> tuple:
+    """Path, modification time and size of every file that flat() writes out for the deck."""
+    found: list = []
+    _state_of([line for line in deck.splitlines() if INCLUDE_LINE.match(line)], Path(base), 0, None, found)
+    return tuple(found)
 
 
 def batch(deck: str, folder: Path, name: str, program: str = "ngspice", timeout: float = 600.0) -> str:
@@ -166,8 +192,11 @@ class Job:
 
 _ngspice = None
 _worker_folder: Path | None = None
-_held: list[str] = []               # circuits loaded in this worker's ngspice, newest first, as setcirc numbers them
-_current: str | None = None         # the one that setcirc last made current, or None when unknown
+# circuits loaded in this worker's ngspice, newest first as setcirc numbers them: (text, state of the files
+# written out into it, the title it was loaded under)
+_held: list[tuple[str, tuple, str]] = []
+_current: tuple | None = None       # (text, state) that setcirc last made current, or None when unknown
+_loads = 0
 CIRCUIT_LISTED = re.compile(r"^\s*(?:Current\s+)?\d+\s", re.M)
 
 
@@ -280,7 +309,8 @@ def _transient(point: Point, probes: list[str], measure) -> tuple[dict, dict]:
 
 
 def _clear() -> None:
-    """Every circuit removed, after a load that failed left ngspice's list of circuits unknown."""
+    """Every circuit removed, after a load, a switch or a removal that failed left ngspice's list of
+    circuits unknown."""
     global _current
     _held.clear()
     _current = None
@@ -293,29 +323,68 @@ def _clear() -> None:
             return
 
 
-def _select(circuit: str) -> float:
-    """Make the circuit the current one: switched to where this worker holds it, else loaded, the oldest
-    loaded dropped past MAX_CIRCUITS. The seconds of the load, 0 for a switch. Each circuit keeps its own
-    devices, options and temperature, and each point sets its sources and load by alter."""
+def _switch(number: int) -> None:
+    """Make held circuit `number` (1 the newest) current; ngspice only warns on a number it lacks, so the
+    title it echoes must be the one the circuit was loaded under."""
+    title = _held[number - 1][2]
+    reply = _command(f"setcirc {number}").strip()
+    if reply != title:
+        _clear()
+        raise SpiceError(f"setcirc {number} gave {reply!r}, not the held circuit {title!r}")
+
+
+def _drop(number: int) -> None:
     global _current
-    if circuit == _current:
-        return 0.0
-    if circuit in _held:
-        _command(f"setcirc {_held.index(circuit) + 1}")
-        _current = circuit
-        return 0.0
-    if len(_held) >= MAX_CIRCUITS:
-        _command(f"setcirc {len(_held)}")
-        _ngspice.remove_circuit()
-        _held.pop()
-    _current = None
+    _switch(number)
     try:
-        seconds = _load(circuit)
+        _ngspice.remove_circuit()
+    except Exception as error:
+        _clear()
+        raise SpiceError(f"removing held circuit {number}: {error}") from error
+    del _held[number - 1]
+    _current = None
+
+
+def _select(circuit: str) -> float:
+    """Make the circuit the current one: switched to where this worker holds it with its files unchanged,
+    else loaded, the oldest loaded dropped past MAX_CIRCUITS. The seconds of the load, 0 for a switch.
+    Each circuit keeps its own devices, options and temperature, and each point sets its sources and load
+    by alter."""
+    global _current, _loads
+    state = files_state(circuit, Path.cwd())
+    if (circuit, state) == _current:
+        return 0.0
+    try:
+        for number, (text, held_state, _) in enumerate(_held, start=1):
+            if text != circuit:
+                continue
+            if held_state == state:
+                _switch(number)
+                _current = (circuit, state)
+                return 0.0
+            # a file it reads has changed since it was loaded
+            _drop(number)
+            break
+        # With other circuits held, each load takes longer than the last (0.177 s of CPU a load over the
+        # first 20 loads, 0.304 s over loads 180 to 200, probe of 2026-12-25), and a worker that removes
+        # them all starts afresh.
+        if _loads and _loads % CLEAR_LOADS == 0:
+            _clear()
+        if len(_held) >= MAX_CIRCUITS:
+            _drop(len(_held))
+    except SpiceError:
+        # the list was out of step with ngspice's and is cleared: the circuit is loaded afresh
+        pass
+    _current = None
+    _loads += 1
+    title = f"* held circuit {_loads}"
+    try:
+        seconds = _load(f"{title}\n{circuit}")
     except SpiceError:
         _clear()
         raise
-    _held.insert(0, circuit)
-    _current = circuit
+    _held.insert(0, (circuit, state, title))
+    _current = (circuit, state)
     return seconds
 
 
@@ -332,7 +401,7 @@ def run_job(job: Job) -> dict:
         report["load_seconds"] = _select(job.circuit)
     except SpiceError as error:
         report["failed"] = {point.label: str(error) for point in job.points}
-        report["held"] = [circuit_digest(circuit) for circuit in _held]
+        report["held"] = [circuit_digest(circuit) for circuit, _, _ in _held]
         return report
     for point in job.points:
         try:
@@ -346,13 +415,14 @@ def run_job(job: Job) -> dict:
             except SpiceError:
                 pass
     report["peak_rss_mb"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
-    report["held"] = [circuit_digest(circuit) for circuit in _held]
+    report["held"] = [circuit_digest(circuit) for circuit, _, _ in _held]
     return report
 
 
 def load_times(circuits: list[str]) -> list[float]:
     """CPU seconds of this process for each of several circuits loaded in turn in its ngspice (the B1
     test). CPU time, not wall time, so that other processes on the machine do not move the figures."""
+    _clear()
     times = []
     for circuit in circuits:
         start = time.process_time()
