@@ -916,3 +916,59 @@ speed step was built.
        holds first (section 5.1). A failed load clears every held circuit. 1,475 loads (12.8 % of busy) at commit d33bbaa, at
        478 MB a worker against 198 MB.
      - tests/test_held_circuits.py
+
+
+13 Review of the speed step
+===========================
+
+The speed step changed the plan's engine (section 5.1), its first step (section 5.2) and its cache key (section 5.3). One
+reviewer with no part in the change read the specification, the plan and the changed parts at commit d33bbaa, ran short
+probes with the project's code on two cores, and reported five faults. The table below gives each with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R-S1
+     - A worker knew a held circuit by its text alone. With inv_1's NMOS rewritten from w=650000u to w=1300000u while a worker
+       held the circuit, the rise:3:3 point got a new key and ran on the old circuit: 80.33 ps fall delay and 57.09 ps
+       transition cached under the new key, against 52.43 and 40.88 ps from a fresh worker. No flow rewrites a netlist during
+       one pool's life today.
+     - medium
+     - A held circuit is known by its text and the path, modification time and size of every file written into it, and is
+       loaded again when one has changed (section 5.1).
+     - tests/test_held_circuits.py::test_a_held_circuit_whose_netlist_changed_is_loaded_again
+   * - R-S2
+     - The twin's kit edge is too coarse a first step for ELT output falls: 6,090 of 12,174 committed ELT fall entries are
+       faster than two thirds of the twin's, from 0.35 to 0.91 of it, and the finer rerun takes them. In the study 7,662 of
+       57,600 ELT points reran, against 1 of 16,450 twin points.
+     - medium
+     - None. A fixed factor of 0.5 on every ELT fall's expected edge removed every rerun of elt_inv_x1, elt_nand2 and
+       elt_nor2 in eq1 (884 of 6,859 transients), but they took 109.4 busy seconds against 102.4 on 4 workers each (commit
+       b98908c), because every fall then runs at the finer step. The guard rerun stays.
+     - ``mlp study`` prints the reruns at a finer step (7,663 at commit d33bbaa)
+   * - R-S3
+     - With 16 circuits held, each load takes longer than the last: 0.190 s of CPU over the first 30 loads and 0.32 to 0.35 s
+       past 150. The load test removed each circuit, so it could not see it.
+     - low
+     - A worker removes every held circuit after 50 loads (``spice.CLEAR_LOADS``). A probe of 200 distinct loads then gave
+       0.18 to 0.21 s throughout.
+     - tests/test_engine.py::test_loads_with_circuits_held_stay_within_1_25_times_the_first,
+       tests/test_held_circuits.py::test_every_held_circuit_is_removed_after_the_clear_count_of_loads
+   * - R-S4
+     - A held circuit takes about 14 MB (122.9 MB a worker with one held, 332.2 MB with 16), not the 5 MB first stated.
+     - low
+     - The figure is corrected where ``spice.MAX_CIRCUITS`` is set. The study's peak of 478 MB a worker stands.
+     - None; the study prints each worker's peak memory
+   * - R-S5
+     - ``setcirc`` to a number that ngspice lacks only warns, so a held list out of step with ngspice's would run points on
+       the wrong circuit without an error.
+     - low
+     - Each circuit is loaded under a title of its own, and the title that ``setcirc`` echoes must be it. A mismatch or a
+       failed removal clears every held circuit and the job's circuit is loaded afresh.
+     - tests/test_held_circuits.py::test_a_held_list_out_of_step_with_ngspice_loads_afresh

@@ -311,3 +311,52 @@ Both runs passed 718 tests (717 at the first commit) with 8 listed misses, and s
 over the six plain twins and 7.42 % over the five committed extracted twins. The playback runs eight points per
 table and compared 4,470 points over the 41 committed files in `make signoff-study` at commit 877980f, none outside
 5 % or 0.05 fF.
+
+## 11 Step of the study's speed
+
+Each `mlp study` run below started from an empty cache and a fresh build (`mlp layout` and `mlp extract` first) on a
+clean clone, with `taskset` giving it the cores named. Transients and loads are the study's own engine line, and the
+shares come from the per-job reports of the same run.
+
+| Run | Wall | Points | Transients | Reruns at a finer step | Busy s | Wall against busy over the workers |
+|---|---|---|---|---|---|---|
+| commit 685290e (before), 8 cores | 721.2 s | 73,824 | 116,989 | about 41,800 | 4,110.3 | 1.40 |
+| commit 685290e (before), 2 cores | 1,922.3 s | 73,824 | 116,993 | 41,830 | 3,345.6 | 1.15 |
+| commit 66a4e2e, first step and written-out includes, 8 cores | 667.4 s | 74,046 | 83,044 | 7,663 | 3,598.8 | 1.48 |
+| commit 4ba70a2, parent-side fixes, 8 cores | 466.0 s | 74,046 | 83,044 | 7,663 | 3,296.5 | 1.13 |
+| commit d33bbaa, held circuits, 8 cores | 410.2 s | 74,046 | 83,044 | 7,663 | 2,861.3 | 1.15 |
+| commit d33bbaa, 2 cores | 1,503.9 s | 74,046 | 83,044 | 7,663 | 2,834.6 | 1.06 |
+| commit b98908c, review fixes, 8 cores | 449.6 s | 74,046 | 83,044 | 7,663 | 3,067.5 | 1.17 |
+
+The 2-core run of d33bbaa shared the machine with `make signoff-study` on the other six cores. Its transients took
+the same count as the 8-core runs. At b98908c every transient took about 10 % longer than at d33bbaa, with the same
+code for the transient, so the two runs differ by the machine's own spread. The figures of each run's busy time by
+kind are below.
+
+| Share of busy time | 685290e, 2 cores | 66a4e2e, 8 cores | d33bbaa, 8 cores |
+|---|---|---|---|
+| sweep midpoints | 44.9 % | 38.2 % | 43.9 % |
+| grid points | 38.7 % | 34.7 % | 39.9 % |
+| loads | 13.5 % (1,819 loads) | 21.8 % (3,341) | 12.8 % (1,478) |
+| creep runs | 1.3 % | 3.7 % | 1.5 % |
+| free, held and scalar window runs | 1.7 % | 1.7 % | 1.9 % |
+
+At 66a4e2e the creep runs also took the edge's first step over their 50 ns, at 556 ms a point against 180 ms. They
+keep their own step since 4ba70a2. Twin points reran at a finer step once in 16,450 and ELT points in 7,662 of 57,600
+(design review R-S2). elt_inv_x4 in magic, perimeter and split gained a slew row (17 to 18) at the first step,
+because one more midpoint of the 13 × 13 round fell past the sizing line at the cell's smallest value (15 against 14).
+`make signoff-study` at d33bbaa rebuilt libs/ and ended as at commit 877980f: SIGNOFF PASS for the plain twins, every
+ELT method and every sample variant, twins_extracted OPEN on the extracted ebufn_1 and unit_elt OPEN on its pending
+rows. Its figures moved in the last digit, and the verdict's order did not change.
+
+The load probes of 2026-12-25, in one libngspice process (CPU seconds):
+
+| Probe | First | Later |
+|---|---|---|
+| 200 includes of a one-line file, a load | 0.020 s | 0.557 s at the 30th |
+| 100 distinct included files, a load | 0.006 s | 0.111 s at the 30th |
+| inv_1 point deck with its includes | 0.27 s | 0.48 s at the 30th |
+| the same deck written out | 0.16 s | 0.16 s at the 30th |
+| written-out loads with 16 circuits held, none removed | 0.177 s over the first 20 | 0.304 s over loads 180 to 200 |
+| the same, every held circuit removed after 50 loads | 0.18 s | 0.21 s at most |
+| a warm-cache study (the parent's own work), 8 cores | 399.6 s under a profiler at 66a4e2e | 65.2 s at d33bbaa |
