@@ -203,16 +203,16 @@ library or figure misses, unless the miss already stands in signoff/pending. `ma
 the project's checks and signoff on the same build and writes the report last, so that it quotes the sign-off.
 
 The verdict below comes from the run that reports/study.md names (`mlp study` within `make signoff-study` at
-commit 877980f, corner tt, whose libraries have the same SHA-256 hashes as those of commit 3612a51). Each figure is the median absolute error against split over every figure of its
+commit d33bbaa, corner tt). Each figure is the median absolute error against split over every figure of its
 kind. Every capacitance and fanout-delay error is negative.
 
 | Figures | eq1 | eq1fit | magic | perimeter | Nearest |
 |---|---|---|---|---|---|
 | settled pin capacitance (24) | 11.25 % | 11.03 % | 7.24 % | 7.24 % | magic = perimeter |
-| receiver tables (9,170 entries) | 15.11 % | 14.92 % | 11.01 % | 11.00 % | magic = perimeter |
-| delay (4,702 entries) | 1.63 % | 1.58 % | 2.42 % | 2.42 % | eq1 = eq1fit |
-| slew (4,702 entries) | 0.78 % | 0.72 % | 1.58 % | 1.58 % | eq1 = eq1fit |
-| delay into four times its own pin (24) | 6.49 % | 6.38 % | 4.66 % | 4.66 % | magic = perimeter |
+| receiver tables (9,170 entries) | 15.11 % | 14.93 % | 11.01 % | 11.00 % | magic = perimeter |
+| delay (4,702 entries) | 1.62 % | 1.59 % | 2.43 % | 2.43 % | eq1 = eq1fit |
+| slew (4,702 entries) | 0.78 % | 0.71 % | 1.58 % | 1.58 % | eq1 = eq1fit |
+| delay into four times its own pin (24) | 6.49 % | 6.38 % | 4.67 % | 4.66 % | magic = perimeter |
 
 Every method understates the pin capacitance of the drawn gate, because none of them carries the gate area
 outside W × L. Magic's W and the centre-line perimeter are the same to 0.01 %, and lie nearest. Split's drive is
@@ -223,11 +223,12 @@ order changes only on elt_mux2's delay, where magic and perimeter lie nearest. T
 NMOS makes the inverters, nand2 and nor2 fall 34 to 43 % faster than the plain twin at the reference point,
 while elt_mux2's output falls 1.75 to 1.78 times slower, and the rises stay within 20 %.
 
-`make signoff-study` at commit 877980f signed off the plain twins and every ELT method (SIGNOFF PASS; kit median
+`make signoff-study` at commit d33bbaa signed off the plain twins and every ELT method (SIGNOFF PASS; kit median
 9.52 % plain over the six twins), and left the extracted twins OPEN on the extracted ebufn_1 alone (kit median
-7.42 % over the other five), which stands in signoff/pending. Every check of the project passed, the capacitance
-rerun of elt_ebufn in split among them (32 of 32 within bound on xmu 0.45), and libs/ was left unchanged by its
-refresh.
+7.40 % over the other five), which stands in signoff/pending. Every check of the project passed, the capacitance
+rerun of elt_ebufn in split among them (32 of 32 within bound on xmu 0.45). Its refresh rewrote libs/, whose
+figures moved in the last digit with the first step of the speed step, and elt_inv_x4 in magic, perimeter and
+split gained a slew row.
 
 ## 7 Timed paths
 
@@ -261,21 +262,21 @@ then takes C as the net's whole load, lumped, in place of its SPEF, so that net 
 branch here). The report gives each path both ways.
 
 The table below gives the chain's error against ngspice from `mlp path --corner tt` at the commit that
-reports/paths.md names (877980f; every figure but the extracted row equals the run of commit 3612a51). The bound is 10 % per path and launch edge, and it fails CI when missed.
+reports/paths.md names (d33bbaa, within `make signoff-study`). The bound is 10 % per path and launch edge, and it fails CI when missed.
 
 | Method | Rise launch | Fall launch | Z capacitance kept | Mapped design |
 |---|---|---|---|---|
-| eq1 | +2.46 % | +2.50 % | +6.36 %, +5.71 % | +3.19 %, +2.09 % |
-| eq1fit | +2.47 % | +2.51 % | +6.36 %, +5.72 % | +3.19 %, +2.09 % |
-| magic | +2.55 % | +2.62 % | +6.50 %, +5.88 % | +3.46 %, +2.26 % |
-| perimeter | +2.55 % | +2.62 % | +6.50 %, +5.88 % | +3.46 %, +2.26 % |
-| split | +2.06 % | +2.01 % | +5.93 %, +5.21 % | +2.84 %, +1.81 % |
+| eq1 | +2.46 % | +2.50 % | +6.36 %, +5.72 % | +3.19 %, +2.11 % |
+| eq1fit | +2.47 % | +2.51 % | +6.36 %, +5.72 % | +3.19 %, +2.11 % |
+| magic | +2.55 % | +2.63 % | +6.50 %, +5.89 % | +3.46 %, +2.28 % |
+| perimeter | +2.55 % | +2.63 % | +6.50 %, +5.89 % | +3.46 %, +2.28 % |
+| split | +2.06 % | +2.02 % | +5.94 %, +5.21 % | +2.84 %, +1.83 % |
 | plain twins | +0.93 % | +0.44 % | +3.80 %, +2.81 % | +1.12 %, +0.27 % |
-| extracted twins | not timed | not timed | not timed | +1.17 %, −0.15 % |
+| extracted twins | not timed | not timed | not timed | +1.17 %, −0.14 % |
 
 Each stage is also run alone on a capacitor equal to OpenSTA's load of its output net, at the transition that
 ngspice gave its input in the chain, and held to its own tables (5 % or 2 ps). All 20 chain stages and all mapped
-stages pass, within 1.05 %. A stage alone on its written load is up to 17 ps slower than the same stage in the
+stages pass, within 1.09 %. A stage alone on its written load is up to 17 ps slower than the same stage in the
 chain (elt_nor2 driving elt_mux2 S and two off-path loads), which is the load part of the path error. Timed again
 with each pin's scalar replaced by its ramp-window charge from the receiver tables, the ELT chains lie within
 +0.7 to +1.3 % of ngspice and the mapped design within ±0.7 %. With the charge each input drew in the chain up to
@@ -285,8 +286,8 @@ capacitance is nearest (+0.3 to +1.1 %, against −1.3 to −3.0 % for the two v
 same twins' chain is +23.6 % and +17.8 % off the project's ngspice run (not gated), the gap between the kit's
 tables and the device models on this machine.
 
-The SDF read back agrees within 0.3 ps on every rise launch and on the mapped design, but the chain's fall launch
-misses by 7.4 to 27.2 ps. elt_mux2 S and mux2_1 S have a positive and a negative timing group without `when`, as
+The SDF read back agrees within 0.5 ps on every rise launch and on the mapped design, but the chain's fall launch
+misses by 7.2 to 27.4 ps. elt_mux2 S and mux2_1 S have a positive and a negative timing group without `when`, as
 the kit's mux2_1 has, and OpenSTA 3.1 writes two `IOPATH S X` entries without a condition, so read_sdf puts one of
 them on both arcs. This stands in signoff/pending as study:format:sdf until per-state arcs with `when` and
 `sdf_cond` are written.

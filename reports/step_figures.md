@@ -320,7 +320,7 @@ shares come from the per-job reports of the same run.
 
 | Run | Wall | Points | Transients | Reruns at a finer step | Busy s | Wall against busy over the workers |
 |---|---|---|---|---|---|---|
-| commit 685290e (before), 8 cores | 721.2 s | 73,824 | 116,989 | about 41,800 | 4,110.3 | 1.40 |
+| commit 685290e (before), 8 cores | 721.2 s | 73,824 | 116,989 | not counted (its per-job reports were lost) | 4,110.3 | 1.40 |
 | commit 685290e (before), 2 cores | 1,922.3 s | 73,824 | 116,993 | 41,830 | 3,345.6 | 1.15 |
 | commit 66a4e2e, first step and written-out includes, 8 cores | 667.4 s | 74,046 | 83,044 | 7,663 | 3,598.8 | 1.48 |
 | commit 4ba70a2, parent-side fixes, 8 cores | 466.0 s | 74,046 | 83,044 | 7,663 | 3,296.5 | 1.13 |
