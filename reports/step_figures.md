@@ -360,3 +360,18 @@ The load probes of 2026-12-25, in one libngspice process (CPU seconds):
 | written-out loads with 16 circuits held, none removed | 0.177 s over the first 20 | 0.304 s over loads 180 to 200 |
 | the same, every held circuit removed after 50 loads | 0.18 s | 0.21 s at most |
 | a warm-cache study (the parent's own work), 8 cores | 399.6 s under a profiler at 66a4e2e | 65.2 s at d33bbaa |
+
+The table below gives the clean-clone `.ci/run` with an empty HOME at commit 29c21ce on 2 cores (`taskset -c 0,1`),
+against the run of section 10 at commit e4e9743. It passed 744 tests with 8 listed misses, and signoff gave a kit
+median of 9.52 % over the six plain twins and 7.40 % over the five committed extracted twins.
+
+| Stage | e4e9743 | 29c21ce |
+|---|---|---|
+| tests (`make test`) | 297 s | 266 s |
+| `make sample` | 531 s | 393 s |
+| of which `mlp sample` (13,830 points) | 283 s | 202 s (368.4 busy seconds) |
+| of which `signoff run signoff/sample.toml -D method=eq1` (five faults) | 53 s | 43 s |
+| `make judge` | 358 s | 287 s |
+| of which the playback of the 41 committed files | 203 s | 163 s |
+| of which `mlp path` | 108 s | 85 s |
+| total | 1,186 s | 946 s |
