@@ -99,9 +99,11 @@ reading the plan, and measured with ``make sample`` at tt at commit 64a7a5b. The
      - medium
      - The key is the SHA-256 of the deck, every file it includes, the libngspice binary, measure.py, spice.py and the kit header
        values (section 5.3), and of each point's loaded circuit, alters, stop, step and measurement settings as text (C11). The
-       pool and the cache live outside it (I7).
+       files are followed with the worker's own reader of includes (``spice.files_state``), so the key and the loaded circuit
+       cover the same files. The pool and the cache live outside it (I7).
      - tests/test_cache.py::test_changed_include_in_a_kit_copy_misses, ::test_edited_measurement_module_misses,
-       ::test_changed_header_values_miss, ::test_a_change_to_the_pool_keeps_every_key_and_one_to_the_measurement_changes_them
+       ::test_changed_header_values_miss, ::test_a_change_to_the_pool_keeps_every_key_and_one_to_the_measurement_changes_them,
+       ::test_a_nested_file_that_gains_an_include_changes_the_key
    * - L4
      - The bin rule disagrees with ngspice at the edges. ngspice puts W 1.0 µm in the 0.55 to 1.0 µm bin and accepts 0.4191 µm, and
        0.42·1e-6 is below 4.2e-7 in Python.

@@ -165,3 +165,15 @@ def test_run_past_the_point_limit_is_not_cached(held_point, tmp_path, monkeypatc
     assert results == {}
     assert "over the limit 10" in failed[held_point.key]
     assert cached_files(cache) == []
+
+
+def test_a_nested_file_that_gains_an_include_changes_the_key(tmp_path):
+    (tmp_path / "a.spice").write_text(".include b.spice\n")
+    (tmp_path / "b.spice").write_text(".param b=1\n")
+    (tmp_path / "c.spice").write_text(".param c=1\n")
+    deck = "* deck\n.include a.spice\n.end\n"
+    first = store.point_key(deck, tmp_path, "tests")
+    assert store.included_files(deck, tmp_path) == [tmp_path / "a.spice", tmp_path / "b.spice"]
+    (tmp_path / "b.spice").write_text(".param b=1\n.include c.spice\n")
+    assert store.included_files(deck, tmp_path)[-1] == tmp_path / "c.spice"
+    assert store.point_key(deck, tmp_path, "tests") != first

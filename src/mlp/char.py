@@ -264,7 +264,7 @@ def twin_transitions(path: Path, twin: str, pin: str, edge: str, cell: str) -> l
 
 def first_step(tmax: float, expected_edge: float) -> float:
     """The first run's largest step: the ramp's and the run's bound, or finer where the expected output
-    edge (s) would fall in fewer than EDGE_STEPS steps. The measurement asks for the same step, from the
+    edge (s) would span fewer than 1.5 x EDGE_STEPS steps. The measurement asks for the same step, from the
     edge it measured, when an edge still falls short (measure.arc), and spice.MAX_REFINEMENTS such reruns
     are allowed. The edge's step is rounded to four figures, as those reruns' are."""
     if not (tmax > 0.0 and expected_edge > 0.0):

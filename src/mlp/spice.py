@@ -314,10 +314,13 @@ def _clear() -> None:
     global _current
     _held.clear()
     _current = None
-    for _ in range(MAX_CIRCUITS + 2):
+    try:
+        listed = len(CIRCUIT_LISTED.findall(_command("setcirc")))
+    except SpiceError:
+        return
+    # each removal makes another circuit current, so the listed count removes them all
+    for _ in range(listed):
         try:
-            if not CIRCUIT_LISTED.search(_command("setcirc")):
-                return
             _ngspice.remove_circuit()
         except Exception:
             return

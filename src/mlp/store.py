@@ -9,7 +9,7 @@ import json
 import os
 from pathlib import Path
 
-from mlp.spice import INCLUDE, LIBNGSPICE, Job, Point, SpiceError
+from mlp.spice import INCLUDE, LIBNGSPICE, Job, Point, SpiceError, files_state
 
 # ---------------------------------------------------------------------------
 # keys
@@ -26,57 +26,10 @@ def _file_digest(path: Path) -> str:
     return _file_digests[memo]
 
 
-_file_children: dict[tuple[str, str], list[str]] = {}
-
-
-def _children(path: Path) -> list[str]:
-    memo = (str(path), _file_digest(path))
-    if memo not in _file_children:
-        _file_children[memo] = INCLUDE.findall(path.read_text(errors="replace"))
-    return _file_children[memo]
-
-
-_closures: dict[tuple[str, str], list[Path]] = {}
-_open_files: set[Path] = set()
-
-
-_resolved: dict[tuple[str, str], Path] = {}
-
-
-def _resolve(name: str, base: Path, reader: Path | None) -> Path:
-    memo = (name, str(base))
-    if memo not in _resolved:
-        path = (Path(name) if Path(name).is_absolute() else base / name).resolve()
-        if not path.is_file():
-            where = f"{reader} reads" if reader else "deck reads"
-            raise SpiceError(f"{where} a missing file: {path}")
-        _resolved[memo] = path
-    return _resolved[memo]
-
-
-def _closure(path: Path) -> list[Path]:
-    """The file and every file it reads, in order, each once."""
-    memo = (str(path), _file_digest(path))
-    if memo not in _closures:
-        if path in _open_files:
-            raise SpiceError(f"{path} includes itself")
-        _open_files.add(path)
-        try:
-            found = {path: None}
-            for name in _children(path):
-                found.update(dict.fromkeys(_closure(_resolve(name, path.parent, path))))
-        finally:
-            _open_files.discard(path)
-        _closures[memo] = list(found)
-    return _closures[memo]
-
-
 def included_files(text: str, base: Path) -> list[Path]:
-    """Every file a deck reads, followed through .include and .lib recursively."""
-    found: dict[Path, None] = {}
-    for name in INCLUDE.findall(text):
-        found.update(dict.fromkeys(_closure(_resolve(name, base, None))))
-    return list(found)
+    """Every file a deck reads, each once, followed through .include as a worker writes them out
+    (spice.files_state), so that the key and the loaded circuit cover the same files."""
+    return list(dict.fromkeys(Path(path) for path, _, _ in files_state(text, base)))
 
 
 def engine_digest(measure_sources: list[Path], header_key: str) -> str:
