@@ -62,8 +62,11 @@ The methods are eq1 (Eq. 1 with alpha 0.05), eq1fit (alpha 0.056), magic (Magic'
 perimeter (the centre-line perimeter of the gate ring) and split (the eq1fit device, the rest of the drawn gate area
 as a measured gate-to-source capacitance, and a correction capacitor on the drain and on the source that puts the
 gate's overlap on each terminal's drawn edge) for ELT cells, and plain (the kit's SPICE) and
-extracted (the netlist that `signoff extract` writes from the kit's layout, in build/extracted) for twins. An ELT
-cell's netlist is its twin's kit subcircuit with every nfet_01v8 finger turned into one unit ELT, drain on the node
+extracted (the netlist that `signoff extract` writes from the kit's layout, in build/extracted) for twins.
+Split's drain corrections are negative capacitors, so a split netlist must be simulated with a damped
+trapezoidal rule (`.option xmu=0.45`, as in every transient deck of the project) or with Gear. With ngspice's
+default rule the split elt_ebufn diverges or stalls at its smallest slew and largest loads (design review S13).
+An ELT cell's netlist is its twin's kit subcircuit with every nfet_01v8 finger turned into one unit ELT, drain on the node
 farther from VGND. Side states come from the cell's function: a delay or transition table takes the slowest state
 point by point and the capacitance the largest, and the choices are written into the Liberty comments. On the three-state cells
 (ebufn_1 and elt_ebufn) A is measured with TE_B high (driver off), TE_B with Z held at the rail that A selects, and
@@ -74,6 +77,10 @@ it was driven to. The scalar rise and fall capacitance is the pin's charge from 
 the switching is over (the later of the ramp's end and the output's settling within 1 % of its rail, or the
 ramp's end where no output is driven), the same in the characterisation, the rerun, the playback and `mlp cap`.
 The charge from 5 to 50 ns past that point, the creep, is written beside each scalar in the Liberty comment.
+The input ramp runs from rail to rail at the slope that gives the index's transition between the kit's slew
+thresholds (20 and 80 %). The receiver tables are the pin's charge over VDD/2 in two windows of that ramp:
+receiver_capacitance1 from the ramp's start to the input's 50 % crossing, receiver_capacitance2 from that crossing
+to the ramp's end.
 Every netlist is checked against the model bins and refused when a device lies outside every bin. Outputs go to `build/`: netlists in `build/netlist/METHOD/`, measurements in
 `build/meas/CORNER/METHOD/`, per-cell Liberty in `build/libs/CORNER/METHOD/CELL.lib` (laid out as libs/ is), one
 library per method in `build/lib/CORNER/library/`, and the result cache in `build/cache/`.
@@ -89,6 +96,10 @@ and the repository commits these files in `libs/CORNER/METHOD/CELL.lib`, 41 at t
 | sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1, ebufn_1 | plain | libs/tt/plain/ |
 | sky130_fd_sc_hd__inv_1, inv_4, nand2_1, nor2_1, mux2_1 (ebufn_1 characterised, left out) | extracted | libs/tt/extracted/ |
 | elt_inv_x1, elt_inv_x4, elt_nand2, elt_nor2, elt_mux2, elt_ebufn | eq1, eq1fit, magic, perimeter, split | libs/tt/METHOD/ |
+
+The area written for each ELT cell is its twin's, from the kit's Liberty (elt_inv_x1 has inv_1's 3.7536 µm²), a
+placeholder until the ELT cell layouts are drawn. It understates the cell: the p+ guard ring of one drawn unit ELT
+(`mlp layout`, tap layer of build/gds/unit_elt.gds) alone spans 2.68 × 2.27 µm, 6.08 µm².
 
 A library per method is not committed. `make assemble` writes one into build/lib/tt/assembled from the committed
 files, for users who want a single file, and the mapping and the timed paths assemble their own the same way.
